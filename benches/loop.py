@@ -1,0 +1,295 @@
+#!/usr/bin/env python3
+"""Closed-loop bench: presets from block benches, then the whole transistor loop at N = 16."""
+
+import argparse
+import json
+import os
+import resource
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import asdict, replace
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from dectile import loopdeck, measure, spice  # noqa: E402
+
+RATIO = 16
+F_OUT = RATIO / loopdeck.T_REF
+PHASE_ERROR = 30e-12
+ICP_CODE = 10
+TRIM_MID = 32
+SETTLE_CYCLES = 16
+KICK_DRIFT_LIMIT = 0.25e-12
+
+RING_DECK = """* ring at one band and vctrl
+xvco vctrl ib_vco b4 b3 b2 b1 b0 ra tap vdd 0 vco
+xbias refck vdd 0 0 ib_vco ib_cp vhold vdd 0 bias
+xtrim tap 0 0 0 0 0 0 dclk vdd 0 trim
+xout tap clkout vdd 0 outbuf
+cclk clkout 0 20f
+cdclk dclk 0 0.5f
+nload ib_cp ib_cp 0 0 nmos_rvt nfin=4 l=40n
+vsupply vdd 0 {{vdd}}
+vref refsrc 0 pulse(0 {{vdd}} 0.1n 15p 15p 1.985n 4n)
+rref refsrc refck 200
+vctl vctl_src 0 {vctrl}
+rctl vctl_src vctrl 1k
+{bands}
+.ic v(ra)=0
+.options method=trap
+.tran 0.5p {stop} 0 1p
+.control
+run
+meas tran t_first when v(tap)={half} rise={first}
+meas tran t_last when v(tap)={half} rise={last}
+let f_ghz = ({last} - {first}) / (t_last - t_first) / 1e9
+echo "f_ghz = $&f_ghz"
+.endc
+"""
+
+TRIM_DECK = """* trim delay at every code
+xtrim tap t5 t4 t3 t2 t1 t0 dclk vdd 0 trim
+xdiv dclk vdd 0 0 0 0 vdd div vdd 0 divider
+vsupply vdd 0 {{vdd}}
+vclk clksrc 0 pulse(0 {{vdd}} 0 15p 15p 110p 250p)
+rclk clksrc tapin 200
+nbufp tap tapin vdd vdd pmos_rvt nfin=3 l=20n
+nbufn tap tapin 0 0 nmos_rvt nfin=3 l=20n
+{codes}
+.options method=trap
+.tran 0.5p {stop} 0 1p
+.control
+run
+wrdata trim.dat v(tap) v(dclk)
+.endc
+"""
+
+
+def log(message):
+    print(f"loop: {message}", file=sys.stderr, flush=True)
+
+
+def vhold_levels(vdd):
+    low, high = 2 / 7 * vdd, 5 / 7 * vdd
+    return {"low": low, "search": low + (high - low) / 8, "middle": vdd / 2, "high": high}
+
+
+def ring_frequency(setting, band, vctrl, folder, periods=8):
+    """Free-running ring frequency in GHz at one band and control voltage."""
+    bands = "\n".join(f"vb{bit} b{bit} 0 {{{'vdd' if band >> bit & 1 else 0}}}" for bit in range(5))
+    settle = 6
+    stop = (settle + periods + 2) / 1.5e9
+    body = RING_DECK.format(vctrl=f"{vctrl:.5f}", bands=bands, stop=f"{stop:.4e}",
+                            half=f"{setting.vdd / 2:.4f}", first=settle, last=settle + periods)
+    deck = spice.deck_text("ring frequency", setting, body)
+    result = spice.run(deck, folder, "ring")
+    if "f_ghz" not in result.figures:
+        raise spice.SimulationError(f"{folder}: no frequency was measured")
+    return result.figures["f_ghz"]
+
+
+def band_search(setting, folder):
+    """The logic's search: the highest band whose frequency at vsearch is below the target."""
+    vsearch = vhold_levels(setting.vdd)["search"]
+    band = 0
+    trials = []
+    for bit in reversed(range(5)):
+        trial = band | 1 << bit
+        frequency = ring_frequency(setting, trial, vsearch, Path(folder) / f"band{trial}")
+        trials.append((trial, frequency))
+        if frequency * 1e9 < F_OUT:
+            band = trial
+    return band, trials
+
+
+def trim_table(setting, folder):
+    """Delay from tap to dclk at every trim code, from one stepped transient."""
+    hold = 2e-9
+    codes = []
+    for bit in range(6):
+        points = ["0 0"]
+        for code in range(64):
+            level = "{vdd}" if code >> bit & 1 else "0"
+            start = code * hold
+            points.append(f"{start + 20e-12:.4e} {level} {start + hold:.4e} {level}")
+        codes.append(f"vt{bit} t{bit}_src 0 pwl({' '.join(points)})")
+        codes.append(f"rt{bit} t{bit}_src t{bit} 1k")
+    body = TRIM_DECK.format(codes="\n".join(codes), stop=f"{64 * hold:.4e}")
+    result = spice.run(spice.deck_text("trim table", setting, body), folder, "trim")
+    data = spice.read_wrdata(Path(folder) / "trim.dat", ["tap", "dclk"])
+    half = setting.vdd / 2
+    taps = measure.crossings(data["time"], data["tap"], half, "rise")
+    clocks = measure.crossings(data["time"], data["dclk"], half, "rise")
+    table = []
+    for code in range(64):
+        start, stop = code * hold + 1.0e-9, (code + 1) * hold
+        delays = [clocks[clocks > t][0] - t for t in taps[(taps > start) & (taps < stop - 0.3e-9)]
+                  if (clocks > t).any()]
+        if not delays:
+            raise spice.SimulationError(f"{result.folder}: no trim delay at code {code}")
+        table.append(float(sum(delays) / len(delays)))
+    return table
+
+
+def preset_vctrl(setting, band, folder):
+    """Control voltage for the target in the chosen band, and the gain there."""
+    levels = vhold_levels(setting.vdd)
+    points = [levels["search"], levels["middle"], levels["high"]]
+    frequencies = [ring_frequency(setting, band, v, Path(folder) / f"v{index}")
+                   for index, v in enumerate(points)]
+    target = F_OUT / 1e9
+    for (v0, f0), (v1, f1) in zip(zip(points, frequencies), zip(points[1:], frequencies[1:])):
+        if f0 <= target <= f1:
+            gain = (f1 - f0) / (v1 - v0)
+            return v0 + (target - f0) / gain, gain, list(zip(points, frequencies))
+    raise spice.SimulationError(
+        f"band {band} does not reach {target} GHz over {points[0]:.3f} to {points[-1]:.3f} V: "
+        f"{', '.join(f'{f:.3f}' for f in frequencies)} GHz")
+
+
+def first_pass(setting, setup, folder):
+    """Run to the first divider edge with the reference held back, to place the reference."""
+    probe = replace(setup, first_ref=setup.release + (RATIO + 6) / F_OUT + 1.0e-9, ra_en=0)
+    probe = replace(probe, stop=probe.first_ref + 0.3e-9, cycles=0)
+    deck = loopdeck.text(probe, setting, "pass.dat")
+    spice.run(deck, folder, "pass")
+    data = spice.read_wrdata(Path(folder) / "pass.dat", [s for s in loopdeck.SAVED])
+    half = setting.vdd / 2
+    div = measure.crossings(data["time"], data["v(xdut.div)"], half, "rise")
+    ref_in = measure.crossings(data["time"], data["v(refin)"], half, "rise")
+    ref_pfd = measure.crossings(data["time"], data["v(xdut.ref_pfd)"], half, "rise")
+    ref_ra = measure.crossings(data["time"], data["v(xdut.ref_ra)"], half, "rise")
+    ra = measure.crossings(data["time"], data["v(xdut.ra)"], half, "rise")
+    if len(div) < 1 or len(ref_in) < 1 or len(ref_pfd) < 1 or len(ra) < 8:
+        raise spice.SimulationError(f"{folder}: the first pass shows no divider or reference edge")
+    first_div = div[0]
+    counted = ra[ra < first_div][-1]
+    early = ra[(ra > setup.release + 1e-9) & (ra < first_div)]
+    return {
+        "first_div": float(first_div),
+        "refin_to_ref_pfd": float(ref_pfd[0] - ref_in[0]),
+        "ref_ra_to_ref_pfd": float(ref_pfd[0] - ref_ra[0]),
+        "ra_to_div": float(first_div - counted),
+        "ring_ghz": float((len(early) - 1) / (early[-1] - early[0]) / 1e9),
+    }
+
+
+def worker(task, *args):
+    return task(*args)
+
+
+def presets(setting, folder, workers):
+    """Band, control voltage and trim code from block benches of this run."""
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        search = pool.submit(worker, band_search, setting, folder / "search")
+        trim = pool.submit(worker, trim_table, setting, folder / "trim")
+        band, trials = search.result()
+        vctrl, gain, curve = preset_vctrl(setting, band, folder / "preset")
+        delays = trim.result()
+    return {"band": band, "search": trials, "vctrl": vctrl, "kvco_ghz_per_v": gain,
+            "curve": curve, "trim_delays": delays}
+
+
+def choose_trim(delays, skew_mid):
+    """Code whose delay change cancels the skew measured at mid code."""
+    costs = [abs(skew_mid + delays[code] - delays[TRIM_MID]) for code in range(64)]
+    return min(range(64), key=costs.__getitem__)
+
+
+def analyse(setting, setup, folder, gain):
+    data = spice.read_wrdata(Path(folder) / "loop.dat", list(loopdeck.SAVED))
+    half = setting.vdd / 2
+    time_ = data["time"]
+    ref = measure.crossings(time_, data["v(xdut.ref_pfd)"], half, "rise")
+    div = measure.crossings(time_, data["v(xdut.div)"], half, "rise")
+    out = measure.crossings(time_, data["v(clkout)"], half, "rise")
+    lock = measure.locked(ref, div, out, loopdeck.T_REF, RATIO)
+    stop = setup.end_time()
+    start = stop - SETTLE_CYCLES * loopdeck.T_REF
+    power = measure.average_power(time_, data["i(vsupply)"], setting.vdd, start, stop,
+                                  convention="ngspice")
+    drift = measure.settled(time_, data["v(xdut.vctrl)"], loopdeck.T_REF, SETTLE_CYCLES)
+    kick_drift = abs(drift) * gain * 1e9 * loopdeck.T_REF / F_OUT * SETTLE_CYCLES
+    window = out[out > start]
+    spur = measure.spur(window, 1 / loopdeck.T_REF, RATIO)
+    return lock, power, drift, kick_drift, spur
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--corner", help="run standalone at this corner (default: signoff's)")
+    parser.add_argument("--workers", type=int, default=4)
+    parser.add_argument("--cycles", type=int, default=40)
+    parser.add_argument("--out", help="run folder")
+    args = parser.parse_args(argv)
+
+    corner = args.corner or (None if os.environ.get("SIGNOFF_HEADER") else "tt")
+    setting = spice.setting(corner)
+    folder = Path(args.out or os.environ.get("SIGNOFF_DIR")
+                  or spice.ROOT / "build" / "loop" / setting.corner).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    began = time.time()
+
+    try:
+        log(f"block benches at {setting.corner} in {folder}")
+        found = presets(setting, folder / "blocks", args.workers)
+        log(f"band {found['band']}, vctrl {found['vctrl']:.4f} V, "
+            f"K_vco {found['kvco_ghz_per_v']:.3f} GHz/V")
+
+        setup = loopdeck.LoopSetup(band=found["band"], trim=TRIM_MID, icp=ICP_CODE,
+                                   vctrl=found["vctrl"], ratio=RATIO, cycles=args.cycles)
+        first = first_pass(setting, setup, folder / "pass_mid")
+        skew_mid = first["ra_to_div"] - first["ref_ra_to_ref_pfd"]
+        trim = choose_trim(found["trim_delays"], skew_mid)
+        vctrl = setup.vctrl + (F_OUT / 1e9 - first["ring_ghz"]) / found["kvco_ghz_per_v"]
+        setup = replace(setup, trim=trim, vctrl=vctrl)
+        log(f"skew at mid code {skew_mid * 1e12:.1f} ps, trim code {trim}, "
+            f"ring {first['ring_ghz']:.4f} GHz, vctrl now {vctrl:.4f} V")
+
+        first = first_pass(setting, setup, folder / "pass")
+        skew = first["ra_to_div"] - first["ref_ra_to_ref_pfd"]
+        first_ref = first["first_div"] - first["refin_to_ref_pfd"] - PHASE_ERROR
+        setup = replace(setup, first_ref=first_ref)
+        log(f"skew at code {trim} {skew * 1e12:.1f} ps, first reference edge at "
+            f"{first_ref * 1e9:.4f} ns")
+
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        cpu_before = usage.ru_utime + usage.ru_stime
+        spice.run(loopdeck.text(setup, setting), folder / "loop", "loop")
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        loop_cpu = usage.ru_utime + usage.ru_stime - cpu_before
+        lock, power, drift, kick_drift, spur = analyse(setting, setup, folder / "loop",
+                                                        found["kvco_ghz_per_v"])
+    except (spice.SimulationError, measure.MeasurementError) as error:
+        print(f"loop: {error}", file=sys.stderr)
+        return 1
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    record = {"corner": setting.corner, "setup": {k: v for k, v in asdict(setup).items()
+                                                  if k != "behavioural"},
+              "presets": found, "pass": first, "skew_ps": skew * 1e12,
+              "worst_error_ps": lock.worst_error * 1e12, "period_error": lock.period_error,
+              "power_mw": power * 1e3, "vctrl_drift_mv_per_cycle": drift * 1e3,
+              "kick_drift_ps": kick_drift * 1e12, "spur_dbc": spur.dbc,
+              "kick_ps": spur.kick * 1e12,
+              "loop_cpu_s": loop_cpu, "bench_cpu_s": usage.ru_utime + usage.ru_stime,
+              "wall_s": time.time() - began}
+    (folder / "loop.json").write_text(json.dumps(record, indent=1))
+
+    print(f"locked = {int(lock.locked)}")
+    print(f"worst_error_ps = {lock.worst_error * 1e12:.3f}")
+    print(f"power_mw = {power * 1e3:.4f}")
+    if kick_drift <= KICK_DRIFT_LIMIT:
+        print(f"spur_dbc = {spur.dbc:.2f}")
+    else:
+        log(f"spur not given: vctrl still moves {drift * 1e3:.4f} mV a cycle, which would "
+            f"change the kick by {kick_drift * 1e12:.2f} ps over the last {SETTLE_CYCLES} cycles")
+    print(f"loop_cpu_min = {loop_cpu / 60:.2f}")
+    print(f"bench_cpu_min = {record['bench_cpu_s'] / 60:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
