@@ -1,0 +1,73 @@
+.subckt cp up up_b dn dn_b icp3 icp2 icp1 icp0 cp_en ib vctrl vdd vss
+
+* reference input
+Nib ib ib vss vss nmos_rvt nfin=6 l=40n delvtrand={mismatch*agauss(0,0.030/sqrt(6),1)} $ 6 fins long: 0.83 uA a fin, same density as the code units
+
+* code mirror, 4 + code units
+Nc4 pb ib vss vss nmos_rvt nfin=4 l=40n delvtrand={mismatch*agauss(0,0.030/sqrt(4),1)} $ 4 fins: the fixed four units
+Nc3 x3 ib vss vss nmos_rvt nfin=8 l=40n delvtrand={mismatch*agauss(0,0.030/sqrt(8),1)} $ 8 fins: eight units for icp3
+Nc2 x2 ib vss vss nmos_rvt nfin=4 l=40n delvtrand={mismatch*agauss(0,0.030/sqrt(4),1)} $ 4 fins: four units for icp2
+Nc1 x1 ib vss vss nmos_rvt nfin=2 l=40n delvtrand={mismatch*agauss(0,0.030/sqrt(2),1)} $ 2 fins: two units for icp1
+Nc0 x0 ib vss vss nmos_rvt nfin=1 l=40n delvtrand={mismatch*agauss(0,0.030/sqrt(1),1)} $ 1 fin: one unit for icp0
+Ns3 pb icp3 x3 vss nmos_rvt nfin=4 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(4),1)} $ 4 fins: small drop at 6.7 uA
+Ns2 pb icp2 x2 vss nmos_rvt nfin=2 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(2),1)} $ 2 fins: small drop at 3.3 uA
+Ns1 pb icp1 x1 vss nmos_rvt nfin=1 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(1),1)} $ 1 fin: small drop at 1.7 uA
+Ns0 pb icp0 x0 vss nmos_rvt nfin=1 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(1),1)} $ 1 fin: small drop at 0.83 uA
+
+* source and sink references
+Npref pb pb vdd vdd pmos_rvt nfin=8 l=40n delvtrand={mismatch*agauss(0,0.030/sqrt(8),1)} $ 8 fins long: one thirteenth of the up source
+Npm nb pb vdd vdd pmos_rvt nfin=8 l=40n delvtrand={mismatch*agauss(0,0.030/sqrt(8),1)} $ 8 fins long: copy of the reference diode
+Nnref nb nb vss vss nmos_rvt nfin=8 l=40n delvtrand={mismatch*agauss(0,0.030/sqrt(8),1)} $ 8 fins long: sets the down sink at 62/8 of the reference
+
+* up source and down sink
+Nup sp pb vdd vdd pmos_rvt nfin=104 l=40n delvtrand={mismatch*agauss(0,0.030/sqrt(104),1)} $ 104 fins long: 150 uA at code 10 in saturation down to 0.12 V
+Ndn sn nb vss vss nmos_rvt nfin=62 l=40n delvtrand={mismatch*agauss(0,0.030/sqrt(62),1)} $ 62 fins long: short of the up source at every vctrl, the trim makes up the rest
+Ntr sn tg vss vss nmos_rvt nfin=12 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(12),1)} $ 12 fins: up to 100 uA of trim at low vctrl
+
+* trim mirror
+* The amplifier sets the trim through a pmos and a diode, so its output stays near 0.4 V, where its input pair keeps gain at the top of the vctrl range.
+Ntc tg oc vdd vdd pmos_lvt nfin=8 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(8),1)} $ 8 fins lvt: weak inversion with the gate near 0.45 V, so a small swing of the amplifier covers the trim range
+Ntg tg tg vss vss nmos_rvt nfin=1 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(1),1)} $ 1 fin: one twelfth of the trim sink
+Ntoff tg cp_en_b vss vss nmos_rvt nfin=1 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(1),1)} $ 1 fin: overrides the control pmos
+
+* steering pairs
+Nsu1 vctrl up_b sp vdd pmos_slvt nfin=32 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(32),1)} $ 32 fins slvt: 40 mV drop at the top of the range leaves the up source saturated at ss
+Nsu2 dmy up sp vdd pmos_slvt nfin=32 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(32),1)} $ 32 fins slvt: same as the output side
+Nsd1 vctrl dn sn vss nmos_slvt nfin=16 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(16),1)} $ 16 fins slvt: 200 uA with 0.3 V of gate drive at vctrl 0.5 V
+Nsd2 dmy dn_b sn vss nmos_slvt nfin=16 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(16),1)} $ 16 fins slvt: same as the output side
+cdmy dmy vss {0.2p*cfac}
+rdmy dmy vctrl {10meg*rfac}
+
+* dummy hold amplifier
+* The amplifier holds the dummy node at vctrl through the trim sink, so the dummy branch doubles as the replica that matches up and down at the actual vctrl.
+Noa1 oa vctrl ot vss nmos_slvt nfin=2 l=40n delvtrand={mismatch*agauss(0,0.030/sqrt(2),1)} $ 2 fins slvt long: works down to vctrl 0.19 V with gain
+Noa2 oc dmy ot vss nmos_slvt nfin=2 l=40n delvtrand={mismatch*agauss(0,0.030/sqrt(2),1)} $ 2 fins slvt long: works down to vctrl 0.19 V with gain
+Nol1 oa oa vdd vdd pmos_slvt nfin=1 l=40n delvtrand={mismatch*agauss(0,0.030/sqrt(1),1)} $ 1 fin slvt long: balances near the 0.45 V the control pmos needs
+Nol2 oc oa vdd vdd pmos_slvt nfin=1 l=40n delvtrand={mismatch*agauss(0,0.030/sqrt(1),1)} $ 1 fin slvt long: same as its diode
+rtail ot oy {75k*rfac}
+Nots oy cp_en vss vss nmos_rvt nfin=2 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(2),1)} $ 2 fins: freezes the trim while disabled
+ctrim oc vdd {5p*cfac}
+
+* enable
+Nenp cp_en_b cp_en vdd vdd pmos_rvt nfin=1 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(1),1)} $ 1 fin: static control
+Nenn cp_en_b cp_en vss vss nmos_rvt nfin=1 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(1),1)} $ 1 fin: static control
+Npoff pb cp_en vdd vdd pmos_rvt nfin=2 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(2),1)} $ 2 fins: overrides the code mirror
+Nnoff nb cp_en_b vss vss nmos_rvt nfin=2 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(2),1)} $ 2 fins: empties the sink reference
+
+* wire loads
+cw_pb pb vss {0.15f*wire}
+cw_nb nb vss {0.15f*wire}
+cw_x3 x3 vss {0.15f*wire}
+cw_x2 x2 vss {0.15f*wire}
+cw_x1 x1 vss {0.15f*wire}
+cw_x0 x0 vss {0.15f*wire}
+cw_sp sp vss {0.15f*wire}
+cw_sn sn vss {0.15f*wire}
+cw_oc oc vss {0.15f*wire}
+cw_tg tg vss {0.15f*wire}
+cw_dmy dmy vss {0.15f*wire}
+cw_oa oa vss {0.15f*wire}
+cw_ot ot vss {0.15f*wire}
+cw_oy oy vss {0.15f*wire}
+cw_cp_en_b cp_en_b vss {0.15f*wire}
+.ends cp

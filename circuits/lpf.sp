@@ -1,0 +1,27 @@
+.subckt lpf vctrl vhold hold acq vdd vss
+
+* loop filter
+rser vctrl mid {4k*rfac}
+racq mid bot {8k*rfac}
+cone bot vss {1.5p*cfac}
+ctwo vctrl vss {0.2p*cfac}
+
+* acquisition resistor bypass
+Nacqp acq_b acq vdd vdd pmos_rvt nfin=1 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(1),1)} $ 1 fin: static control
+Nacqn acq_b acq vss vss nmos_rvt nfin=1 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(1),1)} $ 1 fin: static control
+Nbyn mid acq_b bot vss nmos_slvt nfin=96 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(96),1)} $ 96 fins slvt: under 100 ohm in parallel with the pmos at every corner
+Nbyp mid acq bot vdd pmos_slvt nfin=96 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(96),1)} $ 96 fins slvt: covers the top of the vctrl range
+
+* hold switch
+* rvt devices keep the leakage into vctrl low while hold is low, because the pump must cancel it and it shows as phase offset.
+Nholdp hold_b hold vdd vdd pmos_rvt nfin=1 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(1),1)} $ 1 fin: static control
+Nholdn hold_b hold vss vss nmos_rvt nfin=1 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(1),1)} $ 1 fin: static control
+Nhn vctrl hold vhold vss nmos_rvt nfin=16 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(16),1)} $ 16 fins: small next to the ladder impedance
+Nhp vctrl hold_b vhold vdd pmos_rvt nfin=16 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(16),1)} $ 16 fins: small next to the ladder impedance
+
+* wire loads
+cw_mid mid vss {0.15f*wire}
+cw_bot bot vss {0.15f*wire}
+cw_acq_b acq_b vss {0.15f*wire}
+cw_hold_b hold_b vss {0.15f*wire}
+.ends lpf

@@ -1,0 +1,101 @@
+Charge pump
+===========
+
+Design
+------
+
+The charge pump is a current-steering pump. An up source and a down sink run all the time, and each steering pair
+sends its current either to vctrl or to a dummy node that is held at vctrl. The pump therefore never switches a
+current on or off, and the source nodes stay put when up and dn change.
+
+The bias current ib (5 μA from the bias block) enters a diode of 6 fins. A code mirror of 4 + code unit fins, the
+code bits switched in series, gives 0.83 μA per unit into the pmos reference diode, so the pump current follows
+I_cp = (4 + code) × I_unit. The up source is 13 times the reference diode. A copy of the reference feeds the nmos
+reference, and the main down sink is 7.75 times that, which leaves it short of the up current at every vctrl and
+corner. A trim sink in parallel makes up the difference.
+
+The trim is set by a small amplifier that compares the dummy node with vctrl. The up source and the down sink both
+flow into the dummy node whenever up and dn are low, so the dummy settles where the two currents are equal. The
+amplifier moves the trim until that point is vctrl itself, which matches up and down at the actual control voltage
+over the whole range, with no separate replica. The amplifier drives the trim through a pmos and a diode so that
+its output sits near 0.45 V, where its slvt input pair keeps gain at the top of the vctrl range. The dummy node
+carries 0.2 pF, and 5 pF on the amplifier output makes its pole dominant.
+
+Note that the amplifier balances the average current into the dummy node. A phase error that lasts makes one
+steering pair send its current to vctrl for longer than the other, and the trim then shifts by about that share of
+the reference period (1 % for 40 ps). In lock the error is a few picoseconds and the shift is negligible.
+
+The steering switches are slvt devices, 32 fins in the up pair and 16 in the down pair. The up pair is wider so
+that its drop at the top of the vctrl range leaves the up source saturated at ss. These gates load up, up_b, dn and
+dn_b, and the pump current follows the crossing of each complementary pair, so any skew between up and up_b, or
+between dn and dn_b, shows directly as static phase offset.
+
+When cp_en is low, the pmos reference is pulled to vdd, the nmos reference to vss and the trim diode to vss, so
+both currents stop and vctrl is left alone. The amplifier tail is opened at the same time, which keeps the trim
+setting on its capacitor until the pump is enabled again.
+
+The block has 32 devices.
+
+Ports
+-----
+
+=====================  =========  ===================================================================
+Port                   Direction  Function
+=====================  =========  ===================================================================
+up, up_b               in         steer the up current to vctrl while up is high (pmos pair)
+dn, dn_b               in         steer the down current from vctrl while dn is high (nmos pair)
+icp3, icp2, icp1, icp0 in         current code, I_cp = (4 + code) × I_unit
+cp_en                  in         low stops both currents and leaves vctrl alone
+ib                     in         bias current (5 μA at tt) sourced into a diode to vss
+vctrl                  inout      control voltage
+vdd, vss               supply     0.7 V supply and ground
+=====================  =========  ===================================================================
+
+Verification
+------------
+
+The testbench holds two pumps. Pump a is driven by sources with 15 ps edges through 200 Ω and holds vctrl with
+100 pF, and pump b is driven by the real pfd at zero phase error with the same 100 pF load. A 5 μA source stands
+in for the bias block in both, so the pump is measured on its own. The bias block drives the pump in the bias
+testbench.
+
+The up current is the slope of the charge into vctrl between up pulses of 0.5 ns and 1.5 ns. The difference of
+up and down is the slope between overlaps of both, so the switching charge cancels. mismatch_pct is the largest
+difference over vctrl = 2/7, 19/56, 1/2 and 5/7 of vdd at code 10, as a share of the up current, and
+mismatch_all_codes_pct adds codes 0 and 15 at 2/7, 1/2 and 5/7 of vdd. The static phase offset is the charge per
+reference period at zero phase error divided by the code 10 current, and its sign is that of the lead of the
+reference over the divider needed for zero net charge. static_phase_offset_sources_ps is the same figure with
+40 ps overlaps from sources in place of the pfd, which shows the pump's own share.
+
+The testbench sends the operating point straight to gmin stepping (noopiter) and sets rshunt to 1 TΩ, because plain
+iteration reports a singular matrix at some vctrl steps before it recovers. A deck that holds the pump may need the
+same options.
+
+Results
+-------
+
+Schematic, wire 1, run with ``python3 -m dectile.deck benches/cp.sp --corner C``.
+
+==============================  ==========  ==========  ==========
+Figure                          tt          ss          ff
+==============================  ==========  ==========  ==========
+icp_code0_ua                    42.9        43.6        42.8
+icp_code10_ua                   145.2       141.7       147.4
+icp_code15_ua                   193.9       184.7       198.5
+icp_span                        4.52        4.24        4.64
+mismatch_pct (code 10)          0.21        1.49        0.24
+mismatch_all_codes_pct          0.35        4.56        0.30
+reset_overlap_ps (pfd)          41.3        49.9        32.9
+static_phase_offset_ps (pfd)    -2.32       -4.54       -2.80
+static_phase_offset_sources_ps  -0.51       -0.75       -0.03
+==============================  ==========  ==========  ==========
+
+The currents are taken at vctrl = vdd/2 with an ideal 5 μA for ib. The bias testbench gives the pump's current
+with the real bias block, where ib follows C_s and vdd.
+
+The mismatch meets 2 % at code 10 at every corner. At ss the worst case over codes is 4.6 % at code 15 with vctrl
+at the low limit, where the trim sink runs out of headroom (the sink node is near 0.1 V), and 2.2 % at code 15 at
+the high limit. The pump's own offset with 40 ps overlaps from sources is under 1 ps at every corner. With the pfd
+the offset is 2.3 to 4.5 ps, because the pfd's complementary outputs reach the steering pairs with unequal skew.
+The 1 ps target is therefore missed with the present pfd, and the remedy lies in matching the skews of its output
+stage.
