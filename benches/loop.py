@@ -28,6 +28,7 @@ xvco vctrl ib_vco b4 b3 b2 b1 b0 ra tap vdd 0 vco
 xbias refck vdd 0 0 ib_vco ib_cp vhold vdd 0 bias
 xtrim tap 0 0 0 0 0 0 dclk vdd 0 trim
 xout tap clkout vdd 0 outbuf
+xswitch 0 ra 0 vdd vdd 0 raswitch
 cclk clkout 0 20f
 cdclk dclk 0 0.5f
 nload ib_cp ib_cp 0 0 nmos_rvt nfin=4 l=40n
@@ -49,6 +50,29 @@ echo "f_ghz = $&f_ghz"
 .endc
 """
 
+STATE_DECK = """* charge pump, filter and bias at rest
+xcp up up_b dn dn_b {icp} vdd ib_cp vctrl vdd 0 cp
+xlpf vctrl vhold 0 0 vdd 0 lpf
+xbias refck vdd vdd 0 ib_vco ib_cp vhold vdd 0 bias
+nload ib_vco ib_vco 0 0 nmos_rvt nfin=8 l=40n
+vsupply vdd 0 {{vdd}}
+vup up 0 0
+vdn dn 0 0
+vupb up_b 0 {{vdd}}
+vdnb dn_b 0 {{vdd}}
+vref refsrc 0 pulse({{vdd}} 0 1n 15p 15p 1.985n 4n)
+rref refsrc refck 200
+vctl vctl_src 0 {vctrl}
+rctl vctl_src vctrl 1k
+.options method=trap
+.tran 1p {stop} 0 5p
+.control
+set filetype=ascii
+run
+write state.raw
+.endc
+"""
+
 TRIM_DECK = """* trim delay at every code
 xtrim tap t5 t4 t3 t2 t1 t0 dclk vdd 0 trim
 xdiv dclk vdd 0 0 0 0 vdd div vdd 0 divider
@@ -59,7 +83,7 @@ nbufp tap tapin vdd vdd pmos_rvt nfin=3 l=20n
 nbufn tap tapin 0 0 nmos_rvt nfin=3 l=20n
 {codes}
 .options method=trap
-.tran 0.5p {stop} 0 1p
+.tran 0.5p {stop} 0 1p uic
 .control
 run
 wrdata trim.dat v(tap) v(dclk)
@@ -133,12 +157,8 @@ def trim_table(setting, folder):
     return table
 
 
-def preset_vctrl(setting, band, folder):
+def preset_vctrl(points, frequencies, band):
     """Control voltage for the target in the chosen band, and the gain there."""
-    levels = vhold_levels(setting.vdd)
-    points = [levels["search"], levels["middle"], levels["high"]]
-    frequencies = [ring_frequency(setting, band, v, Path(folder) / f"v{index}")
-                   for index, v in enumerate(points)]
     target = F_OUT / 1e9
     for (v0, f0), (v1, f1) in zip(zip(points, frequencies), zip(points[1:], frequencies[1:])):
         if f0 <= target <= f1:
@@ -157,11 +177,17 @@ def first_pass(setting, setup, folder):
     spice.run(deck, folder, "pass")
     data = spice.read_wrdata(Path(folder) / "pass.dat", [s for s in loopdeck.SAVED])
     half = setting.vdd / 2
-    div = measure.crossings(data["time"], data["v(xdut.div)"], half, "rise")
-    ref_in = measure.crossings(data["time"], data["v(refin)"], half, "rise")
-    ref_pfd = measure.crossings(data["time"], data["v(xdut.ref_pfd)"], half, "rise")
-    ref_ra = measure.crossings(data["time"], data["v(xdut.ref_ra)"], half, "rise")
-    ra = measure.crossings(data["time"], data["v(xdut.ra)"], half, "rise")
+
+    # edges of the power-up transient from the preset state are left out
+    def edges(name):
+        times = measure.crossings(data["time"], data[name], half, "rise")
+        return times[times > setup.release + 0.2e-9]
+
+    div = edges("v(xdut.div)")
+    ref_in = edges("v(refin)")
+    ref_pfd = edges("v(xdut.ref_pfd)")
+    ref_ra = edges("v(xdut.ref_ra)")
+    ra = edges("v(xdut.ra)")
     if len(div) < 1 or len(ref_in) < 1 or len(ref_pfd) < 1 or len(ra) < 8:
         raise spice.SimulationError(f"{folder}: the first pass shows no divider or reference edge")
     first_div = div[0]
@@ -176,20 +202,51 @@ def first_pass(setting, setup, folder):
     }
 
 
+def rest_state(setting, vctrl, folder, cycles=100):
+    """Node voltages of the charge pump, filter and bias after the switched capacitor settles."""
+    icp = " ".join("vdd" if ICP_CODE >> bit & 1 else "0" for bit in reversed(range(4)))
+    body = STATE_DECK.format(icp=icp, vctrl=f"{vctrl:.5f}", stop=f"{cycles * loopdeck.T_REF:.4e}")
+    result = spice.run(spice.deck_text("rest state", setting, body), folder, "state")
+    voltages = spice.final_voltages(Path(result.folder) / "state.raw")
+    keep = ("xbias.", "xcp.", "xlpf.")
+    state = {node: value for node, value in voltages.items()
+             if node.startswith(keep) or node in ("ib_cp", "ib_vco", "vhold")}
+    if not any(node.startswith("xbias.") for node in state):
+        raise spice.SimulationError(f"{folder}: the rest state holds no bias node")
+    return state
+
+
 def worker(task, *args):
     return task(*args)
 
 
 def presets(setting, folder, workers):
-    """Band, control voltage and trim code from block benches of this run."""
+    """Band, control voltage, trim delays and rest state from block benches of this run."""
+    levels = vhold_levels(setting.vdd)
+    points = [levels["search"], levels["middle"], levels["high"]]
     with ProcessPoolExecutor(max_workers=workers) as pool:
         search = pool.submit(worker, band_search, setting, folder / "search")
         trim = pool.submit(worker, trim_table, setting, folder / "trim")
         band, trials = search.result()
-        vctrl, gain, curve = preset_vctrl(setting, band, folder / "preset")
+        curve = [pool.submit(worker, ring_frequency, setting, band, v, folder / f"preset{index}")
+                 for index, v in enumerate(points)]
+        state = pool.submit(worker, rest_state, setting, levels["middle"], folder / "state")
+        frequencies = [job.result() for job in curve]
+        vctrl, gain, curve = preset_vctrl(points, frequencies, band)
         delays = trim.result()
+        state = state.result()
     return {"band": band, "search": trials, "vctrl": vctrl, "kvco_ghz_per_v": gain,
-            "curve": curve, "trim_delays": delays}
+            "curve": curve, "trim_delays": delays, "state": state,
+            "state_vctrl": levels["middle"]}
+
+
+def follow(state, rest_vctrl, vctrl):
+    """The rest state with the filter's capacitor nodes moved to the preset control voltage."""
+    moved = dict(state)
+    for node, value in state.items():
+        if node.startswith("xlpf.") and abs(value - rest_vctrl) < 5e-3:
+            moved[node] = vctrl
+    return moved
 
 
 def choose_trim(delays, skew_mid):
@@ -206,7 +263,7 @@ def analyse(setting, setup, folder, gain):
     div = measure.crossings(time_, data["v(xdut.div)"], half, "rise")
     out = measure.crossings(time_, data["v(clkout)"], half, "rise")
     lock = measure.locked(ref, div, out, loopdeck.T_REF, RATIO)
-    stop = setup.end_time()
+    stop = min(setup.end_time(), float(time_[-1]))
     start = stop - SETTLE_CYCLES * loopdeck.T_REF
     power = measure.average_power(time_, data["i(vsupply)"], setting.vdd, start, stop,
                                   convention="ngspice")
@@ -238,13 +295,16 @@ def main(argv=None):
         log(f"band {found['band']}, vctrl {found['vctrl']:.4f} V, "
             f"K_vco {found['kvco_ghz_per_v']:.3f} GHz/V")
 
+        state = found.pop("state")
         setup = loopdeck.LoopSetup(band=found["band"], trim=TRIM_MID, icp=ICP_CODE,
-                                   vctrl=found["vctrl"], ratio=RATIO, cycles=args.cycles)
+                                   vctrl=found["vctrl"], ratio=RATIO, cycles=args.cycles,
+                                   state=follow(state, found["state_vctrl"], found["vctrl"]))
         first = first_pass(setting, setup, folder / "pass_mid")
         skew_mid = first["ra_to_div"] - first["ref_ra_to_ref_pfd"]
         trim = choose_trim(found["trim_delays"], skew_mid)
         vctrl = setup.vctrl + (F_OUT / 1e9 - first["ring_ghz"]) / found["kvco_ghz_per_v"]
-        setup = replace(setup, trim=trim, vctrl=vctrl)
+        setup = replace(setup, trim=trim, vctrl=vctrl,
+                        state=follow(state, found["state_vctrl"], vctrl))
         log(f"skew at mid code {skew_mid * 1e12:.1f} ps, trim code {trim}, "
             f"ring {first['ring_ghz']:.4f} GHz, vctrl now {vctrl:.4f} V")
 
@@ -268,7 +328,7 @@ def main(argv=None):
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     record = {"corner": setting.corner, "setup": {k: v for k, v in asdict(setup).items()
-                                                  if k != "behavioural"},
+                                                  if k not in ("behavioural", "state")},
               "presets": found, "pass": first, "skew_ps": skew * 1e12,
               "worst_error_ps": lock.worst_error * 1e12, "period_error": lock.period_error,
               "power_mw": power * 1e3, "vctrl_drift_mv_per_cycle": drift * 1e3,

@@ -26,9 +26,13 @@ def main(argv=None):
     record = json.loads((run / "loop.json").read_text())
     data = spice.read_wrdata(run / "loop" / "loop.dat", list(loopdeck.SAVED))
     vdd = spice.corners()[record["corner"]]["vdd"]
-    ref = measure.crossings(data["time"], data["v(xdut.ref_pfd)"], vdd / 2, "rise")
-    div = measure.crossings(data["time"], data["v(xdut.div)"], vdd / 2, "rise")
-    out = measure.crossings(data["time"], data["v(clkout)"], vdd / 2, "rise")
+    start = record["setup"]["first_ref"] - loopdeck.T_REF / 2
+
+    def edges(name):
+        times = measure.crossings(data["time"], data[name], vdd / 2, "rise")
+        return times[times > start]
+
+    ref, div, out = edges("v(xdut.ref_pfd)"), edges("v(xdut.div)"), edges("v(clkout)")
     errors = measure.locked(ref, div, out, loopdeck.T_REF, 16, cycles=len(ref)).errors
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)

@@ -39,8 +39,7 @@ class LoopSetup:
     tmax: float = 1e-12
     stop: float | None = None
     behavioural: set = field(default_factory=set)
-    ring_start: str = "xdut.ra"
-    extra_ic: dict = field(default_factory=dict)
+    state: dict = field(default_factory=dict)
 
     def end_time(self):
         return self.stop if self.stop is not None else self.first_ref + self.cycles * T_REF
@@ -130,11 +129,20 @@ def deck(setup, setting, wrdata="loop.dat", saved=SAVED):
     lines += ["", "* loads", f"cclk clkout 0 {CLOCK_LOAD}",
               f"csign sign 0 {STATUS_LOAD}", f"cwin win 0 {STATUS_LOAD}", ""]
 
-    conditions = {"xdut.vctrl": setup.vctrl, setup.ring_start: 0.0}
-    conditions.update(setup.extra_ic)
-    lines.append(".ic " + " ".join(f"v({node})={value:.6g}" for node, value in conditions.items()))
+    # The loop starts from preset state rather than an operating point: the dynamic divider
+    # has no unique DC solution, and the bias's switched capacitor needs some 100 ns to settle.
+    # Under uic a capacitor starts at the difference of its nodes' initial values, so the
+    # supply and every source node are set as well as the preset state.
+    conditions = {"vdd": vdd, "refsrc": vdd, "refin": vdd, "div_rst_src": vdd, "div_rst": vdd}
+    for name, level in levels.items():
+        conditions[f"{name}_src"] = conditions[name] = vdd if level else 0.0
+    conditions.update({f"xdut.{node}": value for node, value in setup.state.items()})
+    conditions["xdut.vctrl"] = setup.vctrl
+    for chunk in range(0, len(conditions), 8):
+        items = list(conditions.items())[chunk:chunk + 8]
+        lines.append(".ic " + " ".join(f"v({node})={value:.6g}" for node, value in items))
     lines += [".options method=trap",
-              f".tran {setup.tmax / 2:.3e} {setup.end_time():.6e} 0 {setup.tmax:.3e}",
+              f".tran {setup.tmax / 2:.3e} {setup.end_time():.6e} 0 {setup.tmax:.3e} uic",
               ".save " + " ".join(saved),
               ".control", "run",
               f"wrdata {wrdata} " + " ".join(saved),

@@ -133,7 +133,8 @@ def run(deck, folder, name="run"):
                              capture_output=True, text=True)
     log = process.stdout + process.stderr
     (folder / f"{name}.log").write_text(log)
-    problems = [line for line in log.splitlines() if FATAL.search(line)]
+    problems = [line for line in log.splitlines()
+                if FATAL.search(line) and not line.lstrip().lower().startswith("warning")]
     if process.returncode != 0 or problems:
         detail = "; ".join(problems[:3]) or f"exit code {process.returncode}"
         raise SimulationError(f"{deck_path}: {detail}")
@@ -155,6 +156,30 @@ def deck_text(title, setting_, body):
     return f"{title}\n{setting_.header}\n{setting_.netlist}\n{body}\n.end\n"
 
 
+def final_voltages(path):
+    """Node voltages at the last point of an ascii raw file, by node name."""
+    lines = Path(path).read_text().splitlines()
+    try:
+        count = int(next(l for l in lines if l.startswith("No. Variables:")).split(":")[1])
+        points = int(next(l for l in lines if l.startswith("No. Points:")).split(":")[1])
+        names_at = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError) as error:
+        raise SimulationError(f"{path} is not an ascii raw file") from error
+    names = [lines[names_at + k].split()[1] for k in range(count)]
+    kinds = [lines[names_at + k].split()[2] for k in range(count)]
+    block = " ".join(lines[values_at:]).split()
+    if len(block) != points * (count + 1):
+        raise SimulationError(f"{path}: {len(block)} values for {points} points of {count}")
+    last = block[-(count + 1):]
+    values = {}
+    for name, kind, text in zip(names, kinds, last[1:]):
+        match = re.fullmatch(r"v\((.+)\)", name)
+        if kind == "voltage":
+            values[match.group(1) if match else name] = float(text)
+    return values
+
+
 def read_wrdata(path, columns):
     """Columns of an ngspice wrdata file (x1 y1 x2 y2 ...) as named arrays."""
     import numpy
@@ -162,7 +187,13 @@ def read_wrdata(path, columns):
     data = numpy.loadtxt(path, ndmin=2)
     if data.shape[1] != 2 * len(columns):
         raise SimulationError(f"{path}: {data.shape[1]} columns, expected {2 * len(columns)}")
-    values = {"time": data[:, 0]}
+    # wrdata prints time to 11 digits, so the tiny steps at a breakpoint can print as one
+    # time repeated. The last sample of each repeated time is kept.
+    time = data[:, 0]
+    if numpy.any(numpy.diff(time) < 0):
+        raise SimulationError(f"{path}: time runs backwards")
+    distinct = numpy.r_[numpy.diff(time) > 0, True]
+    values = {"time": time[distinct]}
     for index, column in enumerate(columns):
-        values[column] = data[:, 2 * index + 1]
+        values[column] = data[distinct, 2 * index + 1]
     return values
