@@ -202,7 +202,7 @@ def first_pass(setting, setup, folder):
     }
 
 
-def rest_state(setting, vctrl, folder, cycles=100):
+def rest_state(setting, vctrl, folder, cycles=300):
     """Node voltages of the charge pump, filter and bias after the switched capacitor settles."""
     icp = " ".join("vdd" if ICP_CODE >> bit & 1 else "0" for bit in reversed(range(4)))
     body = STATE_DECK.format(icp=icp, vctrl=f"{vctrl:.5f}", stop=f"{cycles * loopdeck.T_REF:.4e}")
@@ -280,6 +280,7 @@ def main(argv=None):
     parser.add_argument("--workers", type=int, default=4)
     parser.add_argument("--cycles", type=int, default=40)
     parser.add_argument("--out", help="run folder")
+    parser.add_argument("--table", action="store_true", help="also print the results as a table")
     args = parser.parse_args(argv)
 
     corner = args.corner or (None if os.environ.get("SIGNOFF_HEADER") else "tt")
@@ -308,7 +309,13 @@ def main(argv=None):
         log(f"skew at mid code {skew_mid * 1e12:.1f} ps, trim code {trim}, "
             f"ring {first['ring_ghz']:.4f} GHz, vctrl now {vctrl:.4f} V")
 
-        first = first_pass(setting, setup, folder / "pass")
+        # the charge pump's balance amplifier settles slowly, so its rest state is taken again
+        # at the corrected vctrl while the second pass places the reference
+        with ProcessPoolExecutor(max_workers=2) as pool:
+            rest = pool.submit(worker, rest_state, setting, vctrl, folder / "state")
+            second = pool.submit(worker, first_pass, setting, setup, folder / "pass")
+            first = second.result()
+            setup = replace(setup, state=rest.result())
         skew = first["ra_to_div"] - first["ref_ra_to_ref_pfd"]
         first_ref = first["first_div"] - first["refin_to_ref_pfd"] - PHASE_ERROR
         setup = replace(setup, first_ref=first_ref)
@@ -330,6 +337,7 @@ def main(argv=None):
     record = {"corner": setting.corner, "setup": {k: v for k, v in asdict(setup).items()
                                                   if k not in ("behavioural", "state")},
               "presets": found, "pass": first, "skew_ps": skew * 1e12,
+              "locked": int(lock.locked),
               "worst_error_ps": lock.worst_error * 1e12, "period_error": lock.period_error,
               "power_mw": power * 1e3, "vctrl_drift_mv_per_cycle": drift * 1e3,
               "kick_drift_ps": kick_drift * 1e12, "spur_dbc": spur.dbc,
@@ -348,7 +356,34 @@ def main(argv=None):
             f"change the kick by {kick_drift * 1e12:.2f} ps over the last {SETTLE_CYCLES} cycles")
     print(f"loop_cpu_min = {loop_cpu / 60:.2f}")
     print(f"bench_cpu_min = {record['bench_cpu_s'] / 60:.2f}")
+    if args.table:
+        print_table(record, kick_drift <= KICK_DRIFT_LIMIT, folder)
     return 0
+
+
+def print_table(record, spur_given, folder):
+    found = record["presets"]
+    spur = f"{record['spur_dbc']:.1f}" if spur_given else "not settled"
+    rows = [
+        ("band code", f"{found['band']}"),
+        ("K_vco (GHz/V)", f"{found['kvco_ghz_per_v']:.3f}"),
+        ("trim code", f"{record['setup']['trim']}"),
+        ("skew at the trim code (ps)", f"{record['skew_ps']:.1f}"),
+        ("preset vctrl (V)", f"{record['setup']['vctrl']:.4f}"),
+        ("locked", "yes" if record["locked"] else "no"),
+        ("worst error, last 20 cycles (ps)", f"{record['worst_error_ps']:.2f}"),
+        ("mean period error", f"{record['period_error']:.2e}"),
+        ("power (mW)", f"{record['power_mw']:.3f}"),
+        ("reference spur (dBc)", spur),
+        ("loop run CPU (min)", f"{record['loop_cpu_s'] / 60:.1f}"),
+        ("whole bench CPU (min)", f"{record['bench_cpu_s'] / 60:.1f}"),
+    ]
+    width = max(len(name) for name, _ in rows)
+    print()
+    print(f"closed loop at {record['corner']}, N = {RATIO}, schematic with wire loads as "
+          f"estimated, run folder {folder}")
+    for name, value in rows:
+        print(f"  {name:<{width}}  {value}")
 
 
 if __name__ == "__main__":

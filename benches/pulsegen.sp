@@ -71,9 +71,15 @@ let skew_open = abs(topenb - topen)
 let skew_close = abs(tcloseb - tclose)
 compose skews values $&skew_open $&skew_close
 let pulse_b_skew_ps = vecmax(skews)*1e12
-meas tran trar trig v(ref_ra) val=$&low rise=1 td=8.5n targ v(ref_ra) val=$&high rise=1 td=8.5n
 let ref_ra_delay_ps = tra*1e12
+
+* ref_ra rise at edge 6 with the window shut, and its level 20 ps after the edge at edge 3
+meas tran trar trig v(ref_ra) val=$&low rise=1 td=20.5n targ v(ref_ra) val=$&high rise=1 td=20.5n
 let ref_ra_rise_ps = trar*1e12
+meas tran tref when v(ref_ra)=$&mid rise=1 td=8.5n
+let tsample = tref + 20p
+meas tran held find v(ref_ra) at=$&tsample
+let ref_ra_held_mv = held*1e3
 
 * window of the pulse cut by ra_en at edge 8
 meas tran copen trig v(ref_ra) val=$&mid rise=1 td=28.5n targ v(pulse) val=$&mid rise=1 td=28.5n
@@ -103,6 +109,7 @@ echo "pulse_lag_ps = $&pulse_lag_ps"
 echo "pulse_b_skew_ps = $&pulse_b_skew_ps"
 echo "ref_ra_delay_ps = $&ref_ra_delay_ps"
 echo "ref_ra_rise_ps = $&ref_ra_rise_ps"
+echo "ref_ra_held_mv = $&ref_ra_held_mv"
 echo "cut_width_ps = $&cut_width_ps"
 echo "pulses_counted = $&pulses_counted"
 echo "pulses_expected = $&pulses_expected"

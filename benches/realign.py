@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
 """Realignment bench: shift of the ring's ra edge after one pulse, for reference edges placed
-20 ps after and before it, near 4 GHz and near 2 GHz."""
+5 to 20 ps after and before it, near 4 GHz and near 2 GHz."""
 
 import argparse
 import os
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -16,7 +17,8 @@ from dectile import deck, spice  # noqa: E402
 
 DECK = Path(__file__).resolve().with_suffix(".sp")
 TARGETS = {"4ghz": 4.0, "2ghz": 2.0}
-ERRORS = {"plus20": 20e-12, "minus20": -20e-12, "zero": 0.0}
+ERRORS = {"plus20": 20e-12, "plus10": 10e-12, "plus5": 5e-12, "zero": 0.0,
+          "minus5": -5e-12, "minus10": -10e-12, "minus20": -20e-12}
 REFDELAY = 2.6e-9
 SEARCH_STOP = 3.2e-9
 SETTLE = 1.2e-9
@@ -25,6 +27,7 @@ PLACE_TOLERANCE = 0.5e-12
 QUIET_BEFORE = 0.05e-12
 WINDOW = 0.3e-9
 VCTRL = {"mid": 0.5, "low": 2 / 7, "high": 5 / 7}
+MAX_WORKERS = 4
 
 
 class BenchError(RuntimeError):
@@ -50,12 +53,51 @@ def rising(time, value, level):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
+def falling(time, value, level):
+    return rising(time, -numpy.asarray(value), -level)
+
+
+def window_edges(time, pulse, reference, level):
+    """Opening and closing of the pulse that holds the reference edge, relative to that edge."""
+    time, pulse = numpy.asarray(time, dtype=float), numpy.asarray(pulse, dtype=float)
+    if time.size < 2 or time.shape != pulse.shape or not numpy.all(numpy.isfinite(pulse)):
+        raise BenchError("pulse waveform is empty or garbled")
+    opens = rising(time, pulse, level)
+    closes = falling(time, pulse, level)
+    before, after = opens[opens <= reference], closes[closes > reference]
+    if not before.size or not after.size or (closes[closes <= reference] > before[-1]).any():
+        raise BenchError(f"no pulse holds the reference edge at {reference * 1e9:.4f} ns")
+    return before[-1] - reference, after[0] - reference
+
+
+def slopes(shifts, errors):
+    """beta over +20 and -20, and the shift less the kick over the error at +10 (early) and -10 (late)."""
+    for name in ("plus20", "plus10", "zero", "minus10", "minus20"):
+        if name not in shifts or name not in errors:
+            raise BenchError(f"no shift measured for {name}")
+        if not (numpy.isfinite(shifts[name]) and numpy.isfinite(errors[name])):
+            raise BenchError(f"shift or error for {name} is not a number")
+    for name in ("plus20", "plus10"):
+        if errors[name] <= 0:
+            raise BenchError(f"{name}: error of {errors[name] * 1e12:.2f} ps has the wrong sign")
+    for name in ("minus20", "minus10"):
+        if errors[name] >= 0:
+            raise BenchError(f"{name}: error of {errors[name] * 1e12:.2f} ps has the wrong sign")
+    kick = shifts["zero"]
+    return {"beta": (shifts["plus20"] - shifts["minus20"]) / (errors["plus20"] - errors["minus20"]),
+            "beta_early": (shifts["plus10"] - kick) / errors["plus10"],
+            "beta_late": (shifts["minus10"] - kick) / errors["minus10"]}
+
+
 class Bench:
-    def __init__(self, setting, root):
+    def __init__(self, setting, root, workers=1):
         self.setting = setting
         self.root = Path(root)
         self.title, self.body, self.param_line = deck_body()
         self.found = {}
+        self.pulses = {}
+        self.workers = max(1, min(workers, MAX_WORKERS))
+        self.slots = threading.Semaphore(self.workers)
 
     def simulate(self, name, band, vctrl, refdelay, raen, stop):
         values = {f"b{k}": (band >> k) & 1 for k in range(5)}
@@ -64,10 +106,12 @@ class Bench:
         body[self.param_line] = ".param " + " ".join(f"{k}={v}" for k, v in values.items())
         text = spice.deck_text(self.title, self.setting, "\n".join(body))
         folder = self.root / name
-        spice.run(text, folder, "realign")
+        with self.slots:
+            spice.run(text, folder, "realign")
         data = spice.read_wrdata(folder / "realign.txt", ["ra", "ref_ra", "pulse"])
         half = self.setting.vdd / 2
         window = (data["time"] > refdelay) & (data["time"] < refdelay + WINDOW)
+        self.pulses[name] = (data["time"][window], data["pulse"][window])
         return (rising(data["time"], data["ra"], half), rising(data["time"], data["ref_ra"], half),
                 float(data["pulse"][window].max()))
 
@@ -99,7 +143,7 @@ class Bench:
         raise BenchError(f"no band and vctrl near {target} GHz")
 
 
-def measure(bench, target, tag, workers):
+def measure(bench, target, tag):
     band, vctrl, found = bench.operating_point(target, tag)
     period = 1e-9 / found
     stop = REFDELAY + 0.4e-9 + (max(LATER_EDGES) + 2) * period
@@ -107,17 +151,20 @@ def measure(bench, target, tag, workers):
     reference = ref[ref > REFDELAY - 0.1e-9][0]
     nearest = ring[numpy.argmin(abs(ring - reference))]
 
-    def pair(name, error):
+    def run(item):
+        name, error, raen = item
         delay = REFDELAY + (nearest + error - reference)
-        runs = [bench.simulate(f"{tag}_{name}_{'on' if raen else 'off'}", band, vctrl, delay, raen, stop)
-                for raen in (0, 1)]
-        return delay, runs
+        return bench.simulate(f"{tag}_{name}_{'on' if raen else 'off'}", band, vctrl, delay, raen, stop)
 
-    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
-        results = dict(zip(ERRORS, pool.map(lambda item: pair(*item), ERRORS.items())))
+    jobs = [(name, error, raen) for name, error in ERRORS.items() for raen in (0, 1)]
+    with ThreadPoolExecutor(max_workers=bench.workers) as pool:
+        runs = dict(zip(jobs, pool.map(run, jobs)))
 
     shifts, errors = {}, {}
-    for name, (delay, ((ring_off, ref_off, peak_off), (ring_on, ref_on, peak_on))) in results.items():
+    for name, error in ERRORS.items():
+        delay = REFDELAY + (nearest + error - reference)
+        ring_off, ref_off, peak_off = runs[(name, error, 0)]
+        ring_on, ref_on, peak_on = runs[(name, error, 1)]
         edge = ref_off[ref_off > delay - 0.1e-9][0]
         k = int(numpy.argmin(abs(ring_off - edge)))
         errors[name] = edge - ring_off[k]
@@ -136,15 +183,24 @@ def measure(bench, target, tag, workers):
             raise BenchError(f"{tag} {name}: later edges disagree ({numpy.ptp(later) * 1e12:.2f} ps)")
         shifts[name] = later.mean()
 
-    beta = (shifts["plus20"] - shifts["minus20"]) / (errors["plus20"] - errors["minus20"])
-    return {"band": band, "vctrl": vctrl, "ghz": found, "beta": beta, "shifts": shifts}
+    time, pulse = bench.pulses[f"{tag}_zero_on"]
+    _, ref_zero, _ = runs[("zero", ERRORS["zero"], 1)]
+    edge = ref_zero[ref_zero > REFDELAY + (nearest - reference) - 0.1e-9][0]
+    opening, closing = window_edges(time, pulse, edge, bench.setting.vdd / 2)
+    result = {"band": band, "vctrl": vctrl, "ghz": found, "shifts": shifts,
+              "window": (opening, closing)}
+    result.update(slopes(shifts, errors))
+    return result
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--corner", help="run standalone at this corner (default: signoff's corner, else tt)")
-    parser.add_argument("--workers", type=int, default=1, help="ngspice processes at once")
+    parser.add_argument("--workers", type=int, default=MAX_WORKERS,
+                        help=f"ngspice processes at once, at most {MAX_WORKERS}")
     args = parser.parse_args(argv)
+    if not 1 <= args.workers <= MAX_WORKERS:
+        parser.error(f"--workers must be 1 to {MAX_WORKERS}")
 
     try:
         setting = spice.setting(args.corner, deck.cells_of(DECK))
@@ -155,19 +211,26 @@ def main(argv=None):
         root = Path(os.environ["SIGNOFF_DIR"])
     else:
         root = spice.ROOT / "build" / "realign" / setting.corner
-    bench = Bench(setting, root)
+    bench = Bench(setting, root, args.workers)
 
     figures = {}
     try:
-        for tag, target in TARGETS.items():
-            result = measure(bench, target, tag, args.workers)
+        # both targets share the bench's ngspice slots, so their serial band searches overlap
+        with ThreadPoolExecutor(max_workers=len(TARGETS)) as pool:
+            results = list(pool.map(lambda item: measure(bench, item[1], item[0]), TARGETS.items()))
+        for tag, result in zip(TARGETS, results):
             suffix = "" if tag == "4ghz" else f"_{tag}"
             figures[f"ring_{tag}"] = result["ghz"]
             figures[f"band_{tag}"] = result["band"]
-            figures[f"shift_ps_for_plus20{suffix}"] = result["shifts"]["plus20"] * 1e12
-            figures[f"shift_ps_for_minus20{suffix}"] = result["shifts"]["minus20"] * 1e12
+            for name in ERRORS:
+                if name != "zero":
+                    figures[f"shift_ps_for_{name}{suffix}"] = result["shifts"][name] * 1e12
             figures[f"kick_ps_at_zero{suffix}"] = result["shifts"]["zero"] * 1e12
             figures[f"beta_{tag}"] = result["beta"]
+            figures[f"beta_early_{tag}"] = result["beta_early"]
+            figures[f"beta_late_{tag}"] = result["beta_late"]
+            figures[f"window_open_ps{suffix}"] = result["window"][0] * 1e12
+            figures[f"window_close_ps{suffix}"] = result["window"][1] * 1e12
             print(f"realign: {tag} at band {result['band']}, vctrl {result['vctrl']:.3f} vdd",
                   file=sys.stderr)
     except (spice.SimulationError, BenchError, OSError, ValueError, IndexError) as error:

@@ -208,7 +208,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        setting = spice.setting(args.corner, ["vco", "bias", "trim", "outbuf"])
+        setting = spice.setting(args.corner, ["vco", "bias", "trim", "outbuf", "raswitch"])
     except spice.SimulationError as error:
         print(f"ring: {error}", file=sys.stderr)
         return 1

@@ -7,7 +7,7 @@ Ngn1 ref_pg_b ref_pg vss vss nmos_slvt nfin=2 l=20n delvtrand={mismatch*agauss(0
 * window opening
 * the opening ramp scales with rfac and cfac, the closing ramp with rfac and gate charge only. the
 * window width is their difference, which spreads far less over the corners than a gate delay.
-Rop ref_pg_b ramp_open {4.3k*rfac}
+Rop ref_pg_b ramp_open {3.0k*rfac}
 Cop ramp_open vss {4f*cfac}
 Nop1 open_p enable_b vdd vdd pmos_slvt nfin=2 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(2),1)} $ 2 fins: stacked pull-up of the nor
 Nop2 open ramp_open open_p vdd pmos_slvt nfin=2 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(2),1)} $ 2 fins: stacked pull-up of the nor
@@ -15,7 +15,7 @@ Non1 open ramp_open vss vss nmos_slvt nfin=1 l=20n delvtrand={mismatch*agauss(0,
 Non2 open enable_b vss vss nmos_slvt nfin=1 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(1),1)} $ 1 fin: holds the window shut
 
 * window closing
-Rcl ref_pg_b ramp_close {30k*rfac}
+Rcl ref_pg_b ramp_close {38k*rfac}
 Ncp1 close_b ramp_close vdd vdd pmos_slvt nfin=16 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(16),1)} $ 16 fins: gate charge sets the closing delay
 Ncn1 close_b ramp_close vss vss nmos_slvt nfin=16 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(16),1)} $ 16 fins: gate charge sets the closing delay
 Ncp2 close close_b vdd vdd pmos_slvt nfin=3 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(3),1)} $ 3 fins: sharp closing edge

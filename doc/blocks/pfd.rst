@@ -123,17 +123,17 @@ first div edge, and their widths must differ by the lead of div over the referen
 =========================== ======= ======= =======
 figure                      tt      ss      ff
 =========================== ======= ======= =======
-fast_lead_ps                -83.0   failed  -91.6
-fast_first_up_ps            35.5    failed  28.6
-fast_first_dn_ps            124.7   failed  126.3
-slow_lead_ps                318.1   333.8   309.5
-slow_first_up_ps            353.6   379.0   336.6
-slow_first_dn_ps            37.7    45.3    30.4
+fast_lead_ps                -59.1   -272.8  -73.1
+fast_first_up_ps            36.0    46.0    29.1
+fast_first_dn_ps            97.9    323.9   106.7
+slow_lead_ps                342.0   103.2   328.0
+slow_first_up_ps            377.5   149.1   355.2
+slow_first_dn_ps            37.6    45.4    30.5
 =========================== ======= ======= =======
 
-At tt and ff no stale up or dn appears. Each first pulse starts 21 to 29 ps after its own
-edge, and the widths differ by the lead within 7 ps. The stretch of a few picoseconds in
-the fast trial comes from div, which has already fallen when the reset ends. At ss the
-fast trial fails because no div edge came within the run after the release, so the
-divider did not count the 4.2 GHz clock through the trim at that corner. The slow trial
-at ss passes.
+No stale up or dn appears at any corner. Each first pulse starts 21 to 36 ps after its own
+edge, and the widths differ by the lead within 6 ps. The leads at ss differ from
+those at tt by about one dclk period, because the trim is slower there and the release falls
+in a different phase of the free-running dclk, so a different edge is the first one counted.
+An earlier divider did not count the 4.2 GHz clock at ss. Each column is one run with the
+present trim and divider, on the schematic with wire loads as estimated.

@@ -54,7 +54,7 @@ Results
 -------
 
 All figures are from the schematic. The ring bench (``python3 benches/ring.py --corner
-CORNER``) simulates the vco with the bias, trim and outbuf cells. vctrl is the bias's
+CORNER``) simulates the vco with the bias, trim and outbuf cells and the open realignment switch. vctrl is the bias's
 vhold at vsel 00 and 11, the trim is at code 32 and the outbuf drives 20 fF. The band code
 is stepped from 0 to 31 in one transient for each wire value and end of the control
 range, and each band's frequency at tap is averaged over at least three whole periods
@@ -66,21 +66,21 @@ step is 2 ps. In a check at tt this put every band within 0.2 % of a run at 1 ps
 ================== ======= ======= ======= ==========
 figure             tt      ss      ff      limit
 ================== ======= ======= ======= ==========
-fmin_ghz           1.474   1.387   1.554   2.0 max
-fmax_ghz           5.331   4.786   5.769   4.0 min
-overlap            0.601   0.580   0.615   0.25 min
-fband1_low_ghz     1.604   1.507   1.694
-fband30_high_ghz   5.237   4.706   5.661
-kvco_ghz_per_v     0.931   0.768   1.046
-band for 4 GHz     20      23      18
-fmin_wire2_ghz     1.365   1.266   1.458
-fmax_wire2_ghz     4.923   4.342   5.418
-overlap_wire2      0.605   0.583   0.619
-cpu time, 4 decks  494 s   530 s   441 s
+fmin_ghz           1.473   1.385   1.553   2.0 max
+fmax_ghz           5.318   4.770   5.754   4.0 min
+overlap            0.604   0.582   0.616   0.25 min
+fband1_low_ghz     1.603   1.505   1.692   2.0 max
+fband30_high_ghz   5.223   4.690   5.648   4.0 min
+kvco_ghz_per_v     0.927   0.751   1.036
+band for 4 GHz     20      24      18
+fmin_wire2_ghz     1.363   1.264   1.457
+fmax_wire2_ghz     4.910   4.329   5.406
+overlap_wire2      0.607   0.583   0.620
+cpu time, 4 decks  394 s   393 s   410 s
 ================== ======= ======= ======= ==========
 
-Band 1 starts below 2.0 GHz at ff (1.694 GHz) and band 30 ends above 4.0 GHz at ss
-(4.706 GHz), so both targets fall inside bands 1 to 30. Over all 32 bands K_vco ranges from 0.68 to 1.16 GHz/V. The
+Band 1 starts below 2.0 GHz at ff (1.692 GHz) and band 30 ends above 4.0 GHz at ss
+(4.690 GHz), so both targets fall inside bands 1 to 30. Over all 32 bands K_vco ranges from 0.67 to 1.15 GHz/V. The
 ring bench takes 7 to 9 CPU minutes a corner against an aim of 3, because each of its four
 decks runs about 68 ns at a 2 ps step with 111 transistors.
 
@@ -125,5 +125,5 @@ between two bands and 21 fall below an overlap of 0.25, most of them at the step
 band 15 to band 16. Closing this needs a segmented DAC or a calibration of the bands,
 which the budget of 60 devices does not hold.
 
-The ring bench leaves the realignment switch off ra. With the switch held open on ra the
-block testbench gives band 20 0.2 % lower at tt.
+The ring bench and the ring decks of the loop bench load ra with the realignment switch held
+open, as in the closed loop.
