@@ -65,13 +65,18 @@ rref refsrc refck 200
 vctl vctl_src 0 {vctrl}
 rctl vctl_src vctrl 1k
 .options method=trap
-.tran 1p {stop} 0 5p
+.tran 1p {stop} {keep_from} 5p{start}
 .control
 set filetype=ascii
 run
 write state.raw
 .endc
 """
+
+# supply and sources at their levels for a start from zero
+STATE_START = """ uic
+.ic v(vdd)={vdd:.4f} v(refsrc)={vdd:.4f} v(refck)={vdd:.4f} v(vctl_src)={vctrl:.5f} v(vctrl)={vctrl:.5f}
+.ic v(up)=0 v(dn)=0 v(up_b)={vdd:.4f} v(dn_b)={vdd:.4f}"""
 
 TRIM_DECK = """* trim delay at every code
 xtrim tap t5 t4 t3 t2 t1 t0 dclk vdd 0 trim
@@ -205,8 +210,21 @@ def first_pass(setting, setup, folder):
 def rest_state(setting, vctrl, folder, cycles=300):
     """Node voltages of the charge pump, filter and bias after the switched capacitor settles."""
     icp = " ".join("vdd" if ICP_CODE >> bit & 1 else "0" for bit in reversed(range(4)))
-    body = STATE_DECK.format(icp=icp, vctrl=f"{vctrl:.5f}", stop=f"{cycles * loopdeck.T_REF:.4e}")
-    result = spice.run(spice.deck_text("rest state", setting, body), folder, "state")
+    stop = cycles * loopdeck.T_REF
+    fields = dict(icp=icp, vctrl=f"{vctrl:.5f}", stop=f"{stop:.6e}",
+                  keep_from=f"{stop - 20e-12:.6e}")
+    body = STATE_DECK.format(start="", **fields)
+    try:
+        result = spice.run(spice.deck_text("rest state", setting, body), folder, "state")
+    except spice.SimulationError as error:
+        # the operating point of the bias and pump fails at ff, so the state is then run from zero
+        if "operating point" not in str(error):
+            raise
+        log(f"rest state from zero: {error}")
+        start = STATE_START.format(vdd=setting.vdd, vctrl=vctrl)
+        body = STATE_DECK.format(start=start, **fields)
+        result = spice.run(spice.deck_text("rest state from zero", setting, body),
+                           Path(folder) / "zero", "state")
     voltages = spice.final_voltages(Path(result.folder) / "state.raw")
     keep = ("xbias.", "xcp.", "xlpf.")
     state = {node: value for node, value in voltages.items()

@@ -101,7 +101,9 @@ Second review
      - serious
      - After the search the found band is tested again over 16 cycles and the search steps down one band if it
        reads fast.
-     - rule in the control logic's description; logic bench case, not built yet
+     - rule in the control logic's description; logic bench case, not built yet (case:band_recheck in
+       signoff/pending). The divider gives its first edge after exactly N dclk edges for N = 8 to 16 (divider
+       bench), so the only late start left is the ring's own phase at the release.
    * - C2
      - Nothing matched the trim and divider delay on the reference side, so the tap edge met ref_ra about 110 ps
        late. At 4 GHz the opposite ring edge nearly covers it, at 2 GHz it does not, and realignment disturbs the
@@ -109,13 +111,15 @@ Second review
      - serious
      - ref_pfd is taken from ref_ra through a replica of the tap buffer, the trim at mid code and the divider's
        output gate. tap is separated from ra by fixed stages only.
-     - refbuf bench (path skew at N = 8 and 16 with one trim code)
+     - refbuf bench (path skew at N = 8 and 16 with one trim code, row replica_skew_spread); the loop bench's
+       skew at the chosen trim code
    * - C3
      - With the trim frozen a healthy loop keeps a residual kick of one sign, so loss of lock from runs of
        one-sided sign reads fires on a locked loop.
      - moderate
      - A vctrl window comparator with its own logic input detects the out-of-band loop.
      - rule in the control logic's description; the comparator and the logic bench case, not built yet
+       (case:vctrl_window in signoff/pending)
    * - C4
      - A spur taken from a short run depends on the preset vctrl, not on the skew, because only the slow loop moves
        vctrl to the value that the skew demands.

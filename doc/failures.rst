@@ -139,3 +139,18 @@ Preset vctrl not reaching the filter
 Power-up edges
    The start from a written state gives a few spurious edges in the first 0.2 ns after release. The first-pass
    measurement and the lock plot leave them out.
+
+Ring drift after the start from zero (open)
+   The loop deck starts with uic, so the device-internal nodes start at zero while the node voltages come from
+   the rest state. The first time step then moves charge into high-impedance nodes, and the 100 kΩ, 0.2 pF filter
+   on the ring's bias (gvcf) starts about 0.3 mV off. The ring's natural frequency rises by about 0.3 % over the
+   first 50 ns, and a slower tail follows. A ring deck started from its operating point shows no such drift. In
+   the closed loop at tt vctrl still moves about 0.13 mV a cycle after 40 cycles, so the spur is not given. Device
+   internal nodes cannot be given by .ic, and the whole deck has no operating point, so the cure is a start from
+   an operating point with every node pinned, or the two-run stand-in.
+
+Rest state at ff
+   The operating point of the bias and charge pump deck fails at ff (trouble with node ib_cp). The rest state is
+   then run from zero for 300 reference cycles, which settles the switched-capacitor bias and the pump's balance
+   amplifier.
+
