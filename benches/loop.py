@@ -220,7 +220,7 @@ def rest_state(setting, vctrl, folder, cycles=300):
         # the operating point of the bias and pump fails at ff, so the state is then run from zero
         if "operating point" not in str(error):
             raise
-        log(f"rest state from zero: {error}")
+        log("no operating point for the rest state at this corner, so it starts from zero")
         start = STATE_START.format(vdd=setting.vdd, vctrl=vctrl)
         body = STATE_DECK.format(start=start, **fields)
         result = spice.run(spice.deck_text("rest state from zero", setting, body),

@@ -60,7 +60,32 @@ vdd, vss            supply
 Characteristics
 ---------------
 
-CHARACTERISTICS_TABLE
+The table holds every binding row of the specification. Each figure names its source: the ring, refbuf and
+loop benches of one ``signoff run signoff/dectile.toml`` on the schematic with the wire load estimate. No figure
+here comes from a model, because the loop model is not built yet.
+
+=============================  ======================  =================================  ==========================
+quantity                       limit                   result (tt / ss / ff)              state
+=============================  ======================  =================================  ==========================
+ring range, lowest (GHz)       ≤ 2.0 every corner      1.473 / 1.385 / 1.553              met (ring bench)
+ring range, highest (GHz)      ≥ 4.0 every corner      5.318 / 4.770 / 5.754              met (ring bench)
+band overlap (bands)           ≥ 0.25 every corner     0.604 / 0.582 / 0.616              met (ring bench)
+loop bandwidth, N = 8, 16      3 to 10 MHz             not built                          needs the loop model
+phase margin, N = 8, 16        ≥ 50°                   not built                          needs the loop model
+jitter, 10 kHz to 125 MHz      ≤ 5 ps rms              not built                          needs the noise budget
+reference spur at 4 GHz        ≤ -35 dBc               not settled in the 40-cycle run    open (loop bench)
+lock at tt                     locked                  locked, worst error -3.14 ps       met (loop bench)
+lock at every corner           locked                  locked / locked / not in the run   open at ff (loop bench)
+power at 4 GHz, tt (mW)        ≤ 6                     0.438                              met (loop bench)
+cold start                     ≤ 5 µs                  not built                          needs the logic and model
+relock 16 to 8                 ≤ 1 µs                  not built                          needs the logic and model
+model against transistors      ≤ 20 %                  not built                          needs the loop model
+trim range against skew        covers mean and 3σ      not built                          needs the mismatch bench
+=============================  ======================  =================================  ==========================
+
+The power is the supply current of the whole deck over the last 16 cycles of the loop run, including the 20 fF
+clock root, at 0.70 V. The noise of the devices is not simulated in a transient, so the jitter will be an
+estimate from simulated sensitivities and device noise once the model exists.
 
 Blocks
 ------

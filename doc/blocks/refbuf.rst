@@ -52,23 +52,23 @@ detector, so both paths end at their real loads. Realignment is off (ra_en low).
 through 40 kohm and vctrl from a source at half supply through 4 kohm, both scaled by rfac. The band for each
 ratio is found by the same binary search as in the realignment bench. replica is t(ref_pfd) - t(ref_ra) and
 divider_path is t(div) - t(ra), each from rising edges at half supply and averaged over the edges after 2 ns. The
-skew is divider_path minus replica. Each column is one run of ``python3 benches/refbuf.py --corner CORNER`` on the
-schematic with wire loads as estimated.
+skew is divider_path minus replica. Each column is the refbuf bench of one ``signoff run signoff/dectile.toml`` (the same script as
+``python3 benches/refbuf.py --corner CORNER``), on the schematic with wire loads as estimated.
 
 ======================  ======  ======  ======
 figure                  tt      ss      ff
 ======================  ======  ======  ======
-ring_n16_ghz            3.91    3.95    3.89
-replica_n16_ps          108.75  128.59  97.78
-divider_path_n16_ps     106.37  124.70  96.11
-skew_n16_ps             -2.38   -3.88   -1.67
-ring_n8_ghz             1.89    2.00    1.91
-replica_n8_ps           108.75  128.59  97.78
-divider_path_n8_ps      107.05  125.98  96.52
-skew_n8_ps              -1.70   -2.61   -1.26
-skew_spread_ps          -0.68   -1.27   -0.40
+ring_n16_ghz            3.92    3.96    3.90
+replica_n16_ps          133.60  161.90  117.29
+divider_path_n16_ps     130.22  157.28  114.60
+skew_n16_ps             -3.37   -4.62   -2.69
+ring_n8_ghz             1.90    2.00    1.91
+replica_n8_ps           133.60  161.90  117.29
+divider_path_n8_ps      130.51  157.82  114.73
+skew_n8_ps              -3.09   -4.08   -2.56
+skew_spread_ps          -0.29   -0.54   -0.13
 ======================  ======  ======  ======
 
 skew_spread_ps is skew_n16_ps minus skew_n8_ps, the part of the skew that a single trim code cannot remove for
-both ratios. It stays under 1.3 ps at every corner. The ref_pg and ref_ra timing is reported with the pulse
+both ratios. It stays under 0.6 ps at every corner, inside the ±2.5 ps of the row replica_skew_spread (one trim step). The ref_pg and ref_ra timing is reported with the pulse
 generator.
