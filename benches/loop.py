@@ -303,8 +303,7 @@ def main(argv=None):
 
     corner = args.corner or (None if os.environ.get("SIGNOFF_HEADER") else "tt")
     setting = spice.setting(corner)
-    folder = Path(args.out or os.environ.get("SIGNOFF_DIR")
-                  or spice.ROOT / "build" / "loop" / setting.corner).resolve()
+    folder = Path(args.out or setting.run_folder("loop")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     began = time.time()
 

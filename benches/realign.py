@@ -3,7 +3,6 @@
 5 to 20 ps after and before it, near 4 GHz and near 2 GHz."""
 
 import argparse
-import os
 import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
@@ -207,10 +206,7 @@ def main(argv=None):
     except spice.SimulationError as error:
         print(f"realign: {error}", file=sys.stderr)
         return 1
-    if setting.under_signoff:
-        root = Path(os.environ["SIGNOFF_DIR"])
-    else:
-        root = spice.ROOT / "build" / "realign" / setting.corner
+    root = setting.run_folder("realign")
     bench = Bench(setting, root, args.workers)
 
     figures = {}

@@ -3,7 +3,6 @@
 near 4 GHz and N = 8 near 2 GHz, with the trim at code 32."""
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -61,10 +60,7 @@ def main(argv=None):
     except spice.SimulationError as error:
         print(f"refbuf: {error}", file=sys.stderr)
         return 1
-    if setting.under_signoff:
-        root = Path(os.environ["SIGNOFF_DIR"])
-    else:
-        root = spice.ROOT / "build" / "refbuf" / setting.corner
+    root = setting.run_folder("refbuf")
     search = realign.Bench(setting, root / "search")
 
     figures = {}

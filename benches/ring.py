@@ -3,7 +3,6 @@
 
 import argparse
 import csv
-import os
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -212,10 +211,7 @@ def main(argv=None):
     except spice.SimulationError as error:
         print(f"ring: {error}", file=sys.stderr)
         return 1
-    if setting.under_signoff:
-        root = Path(os.environ["SIGNOFF_DIR"])
-    else:
-        root = spice.ROOT / "build" / "ring" / setting.corner
+    root = setting.run_folder("ring")
 
     jobs = [(wire, end) for wire in WIRES for end in ENDS]
     results, failures = {}, []

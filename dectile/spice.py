@@ -73,6 +73,12 @@ class Setting:
     params: dict = field(default_factory=dict)
     under_signoff: bool = False
 
+    def run_folder(self, bench):
+        """signoff's folder for this bench and corner, else build/BENCH/CORNER."""
+        if self.under_signoff:
+            return Path(os.environ["SIGNOFF_DIR"])
+        return ROOT / "build" / bench / self.corner
+
 
 def setting(corner=None, cells=None):
     """Signoff's header and netlist when it runs the bench, else the corner's own."""
