@@ -13,6 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import numpy  # noqa: E402
 
 from dectile import deck, spice  # noqa: E402
+from dectile.measure import crossings  # noqa: E402
 
 DECK = Path(__file__).resolve().with_suffix(".sp")
 TARGETS = {"4ghz": 4.0, "2ghz": 2.0}
@@ -44,25 +45,13 @@ def deck_body(path=DECK):
     return lines[0], body, params[0]
 
 
-def rising(time, value, level):
-    below = value < level
-    index = numpy.nonzero(below[:-1] & ~below[1:])[0]
-    t0, t1 = time[index], time[index + 1]
-    v0, v1 = value[index], value[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-
-
-def falling(time, value, level):
-    return rising(time, -numpy.asarray(value), -level)
-
-
 def window_edges(time, pulse, reference, level):
     """Opening and closing of the pulse that holds the reference edge, relative to that edge."""
     time, pulse = numpy.asarray(time, dtype=float), numpy.asarray(pulse, dtype=float)
     if time.size < 2 or time.shape != pulse.shape or not numpy.all(numpy.isfinite(pulse)):
         raise BenchError("pulse waveform is empty or garbled")
-    opens = rising(time, pulse, level)
-    closes = falling(time, pulse, level)
+    opens = crossings(time, pulse, level, "rise")
+    closes = crossings(time, pulse, level, "fall")
     before, after = opens[opens <= reference], closes[closes > reference]
     if not before.size or not after.size or (closes[closes <= reference] > before[-1]).any():
         raise BenchError(f"no pulse holds the reference edge at {reference * 1e9:.4f} ns")
@@ -111,7 +100,8 @@ class Bench:
         half = self.setting.vdd / 2
         window = (data["time"] > refdelay) & (data["time"] < refdelay + WINDOW)
         self.pulses[name] = (data["time"][window], data["pulse"][window])
-        return (rising(data["time"], data["ra"], half), rising(data["time"], data["ref_ra"], half),
+        return (crossings(data["time"], data["ra"], half, "rise"),
+                crossings(data["time"], data["ref_ra"], half, "rise"),
                 float(data["pulse"][window].max()))
 
     def frequency(self, band, vctrl, tag):

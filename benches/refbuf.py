@@ -13,6 +13,7 @@ import numpy  # noqa: E402
 
 import realign  # noqa: E402
 from dectile import deck, spice  # noqa: E402
+from dectile.measure import crossings  # noqa: E402
 
 DECK = Path(__file__).resolve().with_suffix(".sp")
 RATIOS = {"n16": (16, "4ghz"), "n8": (8, "2ghz")}
@@ -31,7 +32,7 @@ def previous(edges, times):
 
 def path_delays(data, half, period):
     """Delays of the divider path (ra to div) and of the replica (ref_ra to ref_pfd)."""
-    edges = {name: realign.rising(data["time"], data[name], half) for name in SIGNALS}
+    edges = {name: crossings(data["time"], data[name], half, "rise") for name in SIGNALS}
     div = edges["div"][edges["div"] > SETTLE]
     ref_pfd = edges["ref_pfd"][edges["ref_pfd"] > SETTLE]
     if len(div) < 2 or len(ref_pfd) < 2:

@@ -34,13 +34,6 @@ def test_window_edges_of_known_pulse():
     assert closing == pytest.approx(28 * PS, abs=1e-15)
 
 
-def test_falling_is_rising_mirrored():
-    time = np.array([0, 10, 20, 30]) * PS
-    value = np.array([0.7, 0.7, 0.0, 0.0])
-    assert realign.falling(time, value, 0.35) == pytest.approx([15 * PS])
-    assert realign.rising(time, value, 0.35).size == 0
-
-
 @pytest.mark.parametrize("reference", [10 * PS, 200 * PS])
 def test_window_edges_need_a_pulse_around_the_reference(reference):
     time = np.arange(0, 500) * PS
