@@ -38,7 +38,7 @@ the first column.
 | lowest frequency, wire 2 (GHz) | reported | 1.363 | 1.264 | 1.457 |
 | highest frequency, wire 2 (GHz) | reported | 4.910 | 4.329 | 5.406 |
 | smallest overlap, wire 2 (bands) | reported | 0.607 | 0.583 | 0.620 |
-| CPU time of the bench (s) | 180 (aim) | 353 | 335 | 380 |
+| CPU time of the bench (s) | 180 (aim) | 397 | 370 | 419 |
 
 ### Reference path (`python3 benches/refbuf.py --corner C`)
 
@@ -68,14 +68,19 @@ the reference at the PFD over the last 20 cycles and the mean output period with
 | supply power over the last 16 cycles (mW), row power at tt | ≤ 6 | 0.438 | 0.385 | 0.515 |
 | vctrl drift over the last 16 cycles (mV a cycle) | | -0.133 | -0.146 | 0.127 |
 | reference spur (dBc), row spur | ≤ -35 | not settled | not settled | not settled |
-| CPU time of the whole transistor run (min) | 30 (aim) | 24.0 | 23.4 | 24.7 |
-| CPU time of the whole bench (min) | | 43.5 | 43.6 | 44.9 |
+| CPU time of the whole transistor run (min) | 30 (aim) | 40.8 | 39.3 | 41.8 |
+| CPU time of the whole bench (min) | | 66.2 | 65.0 | 67.5 |
 
 The spur is given only when the vctrl drift over the last 16 cycles changes the realignment kick by less than
 0.25 ps. In this run it would change it by 1.7 to 2.1 ps, because the start from zero on the device-internal
 nodes makes the ring's natural frequency drift for over 100 ns (doc/failures.rst). At ff the same drift puts the
 preset vctrl 18 mV high, and the loop pulls in only after about 110 ns, so the last 20 cycles still hold errors
 up to 18 ps.
+
+CPU times vary with the load on the machine. The same decks took 24.0, 23.4 and 24.7 minutes for the whole
+transistor run (ring bench 353, 335 and 380 s) in an earlier CI run on the same machine, and 40.8, 39.3 and
+41.8 minutes in the run above. Above 30 minutes the architecture calls for the two-run stand-in, which is not
+built yet (listed in signoff/pending).
 
 ![lock transient at tt](doc/plots/lock.png)
 
