@@ -79,7 +79,7 @@ let vhold_01_mv = vh01*1e3
 let vhold_10_mv = vh10*1e3
 let vhold_11_mv = vh11*1e3
 let icp_code10_ua = icpout*1e6
-let icp_over_c1 = icpout/(1.5e-12*cfacv)*1e-6
+let icp_over_c1 = icpout/(0.5e-12*cfacv)*1e-6
 let ib_vco_off_ua = ivcooff*1e6
 let ib_cp_off_ua = icpoff*1e6
 

@@ -1,7 +1,7 @@
 * dectile-realign top level
 .subckt dectile refin en ra_en hold acq cp_en div_rst vsel1 vsel0
 + band4 band3 band2 band1 band0 trim5 trim4 trim3 trim2 trim1 trim0
-+ n4 n3 n2 n1 n0 icp3 icp2 icp1 icp0 sign win clkout vdd vss
++ n4 n3 n2 n1 n0 icp3 icp2 icp1 icp0 sign win vlow vhigh clkout vdd vss
 
 * reference path
 xrefbuf refin ref_pfd ref_pg ref_ra vdd vss refbuf
@@ -21,6 +21,7 @@ xpfd ref_pfd div div_rst up up_b dn dn_b vdd vss pfd
 xsigndet up dn ref_pfd sign win vdd vss signdet
 xcp up up_b dn dn_b icp3 icp2 icp1 icp0 cp_en ib_cp vctrl vdd vss cp
 xlpf vctrl vhold hold acq vdd vss lpf
+xvwin vctrl ref_pg vlow vhigh vdd vss vwin
 xbias ref_pg en vsel1 vsel0 ib_vco ib_cp vhold vdd vss bias
 
 * wire loads
@@ -41,4 +42,6 @@ cw_vctrl vctrl vss {0.15f*wire}
 cw_vhold vhold vss {0.15f*wire}
 cw_ib_vco ib_vco vss {0.15f*wire}
 cw_ib_cp ib_cp vss {0.15f*wire}
+cw_vlow vlow vss {0.15f*wire}
+cw_vhigh vhigh vss {0.15f*wire}
 .ends dectile

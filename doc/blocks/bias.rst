@@ -5,7 +5,7 @@ Design
 ------
 
 The bias block gives the ring its reference current ib_vco, the charge pump its reference current ib_cp, and the
-hold voltage vhold for the loop filter. It has 32 devices.
+hold voltage vhold for the loop filter. It has 35 devices.
 
 Hold voltage
 ~~~~~~~~~~~~
@@ -26,27 +26,44 @@ vsel   tap          vhold, tt
 11     40/56 vdd    0.500 V
 =====  ===========  ==========
 
+When hold closes, vhold is dragged towards vctrl until the filter has settled, by up to about 75 mV on the
+taps. The current references therefore never use this ladder.
+
+Reference voltage
+~~~~~~~~~~~~~~~~~
+
+Both reference amplifiers take vdd/2 (tref) from a ladder of their own, two resistors of 8.75 kΩ × rfac with
+1 pF × cfac on the tap. It draws 40 μA (28 μW) at tt, and the low tap resistance keeps the amplifiers' input
+kick small. A hold step moves tref by under 3 μV at every corner.
+
 Ring current
 ~~~~~~~~~~~~
 
-An amplifier with an slvt pmos input pair holds the middle tap across a resistor of 35 kΩ × rfac through a pmos of
-4 fins, and an equal pmos sources ib_vco into the ring's input diode. ib_vco is 10 μA at tt and follows
+An amplifier with an slvt pmos input pair holds tref across a resistor of 35 kΩ × rfac through a pmos of
+4 fins, and an equal pmos sources ib_vco into the ring's input diode. ib_vco is 9.85 μA at tt and follows
 vdd / rfac, from about 0.8 to 1.3 times that over the corners, which the ring's bands absorb. The reference drain
-sits at the middle tap, close to the voltage of the ring's input diode, so the copy error is small.
+sits at tref, close to the voltage of the ring's input diode, so the copy error is small.
+
+The node that sets ib_vco is gvcf, the gate of the copy. It is fed from the amplifier output through 5 kΩ × rfac
+and carries 4 pF × cfac to vdd, so its impedance is low and noise or coupled charge above 8 MHz is filtered,
+where realignment and the loop no longer suppress the ring's frequency noise. The copy and the reference
+device each have 10 kΩ × rfac in their source, which lowers the ring's sensitivity to gvcf from 43.6 GHz/V to
+16.2 GHz/V at tt and lowers the copy's own current noise. The 0.1 V across the resistor leaves the copy in
+saturation down to ss.
 
 Charge pump current
 ~~~~~~~~~~~~~~~~~~~
 
 ib_cp is drawn by a switched capacitor C_s of 57.8 fF × cfac, of the same kind as the filter's C1. While refck is
 low a pmos switch charges C_s from node sca, and while refck is high an nmos switch empties it. A second amplifier
-holds sca at the middle tap through a pmos of 2 fins, so the average current is C_s × vdd/2 × f_ref, 5 μA at tt.
+holds sca at tref through a pmos of 2 fins, so the average current is C_s × vdd/2 × f_ref, 5 μA at tt.
 An equal pmos sources ib_cp into the charge pump. Because I_cp follows C_s, the ratio I_cp / C1 depends only on vdd
-and the reference frequency and not on the passive spread (the design review, R6).
+and the reference frequency and not on the passive spread.
 
 Both switches take refck directly. The pmos passes only while refck is below about 0.2 V and the nmos only above
 about 0.3 V, so the two never conduct together and no non-overlapping clock is needed. sca carries 0.25 pF, the
 amplifier output 1 pF, and a 100 kΩ, 0.2 pF filter sits before the output pmos. The ripple at 250 MHz on ib_cp
-stays well under 0.1 %.
+stays well under 0.2 %.
 
 Start-up
 ~~~~~~~~
@@ -58,8 +75,11 @@ runs that long first or presets xbias.gcp, xbias.gcpf and xbias.sca with .ic to 
 Enable
 ~~~~~~
 
-en low pulls the gates of both output pmos devices to vdd, so ib_vco and ib_cp stop. The amplifiers and the
-ladder keep running, so the currents return with the time constant of the output filters (20 ns) when en rises.
+en low opens a pmos switch in the source of the ib_vco copy and pulls the gate of the ib_cp copy to vdd, so both
+currents stop. The reference device of ib_vco has an equal switch that is always on. The amplifiers, gvcf and
+both ladders keep running, so ib_vco returns at once when en rises and ib_cp with the 20 ns time constant of
+its output filter. Pulling gvcf to vdd instead would leave the amplifier, which sinks only a few microamperes,
+hundreds of nanoseconds to slew its 4 pF back.
 
 Ports
 -----
@@ -71,7 +91,7 @@ refck     in         250 MHz reference (ref_pg) that clocks the switched capacit
 en        in         low turns ib_vco and ib_cp off
 vsel1     in         hold voltage select, MSB
 vsel0     in         hold voltage select, LSB
-ib_vco    out        10 μA at tt, sourced into the ring's input diode
+ib_vco    out        9.85 μA at tt, sourced into the ring's input diode
 ib_cp     out        5 μA at tt, sourced into the charge pump's input diode
 vhold     out        hold voltage for the loop filter
 vdd, vss  supply     0.7 V supply and ground
@@ -80,37 +100,101 @@ vdd, vss  supply     0.7 V supply and ground
 Verification
 ------------
 
-The testbench clocks refck with a 250 MHz pulse with 15 ps edges through 200 Ω. ib_vco flows into a copy of the
-ring's input (its diode and the gate load of its legs). ib_cp flows into the real charge pump at code 10, whose up
-current is held on into a vctrl of vdd/2, and vhold is loaded by the real loop filter with its hold switch open.
-vsel steps through 00, 01, 10 and 11 at 300 ns intervals and en falls at 1.3 μs. The currents are averaged from
-1.2 to 1.3 μs, the ripple is peak to peak over the same window, and icp_over_c1 is the pump's code 10 current over
-1.5 pF × cfac.
+Every testbench clocks refck with a 250 MHz pulse with 15 ps edges through 200 Ω, and ib_vco flows into a copy
+of the ring's input (its diode and the gate load of its legs) or into the ring itself.
+
+benches/bias.sp feeds ib_cp into the real charge pump at code 10, whose up current is held on into a vctrl of
+vdd/2, and loads vhold with the real loop filter with its hold switch open. vsel steps through 00, 01, 10 and 11
+at 300 ns intervals and en falls at 1.3 μs. The currents are averaged from 1.2 to 1.3 μs, the ripple is peak to
+peak over the same window, and icp_over_c1 is the pump's code 10 current over 0.5 pF × cfac, the filter's C1.
+
+benches/holdstep.sp loads the bias with the real loop filter, the charge pump (idle, cp_en low, its output on
+vctrl) and the ring's input diode. vctrl starts at the high limit (40/56 vdd), vsel selects vsearch, and hold
+closes at 500 ns, after the switched capacitor has settled. The move of each current is its largest distance
+over the next 300 ns from its mean over the 100 ns before the step, so ib_cp's move includes half of its ripple.
+
+benches/ringbias.py runs benches/ringbias.sp, the vco with the real bias, the output buffer, the open
+realignment switch and a copy of the trim's input stage. It searches for the highest band that runs at or below
+4 GHz with vctrl at vsearch, as the logic does, and then measures the ring frequency over 20 periods at that
+band with vctrl at the middle of the range. Each probe is a series source of 1 mV in the bias cell (10 mV on
+vctrl): on the gate of the copy (gvcf), at the input of its filter (gvc), and on the amplifier's two inputs
+(tref and vcx). Each run starts from the operating point with the probe in place, so the bias is settled.
 
 Results
 -------
 
-Schematic, wire 1, run with ``python3 -m dectile.deck benches/bias.sp --corner C``.
+All figures are from the schematic with wire = 1.
+
+``python3 -m dectile.deck benches/bias.sp --corner C``:
 
 =====================  ==========  ==========  ==========
 Figure                 tt          ss          ff
 =====================  ==========  ==========  ==========
-ib_vco_ua              9.95        7.87        13.10
-ib_cp_ua               4.99        5.54        4.27
+ib_vco_ua              9.85        7.72        13.00
+ib_cp_ua               5.02        5.60        4.28
 ib_cp_ripple_pct       0.029       0.007       0.127
 ib_cp_settle_ns        159         295         91
 vhold_00_mv            200.0       190.0       210.0
 vhold_01_mv            237.5       225.6       249.4
 vhold_10_mv            350.0       332.5       367.5
 vhold_11_mv            500.0       475.0       525.0
-icp_code10_ua          146.1       155.6       127.7
-icp_over_c1 (V/μs)     97.4        86.4        106.4
-ib_vco_off_ua          0.0001      0.004       0.00005
-ib_cp_off_ua           0.00007     0.002       0.00004
+icp_code10_ua          139.2       149.6       121.3
+icp_over_c1 (V/μs)     278.3       249.3       303.3
+ib_vco_off_ua          0.0002      0.0037      0.0001
+ib_cp_off_ua           0.00007     0.0022      0.00004
+CPU time (s)           250         229         247
 =====================  ==========  ==========  ==========
 
-icp_over_c1 spans 1.23 to 1, where a resistor-defined ib_cp would give 2.25 to 1 from the passives alone. Of the
-remaining spread, ±5 % is the supply, because the reference voltage is a fixed share of vdd, and the rest, up to
-4 %, comes from the copy ratios of the mirrors at the temperature extremes. The ripple is peak to peak at 250 MHz.
-ib_cp_settle_ns is the time from the first refck edge to 1 % of the final current, starting from the DC operating
-point.
+icp_code10_ua depends on the charge pump and icp_over_c1 also on the filter, both as they stood at the time of
+the run. ib_cp_settle_ns is the time from the first refck edge to 1 % of the final current, starting from the DC
+operating point.
+
+``python3 -m dectile.deck benches/holdstep.sp --corner C``:
+
+=======================  ==========  ==========  ==========
+Figure                   tt          ss          ff
+=======================  ==========  ==========  ==========
+ib_vco_move_pct          0.00002     0.00006     < 0.00001
+ib_cp_move_pct           0.015       0.022       0.064
+ib_cp_ripple_before_pct  0.031       0.062       0.127
+tref_move_mv             0.0013      0.0008      0.0024
+vctrl_start_v            0.500       0.586       0.525
+vctrl_end_v              0.2377      0.2285      0.2495
+vsearch_v                0.2375      0.2256      0.2494
+vctrl_settle_ns          22          35          14
+CPU time (s)             184         161         146
+=======================  ==========  ==========  ==========
+
+At ss vctrl rose from its start at 0.475 V to 0.586 V in the 500 ns before hold closed, and it settles 2.9 mV
+above vsearch. Some 0.1 μA leaks into vctrl at 125 °C from the idle charge pump or the filter's devices. The
+step is then larger than at the other corners, and the currents still do not move.
+
+As a check of the bench, the same deck was run once at tt with the previous bias cell (one ladder for vhold and
+the amplifiers, ib_vco from a 100 kΩ, 0.2 pF filter) in place of circuits/bias.sp. The amplifiers' tap then
+moved by 89 mV, ib_vco by 3.2 % and ib_cp by 4.4 %.
+
+``python3 benches/ringbias.py --corner C``, with the ring's frequency sensitivity to each node in GHz/V:
+
+=====================  ==========  ==========  ==========
+Figure                 tt          ss          ff
+=====================  ==========  ==========  ==========
+band                   20          24          18
+vctrl_v                0.350       0.3325      0.3675
+freq_ghz               4.020       4.012       4.065
+sens_gvcf_ghz_per_v    -16.16      -12.53      -18.82
+sens_gvc_ghz_per_v     -16.16      -12.53      -18.82
+sens_tref_ghz_per_v    10.29       10.48       9.76
+sens_vcx_ghz_per_v     -10.18      -10.60      -10.45
+sens_vctrl_ghz_per_v   0.987       0.800       1.069
+CPU time (s)           175         168         178
+=====================  ==========  ==========  ==========
+
+gvc and gvcf give the same figure, because the probes are static and no current flows in the 5 kΩ resistor.
+With the previous bias cell in place of circuits/bias.sp, the gvcf probe of the same deck gave -43.6 GHz/V at tt
+(band 20, vctrl 0.35 V, 4.042 GHz), in a one-off run.
+The noise that the bias adds to the ring comes from gvcf, which carries the amplifier's, the reference's and the
+filter resistor's noise (``.noise`` of v(xbias.gvcf)), and from the copy's own device and source resistor, which
+show only in ib_vco. The ring's sensitivity to ib_vco itself follows from the tref figure and the 35 kΩ
+reference resistor, about 0.36 GHz/μA at tt. These are sensitivities from transient runs. ngspice devices are
+silent in transient, so any jitter that follows from them is an estimate from these sensitivities and device
+noise.
