@@ -101,9 +101,10 @@ cw_dnba dnba 0 {0.15f*wire}
 cw_vca vca 0 {0.15f*wire}
 cw_vcb vcb 0 {0.15f*wire}
 
-* The operating point goes straight to gmin stepping, with 1 Tohm from every node to ground, because plain
-* iteration reports a singular matrix at some vctrl steps before it recovers.
-.option method=trap rshunt=1e12 noopiter
+* The operating point goes straight to gmin stepping, with 10 Gohm from every node to ground, because plain
+* iteration reports a singular matrix at some vctrl steps before it recovers. With 1 Tohm every stepping
+* method failed at ff on a pfd-internal node; 10 Gohm leaks 70 pA, far below the smallest pump current.
+.option method=trap rshunt=1e10 noopiter
 .control
 op
 let supply = v(vdd)

@@ -1,4 +1,4 @@
-* loop filter: series resistance with acq low and high, hold switch settling onto vhold
+* loop filter: C1, C2 and the series resistance with acq low and high, hold switch settling onto vhold
 .include ../circuits/lpf.sp
 .include ../circuits/bias.sp
 
@@ -36,20 +36,26 @@ cw_hold hold 0 {0.15f*wire}
 op
 let rfactor = v(rfac)
 set rfactor = "$&rfactor"
-let cone = 1.5e-12*v(cfac)
-set cone = "$&cone"
 let supply = v(vdd)
 set supply = "$&supply"
 
-* series resistance from the voltage across it and the current into C1
-ac lin 1 10meg 10meg
-let zseries = (v(vctrl) - v(xlpf.bot))/j(v(xlpf.bot)*2*pi*10e6*$cone)
-let rseries = real(zseries)
+* C1 and C2 from the charge balance of the 1 A probe at 50 MHz, then the series resistance from
+* the current into C1, with acq low and then high
+ac lin 1 50meg 50meg
+let a = j(2*pi*frequency*v(vctrl))
+let b = j(2*pi*frequency*v(xlpf.bot))
+let det = real(a)*imag(b) - imag(a)*real(b)
+let ctwo = imag(b)/det
+let cone = -imag(a)/det
+let rseries = real((v(vctrl) - v(xlpf.bot))/(cone*b))
+set ctwo = "$&ctwo"
+set cone = "$&cone"
 set rseries = "$&rseries"
 alter vacq dc=$supply
-ac lin 1 10meg 10meg
-let zseries = (v(vctrl) - v(xlpf.bot))/j(v(xlpf.bot)*2*pi*10e6*$cone)
-let racq = real(zseries)
+ac lin 1 50meg 50meg
+let a = j(2*pi*frequency*v(vctrl))
+let b = j(2*pi*frequency*v(xlpf.bot))
+let racq = real((v(vctrl) - v(xlpf.bot))/($cone*b))
 set racq = "$&racq"
 
 * hold settling with acq high, then low
@@ -71,12 +77,16 @@ let error = (vfinal - vtarget)*1e3
 
 let r_series_kohm = $rseries/1e3
 let r_acq_kohm = $racq/1e3
-let bypass_ohm = $rseries - 4e3*$rfactor
+let bypass_ohm = $rseries - 2e3*$rfactor
 let added_kohm = ($racq - $rseries)/1e3
+let c1_pf = $cone*1e12
+let c2_ff = $ctwo*1e15
 echo "r_series_kohm = $&r_series_kohm"
 echo "r_acq_kohm = $&r_acq_kohm"
 echo "acq_added_kohm = $&added_kohm"
 echo "bypass_ohm = $&bypass_ohm"
+echo "c1_pf = $&c1_pf"
+echo "c2_ff = $&c2_ff"
 echo "hold_settle_ns = $&settle"
 echo "hold_settle_acq_ns = $settleacq"
 echo "hold_error_mv = $&error"

@@ -1,18 +1,18 @@
 .subckt cp up up_b dn dn_b icp3 icp2 icp1 icp0 cp_en ib vctrl vdd vss
 
 * reference input
-Nib ib ib vss vss nmos_rvt nfin=6 l=40n delvtrand={mismatch*agauss(0,0.030/sqrt(6),1)} $ 6 fins long: 0.83 uA a fin, same density as the code units
+Nib ib ib vss vss nmos_rvt nfin=10 l=40n delvtrand={mismatch*agauss(0,0.030/sqrt(10),1)} $ 10 fins long: 0.5 uA a fin, same density as the code units
 
-* code mirror, 4 + code units
-Nc4 pb ib vss vss nmos_rvt nfin=4 l=40n delvtrand={mismatch*agauss(0,0.030/sqrt(4),1)} $ 4 fins: the fixed four units
-Nc3 x3 ib vss vss nmos_rvt nfin=8 l=40n delvtrand={mismatch*agauss(0,0.030/sqrt(8),1)} $ 8 fins: eight units for icp3
-Nc2 x2 ib vss vss nmos_rvt nfin=4 l=40n delvtrand={mismatch*agauss(0,0.030/sqrt(4),1)} $ 4 fins: four units for icp2
-Nc1 x1 ib vss vss nmos_rvt nfin=2 l=40n delvtrand={mismatch*agauss(0,0.030/sqrt(2),1)} $ 2 fins: two units for icp1
-Nc0 x0 ib vss vss nmos_rvt nfin=1 l=40n delvtrand={mismatch*agauss(0,0.030/sqrt(1),1)} $ 1 fin: one unit for icp0
-Ns3 pb icp3 x3 vss nmos_rvt nfin=4 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(4),1)} $ 4 fins: small drop at 6.7 uA
-Ns2 pb icp2 x2 vss nmos_rvt nfin=2 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(2),1)} $ 2 fins: small drop at 3.3 uA
-Ns1 pb icp1 x1 vss nmos_rvt nfin=1 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(1),1)} $ 1 fin: small drop at 1.7 uA
-Ns0 pb icp0 x0 vss nmos_rvt nfin=1 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(1),1)} $ 1 fin: small drop at 0.83 uA
+* code mirror, 1 + code units of two fins
+Nc4 pb ib vss vss nmos_rvt nfin=2 l=40n delvtrand={mismatch*agauss(0,0.030/sqrt(2),1)} $ 2 fins: the fixed unit, so the acquisition codes at the bottom keep a 16 to 1 span
+Nc3 x3 ib vss vss nmos_rvt nfin=16 l=40n delvtrand={mismatch*agauss(0,0.030/sqrt(16),1)} $ 16 fins: eight units for icp3
+Nc2 x2 ib vss vss nmos_rvt nfin=8 l=40n delvtrand={mismatch*agauss(0,0.030/sqrt(8),1)} $ 8 fins: four units for icp2
+Nc1 x1 ib vss vss nmos_rvt nfin=4 l=40n delvtrand={mismatch*agauss(0,0.030/sqrt(4),1)} $ 4 fins: two units for icp1
+Nc0 x0 ib vss vss nmos_rvt nfin=2 l=40n delvtrand={mismatch*agauss(0,0.030/sqrt(2),1)} $ 2 fins: one unit for icp0
+Ns3 pb icp3 x3 vss nmos_rvt nfin=4 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(4),1)} $ 4 fins: small drop at 8 uA
+Ns2 pb icp2 x2 vss nmos_rvt nfin=2 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(2),1)} $ 2 fins: small drop at 4 uA
+Ns1 pb icp1 x1 vss nmos_rvt nfin=1 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(1),1)} $ 1 fin: small drop at 2 uA
+Ns0 pb icp0 x0 vss nmos_rvt nfin=1 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(1),1)} $ 1 fin: small drop at 1 uA
 
 * source and sink references
 Npref pb pb vdd vdd pmos_rvt nfin=8 l=40n delvtrand={mismatch*agauss(0,0.030/sqrt(8),1)} $ 8 fins long: one thirteenth of the up source
@@ -20,7 +20,7 @@ Npm nb pb vdd vdd pmos_rvt nfin=8 l=40n delvtrand={mismatch*agauss(0,0.030/sqrt(
 Nnref nb nb vss vss nmos_rvt nfin=8 l=40n delvtrand={mismatch*agauss(0,0.030/sqrt(8),1)} $ 8 fins long: sets the down sink at 62/8 of the reference
 
 * up source and down sink
-Nup sp pb vdd vdd pmos_rvt nfin=104 l=40n delvtrand={mismatch*agauss(0,0.030/sqrt(104),1)} $ 104 fins long: 150 uA at code 10 in saturation down to 0.12 V
+Nup sp pb vdd vdd pmos_rvt nfin=104 l=40n delvtrand={mismatch*agauss(0,0.030/sqrt(104),1)} $ 104 fins long: 13 uA a unit, about 200 uA at code 15, in saturation down to 0.12 V
 Ndn sn nb vss vss nmos_rvt nfin=62 l=40n delvtrand={mismatch*agauss(0,0.030/sqrt(62),1)} $ 62 fins long: short of the up source at every vctrl, the trim makes up the rest
 Ntr sn tg vss vss nmos_rvt nfin=12 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(12),1)} $ 12 fins: up to 100 uA of trim at low vctrl
 

@@ -1,10 +1,12 @@
 .subckt lpf vctrl vhold hold acq vdd vss
 
 * loop filter
-rser vctrl mid {4k*rfac}
-racq mid bot {8k*rfac}
-cone bot vss {1.5p*cfac}
-ctwo vctrl vss {0.2p*cfac}
+* R_acq is forty times R because only the loop without realignment needs the zero; with acq high and the
+* acquisition code it damps that loop to 0.7 or more, while R alone leaves the realigned loop near 84 degrees.
+rser vctrl mid {2k*rfac}
+racq mid bot {80k*rfac}
+cone bot vss {0.5p*cfac}
+ctwo vctrl vss {40f*cfac}
 
 * acquisition resistor bypass
 Nacqp acq_b acq vdd vdd pmos_rvt nfin=1 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(1),1)} $ 1 fin: static control

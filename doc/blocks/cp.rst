@@ -8,11 +8,16 @@ The charge pump is a current-steering pump. An up source and a down sink run all
 sends its current either to vctrl or to a dummy node that is held at vctrl. The pump therefore never switches a
 current on or off, and the source nodes stay put when up and dn change.
 
-The bias current ib (5 μA from the bias block) enters a diode of 6 fins. A code mirror of 4 + code unit fins, the
-code bits switched in series, gives 0.83 μA per unit into the pmos reference diode, so the pump current follows
-I_cp = (4 + code) × I_unit. The up source is 13 times the reference diode. A copy of the reference feeds the nmos
-reference, and the main down sink is 7.75 times that, which leaves it short of the up current at every vctrl and
-corner. A trim sink in parallel makes up the difference.
+The bias current ib (5 μA from the bias block) enters a diode of 10 fins. A code mirror of 1 + code units of two
+fins each, the code bits switched in series, gives 1 μA per unit into the pmos reference diode, so the pump current
+follows I_cp = (1 + code) × I_unit with I_unit near 13 μA. The up source is 13 times the reference diode. A copy of
+the reference feeds the nmos reference, and the main down sink is 7.75 times that, which leaves it short of the up
+current at every vctrl and corner. A trim sink in parallel makes up the difference.
+
+The code spans 16 to 1 because one table serves two loops. With realignment on, the PFD sees only (1 - β) of the
+ring's error, so that loop needs 3 to 14 times the current that damps the same filter best without realignment.
+The normal codes of the icp table lie between 4 and 15 and the acquisition codes between 0 and 2 (doc/model.rst). The unit
+is two fins, not one, so that the fixed unit at the bottom of the range matches as well as the code legs.
 
 The trim is set by a small amplifier that compares the dummy node with vctrl. The up source and the down sink both
 flow into the dummy node whenever up and dn are low, so the dummy settles where the two currents are equal. The
@@ -39,17 +44,17 @@ The block has 32 devices.
 Ports
 -----
 
-=====================  =========  ===================================================================
-Port                   Direction  Function
-=====================  =========  ===================================================================
-up, up_b               in         steer the up current to vctrl while up is high (pmos pair)
-dn, dn_b               in         steer the down current from vctrl while dn is high (nmos pair)
-icp3, icp2, icp1, icp0 in         current code, I_cp = (4 + code) × I_unit
-cp_en                  in         low stops both currents and leaves vctrl alone
-ib                     in         bias current (5 μA at tt) sourced into a diode to vss
-vctrl                  inout      control voltage
-vdd, vss               supply     0.7 V supply and ground
-=====================  =========  ===================================================================
+=======================  =========  ===================================================================
+Port                     Direction  Function
+=======================  =========  ===================================================================
+up, up_b                 in         steer the up current to vctrl while up is high (pmos pair)
+dn, dn_b                 in         steer the down current from vctrl while dn is high (nmos pair)
+icp3, icp2, icp1, icp0   in         current code, I_cp = (1 + code) × I_unit
+cp_en                    in         low stops both currents and leaves vctrl alone
+ib                       in         bias current (5 μA at tt) sourced into a diode to vss
+vctrl                    inout      control voltage
+vdd, vss                 supply     0.7 V supply and ground
+=======================  =========  ===================================================================
 
 Verification
 ------------
@@ -67,9 +72,10 @@ reference period at zero phase error divided by the code 10 current, and its sig
 reference over the divider needed for zero net charge. static_phase_offset_sources_ps is the same figure with
 40 ps overlaps from sources in place of the pfd, which shows the pump's own share.
 
-The testbench sends the operating point straight to gmin stepping (noopiter) and sets rshunt to 1 TΩ, because plain
-iteration reports a singular matrix at some vctrl steps before it recovers. A deck that holds the pump may need the
-same options.
+The testbench sends the operating point straight to gmin stepping (noopiter) and sets rshunt to 10 GΩ, because plain
+iteration reports a singular matrix at some vctrl steps before it recovers. With 1 TΩ every stepping method failed at
+ff on a node inside the pfd. The 70 pA that 10 GΩ leaks is far below the smallest pump current. A deck that holds
+the pump may need the same options.
 
 Results
 -------
@@ -79,23 +85,34 @@ Schematic, wire 1, run with ``python3 -m dectile.deck benches/cp.sp --corner C``
 ==============================  ==========  ==========  ==========
 Figure                          tt          ss          ff
 ==============================  ==========  ==========  ==========
-icp_code0_ua                    42.9        43.6        42.8
-icp_code10_ua                   145.2       141.7       147.4
-icp_code15_ua                   193.9       184.7       198.5
-icp_span                        4.52        4.24        4.64
-mismatch_pct (code 10)          0.21        1.49        0.24
-mismatch_all_codes_pct          0.35        4.56        0.30
-reset_overlap_ps (pfd)          41.3        49.9        32.9
-static_phase_offset_ps (pfd)    -2.32       -4.54       -2.80
-static_phase_offset_sources_ps  -0.51       -0.75       -0.03
+icp_code0_ua                    13.21       13.61       13.08
+icp_code10_ua                   137.5       134.7       139.4
+icp_code15_ua                   196.4       186.9       201.0
+icp_span                        14.87       13.74       15.37
+mismatch_pct (code 10)          0.21        1.40        0.25
+mismatch_all_codes_pct          0.43        5.24        0.39
+reset_overlap_ps (pfd)          41.8        51.2        33.4
+static_phase_offset_ps (pfd)    -3.23       -3.20       -2.73
+static_phase_offset_sources_ps  -0.55       -0.80       -0.02
+CPU time (s)                    297         273         349
 ==============================  ==========  ==========  ==========
 
-The currents are taken at vctrl = vdd/2 with an ideal 5 μA for ib. The bias testbench gives the pump's current
-with the real bias block, where ib follows C_s and vdd.
+The currents are taken at vctrl = vdd/2 with an ideal 5 μA for ib. With the real bias the pump follows ib_cp, which
+comes from a switched capacitor of the filter's kind, so I_cp/C1 holds over the passive spread. The model scales
+these currents by ib_cp/5 μA of the bias testbench (4.99, 5.54 and 4.27 μA at tt, ss and ff) for the fit of the
+icp table.
 
-The mismatch meets 2 % at code 10 at every corner. At ss the worst case over codes is 4.6 % at code 15 with vctrl
-at the low limit, where the trim sink runs out of headroom (the sink node is near 0.1 V), and 2.2 % at code 15 at
-the high limit. The pump's own offset with 40 ps overlaps from sources is under 1 ps at every corner. With the pfd
-the offset is 2.3 to 4.5 ps, because the pfd's complementary outputs reach the steering pairs with unequal skew.
-The 1 ps target is therefore missed with the present pfd, and the remedy lies in matching the skews of its output
-stage.
+The current per unit falls from 13.2 μA at code 0 to 12.3 μA at code 15 at tt. The icp table is fitted to the
+measured currents, so this needs no correction.
+
+The mismatch meets 2 % at code 10 at every corner, and the dummy-node amplifier holds the balance at code 0 as
+well (0.43 % at most). At ss the worst case over codes is 5.2 % at code 15 with vctrl at the low limit, where the
+trim sink runs out of headroom (the sink node is near 0.1 V). At the top of the range at ss the code 15 up current
+falls to 146 μA, because the up source leaves saturation. The icp table uses code 15 only at ss near 4 GHz, where
+vctrl locks in the lower half of the range.
+
+The pump's own offset with 40 ps overlaps from sources is under 1 ps at every corner. With the pfd the offset is
+2.7 to 3.2 ps, because the pfd's complementary outputs reach the steering pairs with unequal skew. The pump with its
+former code mirror (4 + code units of 10.7 μA) gives -3.22 ps at tt in the same testbench and ngspice, so the new
+mirror does not move the offset. The 1 ps target is missed with the present pfd, and the remedy lies in
+matching the skews of its output stage.

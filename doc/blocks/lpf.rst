@@ -4,12 +4,22 @@ Loop filter
 Design
 ------
 
-The loop filter is a passive second-order network on vctrl. A series resistor R of 4 kΩ and the acquisition
-resistor R_acq of 8 kΩ lead from vctrl to C1 of 1.5 pF, and C2 of 0.2 pF sits directly on vctrl. All four are ideal
+The loop filter is a passive second-order network on vctrl. A series resistor R of 2 kΩ and the acquisition
+resistor R_acq of 80 kΩ lead from vctrl to C1 of 0.5 pF, and C2 of 40 fF sits directly on vctrl. All four are ideal
 elements scaled by rfac and cfac.
 
+The values come from the loop model (doc/model.rst). With realignment on, the PFD sees (1 - β) of the ring's error,
+and the loop crosses unity where I_cp K_vco T (1 - β) / (N β (C1 + C2)) is about 2π times the bandwidth. At the
+5.5 MHz target this asks for about 270 μA per pF, so C1 is small enough that the pump's present range (13 to
+200 μA) reaches the target at every corner and ratio. Below the realignment corner near 40 MHz that loop behaves as
+a first-order loop with about 84° of margin, so R serves it only as part of the ripple path and is kept small for
+its noise. Without realignment the same capacitors give a conventional second-order loop. R_acq sets its zero, so
+that the acquisition codes of the icp table damp it to 0.7 or more at every corner. C2 is a twelfth of C1, which
+keeps the pole of R + R_acq with C2 far enough above that loop's crossing for 49° or more of phase margin in the
+sampled loop.
+
 While acq is low, a transmission gate of 96 slvt fins on each side shorts R_acq, so the series resistance is R.
-With acq high the gate opens and the series resistance becomes R + R_acq = 12 kΩ, which raises the damping while
+With acq high the gate opens and the series resistance becomes R + R_acq = 82 kΩ, which raises the damping while
 the loop acquires with realignment off (the design review, R7). The gate must stay small against R at every vctrl
 and corner, which is why it is wide and uses slvt devices. Its own inverter makes acq_b.
 
@@ -35,12 +45,14 @@ vdd, vss  supply     0.7 V supply and ground
 Verification
 ------------
 
-The testbench drives vctrl with a 1 A ac current at 10 MHz and takes the series resistance from the voltage
-across the R branch and the current into C1, so C2 and the probe do not enter the figure. vhold comes from the
-real bias block at vsel 11. For the hold settling, vctrl starts at 2/7 vdd, hold rises at 2 ns with a 15 ps edge
-through 200 Ω, and the settling time is taken to 1 % of the step to vhold (5/7 vdd), so it covers the largest step
-the logic can ask for. bypass_ohm is the series resistance with acq low less 4 kΩ × rfac, which is the
-on-resistance of the bypass gate.
+The testbench drives vctrl with a 1 A ac current at 50 MHz. C1 and C2 follow from the balance of that current
+between vctrl and the node of C1, and the series resistance from the voltage across the R branch over the current
+into C1, with acq low and then high. The figures are therefore those of the filter seen at vctrl, with the gates'
+own capacitance included (10 to 14 fF on C1), and they correspond to the loop model's block figures lpf.r,
+lpf.r_acq (acq_added), lpf.c1 and lpf.c2. vhold comes from the real bias block at vsel 11. For the hold settling, vctrl
+starts at 2/7 vdd, hold rises at 2 ns with a 15 ps edge through 200 Ω, and the settling time is taken to 1 % of the
+step to vhold (5/7 vdd), so it covers the largest step the logic can ask for. bypass_ohm is the series resistance
+with acq low less 2 kΩ × rfac, which is the on-resistance of the bypass gate.
 
 Results
 -------
@@ -50,15 +62,19 @@ Schematic, wire 1, run with ``python3 -m dectile.deck benches/lpf.sp --corner C`
 =====================  ==========  ==========  ==========
 Figure                 tt          ss          ff
 =====================  ==========  ==========  ==========
-r_series_kohm          4.084       4.901       3.275
-r_acq_kohm             12.02       14.41       9.626
-acq_added_kohm         7.941       9.512       6.351
-bypass_ohm             83.8        100.7       74.7
-hold_settle_ns         80.9        127.0       48.6
-hold_settle_acq_ns     114.6       176.0       69.8
+r_series_kohm          2.050       2.472       1.634
+r_acq_kohm             80.49       96.11       63.78
+acq_added_kohm         78.44       93.64       62.15
+bypass_ohm             50.4        71.6        34.3
+c1_pf                  0.5118      0.6103      0.4140
+c2_ff                  39.40       47.74       30.70
+hold_settle_ns         23.4        36.8        14.0
+hold_settle_acq_ns     99.3        150.2       61.0
 hold_error_mv          -0.025      -0.037      -0.017
+CPU time (s)           50          55          72
 =====================  ==========  ==========  ==========
 
-The resistances follow rfac (1.0, 1.2 and 0.8), and the bypass gate stays at about 100 Ω or less. hold_settle_ns
-is the time for the largest step, from the low limit to the high limit, and is set mostly by the ladder and the
-two gates of the bias mux in series with the hold gate.
+The resistances and capacitances follow rfac and cfac (1.0, 1.2 and 0.8), and the bypass gate stays under 100 Ω.
+hold_settle_ns is the time for the largest step, from the low limit to the high limit, and is set mostly by the
+ladder and the two gates of the bias mux in series with the hold gate. With acq high C1 charges through R_acq, so
+the settling takes about four times as long.

@@ -1,0 +1,290 @@
+Loop model
+==========
+
+The loop model is the Python package model/. It takes the block figures of one corner and gives the loop's
+bandwidth and phase margin, an estimate of its jitter, a cycle-by-cycle model of the loop that the logic runs
+against, and the icp table of the logic. Every quantity is in SI units. An error is the divider edge less the
+reference edge at the PFD, positive when the divider lags (ring slow).
+
+======================  ==========================================================================================
+module                  contents
+======================  ==========================================================================================
+model/blocks.py         Blocks, the block figures of one corner, and ModelError
+model/plant.py          ring frequency by band and vctrl, band search, β and kick by ratio, path skew
+model/loop.py           realignment factor, H_ref and H_vco, loop gain, bandwidth and phase margin
+model/cycle.py          the cycle model (Controls, Reads, Loop), balance(), step_response(), open_loop_gain()
+model/noise.py          the noise budget by source and the integrated jitter
+model/icp.py            the fit of the icp table and the generator of rtl/icp_table.svh
+model/report.py         evaluate(): every model figure of one corner, and the phase-noise plot
+======================  ==========================================================================================
+
+Block figures
+-------------
+
+Blocks.load(path) reads a JSON file and Blocks.from_dict(data) a mapping, nested by group or with dotted names.
+Every figure below is required. A figure that is missing, not a number, not finite, of the wrong length or of the
+wrong sign raises ModelError with its dotted name (for example ring.f_high[31]), and no figure ever takes a default.
+Top-level keys that begin with an underscore are notes and are not read.
+
+=========  ==========================================================  ============================================
+group      figures                                                     from
+=========  ==========================================================  ============================================
+(top)      corner, vdd, temp, t_ref, wire                              the corner
+ring       vctrl_low, vctrl_high, f_low[32], f_high[32], curves, h2,   ring bench, impulse sensitivity and .noise
+           h3, isf_rms, bias_hz_per_v
+bias       vnoise_white, vnoise_flicker, settle_s                      bias .noise and start-up
+realign    n16.beta, n16.kick_s, n16.band, n8.(same), beta_wire2       realignment bench, ±5 ps placements
+cp         i_cp[16], offset_s, noise_white, noise_flicker              pump with the bias, with the pfd, .noise
+pfd        reset_s                                                     pfd
+lpf        r, r_acq, c1, c2                                            filter small-signal bench
+path       replica_s, divider_s, trim_s[64]                            reference replica, divider and trim
+signdet    offset_s, win_s                                             sign detector
+vwin       low_v, high_v                                               window comparators
+vhold      levels[4]                                                   bias ladder
+refpath    jitter_white                                                reference buffer .noise
+refin      dbc_hz                                                      the assumption -145 dBc/Hz, not measured
+=========  ==========================================================  ============================================
+
+lpf.r_acq is the resistance that acq adds, so the series resistance with acq high is lpf.r + lpf.r_acq. A band's
+frequency follows the straight line between f_low and f_high. Where ring.curves holds the band, a parabola through
+its three points replaces the line inside their span, and the line is shifted to meet it outside. K_vco is the
+slope where the band found runs at N f_ref. The band found is the highest band slower than N f_ref at vsearch
+(vhold.levels[1]), as the logic's search returns it. β and the kick at ratios 9 to 15 are interpolated linearly
+in the output frequency between the figures near 2 GHz (N = 8) and 4 GHz (N = 16).
+
+Loop gain
+---------
+
+Let x_k be the ring edge's error at reference edge k, before the switch acts, and d_k the drift of the ring
+over the period that follows. Realignment sets the error to (1 - β) x_k plus the switch's kick, and the divider
+counts the ring edge after the switch has moved it. The PFD therefore sees::
+
+    x_k+ = (1 - β) x_k,    x_k+1 = x_k+ + d_k,    X+ = (1 - β) D / (z - 1 + β)
+
+against X = D / (z - 1) without the switch, with z = exp(sT) and T the reference period. The PFD sees the share::
+
+    F(z) = 1 - β / (1 - (1 - β) z^-1) = (1 - β)(1 - z^-1) / (1 - (1 - β) z^-1)
+
+of the ring's phase. F is 1 at β = 0. Below the realignment corner a = -ln(1 - β)/T (about 41 MHz at β = 0.64)
+it goes as (1 - β) sT / β, which removes one integrator from the loop. The loop gain is::
+
+    L(s) = I_cp Z(s) K_vco / (N s) · F(exp(sT)),    Z(s) = (1 + s R C1) / (s (C1 + C2 + s R C1 C2))
+
+with K_vco in Hz/V and R = lpf.r, or lpf.r + lpf.r_acq with acq high. The bandwidth is the first frequency at
+which the magnitude of L falls through one, and the phase margin is 180° plus the phase of L there. Well below a and below the zero
+1/(R C1), the bandwidth is close to I_cp K_vco T (1 - β) / (2π N β (C1 + C2)).
+
+model/loop.py also gives the loop gain of the cycle model exactly in z (Operating.sampled_gain). A charge q at the
+start of a period puts q/C + q C1 / (C C2) exp(-t/τ2) on vctrl, with C = C1 + C2 and τ2 = R C1 C2 / C. The ring
+drifts by -(K_vco T / N) times its integral over each period, and the PFD sees the sum of the drifts of the periods
+before, times F(z). The two gains agree within 0.5 % at the bandwidth with realignment on. Without realignment at
+the acquisition codes, where the loop crosses at 10 to 23 MHz, the sampled gain has 1 to 4.5° less phase margin,
+and the fit of the acquisition codes uses it.
+
+H_ref and H_vco
+---------------
+
+Each realignment takes β of the output's error at the reference edge and holds that correction until the next
+edge, which places it half a period late on average. The output phase is then::
+
+    θ_out = H_ref θ_vco + H_vco θ_ref
+
+    H_ref = 1 - β z^-1/2 / (1 - (1 - β) z^-1)
+    H_vco = N β z^-1/2 / (1 - (1 - β) z^-1) · sin(ωT/2) / (ωT/2),    z = exp(jωT)
+
+where θ_vco is the ring's own phase (its noise and what vctrl sets) and θ_ref the phase of the reference edge at
+the switch, in reference radians. "A Multiple-Crystal Interface PLL with VCO Realignment to Reduce Phase Noise"
+(Figure 4.6.4b) writes exp(+jωT) for a delay of one period, so its H_ref and H_vco are the complex conjugates of
+these. The tests compare magnitudes and phases with the paper's printed equations at 3 and 60 MHz. At β = 0,
+H_ref = 1 and H_vco = 0. At low frequencies H_ref vanishes and H_vco tends to N, so the reference sets the output.
+Like the paper, H_ref leaves out the hold's sin(ωT/2)/(ωT/2) on the held correction, which moves the ring's share
+of the jitter by under 1 % with the ring noise of the tt block figures. The budget leaves out the noise that
+sampling folds down from above f_ref/2.
+
+Cycle model
+-----------
+
+model/cycle.py steps the loop once per reference period, from one rising reference edge to the next. The logic's
+outputs for a cycle are model.cycle.Controls, and the reads it gets back are model.cycle.Reads.
+
+=======  ===================================================================================================
+order    step
+=======  ===================================================================================================
+1        Reference edge. If ra_en was high at the previous falling edge, the switch pulls the ring edge nearest
+         the reference by β of its error, at most SWITCH_RANGE_S (20 ps), and adds realign.*.kick_s.
+2        PFD. The divider edge, counted after the switch has moved it, is compared with the reference. The
+         error is the ring's error plus the path skew, path.divider_s + (path.trim_s[trim] - path.trim_s[32])
+         - path.replica_s. The pump's current (bias settling included) flows for the magnitude of error - cp.offset_s at the
+         start of the period, upward when the error exceeds cp.offset_s.
+3        Filter. C2 on vctrl, R or R + R_acq to C1, and vhold through 10 kΩ while hold is high, solved exactly
+         over the period. The 10 kΩ stands for the hold gate, the mux and the ladder, and matches the hold
+         settling of the lpf testbench.
+4        Ring. It runs at its band's frequency at the mean of vctrl over the period, times the bias settling
+         factor, which rises to 99 % in bias.settle_s after en. The divider counts whole ring cycles.
+5        Falling edge. sign is 1 when the error exceeds signdet.offset_s, win is 1 when the error's magnitude exceeds
+         signdet.win_s, vlow and vhigh compare vctrl at the falling edge with vwin.low_v and vwin.high_v, and
+         ra_en is sampled for the next reference edge.
+=======  ===================================================================================================
+
+The ring's phase is kept as the ring cycles that remain until the divider's next edge, so a ratio change takes
+effect at the next count boundary. The PFD is tri-state: when the divider edge comes after the next reference edge,
+up stays high for the whole period and the next reference edge pairs with that divider edge. A divider that runs
+ahead by more than a period keeps dn high and its extra edges pass. The PFD therefore reads the sign of a large
+frequency error, as the band search needs. While div_rst is high the divider and the PFD are held in reset and
+reads are 0. The cycle in which div_rst is first low releases both on its reference edge. The ring's phase at that
+edge is uniformly random from a generator seeded by Loop's seed, so the first counted edge comes up to one ring
+period late. That cycle has no comparison and error_s is NaN. cp_en low stops the pump and leaves the network to
+itself.
+
+========================================  ==========================================================================
+interface                                 meaning
+========================================  ==========================================================================
+Controls(en, band, nsel, trim, icp,       the logic's outputs during one cycle, whole numbers in their code range;
+vsel, ra_en, hold, acq, cp_en, div_rst)   nsel must lie in 8 to 16 while the divider counts
+Reads(sign, win, vlow, vhigh)             what signdet and vwin give for that cycle
+Loop(blocks, seed=1, skew_s=None,         a loop from cold, bias off, divider in reset; skew_s replaces the path
+vctrl=0, v1=None)                         skew at mid trim code for a die with a skew of its own
+Loop.step(controls) -> Reads              one reference period
+Loop.vctrl, v1, error_s, freq_hz,         vctrl and the C1 voltage now, the last PFD error, the ring frequency now,
+time_s, pulse_s, ref_shift_s              the time, the last PFD pulse, and an offset of the reference edges
+                                          (later when positive) that steps the reference phase
+Loop.in_lock(blocks, controls, vctrl,     a loop running in lock with the given controls, from balance() unless
+v1, error_s, seed, skew_s)                given; error_s is the error of the first step, after its realignment
+balance(blocks, ratio, band, trim, icp,   vctrl at which the locked loop's net change of vctrl per cycle is zero,
+ra_en=1, skew_s=None)                     the error there (cp.offset_s), and the kick, the jump of the ring edge
+                                          at each realignment, which the trim must bring to zero
+step_response(blocks, ratio, band,        PFD error per cycle of a run whose reference steps later by step_s (5 ps)
+trim, icp, step_s, after, cycles, ...)    after `after` (3) cycles, less that of the same run without the step
+open_loop_gain(blocks, controls,          the cycle model's loop gain, with the pump driven by a sinusoidal error
+frequencies)                              about the balance
+========================================  ==========================================================================
+
+At the balance the pump's net charge is zero, so the error is cp.offset_s and the ring's error after the switch is
+x+ = cp.offset_s - skew. The ring must then drift each period by what the switch takes back, and the jump at each
+realignment is (kick_s - β x+) / (1 - β). It vanishes at a skew of cp.offset_s - kick_s/β, which is where the trim
+search should end. The step response of the loop bench's transistor runs is compared with step_response() from the
+same state.
+
+The cycle model is exact for the filter, but it takes the ring's frequency at the mean vctrl of each period, places
+the whole pump pulse at the start of the period, and makes the switch linear within ±20 ps. The realignment bench
+shows the shift flatten beyond 10 to 20 ps and the window close near 30 ps, so the model's switch is too strong for
+errors between about 10 and 20 ps.
+
+Noise budget
+------------
+
+model/noise.py carries each source to the output phase at 4 GHz (N = 16) and integrates from 10 kHz to 125 MHz.
+The result is an estimate from simulated sensitivities and device noise. ngspice devices are silent in a transient,
+so every density comes from .noise or from the ring's impulse sensitivity, and the reference input is an
+assumption. With G = I_cp Z K_vco / s the forward path from PFD error to ring phase::
+
+    U = (G F θ_ref + G θ_cp + θ_ring) / (1 + L),    θ_out = H_ref U + H_vco θ_ref
+
+where U is the ring's phase and θ_cp = 2π i_n / I_cp the pump's noise as a PFD error.
+
+=================  ====================================================  =====================================
+source             density at its point of entry (one-sided)             to the output
+=================  ====================================================  =====================================
+ring               ring.h2 / f² + ring.h3 / f³                           H_ref / (1 + L)
+bias               ring.bias_hz_per_v² (bias.vnoise_white                H_ref / (1 + L)
+                   + bias.vnoise_flicker / f) / f²
+charge pump        (cp.noise_white + cp.noise_flicker / f) times         H_ref G / (1 + L) · 2π / I_cp
+                   pfd.reset_s / t_ref, the share of each period in
+                   which the pump conducts
+filter resistor    4 k T R, with R + R_acq while acq is high             H_ref 2π K_vco H_div / (s (1 + L)),
+                                                                         H_div = C1 / (C1 + C2 + s R C1 C2)
+reference path     (2π f_ref)² refpath.jitter_white                      H_ref G F / (1 + L) + H_vco
+reference input    2 · 10^(refin.dbc_hz / 10), the assumption            H_ref G F / (1 + L) + H_vco
+                   -145 dBc/Hz flat
+=================  ====================================================  =====================================
+
+jitter_ps takes realignment on at the normal icp code, jitter_off_ps realignment off with acq high at the
+acquisition code. With β = 0 the budget is the conventional charge-pump loop, which a test checks against a
+separate textbook calculation. The divider, the PFD's own jitter and the output buffer have no block figures and
+are not in the budget. ``python3 -m model.report FIGURES.json --plot noise.png`` prints every figure of a corner and
+draws the phase noise by source.
+
+icp table
+---------
+
+The logic takes the pump code from two tables indexed by N and the band found, written by model/icp.py into
+rtl/icp_table.svh as the functions icp_lookup and icp_acq_lookup. Each ratio has a row of 32 four-bit codes, and a
+ratio outside 8 to 16 takes the row of 16, so every input is defined. ``python3 -m model.icp model/fit/tt.json
+model/fit/ss.json model/fit/ff.json`` fits both tables and writes the file, whose first line names the figures it
+came from. The model reads its codes back from that file, so model and logic use one table.
+
+For each corner and ratio the fit finds the band, and the corners that find the same band at a ratio share a cell.
+The normal code of a cell is the one whose worst bandwidth over those corners lies closest to 5.5 MHz in log,
+with at least 60° of phase margin. The acquisition code is the code at or below it, with realignment off and acq
+high, that has the best worst phase margin of the sampled loop among the codes that damp the loop by at least 0.7,
+where ζ = (R C1 / 2) sqrt(I_cp K_vco / (N (C1 + C2))). Bands between fitted cells take codes interpolated linearly
+in the band, and bands beyond them the code of the nearest cell.
+
+model/fit holds the inputs of the committed table. They are typed from these runs, all on the schematic at wire 1:
+
+=============  =========================================================================================
+figures        from
+=============  =========================================================================================
+ring tables    ``python3 benches/ring.py --corner C --workers 1`` (build/ring/C/tuning.csv), no curves
+realign betas  the realignment bench's shifts at -5, 0 and +5 ps: 0.640, 0.642, 0.622 near 4 GHz and 0.703,
+               0.692, 0.685 near 2 GHz at tt, ss and ff
+cp.i_cp        ``python3 -m dectile.deck benches/cp.sp --corner C``, codes 0, 10 and 15 with an ideal 5 μA and a
+               parabola in the code between them, times ib_cp / 5 μA of the bias testbench (4.99, 5.54 and
+               4.27 μA)
+lpf            ``python3 -m dectile.deck benches/lpf.sp --corner C``
+vhold          16, 19, 28 and 40 of 56 of vdd, as the bias testbench gives them
+=============  =========================================================================================
+
+Results
+-------
+
+Model, from the figures in model/fit and the committed table. Bandwidth and phase margin come from L(s), and the
+acquisition margin in parentheses from the sampled loop.
+
+=====  ======  ====  =====  =====  =============  ==========  =====  =============  ==========  ======  =====
+N      corner  band  K_vco  β      code (I_cp)    bandwidth   PM     acq code       acq         acq PM  ζ
+                     GHz/V                        MHz         deg    (I_cp)         bandwidth   deg
+=====  ======  ====  =====  =====  =============  ==========  =====  =============  ==========  ======  =====
+8      tt      3     1.084  0.703  6 (88.7 μA)    5.83        84.3   0 (13.2 μA)    20.3        58.7    1.17
+                                                                                                (55.5)
+8      ss      4     0.978  0.692  7 (111.5 μA)   5.84        85.0   0 (15.1 μA)    22.6        52.0    1.55
+                                                                                                (49.2)
+8      ff      2     1.149  0.685  4 (54.8 μA)    5.15        84.1   0 (11.2 μA)    15.9        58.9    0.79
+                                                                                                (55.9)
+16     tt      20    0.927  0.640  11 (149.2 μA)  5.57        83.5   1 (26.0 μA)    17.5        59.6    1.08
+                                                                                                (57.0)
+16     ss      24    0.751  0.642  15 (207.1 μA)  5.21        84.7   0 (15.1 μA)    10.1        59.9    0.96
+                                                                                                (58.9)
+16     ff      18    1.036  0.622  8 (97.8 μA)    5.46        82.6   2 (33.0 μA)    20.5        60.4    0.92
+                                                                                                (56.0)
+=====  ======  ====  =====  =====  =============  ==========  =====  =============  ==========  ======  =====
+
+Over every ratio from 8 to 16 the fitted cells give 5.15 to 5.84 MHz and 82.4 to 85.3° with realignment on, and a
+damping of 0.75 to 1.55 with 49.2 to 58.9° in the sampled loop at the acquisition codes. The first loop (I_cp about
+150 μA, C1 1.5 pF, R 4 kΩ, C2 0.2 pF) gives 1.4 to 2.3 MHz at N = 16 on the same model. ss near 4 GHz takes the top
+code, so the table has no code to spare there. The K_vco of these inputs is the span of the band table, which is
+about 3 % above the slope of the ring's curve at the lock point at tt. The model bench evaluates the committed table
+with each corner's own measured figures, including curves, and prints model.bw_n8_mhz, bw_n16_mhz, pm_n8_deg and
+pm_n16_deg, the same figures without realignment, and jitter_ps and jitter_off_ps. No jitter figure is given here.
+
+Checks
+------
+
+The tests in tests/test_model_*.py use the typed test inputs in tests/cases/model_blocks_tt.json, which are not
+measurements.
+
+==========================  ==================================================================================
+test file                   what it checks
+==========================  ==================================================================================
+test_model_blocks.py        every figure required; missing, garbled, non-finite, short and wrongly signed
+                            figures fail by their dotted name; nested and dotted forms agree
+test_model_loop.py          H_ref and H_vco against the paper's printed equations; F at its limits; a
+                            hand-solved bandwidth and phase margin; the sampled gain against the cycle model's
+                            open loop within 1 % and 0.5°; the unity-gain frequency of L(s) against the cycle
+                            model; the closed-loop error against a sinusoidal reference phase in the cycle model
+test_model_cycle.py         balance, drift, realignment by β, the ra_en timing, the pump charge, reads, hold,
+                            release phase, band-search reads, tri-state slipping, bias settling, step response
+test_model_noise.py         the budget at β = 0 against a textbook loop; known jitter integrals; evaluate()
+test_model_icp.py           the fit picks the worst corner in either order; the written table reads back; the
+                            committed table is the fit of model/fit; every fitted cell meets its targets
+==========================  ==================================================================================
