@@ -1,51 +1,313 @@
 Control logic
 =============
 
-The control logic is not built yet. This section states the behaviour that its RTL, its self-checking bench and
-the loop model must implement. The logic runs on the reference clock (250 MHz) and drives the codes and controls
-of the analog blocks.
+The control logic is synthesizable SystemVerilog in rtl/, one module a file, clocked by the 250 MHz reference.
+dectile_ctrl is the top. regs holds the register block, sequencer runs the start-up sequence and owns the loop
+controls, bandsearch runs the band search and owns div_rst, trimloop runs the trim search, and lockdet judges the
+lock window, the loss of lock and vctrl's range. rtl/icp_table.svh holds icp_lookup and icp_acq_lookup, the icp codes
+by ratio and band, and is written by model/icp.py.
+
+signdet and vwin retime sign, win, vlow and vhigh on the falling reference edge and hold them for a whole period.
+The logic passes each of them through two flip-flops before use, so every read belongs to a fixed cycle.
+
+Ports
+-----
+
+==================  =====  =====  ======================================================================
+port                dir    width  function
+==================  =====  =====  ======================================================================
+clk                 in     1      reference clock, every flip-flop on its rising edge
+rst_n               in     1      asynchronous reset, active low
+cfg_we              in     1      register write, taken on the rising edge
+cfg_addr            in     3      register address
+cfg_wdata           in     8      register write data
+cfg_rdata           out    8      register read data, combinational on cfg_addr
+sign                in     1      1 when the reference edge came first at the PFD (ring slow)
+win                 in     1      1 when the first edge led by more than the lock window
+vlow, vhigh         in     1      vctrl below or above the vwin thresholds
+en                  out    1      bias enable
+band                out    5      ring band
+nsel                out    5      divide ratio N in binary (n4 to n0)
+trim                out    6      divider-path trim code
+icp                 out    4      charge pump current code
+vsel                out    2      vhold level: 1 is vsearch, 2 the middle of the control range
+ra_en               out    1      realignment enable
+hold                out    1      connects vctrl to vhold
+acq                 out    1      acquisition resistor in series with the filter's R
+cp_en               out    1      charge pump enable
+div_rst             out    1      holds the divider and the PFD in reset
+lock                out    1      locked
+cal_err             out    1      calibration error, cause in the status register
+==================  =====  =====  ======================================================================
+
+Registers
+---------
+
+=======  ======  =====  ======  =========================================================================
+address  name    bits   reset   contents
+=======  ======  =====  ======  =========================================================================
+0        ctrl    0      0       enable: 1 starts a cold start, 0 turns the tile off
+                 1      1       realignment allowed
+                 2      1       automatic band (0 uses the band register)
+                 3      1       automatic trim (0 uses the trim register, no trim search)
+                 4      1       automatic icp (0 uses the icp register)
+1        ratio   4:0    16      N. A write outside 8 to 16 is refused, the old N is kept and ratio_err set.
+                                A write of a new N in range clears ratio_err.
+2        band    4:0    16      write: code used when automatic band is off. read: the band output.
+3        trim    5:0    32      write: code used when automatic trim is off. read: the trim output.
+                 7      0       trim_valid (read only): the trim code is the result of a completed search
+4        icp     3:0    8       write: code used when automatic icp is off. read: the icp output.
+5        status  0      0       lock
+                 1      0       cal_err
+                 3:2    0       cause: 0 none, 1 acquisition time-out, 2 vctrl past vwin in acquisition,
+                                3 trim at an end of its range
+                 4      0       ratio_err
+                 7:5    0       sequencer state (table below)
+=======  ======  =====  ======  =========================================================================
+
+Addresses 6 and 7 read 0. Writes to the status register are ignored. The automatic bits switch the band, trim and
+icp outputs between the found and the written codes at once. With automatic band off the band search keeps only
+its hold wait, and with automatic trim off the trim search is left out. Realignment allowed is read when an
+acquisition reaches the lock window.
 
 Sequence
 --------
 
-After reset the logic holds vctrl at vhold, runs a successive-approximation band search, closes the loop with
-realignment off and the acquisition resistor in, turns realignment on once the lock window holds, runs the trim
-search and then watches for loss of lock.
+A write of enable starts the cold start. The sequencer holds vctrl at vsearch while the bias settles, searches the
+band, closes the loop with realignment off, turns realignment on once the lock window holds, searches the trim
+code and then watches for loss of lock.
+
+=====  ========  ===================================================  ==============================================
+state  name      controls                                             leaves when
+=====  ========  ===================================================  ==============================================
+0      off       en low, hold high, div_rst high, pump off            enable is written 1
+1      bias      en, hold at vsearch, div_rst high                    75 cycles (0.3 us) have passed
+2      search    hold at vsearch, pump off, realignment off           the band search and its recheck are done
+3      acquire   hold off, pump on, acq high with the acquisition     16 reads in a row without win (to trim, or to
+                 icp code, realignment off, div_rst released on       locked when realignment is not allowed or
+                 entry                                                blocked), or failure after 256 cycles
+4      trim      realignment on, acq high with the acquisition icp    16 cycles, then the trim search when automatic
+                 code                                                 trim is on and trim_valid is low
+5      locked    lock high. With realignment: acq low and icp from    loss of lock, a ratio write
+                 icp_lookup. Without: acq high, acquisition code
+6      fallback  after a trim failure: acq high and the acquisition   64 ignored reads after realignment went off
+                 icp code, realignment on for 4 cycles, then off
+7      fail      hold at the middle of the control range, pump off,   a ratio write, or enable written 0
+                 div_rst high
+=====  ========  ===================================================  ==============================================
+
+Every control is a register output or a decode of registers, and changes just after a rising edge.
+div_rst comes straight from a flip-flop, because it resets the divider and the PFD asynchronously.
+
+A ratio write with a new N in any state other than off and bias starts a new band search at once. The trim code is
+kept when trim_valid is set. trim_valid is cleared when a trim search starts, so a write during a cold start or a
+trim search runs the whole calibration again, while a write after lock, or during a relock that keeps a valid trim,
+repeats only the band search and the acquisition. A write in off or bias only stores N. Writing enable 0 returns
+to off from any state and clears trim_valid.
+
+Timing of the reads
+-------------------
+
+Cycle k runs from rising reference edge k to edge k+1. The logic's outputs for cycle k change just after edge k.
+
+* ra_en of cycle k is sampled by the pulse generator on the falling edge of cycle k, so it enables the pulse at
+  edge k+1.
+* div_rst falling at edge r releases the divider and the PFD together. The first comparison pairs reference edge
+  r+1 with the first divider edge, N ring cycles after the release.
+* cp_en of cycle k enables the pump for the PFD pulse that starts at edge k.
+* The read of cycle k is the comparison at edge k, retimed by signdet on the falling edge of cycle k, with vlow and
+  vhigh sampled on the same falling edge. The first flip-flop takes it at edge k+1 and the second at edge k+2. The
+  logic acts on it at edge k+3.
+
+====================  ====================================  ===============================================
+read                  cycle read                            acted on
+====================  ====================================  ===============================================
+sign, band trial      r+n, the n-th comparison after the    edge r+n+3, where div_rst rises for the next
+                      release at edge r (n is the window)   trial and the band changes
+sign, trim decision   j+3, the comparison that carries the  edge j+6, where the trim code changes
+                      four kicks missed at edges j to j+3
+win, acquisition      every cycle from the first            16 clean reads in a row end the acquisition
+                      comparison after the release
+win, lock             every cycle outside the masked ones   edge k+3 for a read of cycle k
+vlow, vhigh           every cycle                           edge k+6 for the first of four reads in a row
+====================  ====================================  ===============================================
+
+The sweep case of the logic bench drives the reads anywhere from the falling edge to 10 ps before the next rising
+edge and gets the same cycles.
 
 Band search
 -----------
 
-The loop is open and vctrl is held at vsearch, one eighth of the control range above its low limit. For each trial
-band the divider and the PFD are held in reset together by div_rst and released on one reference edge. The sign
-detector is read after 4 to 16 counted reference cycles (short windows for the coarse bits, 16 for the last). The
-search returns the highest band that reads slow at vsearch. Band 0 needs no test of its own.
+The band search is successive approximation over the five band bits with vctrl held at vsearch, one eighth of the
+control range above its low end. Each trial sets the band and holds div_rst high for one cycle (12 cycles before
+the first trial, for vctrl to reach vsearch through the hold switch). div_rst then falls and the sign is read after
+a counted window. A trial that reads slow (sign 1) keeps its bit. The result is the highest band that reads slow,
+and band 0 when none does.
 
-Note that the ring runs free while the divider is released, so the first counted edge can come up to one ring
-period late. Over a window of n reference cycles this hides a frequency error of up to 250 MHz / n, which on a
-short coarse window can keep a band that cannot reach the target at the low end of its control range. After the
-search the found band must therefore be tested again over 16 reference cycles, and the search must step down one
-band if it reads fast. This costs about 0.1 us.
+=========  ========  ======  ======
+trial      band bit  window  cycles
+=========  ========  ======  ======
+1          4         4       19
+2          3         4       8
+3          2         8       12
+4          1         16      20
+5          0         16      20
+recheck    found     16      20
+=========  ========  ======  ======
+
+A trial takes its reset cycle (12 for the first), its window and the three cycles of the read's delay.
+
+The ring runs free during the release, so the first divider edge can come up to one ring period late. Over a
+window of n cycles this hides a frequency error of up to 1/(nN), so a short window can keep a band that is just
+too fast. The found band is therefore tested again over 16 cycles and the search steps down one band if it reads
+fast. A found band 0 is not tested again. The search ends with div_rst high for one cycle, and the acquisition
+releases the divider, the PFD, the hold switch and the pump on one edge. The search takes 100 cycles (0.40 us).
+
+Acquisition
+-----------
+
+The loop is closed with realignment off, acq high and the icp code from icp_acq_lookup. The first three cycles of
+reads predate the release and are not used. The lock window holds after 16 reads in a row without win, and
+realignment then goes on with the trim state. When realignment is not allowed (ctrl bit 1) or blocked after a
+trim failure, the sequencer goes to locked instead and keeps acq high and the acquisition code. An acquisition
+that does not reach the lock window in 256 cycles sets cal_err with cause 1. Four reads in a row of vlow or vhigh
+set cal_err with cause 2. Both go to fail.
 
 Trim search
 -----------
 
-For each trim decision four realignment pulses in a row are blanked, and the sign detector is read in the cycle
-that carries the missed kicks. The search is binary over the six trim bits and the code is then frozen. A ratio
-write keeps a valid trim code, because the replica delay in the reference buffer makes the path skew independent
-of the ratio. A write during calibration restarts the whole calibration. When the search reaches either end of the
-trim range, cal_err is set and the loop stays locked with realignment off.
+The trim search starts 16 cycles after realignment goes on, with acq high and the acquisition icp code, and is
+binary over the six trim bits from code 32. Each decision waits 48 cycles for the loop to settle on the trial
+code, then blanks four realignment pulses in a row (ra_en low for four cycles, pulses at edges j to j+3 missing).
+The read of cycle j+3 carries the four missed kicks. Sign 1 means the divider path is short of the realignment
+path, and the bit is kept. A decision takes 55 cycles and the search 330 cycles (1.32 us).
 
-Loss of lock
-------------
+The pump is off from the comparison at edge j-1 to the one at edge j+7. The missed kicks then add up at the PFD,
+where the pump would otherwise remove most of them within the four cycles (without realignment the loop is
+several times faster), and the return of the ring's phase after the blanked pulses leaves vctrl alone. Offsets of
+the pump and the detector reach the kick divided by four. acq is high during the search because a trial code far
+from the right one drives the switch beyond its linear range, where the loop has the dynamics of realignment off.
 
-Lock is lost when the lock window (win) is set in a cycle without a blanked pulse, or when vctrl leaves a window
-inside its control range. Runs of one-sided sign reads must not be used to detect a loop that has run out of
-band. With the trim code frozen, a healthy loop keeps a small residual kick of one sign, so nearly every read after
-blanked pulses has the same sign. A vctrl window comparator, with its own input to the logic, detects the
-out-of-band loop instead. Loss of lock starts a new band search.
+The code is frozen when the search ends, trim_valid is set and the sequencer goes to locked with acq low and the
+icp code from icp_lookup. A result of 0 or 63 is a trim failure.
+
+Lock and loss of lock
+---------------------
+
+lock is high in the locked state. Lock is lost on a win read that is not masked, or on four reads in a row of vlow
+or vhigh. Reads whose own pulse or one of the four pulses before it was blanked are masked, and win is not used
+while a trim search runs, because each trial code moves the kick by up to half the trim range. win is also
+ignored for the 64 reads after realignment goes on, and from a trim failure until 64 reads after realignment goes
+off. vlow and vhigh are used in the trim, locked and fallback states alike. Runs of one-sided sign reads never end
+lock: with the trim frozen, a healthy loop keeps a small residual kick of one sign. A loop that drifts out of its
+band with realignment on shows only a small static error at the PFD, and vwin detects it. Loss of lock starts a
+new band search and keeps a valid trim.
 
 Errors
 ------
 
-cal_err is set when acquisition times out, when vctrl sits at a rail after the band search, or when the trim
-reaches either end of its range. The status register says which.
+=====  ===================================  =======================================================================
+cause  meaning                              cleared
+=====  ===================================  =======================================================================
+1      acquisition time-out (256 cycles)    by the next acquisition that reaches the lock window, or by enable 0
+2      four reads of vlow or vhigh in a     likewise
+       row during acquisition
+3      trim search ended at code 0 or 63    only by reset. It also blocks realignment until reset.
+=====  ===================================  =======================================================================
+
+In fail the loop is opened and vctrl is held at the middle of its range, so the ring runs at a defined frequency
+near the target. The sequencer stays there until a ratio write or a write of enable. ratio_err is a separate flag
+and does not set cal_err.
+
+Trim failure
+------------
+
+When the trim search ends at either end of its range, cal_err is set with cause 3 and the fallback state keeps
+acq high and the acquisition icp code for four cycles with realignment still on, then turns realignment off. Without
+realignment the loop needs that damping. win is ignored from the failure until 64 reads after realignment went off,
+while the released drift settles, and lock then rises. The trim code stays at the end code. Realignment stays off
+on every later relock until reset, so a tile whose skew is beyond the trim range keeps its clock and never cycles
+through failing trim searches.
+
+Timing
+------
+
+===========================  =============  =========  ================================================
+step                         cycles         us         budget (us)
+===========================  =============  =========  ================================================
+bias                         75             0.30       0.3
+band search and recheck      100            0.40       0.4
+acquisition                  24 to 31       0.1        0.5 (time-out at 256 cycles)
+realignment on, trim search  16 + 1 + 330   1.39       1.5
+cold start                   550 to 554     2.20       5 (the specification's limit)
+relock 16 to 8               141 to 144     0.57       1 (the specification's limit)
+===========================  =============  =========  ================================================
+
+The acquisition, cold start and relock figures are from the cycle model with the logic in the loop, run by
+``python3 benches/logic.py`` on the typed block figures in tests/cases/logic_blocks_tt.json, logic_blocks_ss.json
+and logic_blocks_ff.json (2.204, 2.200 and 2.216 us cold start, 0.564, 0.564 and 0.576 us relock at tt, ss and
+ff). Those files
+are typed test inputs near the schematic results, not measurements. The model bench gives model.coldstart_us and
+model.relock_us from the measured block figures of each corner through model/cosim.py.
+
+Verification
+------------
+
+Lint, both clean with no warning (tests/test_rtl_lint.py runs both and fails if a tool is missing)::
+
+    verilator --lint-only -Wall -Irtl --top-module dectile_ctrl rtl/dectile_ctrl.sv rtl/regs.sv \
+        rtl/sequencer.sv rtl/bandsearch.sv rtl/trimloop.sv rtl/lockdet.sv
+    yosys -p "read_slang -I rtl rtl/dectile_ctrl.sv rtl/regs.sv rtl/sequencer.sv rtl/bandsearch.sv \
+        rtl/trimloop.sv rtl/lockdet.sv --top dectile_ctrl; hierarchy -check -top dectile_ctrl; proc; check -assert"
+
+The logic bench (``python3 benches/logic.py``, no corner, run folder $SIGNOFF_DIR or build/logic) compiles the RTL
+once with Verilator and runs the cases of benches/logic_cases.py through cocotb against the cycle model
+(model/cycle.py, through model/cosim.py). At each rising edge the logic's outputs step the loop model by one
+reference period, and the model's reads are driven after the falling edge. Every case checks the rules above cycle
+by cycle: the states and their order, each window and read cycle, each band and trim decision against the read it
+must use, and the loop model's lock (PFD error within 10 ps and mean period within 0.1 % over the 20 cycles after
+lock rises). It prints failures (the failed checks of every case, a crashed case counting once more) and lists each
+missed case on stderr. The Icarus reset test (benches/logic_reset_tb.sv, ``iverilog -g2012``) holds reset, checks
+every output bit and every register read for x or z in reset, after release and after enable, and prints
+reset_unknowns.
+
+The switch in the cycle model moves an edge by beta of any error. The realignment bench shows the shift flatten
+beyond 10 to 20 ps and the window close near 30 ps, so model/cosim.py limits the error that beta acts on to
+20 ps. With a linear switch, four blanked pulses at a trial code 16 codes from the right one let the ring drift
+past half a ring period, the switch then pulls the wrong edge and the loop loses lock in every trim search.
+
+Results of one run of ``python3 benches/logic.py`` with the typed block figures (cycle model, no corner of its own):
+failures = 0, reset_unknowns = 0, about 30 s of CPU time without the Verilator build and 55 s with it.
+
+======================  =========================================================================  ======
+case                    what it checks                                                             result
+======================  =========================================================================  ======
+coldstart_tt, _ss, _ff  cold start at the corner's block figures, every rule of the sequence       pass
+band_top_third          target in the top third of a band                                          pass
+band_end_low            target only band 0 reaches, at N = 8                                       pass
+band_end_high           target only band 31 reaches                                                pass
+fast_trial_band         first trial band 5 % fast at vsearch reads fast                            pass
+band_recheck            band 16 kept by a four-cycle trial, dropped by the recheck                 pass
+trim_end_low, _high     skew 15 ps beyond either end of the trim range: cal_err, fallback, clock   pass
+                        kept for 1500 cycles, no relock, realignment off on a later relock
+ratio_write_off, _bias  write in off and in bias: stored, bias wait not restarted                  pass
+ratio_write_search,     write in search, acquire and trim: whole calibration again                 pass
+_acquire, _trim
+ratio_write_locked      relock 16 to 8 within 1 us keeping the trim, tt                            pass
+relock_ss, relock_ff    the same at ss and ff                                                      pass
+ratio_write_relock      write during a relock that keeps the trim                                  pass
+ratio_write_fallback    write after a trim failure: relock with realignment off                    pass
+ratio_write_fail        write after an acquisition time-out                                        pass
+ratio_out_of_range      7, 17, 0, 31 and 255 refused with ratio_err, lock held                     pass
+drift_fast, drift_slow  ring drifting 0.03 % a cycle with realignment on: vlow or vhigh restarts    pass
+                        the search, relock in the band that follows the drift
+win_in_lock             one win read in lock ends it three cycles later                            pass
+one_sided_sign          400 reads of sign 1, then of sign 0, in lock: lock held                    pass
+acquisition_timeout     win held high: time-out after 256 cycles, fail held, no retry              pass
+acquisition_range       forced band 5 at N = 16: vhigh during acquisition sets cause 2             pass
+sign_arrival_sweep      reads driven 0, 250, 1000, 1750 and 1990 ps after the falling edge         pass
+======================  =========================================================================  ======
+
+Not run: the kit's OpenROAD flow for this logic, and the cases with the block figures that the model bench
+measures (tests/cases/blocks_tt.json and the others), which the bench takes in place of the typed files once they
+exist.
