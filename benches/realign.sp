@@ -5,7 +5,7 @@ realign bench: ring edge pulled by one realignment pulse
 .include ../circuits/vco.sp
 .include ../circuits/trim.sp
 .include ../circuits/outbuf.sp
-.param b4=1 b3=0 b2=0 b1=0 b0=0 vc=0.5 refdelay=2.6n raen=0 stop=4.2n
+.param b4=1 b3=0 b2=0 b1=0 b0=0 vc=0.5 refdelay=2.6n raen=0 stop=4.2n tmax=1p
 
 * realignment path and ring
 xrefbuf refin ref_pfd ref_pg ref_ra vdd 0 refbuf
@@ -22,8 +22,6 @@ Npp pfdin ref_pfd vdd vdd pmos_rvt nfin=1 l=20n
 Npn pfdin ref_pfd 0 0 nmos_rvt nfin=3 l=20n
 Nsp sdin ref_pfd vdd vdd pmos_rvt nfin=4 l=20n
 Nsn sdin ref_pfd 0 0 nmos_rvt nfin=4 l=20n
-Nbp biasck ref_pg vdd vdd pmos_slvt nfin=6 l=20n
-Nbn biasck ref_pg 0 0 nmos_rvt nfin=2 l=20n
 
 * top-level wire loads
 cw_ref_pfd ref_pfd 0 {0.15f*wire}
@@ -36,17 +34,24 @@ cw_tap tap 0 {0.15f*wire}
 cw_dclk dclk 0 {0.15f*wire}
 cw_vctrl vctrl 0 {0.15f*wire}
 cw_ib_vco ib_vco 0 {0.15f*wire}
-cw_biasck biasck 0 {0.15f*wire}
 cw_pfdin pfdin 0 {0.15f*wire}
 cw_sdin sdin 0 {0.15f*wire}
 
 * supply and codes
-* vctrl comes from a source through the filter's series resistor, and ib_vco from the
-* supply through a resistor that gives about 10 uA at tt.
+* vctrl comes from a source through the filter's series resistor.
 vsupply vdd 0 {vdd}
 vctl vctlsrc 0 {vc*vdd}
 rctl vctlsrc vctrl {4k*rfac}
+
+* ib_vco source
+* A resistor from the supply gives about 10 uA at tt. The bench swaps this group for the bias
+* block, which then also takes the load of ref_pg in place of the inverter.
 rib vdd ib_vco {40k*rfac}
+Nbp biasck ref_pg vdd vdd pmos_slvt nfin=6 l=20n
+Nbn biasck ref_pg 0 0 nmos_rvt nfin=2 l=20n
+cw_biasck biasck 0 {0.15f*wire}
+
+* band code
 vband4 band4src 0 {b4*vdd}
 rband4 band4src band4 1k
 vband3 band3src 0 {b3*vdd}
@@ -57,6 +62,10 @@ vband1 band1src 0 {b1*vdd}
 rband1 band1src band1 1k
 vband0 band0src 0 {b0*vdd}
 rband0 band0src band0 1k
+
+* wire value as the deck resolved it
+vwire wirecheck 0 {wire}
+rwire wirecheck 0 1meg
 
 * the reference starts high and falls 2 ns before its realigning edge at refdelay, so the
 * pulsegen latch takes ra_en on that falling edge. ra_en rises after the start-up transient.
@@ -70,7 +79,7 @@ ren ensrc ra_en 1k
 * thermal nodes. ra starts high so that the ring leaves its balance point at once.
 .ic v(ra)={vdd}
 .option method=trap
-.tran 0.5p {stop} 0 1p uic
+.tran 0.5p {stop} 0 {tmax} uic
 .control
 run
 wrdata realign.txt v(ra) v(ref_ra) v(pulse)
@@ -78,5 +87,8 @@ let mid = v(vdd)[0]*0.5
 meas tran period trig v(ra) val=$&mid rise=1 td=1.2n targ v(ra) val=$&mid rise=3 td=1.2n
 let ring_ghz = 2e-9/period
 echo "ring_ghz = $&ring_ghz"
+let wire_seen = v(wirecheck)[0]
+echo "wire_seen = $&wire_seen"
+rusage time
 .endc
 .end

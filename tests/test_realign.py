@@ -52,41 +52,87 @@ def test_window_edges_reject_garbled_input(time, pulse):
         realign.window_edges(time, pulse, 1e-12, 0.35)
 
 
-# slopes
+# beta
 
-def test_slopes_of_known_shifts():
+def test_beta_fit_of_known_shifts():
+    # within 5 ps the shift is 0.62 of the error plus the switch's own kick
+    shifts, errors = model_shifts(0.4 * PS, 0.62, 0.62)
+    result = realign.beta_fit(shifts, errors)
+    assert result["beta"] == pytest.approx(0.62, abs=1e-9)
+    assert result["kick"] == pytest.approx(0.4 * PS, abs=1e-18)
+
+
+def test_beta_fit_is_least_squares_over_three_points():
+    # unequal sides: slope of the line through (-5, -2), (0, 0.3), (5, 3.9) ps
+    shifts, errors = model_shifts(0.3 * PS, 0.72, 0.46)
+    error = np.array([-5, 0, 5]) * PS
+    shift = np.array([0.3 - 0.46 * 5, 0.3, 0.3 + 0.72 * 5]) * PS
+    expected = np.polyfit(error, shift, 1)[0]
+    assert realign.beta_fit(shifts, errors)["beta"] == pytest.approx(expected, abs=1e-9)
+    assert expected == pytest.approx(0.59, abs=1e-9)
+
+
+def test_beta_fit_ignores_the_far_placements():
+    near, errors = model_shifts(0.0, 0.6, 0.6)
+    far = dict(near)
+    far["plus20"], far["minus20"] = 8 * PS, -7 * PS
+    assert realign.beta_fit(far, errors)["beta"] == pytest.approx(realign.beta_fit(near, errors)["beta"])
+
+
+def test_secant_over_twenty_ps():
     shifts, errors = model_shifts(0.4 * PS, 0.7, 0.4)
-    result = realign.slopes(shifts, errors)
-    assert result["beta_early"] == pytest.approx(0.7, abs=1e-9)
-    assert result["beta_late"] == pytest.approx(0.4, abs=1e-9)
-    assert result["beta"] == pytest.approx(0.55, abs=1e-9)
+    assert realign.secant(shifts, errors) == pytest.approx(0.55, abs=1e-9)
 
 
-def test_slopes_remove_the_kick_from_early_and_late_only():
-    plain = realign.slopes(*model_shifts(0.0, 0.5, 0.5))
-    kicked = realign.slopes(*model_shifts(2 * PS, 0.5, 0.5))
-    assert kicked["beta"] == pytest.approx(plain["beta"], abs=1e-9)
-    assert kicked["beta_early"] == pytest.approx(0.5, abs=1e-9)
-    assert kicked["beta_late"] == pytest.approx(0.5, abs=1e-9)
-
-
-@pytest.mark.parametrize("name", ["plus20", "plus10", "zero", "minus10", "minus20"])
-def test_slopes_need_every_point(name):
+@pytest.mark.parametrize("name", ["minus5", "zero", "plus5"])
+def test_beta_fit_needs_every_point(name):
     shifts, errors = model_shifts(0.0, 0.5, 0.5)
     del shifts[name]
     with pytest.raises(realign.BenchError):
-        realign.slopes(shifts, errors)
+        realign.beta_fit(shifts, errors)
 
 
-def test_slopes_reject_nan():
+@pytest.mark.parametrize("value", [float("nan"), "late", None])
+def test_beta_fit_rejects_garbled_shifts(value):
     shifts, errors = model_shifts(0.0, 0.5, 0.5)
-    shifts["minus10"] = float("nan")
+    shifts["minus5"] = value
     with pytest.raises(realign.BenchError):
-        realign.slopes(shifts, errors)
+        realign.beta_fit(shifts, errors)
 
 
-def test_slopes_reject_swapped_errors():
+def test_beta_fit_rejects_swapped_errors():
     shifts, errors = model_shifts(0.0, 0.5, 0.5)
-    errors["plus10"], errors["minus10"] = errors["minus10"], errors["plus10"]
+    errors["plus5"], errors["minus5"] = errors["minus5"], errors["plus5"]
     with pytest.raises(realign.BenchError):
-        realign.slopes(shifts, errors)
+        realign.beta_fit(shifts, errors)
+
+
+def test_swapped_shifts_give_a_negative_beta():
+    shifts, errors = model_shifts(0.0, 0.6, 0.6)
+    shifts["plus5"], shifts["minus5"] = shifts["minus5"], shifts["plus5"]
+    assert realign.beta_fit(shifts, errors)["beta"] == pytest.approx(-0.6, abs=1e-9)
+
+
+def test_secant_needs_both_ends():
+    shifts, errors = model_shifts(0.0, 0.5, 0.5)
+    del errors["minus20"]
+    with pytest.raises(realign.BenchError):
+        realign.secant(shifts, errors)
+
+
+# bias group
+
+def test_swap_bias_replaces_the_group_up_to_the_blank_line():
+    body = ["vsupply vdd 0 {vdd}", "", "* ib_vco source", "rib vdd ib_vco 40k", "Nbp biasck ref_pg vdd vdd",
+            "", "* band code", "vband4 band4src 0 0"]
+    swapped = realign.swap_bias(body, ".ic v(ib_vco)=0.2")
+    assert "rib vdd ib_vco 40k" not in swapped
+    assert not any(line.startswith("Nbp") for line in swapped)
+    assert any(line.startswith("xbias ref_pg") for line in swapped)
+    assert ".ic v(ib_vco)=0.2" in swapped
+    assert swapped[-2:] == ["* band code", "vband4 band4src 0 0"]
+
+
+def test_swap_bias_needs_its_group():
+    with pytest.raises(realign.BenchError):
+        realign.swap_bias(["vsupply vdd 0 {vdd}", "rib vdd ib_vco 40k"], "")

@@ -22,9 +22,10 @@ far below the next stage's threshold ra is held, which is steep in the nmos stre
 its strength against the stage's slvt pmos moves less over the corners than that of an slvt nmos, with which
 early edges at ff were hardly moved.
 
-beta is the slope of the edge shift between errors of +20 ps and -20 ps, which also removes the fixed kick of the
-switch. beta_early and beta_late are the shift less the kick over the error at +10 ps and -10 ps. The shift grows
-more slowly than the error beyond about 10 ps, most on the early side, so beta_early at 10 ps is above beta.
+beta is the least-squares slope of the edge shift against the error over placements of -5, 0 and +5 ps, where the
+locked loop works (errors near 1 ps). The shift at zero is the switch's own charge kick. The shift grows more slowly
+than the error beyond about 10 ps, so the slope between +20 and -20 ps (beta_20, given for the record) is well
+below beta and does not describe the loop.
 
 Ports
 -----
@@ -39,61 +40,70 @@ pulse_b    in         window complement, gate of the pmos
 vdd, vss   supply
 =========  =========  ===============================================
 
+Testbench
+---------
+
+The testbench (benches/realign.py with the deck benches/realign.sp) runs the real vco with refbuf, pulsegen, the
+switch and the bias block. The bias starts from its own operating point and takes ref_pg as its clock. vctrl comes
+from a source through 4 kΩ × rfac. tap carries the trim at code 32 and the outbuf with its 20 fF root. For each
+target the band is found by a binary search for the highest band at or below the target with vctrl at mid supply. A
+free run then gives the ring's ra rising edges, and the reference is moved so that its ref_ra edge lands +20, +10,
++5, 0, -5, -10 and -20 ps from a ring edge (positive when the reference comes after the ring edge, that is, when the
+ring edge is early). Each placement is run with ra_en low and high, and the shift is the mean difference of the ring
+edges two to four periods after the pulse (positive when the ring edge moves later). window_open_ps and
+window_close_ps are the pulse crossings at half supply relative to the ref_ra edge in the run at 0 ps.
+
+The bench fails when the runs with ra_en low and high differ by more than 0.05 ps before the pulse, when the later
+ring edges disagree by more than a tenth of the shift plus 0.3 ps, when a placement misses by more than 0.5 ps, or
+when no pulse holds the ref_ra edge. It runs at most four ngspice processes at once (``--workers``, 2 by default),
+each on one thread, and prints its CPU time as cpu_min.
+
+The loop model's beta comes from the same code (dectile/ringfigs.py) at the band and vctrl that the ring's own
+figures give for 4 GHz and 2 GHz, with the placements at -5, 0 and +5 ps only. There the free run serves as the run
+with ra_en low for every placement that agrees with it before the pulse within 0.05 ps, and any other placement gets
+its own run.
+
 Results
 -------
 
-The testbench (benches/realign.py with the deck benches/realign.sp) runs the real vco with refbuf, pulsegen and the
-switch. ib_vco comes from the supply through 40 kohm (scaled by rfac) and vctrl from a source at half supply
-through 4 kohm (scaled by rfac), not from the bias block. tap carries the trim at code 32 and the outbuf with its
-20 fF root. For each target the band is found by a binary search for the highest band at or below the target. A
-free run then gives the ring's ra rising edges, and the reference is moved so that its ref_ra edge lands +20, +10,
-+5, 0, -5, -10 and -20 ps from a ring edge (positive when the reference comes after the ring edge, that is, when the
-ring edge is early). Each placement is run with ra_en low and high, and the shift is the mean difference of the
-ring edges two to four periods after the pulse. window_open_ps and window_close_ps are the pulse crossings at half
-supply relative to the ref_ra edge in the run at 0 ps. The testbench runs at most four ngspice processes at once
-(``--workers``), each on one thread. Each column is one run of ``python3 benches/realign.py --corner CORNER`` on
-the schematic with wire loads as estimated, which takes about 10 to 14 minutes of CPU time.
+Each column is one run of ``python3 benches/realign.py --corner CORNER --workers 2`` on the schematic at wire 1.
+The budget column holds the switch's budget from the Blocks table of the architecture, at 2 and 4 GHz and every corner.
 
-============================  ======  ======  ======  ==========
-figure                        tt      ss      ff      limit
-============================  ======  ======  ======  ==========
-ring_4ghz (GHz)               3.92    3.96    3.90
-band_4ghz                     23      27      20
-shift_ps_for_plus20           11.76   14.19   7.67
-shift_ps_for_plus10           6.94    7.29    6.04
-shift_ps_for_plus5            3.76    3.74    3.63
-kick_ps_at_zero               0.34    0.31    0.31
-shift_ps_for_minus5           -2.64   -2.68   -2.59
-shift_ps_for_minus10          -4.77   -4.93   -4.68
-shift_ps_for_minus20          -7.34   -7.82   -6.96
-beta_4ghz                     0.477   0.550   0.366   0.4 to 0.6
-beta_early_4ghz               0.659   0.698   0.571
-beta_late_4ghz                0.511   0.523   0.499
-window_open_ps                -30.8   -30.5   -28.5
-window_close_ps               30.7    33.7    30.8
-ring_2ghz (GHz)               1.90    2.00    1.91
-band_2ghz                     4       6       3
-shift_ps_for_plus20_2ghz      11.99   14.57   7.62
-shift_ps_for_plus10_2ghz      7.43    7.83    6.31
-shift_ps_for_plus5_2ghz       4.26    4.23    4.02
-kick_ps_at_zero_2ghz          0.75    0.68    0.62
-shift_ps_for_minus5_2ghz      -2.77   -2.69   -2.83
-shift_ps_for_minus10_2ghz     -5.88   -5.73   -5.91
-shift_ps_for_minus20_2ghz     -10.83  -10.73  -10.73
-beta_2ghz                     0.571   0.632   0.459   0.4 to 0.6
-beta_early_2ghz               0.666   0.715   0.571
-beta_late_2ghz                0.664   0.640   0.651
-window_open_ps_2ghz           -30.8   -30.6   -28.6
-window_close_ps_2ghz          30.7    33.7    30.8
-============================  ======  ======  ======  ==========
+============================  =======  =======  =======  ===========
+figure                        tt       ss       ff       budget
+============================  =======  =======  =======  ===========
+ring_4ghz (GHz)               3.91     3.92     3.94
+band_4ghz                     19       23       17
+shift_ps_for_plus20           11.81    14.22    7.72
+shift_ps_for_plus10           6.95     7.30     6.04
+shift_ps_for_plus5            3.78     3.76     3.61
+kick_ps_at_zero               0.35     0.32     0.32
+shift_ps_for_minus5           -2.64    -2.68    -2.59
+shift_ps_for_minus10          -4.77    -4.93    -4.67
+shift_ps_for_minus20          -7.33    -7.86    -6.91
+beta_4ghz                     0.641    0.643    0.620    0.5 to 0.75
+beta_20_4ghz                  0.478    0.552    0.366
+window_open_ps                -31.4    -31.1    -29.2
+window_close_ps               30.2     33.2     30.1
+ring_2ghz (GHz)               1.99     1.95     1.98
+band_2ghz                     3        4        2
+shift_ps_for_plus20_2ghz      11.91    14.61    7.79
+shift_ps_for_plus10_2ghz      7.33     7.86     6.46
+shift_ps_for_plus5_2ghz       4.18     4.29     4.07
+kick_ps_at_zero_2ghz          0.53     0.71     0.81
+shift_ps_for_minus5_2ghz      -2.80    -2.69    -2.63
+shift_ps_for_minus10_2ghz     -5.80    -5.75    -5.69
+shift_ps_for_minus20_2ghz     -10.60   -10.82   -10.29
+beta_2ghz                     0.693    0.698    0.670    0.5 to 0.75
+beta_20_2ghz                  0.563    0.636    0.452
+window_open_ps_2ghz           -31.4    -31.1    -29.2
+window_close_ps_2ghz          30.2     33.2     30.1
+cpu_min                       12.6     16.9     14.1
+============================  =======  =======  =======  ===========
 
-kick_ps_at_zero is the shift with the reference edge on the ring edge, which is the switch's own charge kick. The
-bench fails when the runs with ra_en low and high differ before the pulse, when the later ring edges disagree by
-more than a tenth of the shift plus 0.3 ps, when a placement misses by more than 0.5 ps, or when no pulse holds
-the ref_ra edge.
-
-beta is outside its limit at ff near 4 GHz (0.366) and at ss near 2 GHz (0.632). At ff the early shift flattens
-beyond 10 ps (7.7 ps at +20 ps), because ra is held only a little below the next stage's threshold. beta rises by
-about 0.1 from 4 GHz to 2 GHz at every corner, and the corner spread of the early side is about as large again, so
-the two do not fit in the 0.4 to 0.6 range together with this switch. The late side is proportional within 0.50
-to 0.52 at 4 GHz over all corners.
+beta lies between 0.62 and 0.70 at both targets and every corner, inside its budget, and is about 0.05 higher near
+2 GHz than near 4 GHz. Beyond 10 ps the shift falls well short of proportional. The late side flattens at every
+corner and at ff the early side does too (7.7 ps for an error of 20 ps), so beta_20 runs from 0.37 (ff, near 4 GHz)
+to 0.64 (ss, near 2 GHz). The kick at zero is about 0.3 ps near 4 GHz and 0.5 to 0.8 ps near 2 GHz. Each run takes
+13 to 17 CPU minutes, most of it in the 28 placement runs, because every run starts the ring from rest 2.6 ns before
+the pulse at a 1 ps step.
