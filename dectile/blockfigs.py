@@ -1,0 +1,836 @@
+"""Block figures of the pump, filter, paths, detectors, bias and reference buffer for the loop model.
+
+    python3 -m dectile.blockfigs --corner tt [--workers 2] [--only NAME ...]
+"""
+
+import argparse
+import json
+import math
+import re
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from dectile import deck, spice
+from dectile.measure import MeasurementError, crossings
+from dectile.ringfigs import Job, read_raw, run_jobs
+
+DECKS = spice.ROOT / "benches" / "model"
+T_REF = 4e-9
+
+# bias start-up and pump current
+BIAS_EN = 2e-9
+BIAS_SWEEP = 480e-9
+CODE_TIME = 5e-9
+CODE_SETTLE = 1e-9
+FINAL_SPAN = 80e-9
+FINAL_DRIFT = 2e-3
+SETTLE_BAND = 0.01
+CODES = 16
+VSEL_TIME = 20e-9
+VSEL_SETTLE = 10e-9
+
+# pump noise
+NOISE_EXCLUDED = ("n.xcp.noa1", "n.xcp.noa2", "n.xcp.nol1", "n.xcp.nol2", "n.xcp.nots",
+                  "r.xcp.rtail", "r.xcp.rdmy")
+NOISE_SUM_TOLERANCE = 0.02
+NOISE_BAND = (2e6, 3e8)
+NOISE_MISFIT = 0.1
+
+# filter
+FILTER_FIT_TOLERANCE = 0.03
+FILTER_AGREEMENT = 0.10
+
+# phase detector and sign detector
+LEAD_IN = 10e-12
+SIGN_UP = (-5.5e-12, -3.8e-12, -3.0e-12, -2.3e-12, -1.2e-12, 0.5e-12)
+SIGN_DOWN = (-0.4e-12, -1.9e-12, -2.6e-12, -3.4e-12, -4.6e-12)
+WINDOW = tuple(k * 3e-12 for k in range(3, 13))
+DETECT_PERIODS = 36
+DETECT_FIRST = 1.00013e-9
+CHARGE_BEFORE = 0.5e-9
+READ_AFTER_FALL = 1.5e-9
+DETECT_TMAX = 1e-12
+DETECT_PERIOD = 2e-9
+PLACE_TOLERANCE = 0.3e-12
+SLOPE_RANGE = (30e-6, 400e-6)
+
+# window comparators
+VWIN_TAPS = {"low": 14 / 56, "high": 42 / 56}
+VWIN_BELOW = 0.037
+VWIN_ABOVE = 0.043
+VWIN_STEPS = 7
+VWIN_READ = 1.2e-9
+
+# paths
+PATH_BAND = 20
+PATH_RATIO = 8
+PATH_STOP = 5.6e-9
+PATH_SETTLE = 1.5e-9
+PATH_SPREAD = 0.5e-12
+TRIM_HOLD = 1e-9
+TRIM_FIRST = 1.1e-9
+TRIM_TIMED = 0.62e-9
+TRIM_STOP = 65.4e-9
+TRIM_TMAX = 2e-12
+
+# reference buffer edge
+REF_EDGE = 0.5e-9
+REF_NODES = {"xrefbuf.refin_b": "fall", "xrefbuf.ramp": "fall", "xrefbuf.ra_b": "rise",
+             "xrefbuf.ra_d": "fall", "ref_ra": "rise"}
+SLOPE_POINTS = 2
+
+
+class BlockError(ValueError):
+    pass
+
+
+# deck filling
+
+def model_deck(name, setting, params=None, extra=()):
+    """A deck of benches/model with some .param values replaced and extra lines ahead of its options."""
+    path = DECKS / name
+    if not path.is_file():
+        raise BlockError(f"deck {path} does not exist")
+    lines = path.read_text().splitlines()
+    body = [line for line in lines[1:] if not deck.OWN_INCLUDE.match(line)]
+    while body and body[-1].strip().lower() in ("", ".end"):
+        body.pop()
+    remaining = dict(params or {})
+    for index, line in enumerate(body):
+        if not line.startswith(".param "):
+            continue
+        items = line[len(".param "):].split()
+        for position, item in enumerate(items):
+            key = item.split("=", 1)[0]
+            if key in remaining:
+                items[position] = f"{key}={remaining.pop(key)}"
+        body[index] = ".param " + " ".join(items)
+    if remaining:
+        raise BlockError(f"{name} has no parameter {', '.join(remaining)}")
+    if extra:
+        at = next((k for k, line in enumerate(body) if line.startswith((".option", ".tran", ".control"))),
+                  len(body))
+        body[at:at] = list(extra)
+    return spice.deck_text(lines[0], setting, "\n".join(body))
+
+
+def run_model_deck(name, setting, folder, params=None, extra=(), run_name=None):
+    result = spice.run(model_deck(name, setting, params, extra), folder, run_name or Path(name).stem)
+    return result, analysis_seconds(result.log)
+
+
+def analysis_seconds(log):
+    times = [float(value) for value in re.findall(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)",
+                                                   log, re.MULTILINE)]
+    if not times:
+        raise BlockError("the ngspice log holds no analysis time (rusage time missing)")
+    return sum(times)
+
+
+def needs_cells(setting, cells):
+    for cell in cells:
+        if not re.search(rf"^\s*\.subckt\s+{cell}\b", setting.netlist, re.MULTILINE | re.IGNORECASE):
+            raise BlockError(f"the netlist of this run holds no cell {cell} (circuits/{cell}.sp)")
+
+
+def figure(result, name):
+    if name not in result.figures:
+        raise BlockError(f"{result.folder}: the log gives no {name}")
+    return result.figures[name]
+
+
+def initial_lines(nodes):
+    return [".ic " + " ".join(f"v({node})={value:.6f}" for node, value in sorted(nodes.items()))]
+
+
+# checks on input data
+
+def _array(name, values, minimum=1):
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise BlockError(f"{name} is not a numeric series") from None
+    if array.ndim != 1 or array.size < minimum:
+        raise BlockError(f"{name} must hold at least {minimum} values in one dimension")
+    if not np.all(np.isfinite(array)):
+        raise BlockError(f"{name} holds a value that is not a number")
+    return array
+
+
+def _pair(xname, x, yname, y, minimum=1):
+    x, y = _array(xname, x, minimum), _array(yname, y, minimum)
+    if x.size != y.size:
+        raise BlockError(f"{xname} holds {x.size} values but {yname} {y.size}")
+    return x, y
+
+
+def _window_mean(time, value, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2 or time[0] > start or time[-1] < stop:
+        raise BlockError(f"the record does not cover {start * 1e9:.3f} to {stop * 1e9:.3f} ns")
+    grid = np.concatenate([[start], time[inside], [stop]])
+    level = np.interp(grid, time, value)
+    return float(np.trapezoid(level, grid) / (stop - start))
+
+
+def _window_integral(time, value, start, stop):
+    if time[0] > start or time[-1] < stop:
+        raise BlockError(f"the record does not cover {start * 1e9:.3f} to {stop * 1e9:.3f} ns")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate([[start], time[inside], [stop]])
+    return float(np.trapezoid(np.interp(grid, time, value), grid))
+
+
+# measurements
+
+def settle_time(time, value, start, final, band=SETTLE_BAND):
+    """Time from start until value stays within band (a share) of final."""
+    time, value = _pair("time", time, "value", value, 2)
+    if np.any(np.diff(time) <= 0):
+        raise BlockError("time is not strictly increasing")
+    if not math.isfinite(final) or final == 0:
+        raise BlockError(f"final value must be a finite non-zero number, got {final!r}")
+    if not time[0] <= start < time[-1]:
+        raise BlockError(f"start {start:.4g} s lies outside the record")
+    outside = np.abs(value - final) > band * abs(final)
+    late = np.flatnonzero(outside & (time >= start))
+    if late.size == 0:
+        return 0.0
+    last = late[-1]
+    if last == time.size - 1:
+        raise BlockError("the value is still outside its band at the end of the record")
+    # crossing into the band between the last sample outside and the next
+    edge = final + np.sign(value[last] - final) * band * abs(final)
+    fraction = (edge - value[last]) / (value[last + 1] - value[last])
+    return float(time[last] + fraction * (time[last + 1] - time[last]) - start)
+
+
+def code_currents(time, current, first, length, count=CODES, settle=CODE_SETTLE):
+    """Mean current over each code's window after its settling time."""
+    time, current = _pair("time", time, "current", current, 2)
+    return [_window_mean(time, current, first + k * length + settle, first + (k + 1) * length)
+            for k in range(count)]
+
+
+def period_errors(ref_edges, div_edges, t_ref=T_REF):
+    """div less ref for every reference edge, from the nearest divider edge."""
+    ref_edges = _array("reference edges", ref_edges)
+    div_edges = _array("divider edges", div_edges)
+    index = np.clip(np.searchsorted(div_edges, ref_edges), 1, div_edges.size - 1) if div_edges.size > 1 \
+        else np.zeros(ref_edges.size, dtype=int)
+    candidates = np.stack([div_edges[index - 1 if div_edges.size > 1 else index], div_edges[index]])
+    nearest = candidates[np.argmin(np.abs(candidates - ref_edges), axis=0), np.arange(ref_edges.size)]
+    errors = nearest - ref_edges
+    missing = np.flatnonzero(np.abs(errors) > t_ref / 2)
+    if missing.size:
+        raise BlockError(f"reference edge {missing[0]} has no divider edge within half a period")
+    return errors
+
+
+def charge_offset(errors, charges):
+    """Error at which the net charge per period is zero, from a least-squares line.
+
+    The charge must rise with the error, because a late divider edge lengthens up.
+    Returns the offset and the slope (A).
+    """
+    errors, charges = _pair("errors", errors, "charges", charges, 2)
+    if np.ptp(errors) <= 0:
+        raise BlockError("the errors do not differ")
+    slope, intercept = np.polyfit(errors, charges, 1)
+    if slope <= 0:
+        raise BlockError(f"the net charge falls as the divider lags ({slope * 1e6:.3g} uA), "
+                         "so up and dn are swapped")
+    return float(-intercept / slope), float(slope)
+
+
+def flip_point(errors, decisions):
+    """Error halfway between the last decision of the old value and the first of the new one.
+
+    The decisions are taken in sweep order and must change exactly once.
+    """
+    errors, decisions = _pair("errors", errors, "decisions", decisions, 2)
+    if not np.all(np.isin(decisions, (0, 1))):
+        raise BlockError("decisions must be 0 or 1")
+    changes = np.flatnonzero(np.diff(decisions) != 0)
+    if changes.size == 0:
+        raise BlockError(f"the decision stays {int(decisions[0])} from {errors[0] * 1e12:.2f} to "
+                         f"{errors[-1] * 1e12:.2f} ps")
+    if changes.size > 1:
+        raise BlockError(f"the decision changes {changes.size} times in one sweep")
+    k = changes[0]
+    return float((errors[k] + errors[k + 1]) / 2)
+
+
+def sign_offset(up_errors, up_sign, down_errors, down_sign):
+    """Offset of the sign decision, the mean of its flip in a rising and a falling sweep.
+
+    sign is 1 when the reference edge comes first, so it must rise in the rising sweep.
+    """
+    up = flip_point(up_errors, up_sign)
+    down = flip_point(down_errors, down_sign)
+    if np.asarray(up_sign)[-1] != 1 or np.asarray(down_sign)[-1] != 0:
+        raise BlockError("sign is 0 for a late divider edge, so the detector reads the wrong way")
+    return (up + down) / 2, up - down
+
+
+def window_threshold(late_errors, late_win, early_errors, early_win):
+    """Leads above which win is set, with the divider late and with it early, and their mean."""
+    late = flip_point(late_errors, late_win)
+    early = flip_point(early_errors, early_win)
+    if np.asarray(late_win)[-1] != 1 or np.asarray(early_win)[-1] != 1:
+        raise BlockError("win falls as the lead grows")
+    if late <= 0 or early >= 0:
+        raise BlockError("window sweeps must run from small to large leads of either sign")
+    return (late - early) / 2, late, -early
+
+
+def overlap(up_rise, up_fall, dn_rise, dn_fall):
+    """Time that up and dn are both high."""
+    width = min(up_fall, dn_fall) - max(up_rise, dn_rise)
+    if not math.isfinite(width) or width <= 0:
+        raise BlockError(f"up and dn do not overlap ({width * 1e12:.2f} ps)")
+    return float(width)
+
+
+def fit_filter(frequency, impedance):
+    """R, C1 and C2 of R in series with C1, both beside C2, and a conductance g across them.
+
+    From the admittance Y = 1 / Z, the network gives
+    Y = g + jw (C1 + C2 + g R C1) + (jw)^2 C2 R C1 - jw R C1 Y, which is linear in
+    g, C1 + C2 + g R C1, C2 R C1 and R C1. Each row is weighted by 1 / |Y|. Returns r, c1,
+    c2, g and the largest relative misfit of the admittance.
+    """
+    frequency, _ = _pair("frequency", frequency, "impedance", np.abs(np.asarray(impedance, dtype=complex)), 6)
+    impedance = np.asarray(impedance, dtype=complex)
+    if not np.all(np.isfinite(impedance)) or np.any(impedance == 0):
+        raise BlockError("impedance holds a zero or a value that is not a number")
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise BlockError("frequencies must be positive and rising")
+    omega = 2 * np.pi * frequency
+    admittance = 1 / impedance
+    s = 1j * omega
+    columns = np.column_stack([np.ones_like(s), s, s ** 2, -s * admittance])
+    weight = 1 / np.abs(admittance)
+    matrix = np.vstack([(columns * weight[:, None]).real, (columns * weight[:, None]).imag])
+    target = np.concatenate([(admittance * weight).real, (admittance * weight).imag])
+    scale = np.abs(matrix).max(axis=0)
+    solution = np.linalg.lstsq(matrix / scale, target, rcond=None)[0] / scale
+    g, total, product, time_constant = solution
+    if time_constant <= 0:
+        raise BlockError("the fit gives no series resistor with C1")
+    c2 = product / time_constant
+    c1 = total - g * time_constant - c2
+    if c1 <= 0 or c2 <= 0:
+        raise BlockError(f"the fit gives C1 {c1:.3g} F and C2 {c2:.3g} F")
+    r = time_constant / c1
+    model = g + s * c2 + s * c1 / (1 + s * r * c1)
+    misfit = float(np.max(np.abs(model - admittance) / np.abs(admittance)))
+    return {"r": float(r), "c1": float(c1), "c2": float(c2), "g": float(g), "misfit": misfit}
+
+
+def bisect(decide, low, high, steps):
+    """Level at which decide(level) turns from False to True, by halving [low, high]."""
+    if not low < high:
+        raise BlockError(f"bisection needs low < high, got {low!r} and {high!r}")
+    if decide(low) or not decide(high):
+        raise BlockError(f"the decision does not change between {low:.4f} and {high:.4f}")
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if decide(middle):
+            high = middle
+        else:
+            low = middle
+    return (low + high) / 2
+
+
+def slope_at(time, value, level, edge, after=None):
+    """Rate of change at the first crossing of level on the edge, from the samples around it."""
+    time, value = _pair("time", time, "value", value, 2 * SLOPE_POINTS + 1)
+    try:
+        times = crossings(time, value, level, edge)
+    except MeasurementError as error:
+        raise BlockError(str(error)) from None
+    if after is not None:
+        times = times[times > after]
+    if times.size == 0:
+        raise BlockError(f"no {edge} crossing of {level:.4f}")
+    k = int(np.searchsorted(time, times[0]))
+    lo, hi = max(0, k - SLOPE_POINTS), min(time.size, k + SLOPE_POINTS)
+    slope = np.polyfit(time[lo:hi], value[lo:hi], 1)[0]
+    if (edge == "rise") != (slope > 0):
+        raise BlockError(f"the {edge} edge has a slope of the wrong sign")
+    return float(abs(slope))
+
+
+def edge_jitter_psd(noise_rms, slopes, f_ref=1 / T_REF):
+    """One-sided time-noise PSD (s^2/Hz) of an edge sampled once a reference period.
+
+    Each node adds its integrated noise voltage over its slope at the crossing. The variance
+    of the edge, repeated at f_ref with no correlation from edge to edge, spreads evenly from
+    0 to f_ref / 2.
+    """
+    names = set(noise_rms) | set(slopes)
+    for name in names:
+        if name not in noise_rms or name not in slopes:
+            raise BlockError(f"node {name} lacks its noise or its slope")
+        if not (math.isfinite(noise_rms[name]) and noise_rms[name] >= 0):
+            raise BlockError(f"noise at {name} is not a non-negative number")
+        if not (math.isfinite(slopes[name]) and slopes[name] > 0):
+            raise BlockError(f"slope at {name} is not a positive number")
+    if not names:
+        raise BlockError("no node given")
+    variance = sum((noise_rms[name] / slopes[name]) ** 2 for name in names)
+    return 2 * variance / f_ref, variance
+
+
+def kept_noise(vectors, excluded, tolerance=NOISE_SUM_TOLERANCE):
+    """Output noise PSD from every element except the excluded ones, by frequency.
+
+    An element's total density is onoise_NAME, beside its parts onoise_NAME_SUFFIX. The
+    elements must add up to the whole output within the tolerance.
+    """
+    for name in ("frequency", "onoise_spectrum"):
+        if name not in vectors:
+            raise BlockError(f"the noise run gives no {name}")
+    elements = [name for name in vectors if name.startswith("onoise_") and f"{name}_1overf" in vectors]
+    if not elements:
+        raise BlockError("the noise run gives no element's noise")
+    for name in excluded:
+        if f"onoise_{name}" not in elements:
+            raise BlockError(f"no noise of {name} in the noise run")
+    frequency = _array("frequency", vectors["frequency"], 2)
+    squares = {name: _array(name, vectors[name], frequency.size) ** 2 for name in elements}
+    whole = _array("onoise_spectrum", vectors["onoise_spectrum"], frequency.size) ** 2
+    total = sum(squares.values())
+    worst = float(np.max(np.abs(total / whole - 1)))
+    if worst > tolerance:
+        raise BlockError(f"the elements' noise departs from the whole output by {worst:.1%}")
+    kept = sum(value for name, value in squares.items() if name[len("onoise_"):] not in excluded)
+    return frequency, kept
+
+
+def white_flicker(frequency, psd, band):
+    """White level and flicker coefficient of S(f) = white + flicker / f over the band.
+
+    A least-squares fit in relative terms, so that every frequency counts alike.
+    """
+    frequency, psd = _pair("frequency", frequency, "psd", psd, 2)
+    inside = (frequency >= band[0]) & (frequency <= band[1])
+    if np.count_nonzero(inside) < 3:
+        raise BlockError(f"fewer than 3 frequencies between {band[0]:g} and {band[1]:g} Hz")
+    if np.any(psd[inside] <= 0):
+        raise BlockError("the PSD holds a value that is not positive")
+    f, s = frequency[inside], psd[inside]
+    matrix = np.column_stack([1 / s, 1 / (f * s)])
+    white, flicker = np.linalg.lstsq(matrix, np.ones_like(s), rcond=None)[0]
+    if white <= 0 or flicker < 0:
+        raise BlockError(f"the fit gives a white level of {white:.3g} and a flicker part of {flicker:.3g}")
+    misfit = float(np.max(np.abs((white + flicker / f) / s - 1)))
+    return {"white": float(white), "flicker": float(flicker), "misfit": misfit}
+
+
+def trim_delays(time, tap, dclk, level, first=TRIM_FIRST, hold=TRIM_HOLD, timed=TRIM_TIMED, codes=64):
+    """Delay from the rising tap edge to the next rising dclk edge, one code a hold time."""
+    time, tap = _pair("time", time, "tap", tap, 2)
+    _, dclk = _pair("time", time, "dclk", dclk, 2)
+    try:
+        taps = crossings(time, tap, level, "rise")
+        clocks = crossings(time, dclk, level, "rise")
+    except MeasurementError as error:
+        raise BlockError(str(error)) from None
+    delays = []
+    for code in range(codes):
+        start = first + code * hold + timed
+        edge = taps[(taps >= start) & (taps < start + hold / 2)]
+        if edge.size == 0:
+            raise BlockError(f"no tap edge for code {code}")
+        after = clocks[clocks > edge[0]]
+        if after.size == 0 or after[0] > first + (code + 1) * hold:
+            raise BlockError(f"no dclk edge after the tap edge of code {code} before the next code")
+        delays.append(float(after[0] - edge[0]))
+    return delays
+
+
+def previous(edges, times, name):
+    index = np.searchsorted(edges, times) - 1
+    if np.any(index < 0):
+        raise BlockError(f"an edge has no {name} edge before it")
+    return edges[index]
+
+
+def path_delays(data, level, settle=PATH_SETTLE, spread=PATH_SPREAD):
+    """ra to div through tap and dclk, and ref_ra to ref_pfd, from rising edges after settle."""
+    edges = {}
+    for name in ("ra", "tap", "dclk", "div", "ref_ra", "ref_pfd"):
+        if name not in data:
+            raise BlockError(f"no {name} in the path record")
+        try:
+            edges[name] = crossings(data["time"], data[name], level, "rise")
+        except MeasurementError as error:
+            raise BlockError(f"{name}: {error}") from None
+    div = edges["div"][edges["div"] > settle]
+    ref_pfd = edges["ref_pfd"][edges["ref_pfd"] > settle]
+    if div.size < 2 or ref_pfd.size < 1:
+        raise BlockError(f"{div.size} div and {ref_pfd.size} ref_pfd edges after settling")
+    dclk = previous(edges["dclk"], div, "dclk")
+    tap = previous(edges["tap"], dclk, "tap")
+    ra = previous(edges["ra"], tap, "ra")
+    ref_ra = previous(edges["ref_ra"], ref_pfd, "ref_ra")
+    divider, replica = div - ra, ref_pfd - ref_ra
+    if np.ptp(divider) > spread:
+        raise BlockError(f"the divider path moves by {np.ptp(divider) * 1e12:.2f} ps between edges")
+    return float(divider.mean()), float(replica.mean())
+
+
+# jobs
+
+def bias_job(setting, folder):
+    params = {"ten": f"{BIAS_EN:.4e}", "tsweep": f"{BIAS_SWEEP:.4e}", "tcode": f"{CODE_TIME:.4e}",
+              "stop": f"{BIAS_SWEEP + CODES * CODE_TIME:.4e}"}
+    result, cpu = run_model_deck("bias_start.sp", setting, folder, params)
+    data = spice.read_wrdata(Path(folder) / "bias.txt", ["en", "ib_vco", "ib_cp", "out", "vhold"])
+    time = data["time"]
+    levels = [_window_mean(time, data["vhold"], BIAS_SWEEP - (4 - k) * VSEL_TIME + VSEL_SETTLE,
+                           BIAS_SWEEP - (3 - k) * VSEL_TIME) for k in range(4)]
+    try:
+        rise = crossings(time, data["en"], setting.vdd / 2, "rise")
+    except MeasurementError as error:
+        raise BlockError(f"en: {error}") from None
+    if rise.size != 1:
+        raise BlockError(f"en rises {rise.size} times")
+    finals, settles = {}, {}
+    for name in ("ib_vco", "ib_cp"):
+        final = _window_mean(time, data[name], BIAS_SWEEP - FINAL_SPAN, BIAS_SWEEP)
+        before = _window_mean(time, data[name], BIAS_SWEEP - 2 * FINAL_SPAN, BIAS_SWEEP - FINAL_SPAN)
+        if final <= 0 or abs(before / final - 1) > FINAL_DRIFT:
+            raise BlockError(f"{name} is {before * 1e6:.4f} uA and then {final * 1e6:.4f} uA in the last "
+                             f"{2 * FINAL_SPAN * 1e9:.0f} ns, so it has not settled")
+        finals[name] = final
+        before_sweep = time <= BIAS_SWEEP
+        settles[name] = settle_time(time[before_sweep], data[name][before_sweep], rise[0], final)
+    currents = code_currents(time, data["out"], BIAS_SWEEP, CODE_TIME)
+    if min(currents) <= 0:
+        raise BlockError("the pump gives no up current at some code")
+    return {"vhold": levels, "ib_vco": finals["ib_vco"], "ib_cp": finals["ib_cp"],
+            "settle_vco_s": settles["ib_vco"], "settle_cp_s": settles["ib_cp"],
+            "settle_s": max(settles.values()), "i_cp": currents, "cpu_s": cpu}
+
+
+def pump_noise_job(setting, folder):
+    result, cpu = run_model_deck("pump_noise.sp", setting, folder)
+    vectors = read_raw(Path(folder) / "noise.raw")
+    frequency, kept = kept_noise(vectors, NOISE_EXCLUDED)
+    fit = white_flicker(frequency, kept, NOISE_BAND)
+    if fit["misfit"] > NOISE_MISFIT:
+        raise BlockError(f"the pump noise departs by {fit['misfit']:.1%} from a white and a 1/f part")
+    return {"white": fit["white"], "flicker": fit["flicker"], "misfit": fit["misfit"],
+            "i_net": figure(result, "i_net"), "cpu_s": cpu}
+
+
+def filter_job(setting, folder):
+    result, cpu = run_model_deck("filter_ac.sp", setting, folder)
+    fits = {}
+    for mode in ("low", "high"):
+        data = spice.read_wrdata(Path(folder) / f"acq_{mode}.txt", ["real", "imag"])
+        fits[mode] = fit_filter(data["time"], data["real"] + 1j * data["imag"])
+        if fits[mode]["misfit"] > FILTER_FIT_TOLERANCE:
+            raise BlockError(f"the filter with acq {mode} departs by {fits[mode]['misfit']:.1%} "
+                             "from R with C1 beside C2")
+    for name in ("c1", "c2"):
+        if abs(fits["high"][name] / fits["low"][name] - 1) > FILTER_AGREEMENT:
+            raise BlockError(f"{name} reads {fits['low'][name]:.4g} F with acq low and "
+                             f"{fits['high'][name]:.4g} F with acq high")
+    if fits["high"]["r"] <= fits["low"]["r"]:
+        raise BlockError("acq high does not add resistance")
+    return {"r": fits["low"]["r"], "r_acq": fits["high"]["r"] - fits["low"]["r"],
+            "c1": fits["low"]["c1"], "c2": fits["low"]["c2"], "misfit_low": fits["low"]["misfit"],
+            "misfit_high": fits["high"]["misfit"], "c1_acq": fits["high"]["c1"], "c2_acq": fits["high"]["c2"],
+            "cpu_s": cpu}
+
+
+def pump_rest(setting, folder):
+    """The pump's node voltages at rest with up and dn low, as .ic lines for the detector decks."""
+    result, cpu = run_model_deck("pump_rest.sp", setting, folder)
+    voltages = spice.final_voltages(Path(folder) / "rest.raw")
+    nodes = {node: value for node, value in voltages.items() if node.startswith("xcp.") or node == "ib"}
+    if not any(node.startswith("xcp.") for node in nodes):
+        raise BlockError(f"{folder}: the rest state holds no pump node")
+    # uic would charge the capacitors between pump nodes and the supply from a supply at zero
+    nodes.update({"vddcp": setting.vdd, "cpout": setting.vdd / 2, "cpheld": setting.vdd / 2})
+    return initial_lines(nodes), cpu
+
+
+def detector_params(errors, tmax, period=T_REF):
+    if len(errors) > DETECT_PERIODS:
+        raise BlockError(f"{len(errors)} periods, the deck holds {DETECT_PERIODS}")
+    padded = list(errors) + [LEAD_IN] * (DETECT_PERIODS - len(errors))
+    params = {f"e{k}": f"{value * 1e12:.4f}p" for k, value in enumerate(padded)}
+    params.update(tref=f"{period:.4e}", stop=f"{DETECT_FIRST + (len(errors) - 0.075) * period + 0.00024e-9:.6e}",
+                  tmax=f"{tmax:.2e}")
+    return params
+
+
+def detector_run(setting, folder, errors, tmax, period=T_REF):
+    """Per-period pin errors, net pump charge, up and dn edges and the retimed decisions."""
+    initial, rest_cpu = pump_rest(setting, Path(folder) / "rest")
+    result, cpu = run_model_deck("detect_edges.sp", setting, folder, detector_params(errors, tmax, period),
+                                 initial, "detect")
+    data = spice.read_wrdata(Path(folder) / "detect.txt", ["ref", "div", "up", "dn", "sign", "win", "charge"])
+    time, half = data["time"], setting.vdd / 2
+    try:
+        edges = {name: crossings(time, data[name], half, "rise") for name in ("ref", "div", "up", "dn")}
+        falls = {name: crossings(time, data[name], half, "fall") for name in ("ref", "up", "dn")}
+    except MeasurementError as error:
+        raise BlockError(str(error)) from None
+    ref = edges["ref"]
+    if ref.size != len(errors):
+        raise BlockError(f"{ref.size} reference edges for {len(errors)} periods")
+    measured = period_errors(ref, edges["div"], period)
+    placed = np.abs(measured - np.asarray(errors))
+    if placed.max() > PLACE_TOLERANCE:
+        k = int(np.argmax(placed))
+        raise BlockError(f"period {k}: error {measured[k] * 1e12:.3f} ps at the pins against "
+                         f"{errors[k] * 1e12:.3f} ps set")
+    periods = []
+    for k, edge in enumerate(ref):
+        def first_after(values, name):
+            later = values[values > edge - 0.2e-9]
+            if later.size == 0:
+                raise BlockError(f"period {k}: no {name} edge")
+            return later[0]
+        fall = first_after(falls["ref"], "falling reference")
+        read = fall + READ_AFTER_FALL * period / T_REF
+        periods.append({
+            "error": float(measured[k]),
+            "charge": _window_integral(time, data["charge"], edge - CHARGE_BEFORE, edge + period - CHARGE_BEFORE)
+            if edge + period - CHARGE_BEFORE <= time[-1] else math.nan,
+            "up": (first_after(edges["up"], "up rising"), first_after(falls["up"], "up falling")),
+            "dn": (first_after(edges["dn"], "dn rising"), first_after(falls["dn"], "dn falling")),
+            "sign": int(np.interp(read, time, data["sign"]) > half) if read <= time[-1] else None,
+            "win": int(np.interp(read, time, data["win"]) > half) if read <= time[-1] else None,
+        })
+    return periods, cpu + rest_cpu
+
+
+def detect_job(setting, folder):
+    plan = (LEAD_IN,) + SIGN_UP + SIGN_DOWN + WINDOW + tuple(-value for value in WINDOW)
+    periods, cpu = detector_run(setting, folder, plan + (LEAD_IN,), DETECT_TMAX, DETECT_PERIOD)
+    spans = {}
+    start = 1
+    for name, values in (("up", SIGN_UP), ("down", SIGN_DOWN), ("late", WINDOW), ("early", WINDOW)):
+        spans[name] = periods[start:start + len(values)]
+        start += len(values)
+    for name, chosen in spans.items():
+        if any(p["sign"] is None for p in chosen):
+            raise BlockError(f"the {name} sweep ends before its last decision is read")
+
+    def column(name, key):
+        return [p["error"] for p in spans[name]], [p[key] for p in spans[name]]
+
+    offset, hysteresis = sign_offset(*column("up", "sign"), *column("down", "sign"))
+    window, late, early = window_threshold(*column("late", "win"), *column("early", "win"))
+
+    # the pump's offset and the reset overlap from the same periods, all well inside the reset pulse
+    near = spans["up"] + spans["down"]
+    pump_offset, slope = charge_offset([p["error"] for p in near], [p["charge"] for p in near])
+    if not SLOPE_RANGE[0] <= slope <= SLOPE_RANGE[1]:
+        raise BlockError(f"the net charge rises by {slope * 1e6:.1f} uA against the error, "
+                         f"outside {SLOPE_RANGE[0] * 1e6:.0f} to {SLOPE_RANGE[1] * 1e6:.0f} uA")
+    overlaps = [overlap(p["up"][0], p["up"][1], p["dn"][0], p["dn"][1]) for p in near]
+    return {"sign_offset_s": offset, "hysteresis_s": hysteresis, "win_s": window, "win_late_s": late,
+            "win_early_s": early, "pump_offset_s": pump_offset, "slope_a": slope,
+            "reset_s": float(np.mean(overlaps)), "periods": periods, "cpu_s": cpu}
+
+
+def vwin_job(setting, folder):
+    needs_cells(setting, ["vwin"])
+    cpu = [0.0]
+    runs = [0]
+    half = setting.vdd / 2
+
+    def reads(low_level, high_level):
+        runs[0] += 1
+        params = {"vlo": f"{low_level:.6f}", "vhi": f"{high_level:.6f}", "tread": f"{VWIN_READ:.4e}"}
+        result, seconds = run_model_deck("detect_vwin.sp", setting, Path(folder) / f"run{runs[0]:02d}", params,
+                                         run_name="vwin")
+        cpu[0] += seconds
+        return figure(result, "vlow_read") > half, figure(result, "vhigh_read") > half
+
+    centre = {name: share * setting.vdd for name, share in VWIN_TAPS.items()}
+    # the bracket is set unevenly about the tap, so that no probe sits exactly on a balanced comparator
+    low = {name: value - VWIN_BELOW for name, value in centre.items()}
+    high = {name: value + VWIN_ABOVE for name, value in centre.items()}
+    # vlow is 1 below its threshold and vhigh 1 above its own, so both ends must read so
+    below_low, above_low = reads(low["low"], low["high"])
+    below_high, above_high = reads(high["low"], high["high"])
+    if not below_low or below_high:
+        raise BlockError(f"vlow does not fall between {low['low']:.4f} and {high['low']:.4f} V")
+    if above_low or not above_high:
+        raise BlockError(f"vhigh does not rise between {low['high']:.4f} and {high['high']:.4f} V")
+    for _ in range(VWIN_STEPS):
+        middle = {name: (low[name] + high[name]) / 2 for name in low}
+        below, above = reads(middle["low"], middle["high"])
+        if below:
+            low["low"] = middle["low"]
+        else:
+            high["low"] = middle["low"]
+        if above:
+            high["high"] = middle["high"]
+        else:
+            low["high"] = middle["high"]
+    return {"low_v": (low["low"] + high["low"]) / 2, "high_v": (low["high"] + high["high"]) / 2,
+            "resolution_v": high["low"] - low["low"], "runs": runs[0], "cpu_s": cpu[0]}
+
+
+def path_job(setting, folder):
+    params = {f"b{bit}": (PATH_BAND >> bit) & 1 for bit in range(5)}
+    params.update(n4=int(PATH_RATIO == 16), n3=int(PATH_RATIO != 16), stop=f"{PATH_STOP:.4e}")
+    result, cpu = run_model_deck("path_delay.sp", setting, folder, params)
+    data = spice.read_wrdata(Path(folder) / "path.txt", ["ra", "tap", "dclk", "div", "ref_ra", "ref_pfd"])
+    divider, replica = path_delays(data, setting.vdd / 2)
+    try:
+        ring = crossings(data["time"], data["ra"], setting.vdd / 2, "rise")
+    except MeasurementError as error:
+        raise BlockError(f"ra: {error}") from None
+    ring = ring[ring > PATH_SETTLE]
+    return {"divider_s": divider, "replica_s": replica, "ring_hz": float((ring.size - 1) / (ring[-1] - ring[0])),
+            "cpu_s": cpu}
+
+
+def trim_table(setting, folder):
+    """Delay from tap to dclk at every trim code, from one stepped transient, in seconds."""
+    result, cpu = run_model_deck("path_trim.sp", setting, folder,
+                                 {"stop": f"{TRIM_STOP:.4e}", "tmax": f"{TRIM_TMAX:.2e}"})
+    data = spice.read_wrdata(Path(folder) / "trim.txt", ["tap", "dclk"])
+    return trim_delays(data["time"], data["tap"], data["dclk"], setting.vdd / 2), cpu
+
+
+def trim_job(setting, folder):
+    delays, cpu = trim_table(setting, folder)
+    return {"trim_s": delays, "cpu_s": cpu}
+
+
+def ref_job(setting, folder):
+    result, cpu = run_model_deck("ref_noise.sp", setting, folder)
+    names = list(REF_NODES)
+    data = spice.read_wrdata(Path(folder) / "edge.txt", names)
+    slopes = {name: slope_at(data["time"], data[name], setting.vdd / 2, edge, REF_EDGE)
+              for name, edge in REF_NODES.items()}
+    noise = {name: figure(result, f"noise_{k}") for k, name in enumerate(names)}
+    psd, variance = edge_jitter_psd(noise, slopes)
+    return {"jitter_white": psd, "edge_rms_s": math.sqrt(variance), "slopes": slopes, "noise_v": noise,
+            "cpu_s": cpu}
+
+
+JOBS = {"bias_start": bias_job, "pump_noise": pump_noise_job, "filter_ac": filter_job,
+        "detect_edges": detect_job, "detect_vwin": vwin_job,
+        "path_delay": path_job, "path_trim": trim_job, "ref_noise": ref_job}
+
+
+def block_jobs(setting, folder):
+    """The block jobs at the setting's corner, each with its own run folder under folder."""
+    folder = Path(folder)
+    return [Job(name, function, (setting, folder / name)) for name, function in JOBS.items()]
+
+
+# figures
+
+def _result(results, name):
+    if name not in results:
+        raise BlockError(f"no result of job {name}")
+    return results[name]
+
+
+def _value(results, job, key):
+    item = _result(results, job)
+    if key not in item:
+        raise BlockError(f"job {job} gives no {key}")
+    value = item[key]
+    values = value if isinstance(value, list) else [value]
+    for entry in values:
+        if isinstance(entry, bool) or not isinstance(entry, (int, float)) or not math.isfinite(entry):
+            raise BlockError(f"job {job} gives {key} as {value!r}, not a number")
+    return value
+
+
+def block_figures(results):
+    """The pump, filter, path, detector, bias and reference parts of the Blocks figures, SI units."""
+    i_cp = _value(results, "bias_start", "i_cp")
+    trim = _value(results, "path_trim", "trim_s")
+    levels = _value(results, "bias_start", "vhold")
+    for name, values, count in (("cp.i_cp", i_cp, CODES), ("path.trim_s", trim, 64), ("vhold.levels", levels, 4)):
+        if not isinstance(values, list) or len(values) != count:
+            raise BlockError(f"{name} must hold {count} values")
+    return {
+        "cp": {"i_cp": list(map(float, i_cp)), "offset_s": _value(results, "detect_edges", "pump_offset_s"),
+               "noise_white": _value(results, "pump_noise", "white"),
+               "noise_flicker": _value(results, "pump_noise", "flicker")},
+        "pfd": {"reset_s": _value(results, "detect_edges", "reset_s")},
+        "lpf": {name: _value(results, "filter_ac", name) for name in ("r", "r_acq", "c1", "c2")},
+        "path": {"replica_s": _value(results, "path_delay", "replica_s"),
+                 "divider_s": _value(results, "path_delay", "divider_s"), "trim_s": list(map(float, trim))},
+        "signdet": {"offset_s": _value(results, "detect_edges", "sign_offset_s"),
+                    "win_s": _value(results, "detect_edges", "win_s")},
+        "vwin": {"low_v": _value(results, "detect_vwin", "low_v"),
+                 "high_v": _value(results, "detect_vwin", "high_v")},
+        "vhold": {"levels": list(map(float, levels))},
+        "refpath": {"jitter_white": _value(results, "ref_noise", "jitter_white")},
+        "bias": {"settle_s": _value(results, "bias_start", "settle_s")},
+    }
+
+
+def block_details(results):
+    """Figures beside the Blocks ones, for the record."""
+    details = {}
+    pairs = {"filter_ac": ("misfit_low", "misfit_high"), "bias_start": ("ib_vco", "ib_cp", "settle_vco_s", "settle_cp_s"),
+             "pump_noise": ("misfit", "i_net"), "detect_edges": ("slope_a", "hysteresis_s", "win_late_s", "win_early_s"), "detect_vwin": ("resolution_v",),
+             "path_delay": ("ring_hz",), "ref_noise": ("edge_rms_s",)}
+    for job, keys in pairs.items():
+        for key in keys:
+            if job in results and key in results[job]:
+                details[f"{job}.{key}"] = results[job][key]
+    for name, item in results.items():
+        details[f"{name}.cpu_s"] = item["cpu_s"]
+    return details
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--corner", help="run standalone at this corner (default: signoff's corner, else tt)")
+    parser.add_argument("--workers", type=int, default=2, help="ngspice processes at once")
+    parser.add_argument("--only", nargs="*", choices=list(JOBS), help="run only these jobs")
+    parser.add_argument("--out", help="run folder (default build/blockfigs/CORNER)")
+    args = parser.parse_args(argv)
+
+    try:
+        setting = spice.setting(args.corner)
+    except spice.SimulationError as error:
+        print(f"blockfigs: {error}", file=sys.stderr)
+        return 1
+    folder = Path(args.out) if args.out else spice.ROOT / "build" / "blockfigs" / setting.corner
+    jobs = [job for job in block_jobs(setting, folder) if not args.only or job.name in args.only]
+    done, failures = run_jobs(jobs, args.workers)
+    for name, error in failures.items():
+        print(f"blockfigs: {name}: {error}", file=sys.stderr)
+    details = block_details(done)
+    (folder / "blocks_part.json").write_text(json.dumps(done, indent=1, default=str))
+    for name, value in details.items():
+        print(f"{name} = {value:.6g}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_min = {(usage.ru_utime + usage.ru_stime) / 60:.2f}")
+    if failures:
+        return 1
+    if not args.only:
+        try:
+            print(json.dumps(block_figures(done), indent=1))
+        except BlockError as error:
+            print(f"blockfigs: {error}", file=sys.stderr)
+            return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,390 @@
+import importlib.util
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from dectile import blockfigs, spice
+from dectile.blockfigs import BlockError
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def bench_module():
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+# filter fit
+
+def network(frequency, r, c1, c2, g=0.0):
+    s = 2j * np.pi * frequency
+    return 1 / (g + s * c2 + s * c1 / (1 + s * r * c1))
+
+
+def test_filter_fit_recovers_a_known_network():
+    frequency = np.geomspace(1e5, 1e8, 61)
+    fit = blockfigs.fit_filter(frequency, network(frequency, 2e3, 0.5e-12, 40e-15, 1e-7))
+    assert fit["r"] == pytest.approx(2e3, rel=1e-6)
+    assert fit["c1"] == pytest.approx(0.5e-12, rel=1e-6)
+    assert fit["c2"] == pytest.approx(40e-15, rel=1e-6)
+    assert fit["g"] == pytest.approx(1e-7, rel=1e-4)
+    assert fit["misfit"] < 1e-6
+
+
+def test_filter_fit_tells_r_from_twice_r():
+    frequency = np.geomspace(1e5, 1e8, 61)
+    low = blockfigs.fit_filter(frequency, network(frequency, 2e3, 0.5e-12, 40e-15))
+    high = blockfigs.fit_filter(frequency, network(frequency, 4e3, 0.5e-12, 40e-15))
+    assert high["r"] / low["r"] == pytest.approx(2, rel=1e-6)
+
+
+def test_filter_fit_fails_on_garbled_input():
+    frequency = np.geomspace(1e5, 1e8, 61)
+    z = network(frequency, 2e3, 0.5e-12, 40e-15)
+    z[5] = np.nan
+    with pytest.raises(BlockError):
+        blockfigs.fit_filter(frequency, z)
+    with pytest.raises(BlockError):
+        blockfigs.fit_filter(frequency[:3], network(frequency[:3], 2e3, 0.5e-12, 40e-15))
+    with pytest.raises(BlockError):
+        blockfigs.fit_filter(frequency[::-1], network(frequency[::-1], 2e3, 0.5e-12, 40e-15))
+
+
+def test_filter_fit_fails_on_a_plain_resistor():
+    frequency = np.geomspace(1e5, 1e8, 61)
+    with pytest.raises(BlockError):
+        blockfigs.fit_filter(frequency, np.full(frequency.size, 1e3 + 0j))
+
+
+# pump offset
+
+@pytest.mark.parametrize("offset", [-2.8e-12, 1.3e-12])
+def test_charge_offset_of_either_sign(offset):
+    errors = np.array([-5.5e-12, -3e-12, -1e-12, 0.5e-12])
+    charges = 145e-6 * (errors - offset)
+    found, slope = blockfigs.charge_offset(errors, charges)
+    assert found == pytest.approx(offset, abs=1e-16)
+    assert slope == pytest.approx(145e-6, rel=1e-9)
+
+
+def test_charge_offset_fails_when_up_and_dn_are_swapped():
+    errors = np.array([-2e-12, 0.0, 2e-12])
+    with pytest.raises(BlockError, match="swapped"):
+        blockfigs.charge_offset(errors, -145e-6 * errors)
+
+
+def test_charge_offset_fails_on_garbled_input():
+    with pytest.raises(BlockError):
+        blockfigs.charge_offset([1e-12, 1e-12, 1e-12], [1e-16, 2e-16, 3e-16])
+    with pytest.raises(BlockError):
+        blockfigs.charge_offset([1e-12, np.nan], [1e-16, 2e-16])
+    with pytest.raises(BlockError):
+        blockfigs.charge_offset([1e-12, 2e-12], [1e-16])
+
+
+# decision thresholds
+
+def test_flip_point_rising_and_falling_sweeps():
+    assert blockfigs.flip_point([-3e-12, -2e-12, -1e-12], [0, 0, 1]) == pytest.approx(-1.5e-12)
+    assert blockfigs.flip_point([1e-12, -1e-12, -4e-12], [1, 0, 0]) == pytest.approx(0.0)
+
+
+def test_flip_point_fails_without_one_clean_flip():
+    with pytest.raises(BlockError, match="stays"):
+        blockfigs.flip_point([-1e-12, 0.5e-12, 1e-12], [1, 1, 1])
+    with pytest.raises(BlockError, match="changes 2 times"):
+        blockfigs.flip_point([-1e-12, 0.5e-12, 1e-12], [0, 1, 0])
+    with pytest.raises(BlockError):
+        blockfigs.flip_point([-1e-12, 1e-12], [0, 2])
+
+
+@pytest.mark.parametrize("up_flip, down_flip", [(-3.2e-12, -2.9e-12), (-2.9e-12, -3.2e-12)])
+def test_sign_offset_is_the_mean_of_both_sweeps(up_flip, down_flip):
+    up_errors = up_flip + np.array([-2.3, -0.6, 0.2, 0.9, 3.7]) * 1e-12
+    down_errors = down_flip + np.array([2.5, 1.0, 0.3, -0.5, -1.7]) * 1e-12
+    offset, hysteresis = blockfigs.sign_offset(up_errors, [0, 0, 1, 1, 1], down_errors, [1, 1, 1, 0, 0])
+    assert offset == pytest.approx((up_flip - 0.2e-12 + down_flip - 0.1e-12) / 2, abs=1e-15)
+    assert hysteresis == pytest.approx(up_flip - 0.2e-12 - (down_flip - 0.1e-12), abs=1e-15)
+
+
+def test_sign_offset_fails_when_sign_reads_the_wrong_way():
+    errors = np.array([-2e-12, -1e-12, 1e-12, 2e-12])
+    with pytest.raises(BlockError, match="wrong way"):
+        blockfigs.sign_offset(errors, [1, 1, 0, 0], errors[::-1], [0, 0, 1, 1])
+
+
+@pytest.mark.parametrize("late, early", [(19.5e-12, 25.5e-12), (25.5e-12, 19.5e-12)])
+def test_window_threshold_in_both_orders(late, early):
+    steps = np.array([-6, -3, 3, 6]) * 1e-12
+    found, late_found, early_found = blockfigs.window_threshold(late + steps, [0, 0, 1, 1],
+                                                                -(early + steps), [0, 0, 1, 1])
+    assert late_found == pytest.approx(late, abs=1e-16)
+    assert early_found == pytest.approx(early, abs=1e-16)
+    assert found == pytest.approx(22.5e-12, abs=1e-16)
+
+
+def test_window_threshold_fails_on_a_falling_win():
+    steps = np.array([15, 18, 21, 24]) * 1e-12
+    with pytest.raises(BlockError):
+        blockfigs.window_threshold(steps, [1, 1, 0, 0], -steps, [0, 0, 1, 1])
+
+
+def test_overlap_and_its_failure():
+    assert blockfigs.overlap(1.000e-9, 1.040e-9, 1.002e-9, 1.041e-9) == pytest.approx(38e-12)
+    with pytest.raises(BlockError):
+        blockfigs.overlap(1.0e-9, 1.01e-9, 1.02e-9, 1.03e-9)
+
+
+def test_period_errors_and_a_missing_edge():
+    ref = np.array([1e-9, 5e-9, 9e-9])
+    div = ref + np.array([2e-12, -3e-12, 0.5e-12])
+    assert blockfigs.period_errors(ref, div) == pytest.approx([2e-12, -3e-12, 0.5e-12], abs=1e-18)
+    with pytest.raises(BlockError, match="edge 2"):
+        blockfigs.period_errors(ref, div[:2])
+
+
+# bias start-up and pump current
+
+def test_settle_time_of_an_exponential():
+    time = np.linspace(0, 400e-9, 40001)
+    start, tau = 2e-9, 30e-9
+    value = 5e-6 * (1 - np.exp(-np.clip(time - start, 0, None) / tau))
+    assert blockfigs.settle_time(time, value, start, 5e-6) == pytest.approx(tau * math.log(100), rel=1e-3)
+
+
+def test_settle_time_counts_the_last_excursion():
+    time = np.linspace(0, 100e-9, 10001)
+    value = np.where((time > 40e-9) & (time < 60e-9), 1.05, 1.0)
+    assert blockfigs.settle_time(time, value, 0.0, 1.0) == pytest.approx(60e-9, abs=0.02e-9)
+
+
+def test_settle_time_fails_when_never_settled_or_garbled():
+    time = np.linspace(0, 100e-9, 101)
+    with pytest.raises(BlockError, match="still outside"):
+        blockfigs.settle_time(time, time / time[-1], 0.0, 2.0)
+    with pytest.raises(BlockError):
+        blockfigs.settle_time(time, np.ones(101), 0.0, 0.0)
+    with pytest.raises(BlockError):
+        blockfigs.settle_time(time, np.full(101, np.nan), 0.0, 1.0)
+
+
+def test_code_currents_from_steps():
+    time = np.linspace(0, 80e-9, 80001)
+    code = np.clip((time // 5e-9).astype(int), 0, 15)
+    current = (40 + 10 * code) * 1e-6 + 20e-6 * np.exp(-(time % 5e-9) / 50e-12)
+    found = blockfigs.code_currents(time, current, 0.0, 5e-9)
+    assert found == pytest.approx([(40 + 10 * k) * 1e-6 for k in range(16)], rel=1e-4)
+    with pytest.raises(BlockError):
+        blockfigs.code_currents(time[:1000], current[:1000], 0.0, 5e-9)
+
+
+# noise
+
+def test_white_flicker_recovers_both_parts():
+    frequency = np.geomspace(1e6, 1e9, 31)
+    fit = blockfigs.white_flicker(frequency, 7e-22 + 1.1e-16 / frequency, (2e6, 3e8))
+    assert fit["white"] == pytest.approx(7e-22, rel=1e-9)
+    assert fit["flicker"] == pytest.approx(1.1e-16, rel=1e-6)
+
+
+def test_white_flicker_fails_on_garbled_input():
+    frequency = np.geomspace(1e6, 1e9, 31)
+    psd = 7e-22 + 1.1e-16 / frequency
+    psd[10] = -1
+    with pytest.raises(BlockError):
+        blockfigs.white_flicker(frequency, psd, (2e6, 3e8))
+    with pytest.raises(BlockError):
+        blockfigs.white_flicker(frequency, psd, (1e10, 1e11))
+
+
+def noise_vectors():
+    frequency = np.geomspace(1e3, 1e9, 7)
+    parts = {"n.xcp.nup": np.full(7, 3e-11), "n.xcp.noa1": 1e-8 / np.sqrt(frequency), "r.xcp.rdmy": np.full(7, 1e-12)}
+    vectors = {"frequency": frequency,
+               "onoise_spectrum": np.sqrt(sum(value ** 2 for value in parts.values()))}
+    for name, value in parts.items():
+        vectors[f"onoise_{name}"] = value
+        vectors[f"onoise_{name}_1overf"] = value * 0
+    return vectors
+
+
+def test_kept_noise_leaves_out_the_named_elements():
+    frequency, kept = blockfigs.kept_noise(noise_vectors(), ("n.xcp.noa1", "r.xcp.rdmy"))
+    assert kept == pytest.approx(np.full(7, 9e-22))
+
+
+def test_kept_noise_fails_on_a_missing_element_or_a_bad_sum():
+    with pytest.raises(BlockError, match="n.xcp.nots"):
+        blockfigs.kept_noise(noise_vectors(), ("n.xcp.nots",))
+    vectors = noise_vectors()
+    vectors["onoise_spectrum"] = vectors["onoise_spectrum"] * 2
+    with pytest.raises(BlockError, match="departs"):
+        blockfigs.kept_noise(vectors, ("n.xcp.noa1",))
+
+
+def test_edge_jitter_psd_of_known_nodes():
+    psd, variance = blockfigs.edge_jitter_psd({"a": 2e-3, "b": 1e-3}, {"a": 1e10, "b": 1e11})
+    assert variance == pytest.approx((2e-13) ** 2 + (1e-14) ** 2)
+    assert psd == pytest.approx(2 * variance * 4e-9)
+    with pytest.raises(BlockError, match="b"):
+        blockfigs.edge_jitter_psd({"a": 2e-3}, {"a": 1e10, "b": 1e11})
+    with pytest.raises(BlockError):
+        blockfigs.edge_jitter_psd({"a": 2e-3}, {"a": 0.0})
+
+
+def test_slope_at_a_crossing_of_either_edge():
+    time = np.linspace(0, 100e-12, 201)
+    rise = np.clip((time - 20e-12) * 2e10, 0, 0.7)
+    assert blockfigs.slope_at(time, rise, 0.35, "rise") == pytest.approx(2e10, rel=1e-6)
+    assert blockfigs.slope_at(time, 0.7 - rise, 0.35, "fall") == pytest.approx(2e10, rel=1e-6)
+    with pytest.raises(BlockError):
+        blockfigs.slope_at(time, rise, 0.35, "fall")
+
+
+# window comparators
+
+@pytest.mark.parametrize("threshold", [0.1712, 0.1791])
+def test_bisect_finds_a_threshold(threshold):
+    found = blockfigs.bisect(lambda level: level > threshold, 0.138, 0.218, 12)
+    assert found == pytest.approx(threshold, abs=0.08 / 2 ** 12)
+
+
+def test_bisect_fails_when_the_decision_does_not_change():
+    with pytest.raises(BlockError):
+        blockfigs.bisect(lambda level: level < 0.175, 0.138, 0.218, 7)
+    with pytest.raises(BlockError):
+        blockfigs.bisect(lambda level: True, 0.138, 0.218, 7)
+
+
+# paths
+
+def square(time, edges, width, level=0.7, rise=5e-12):
+    value = np.zeros_like(time)
+    for edge in edges:
+        value = np.maximum(value, level * np.clip((time - edge) / rise + 0.5, 0, 1)
+                           * np.clip((edge + width - time) / rise + 0.5, 0, 1))
+    return value
+
+
+def test_trim_delays_from_stepped_codes():
+    time = np.arange(0, 65.4e-9, 0.5e-12)
+    taps = np.arange(0, 65.4e-9, 250e-12) + 10e-12
+    codes = np.clip(((taps - 1.1e-9) // 1e-9).astype(int), 0, 63)
+    delays = 60e-12 + 1.7e-12 * codes
+    data_tap = square(time, taps, 120e-12)
+    data_dclk = square(time, taps + delays, 120e-12)
+    found = blockfigs.trim_delays(time, data_tap, data_dclk, 0.35)
+    assert found == pytest.approx([60e-12 + 1.7e-12 * k for k in range(64)], abs=0.01e-12)
+
+
+def test_trim_delays_fail_without_dclk():
+    time = np.arange(0, 65.4e-9, 0.5e-12)
+    taps = np.arange(0, 65.4e-9, 250e-12) + 10e-12
+    with pytest.raises(BlockError):
+        blockfigs.trim_delays(time, square(time, taps, 120e-12), np.zeros_like(time), 0.35)
+
+
+def test_path_delays_from_edges():
+    time = np.arange(0, 5.6e-9, 0.5e-12)
+    ra = np.arange(0.2e-9, 5.6e-9, 250e-12)
+    div = ra[[10, 18]] + 131e-12
+    data = {"time": time, "ra": square(time, ra, 120e-12), "tap": square(time, ra + 20e-12, 120e-12),
+            "dclk": square(time, ra + 110e-12, 120e-12), "div": square(time, div, 100e-12),
+            "ref_ra": square(time, [2e-9], 1e-9), "ref_pfd": square(time, [2e-9 + 134.6e-12], 1e-9)}
+    divider, replica = blockfigs.path_delays(data, 0.35)
+    assert divider == pytest.approx(131e-12, abs=0.01e-12)
+    assert replica == pytest.approx(134.6e-12, abs=0.01e-12)
+    del data["ref_pfd"]
+    with pytest.raises(BlockError, match="ref_pfd"):
+        blockfigs.path_delays(data, 0.35)
+
+
+# deck filling
+
+def plain_setting():
+    return spice.Setting("tt", "* tt\n.param vdd=0.7\n", "* cells\n", 0.7, 25.0)
+
+
+def test_model_deck_sets_parameters_and_refuses_unknown_ones():
+    text = blockfigs.model_deck("detect_vwin.sp", plain_setting(), {"vlo": "0.1712"})
+    assert ".param vlo=0.1712 vhi=0.53" in text
+    assert "circuits/vwin.sp" not in text
+    with pytest.raises(BlockError, match="nothere"):
+        blockfigs.model_deck("detect_vwin.sp", plain_setting(), {"nothere": "1"})
+
+
+def test_needs_cells_names_a_missing_cell():
+    with pytest.raises(BlockError, match="vwin"):
+        blockfigs.needs_cells(plain_setting(), ["vwin"])
+
+
+# assembly
+
+def results():
+    return {
+        "bias_start": {"i_cp": [40e-6 + 10e-6 * k for k in range(16)], "vhold": [0.2, 0.2375, 0.35, 0.5],
+                       "settle_s": 220e-9, "cpu_s": 1.0},
+        "pump_noise": {"white": 6.8e-22, "flicker": 1.1e-16, "cpu_s": 1.0},
+        "filter_ac": {"r": 2056.0, "r_acq": 79910.0, "c1": 0.51e-12, "c2": 40.5e-15, "cpu_s": 1.0},
+        "detect_edges": {"pump_offset_s": -2.8e-12, "reset_s": 38.9e-12, "sign_offset_s": -3.1e-12,
+                         "win_s": 22.5e-12, "cpu_s": 1.0},
+        "detect_vwin": {"low_v": 0.1746, "high_v": 0.5177, "cpu_s": 1.0},
+        "path_delay": {"divider_s": 131.4e-12, "replica_s": 134.6e-12, "cpu_s": 1.0},
+        "path_trim": {"trim_s": [57e-12 + 1.75e-12 * k for k in range(64)], "cpu_s": 1.0},
+        "ref_noise": {"jitter_white": 1.6e-33, "cpu_s": 1.0},
+    }
+
+
+def test_block_figures_assemble_every_figure():
+    figures = blockfigs.block_figures(results())
+    assert figures["cp"]["offset_s"] == -2.8e-12
+    assert figures["signdet"]["offset_s"] == -3.1e-12
+    assert figures["lpf"]["r_acq"] == 79910.0
+    assert len(figures["path"]["trim_s"]) == 64
+
+
+@pytest.mark.parametrize("job", ["path_trim", "detect_vwin", "ref_noise"])
+def test_block_figures_name_a_missing_job(job):
+    data = results()
+    del data[job]
+    with pytest.raises(BlockError, match=job):
+        blockfigs.block_figures(data)
+
+
+def test_block_figures_name_a_missing_or_garbled_figure():
+    data = results()
+    del data["filter_ac"]["c2"]
+    with pytest.raises(BlockError, match="c2"):
+        blockfigs.block_figures(data)
+    data = results()
+    data["detect_edges"]["win_s"] = float("nan")
+    with pytest.raises(BlockError, match="win_s"):
+        blockfigs.block_figures(data)
+    data = results()
+    data["bias_start"]["i_cp"] = data["bias_start"]["i_cp"][:15]
+    with pytest.raises(BlockError, match="cp.i_cp"):
+        blockfigs.block_figures(data)
+
+
+def test_bench_assembly_refuses_a_figure_given_twice():
+    bench = bench_module()
+    setting = plain_setting()
+    data = bench.assemble(setting, {"ring": {"h2": 1.0}, "bias": {"vnoise_white": 1.0}},
+                          {"bias": {"settle_s": 2e-7}})
+    assert data["bias"] == {"vnoise_white": 1.0, "settle_s": 2e-7}
+    assert data["refin"]["dbc_hz"] == -145.0
+    with pytest.raises(bench.BenchError, match="bias.settle_s"):
+        bench.assemble(setting, {"bias": {"settle_s": 1.0}}, {"bias": {"settle_s": 2e-7}})
+
+
+def test_a_missing_figure_fails_the_model_with_its_name():
+    from model.blocks import Blocks, ModelError
+
+    bench = bench_module()
+    data = bench.assemble(plain_setting(), {}, blockfigs.block_figures(results()))
+    with pytest.raises(ModelError, match="ring"):
+        Blocks.from_dict(data)
