@@ -207,9 +207,12 @@ def close_loop(args):
     unknown = transistor - set(spice.CELLS)
     if unknown:
         raise spice.SimulationError(f"no such block: {', '.join(sorted(unknown))}")
+    label = "+".join(cell for cell in spice.CELLS if cell in transistor) or "behavioural"
+
+    # a block without a stand-in stays on transistors
+    transistor |= {cell for cell in spice.CELLS if not (loopdeck.BEHAVIOURAL / f"{cell}.sp").is_file()}
     cells = [cell for cell in spice.CELLS if cell in transistor]
     setting = spice.setting(args.corner, cells=cells)
-    label = "+".join(cells) if cells else "behavioural"
     folder = Path(args.out or spice.ROOT / "build" / "behavioural" / setting.corner / label)
     f_out = args.ratio / loopdeck.T_REF
 

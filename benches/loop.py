@@ -1,406 +1,716 @@
 #!/usr/bin/env python3
-"""Closed-loop bench: presets from block benches, then the whole transistor loop at N = 16."""
+"""Loop bench: the settling run with the ring and divider as fitted stand-ins, then three
+transistor runs of ten reference cycles started in lock from its state."""
 
 import argparse
 import json
+import math
 import os
 import resource
 import sys
 import time
-from concurrent.futures import ProcessPoolExecutor
-from dataclasses import asdict, replace
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field, replace
 from pathlib import Path
+
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from dectile import loopdeck, measure, spice  # noqa: E402
+from model import cycle, plant  # noqa: E402
+from model.blocks import Blocks, ModelError  # noqa: E402
 
 RATIO = 16
 F_OUT = RATIO / loopdeck.T_REF
 PHASE_ERROR = 30e-12
-ICP_CODE = 10
-TRIM_MID = 32
-SETTLE_CYCLES = 16
-KICK_DRIFT_LIMIT = 0.25e-12
+STEP = 5e-12
+SKIPPED = 3
 
-RING_DECK = """* ring at one band and vctrl
-xvco vctrl ib_vco b4 b3 b2 b1 b0 ra tap vdd 0 vco
-xbias refck vdd 0 0 ib_vco ib_cp vhold vdd 0 bias
-xtrim tap 0 0 0 0 0 0 dclk vdd 0 trim
-xout tap clkout vdd 0 outbuf
-xswitch 0 ra 0 vdd vdd 0 raswitch
-cclk clkout 0 20f
-cdclk dclk 0 0.5f
-nload ib_cp ib_cp 0 0 nmos_rvt nfin=4 l=40n
-vsupply vdd 0 {{vdd}}
-vref refsrc 0 pulse(0 {{vdd}} 0.1n 15p 15p 1.985n 4n)
-rref refsrc refck 200
-vctl vctl_src 0 {vctrl}
-rctl vctl_src vctrl 1k
-{bands}
-.ic v(ra)=0
-.options method=trap
-.tran 0.5p {stop} 0 1p
-.control
-run
-meas tran t_first when v(tap)={half} rise={first}
-meas tran t_last when v(tap)={half} rise={last}
-let f_ghz = ({last} - {first}) / (t_last - t_first) / 1e9
-echo "f_ghz = $&f_ghz"
-.endc
-"""
+# settling run
+SETTLE_TMAX = 2e-12
+REST_CYCLES = 100
+LOCK_CYCLES = 20
+FIRST_CHECK = 30
+CHECK_EVERY = 4
+SETTLE_LIMIT = 100
+RELEASE = 0.5e-9
 
-STATE_DECK = """* charge pump, filter and bias at rest
-xcp up up_b dn dn_b {icp} vdd ib_cp vctrl vdd 0 cp
-xlpf vctrl vhold 0 0 vdd 0 lpf
-xbias refck vdd vdd 0 ib_vco ib_cp vhold vdd 0 bias
-nload ib_vco ib_vco 0 0 nmos_rvt nfin=8 l=40n
-vsupply vdd 0 {{vdd}}
-vup up 0 0
-vdn dn 0 0
-vupb up_b 0 {{vdd}}
-vdnb dn_b 0 {{vdd}}
-vref refsrc 0 pulse({{vdd}} 0 1n 15p 15p 1.985n 4n)
-rref refsrc refck 200
-vctl vctl_src 0 {vctrl}
-rctl vctl_src vctrl 1k
-.options method=trap
-.tran 1p {stop} {keep_from} 5p{start}
-.control
-set filetype=ascii
-run
-write state.raw
-.endc
-"""
+# transistor runs
+TRANSISTOR_CYCLES = 10
+TRANSISTOR_TMAX = 1e-12
+START_LEAD = 0.4e-9
+RELEASE_AFTER_DIV = 20e-12
+BRACKET = 6e-3
+FOLLOW = 3e-3
+RING_STOP = 3.0e-9
+RING_SETTLE = 1.5e-9
 
-# supply and sources at their levels for a start from zero
-STATE_START = """ uic
-.ic v(vdd)={vdd:.4f} v(refsrc)={vdd:.4f} v(refck)={vdd:.4f} v(vctl_src)={vctrl:.5f} v(vctrl)={vctrl:.5f}
-.ic v(up)=0 v(dn)=0 v(up_b)={vdd:.4f} v(dn_b)={vdd:.4f}"""
+# stand-in fit
+BETA_ERRORS = (-5e-12, 0.0, 5e-12)
+BETA_TOLERANCE = 0.01
+FREQUENCY_TOLERANCE = 2e-4
+FIT_ROUNDS = 7
+# pull 2.4 gave beta 0.63 against the transistor switch at tt
+PULL_START = 2.4
+STANDIN_FIRST = 4.4e-9
+BETA_FIRST = 1.7e-9
+STANDIN_DTAP = 10e-12
+MIN_DELAY = 2e-12
+LATER_EDGES = (2, 3, 4)
+STANDIN_START = {"xvco.x": 0.0, "xvco.y": 1.0}
 
-TRIM_DECK = """* trim delay at every code
-xtrim tap t5 t4 t3 t2 t1 t0 dclk vdd 0 trim
-xdiv dclk vdd 0 0 0 0 vdd div vdd 0 divider
-vsupply vdd 0 {{vdd}}
-vclk clksrc 0 pulse(0 {{vdd}} 0 15p 15p 110p 250p)
-rclk clksrc tapin 200
-nbufp tap tapin vdd vdd pmos_rvt nfin=3 l=20n
-nbufn tap tapin 0 0 nmos_rvt nfin=3 l=20n
-{codes}
-.options method=trap
-.tran 0.5p {stop} 0 1p uic
-.control
-run
-wrdata trim.dat v(tap) v(dclk)
-.endc
-"""
+STATE_CELLS = ("pulsegen", "cp", "lpf", "bias")
+STATE_NETS = ("vctrl", "vhold", "ib_cp", "ref_pfd", "ref_pg", "ref_ra", "pulse", "pulse_b",
+              "up", "up_b", "dn", "dn_b")
+RING_INSTANCES = (("xvco", "vco"), ("xtrim", "trim"), ("xoutbuf", "outbuf"))
+RING_NETS = ("ra", "tap", "dclk")
+EDGE_SIGNALS = {"ref": "v(xdut.ref_pfd)", "div": "v(xdut.div)", "out": "v(clkout)",
+                "ra": "v(xdut.ra)", "ref_ra": "v(xdut.ref_ra)", "refin": "v(refin)"}
+
+
+class BenchError(RuntimeError):
+    pass
 
 
 def log(message):
     print(f"loop: {message}", file=sys.stderr, flush=True)
 
 
-def vhold_levels(vdd):
-    low, high = 2 / 7 * vdd, 5 / 7 * vdd
-    return {"low": low, "search": low + (high - low) / 8, "middle": vdd / 2, "high": high}
+@dataclass
+class Ledger:
+    """CPU seconds of every ngspice run, by stage."""
+
+    stages: dict = field(default_factory=dict)
+
+    def add(self, stage, seconds):
+        self.stages[stage] = self.stages.get(stage, 0.0) + seconds
 
 
-def ring_frequency(setting, band, vctrl, folder, periods=8):
-    """Free-running ring frequency in GHz at one band and control voltage."""
-    bands = "\n".join(f"vb{bit} b{bit} 0 {{{'vdd' if band >> bit & 1 else 0}}}" for bit in range(5))
-    settle = 6
-    stop = (settle + periods + 2) / 1.5e9
-    body = RING_DECK.format(vctrl=f"{vctrl:.5f}", bands=bands, stop=f"{stop:.4e}",
-                            half=f"{setting.vdd / 2:.4f}", first=settle, last=settle + periods)
-    deck = spice.deck_text("ring frequency", setting, body)
-    result = spice.run(deck, folder, "ring")
-    if "f_ghz" not in result.figures:
-        raise spice.SimulationError(f"{folder}: no frequency was measured")
-    return result.figures["f_ghz"]
+def control_lines(levels):
+    lines = []
+    for name, level in levels.items():
+        lines.append(f"v{name} {name}_src 0 {{{'vdd' if level else 0}}}")
+        lines.append(f"r{name} {name}_src {name} {loopdeck.CONTROL_OHMS}")
+    return "\n".join(lines)
 
 
-def band_search(setting, folder):
-    """The logic's search: the highest band whose frequency at vsearch is below the target."""
-    vsearch = vhold_levels(setting.vdd)["search"]
-    band = 0
-    trials = []
-    for bit in reversed(range(5)):
-        trial = band | 1 << bit
-        frequency = ring_frequency(setting, trial, vsearch, Path(folder) / f"band{trial}")
-        trials.append((trial, frequency))
-        if frequency * 1e9 < F_OUT:
-            band = trial
-    return band, trials
+def pins(values, prefix=""):
+    items = list(values.items())
+    return "\n".join(".ic " + " ".join(f"v({prefix}{node})={value:.7g}" for node, value in items[k:k + 8])
+                     for k in range(0, len(items), 8))
 
 
-def trim_table(setting, folder):
-    """Delay from tap to dclk at every trim code, from one stepped transient."""
-    hold = 2e-9
-    codes = []
-    for bit in range(6):
-        points = ["0 0"]
-        for code in range(64):
-            level = "{vdd}" if code >> bit & 1 else "0"
-            start = code * hold
-            points.append(f"{start + 20e-12:.4e} {level} {start + hold:.4e} {level}")
-        codes.append(f"vt{bit} t{bit}_src 0 pwl({' '.join(points)})")
-        codes.append(f"rt{bit} t{bit}_src t{bit} 1k")
-    body = TRIM_DECK.format(codes="\n".join(codes), stop=f"{64 * hold:.4e}")
-    result = spice.run(spice.deck_text("trim table", setting, body), folder, "trim")
-    data = spice.read_wrdata(Path(folder) / "trim.dat", ["tap", "dclk"])
-    half = setting.vdd / 2
-    taps = measure.crossings(data["time"], data["tap"], half, "rise")
-    clocks = measure.crossings(data["time"], data["dclk"], half, "rise")
-    table = []
-    for code in range(64):
-        start, stop = code * hold + 1.0e-9, (code + 1) * hold
-        delays = [clocks[clocks > t][0] - t for t in taps[(taps > start) & (taps < stop - 0.3e-9)]
-                  if (clocks > t).any()]
-        if not delays:
-            raise spice.SimulationError(f"{result.folder}: no trim delay at code {code}")
-        table.append(float(sum(delays) / len(delays)))
-    return table
+def edges(data, name, level, after=None):
+    times = measure.crossings(data["time"], data[name], level, "rise")
+    return times if after is None else times[times > after]
 
 
-def preset_vctrl(points, frequencies, band):
-    """Control voltage for the target in the chosen band, and the gain there."""
-    target = F_OUT / 1e9
-    for (v0, f0), (v1, f1) in zip(zip(points, frequencies), zip(points[1:], frequencies[1:])):
-        if f0 <= target <= f1:
-            gain = (f1 - f0) / (v1 - v0)
-            return v0 + (target - f0) / gain, gain, list(zip(points, frequencies))
-    raise spice.SimulationError(
-        f"band {band} does not reach {target} GHz over {points[0]:.3f} to {points[-1]:.3f} V: "
-        f"{', '.join(f'{f:.3f}' for f in frequencies)} GHz")
+def read(path, columns):
+    data = spice.read_wrdata(path, columns)
+    if data["time"].size < 2:
+        raise BenchError(f"{path} holds no waveform")
+    return data
 
 
-def first_pass(setting, setup, folder):
-    """Run to the first divider edge with the reference held back, to place the reference."""
-    probe = replace(setup, first_ref=setup.release + (RATIO + 6) / F_OUT + 1.0e-9, ra_en=0)
-    probe = replace(probe, stop=probe.first_ref + 0.3e-9, cycles=0)
-    deck = loopdeck.text(probe, setting, "pass.dat")
-    spice.run(deck, folder, "pass")
-    data = spice.read_wrdata(Path(folder) / "pass.dat", [s for s in loopdeck.SAVED])
-    half = setting.vdd / 2
-
-    # edges of the power-up transient from the preset state are left out
-    def edges(name):
-        times = measure.crossings(data["time"], data[name], half, "rise")
-        return times[times > setup.release + 0.2e-9]
-
-    div = edges("v(xdut.div)")
-    ref_in = edges("v(refin)")
-    ref_pfd = edges("v(xdut.ref_pfd)")
-    ref_ra = edges("v(xdut.ref_ra)")
-    ra = edges("v(xdut.ra)")
-    if len(div) < 1 or len(ref_in) < 1 or len(ref_pfd) < 1 or len(ra) < 8:
-        raise spice.SimulationError(f"{folder}: the first pass shows no divider or reference edge")
-    first_div = div[0]
-    counted = ra[ra < first_div][-1]
-    early = ra[(ra > setup.release + 1e-9) & (ra < first_div)]
-    return {
-        "first_div": float(first_div),
-        "refin_to_ref_pfd": float(ref_pfd[0] - ref_in[0]),
-        "ref_ra_to_ref_pfd": float(ref_pfd[0] - ref_ra[0]),
-        "ra_to_div": float(first_div - counted),
-        "ring_ghz": float((len(early) - 1) / (early[-1] - early[0]) / 1e9),
-    }
+def interpolate(data, names, at):
+    if not data["time"][0] <= at <= data["time"][-1]:
+        raise BenchError(f"no data at {at * 1e9:.4f} ns")
+    return {name: float(np.interp(at, data["time"], data[name])) for name in names}
 
 
-def rest_state(setting, vctrl, folder, cycles=300):
-    """Node voltages of the charge pump, filter and bias after the switched capacitor settles."""
-    icp = " ".join("vdd" if ICP_CODE >> bit & 1 else "0" for bit in reversed(range(4)))
-    stop = cycles * loopdeck.T_REF
-    fields = dict(icp=icp, vctrl=f"{vctrl:.5f}", stop=f"{stop:.6e}",
-                  keep_from=f"{stop - 20e-12:.6e}")
-    body = STATE_DECK.format(start="", **fields)
-    try:
-        result = spice.run(spice.deck_text("rest state", setting, body), folder, "state")
-    except spice.SimulationError as error:
-        # the operating point of the bias and pump fails at ff, so the state is then run from zero
-        if "operating point" not in str(error):
-            raise
-        log("no operating point for the rest state at this corner, so it starts from zero")
-        start = STATE_START.format(vdd=setting.vdd, vctrl=vctrl)
-        body = STATE_DECK.format(start=start, **fields)
-        result = spice.run(spice.deck_text("rest state from zero", setting, body),
-                           Path(folder) / "zero", "state")
-    voltages = spice.final_voltages(Path(result.folder) / "state.raw")
-    keep = ("xbias.", "xcp.", "xlpf.")
+# rest state of the bias, pump and filter
+
+def rest_state(setting, setup, folder, ledger):
+    """Bias, pump and filter after REST_CYCLES reference periods with vctrl held at the preset.
+
+    It ends 1 ns into a high phase of the reference, where the settling run starts. The ring's
+    input diode carries the bias current, which the stand-in ring's input must match.
+    """
+    stop = 1e-9 + (REST_CYCLES - 1) * loopdeck.T_REF + 1e-9
+    levels = {name: level for name, level in loopdeck.levels_of(setup).items()
+              if name.startswith(("icp", "vsel")) or name in ("en", "cp_en", "hold", "acq")}
+    fields = dict(cells=loopdeck.cells(setting, names=("cp", "lpf", "bias"), top=False),
+                  codes=control_lines(levels), vctrl=setup.vctrl, stop=stop,
+                  keep_from=stop - loopdeck.T_REF, start="", initial="")
+    result, cpu = loopdeck.run(loopdeck.fill("loop_rest.sp", setting, **fields), folder, "rest")
+    ledger.add("rest state", cpu)
+    if "ib_ring" not in result.figures:
+        raise BenchError(f"{folder}: the rest run measured no ring bias current")
+    voltages = spice.final_voltages(Path(folder) / "rest.raw")
     state = {node: value for node, value in voltages.items()
-             if node.startswith(keep) or node in ("ib_cp", "ib_vco", "vhold")}
+             if node.startswith(("xcp.", "xlpf.", "xbias.")) or node in ("ib_cp", "vhold")}
     if not any(node.startswith("xbias.") for node in state):
-        raise spice.SimulationError(f"{folder}: the rest state holds no bias node")
+        raise BenchError(f"{folder}: the rest state holds no bias node")
+    return {"state": state, "ib": result.figures["ib_ring"], "v_ib": voltages["ib_vco"], "cpu": cpu}
+
+
+# stand-in ring and divider, fitted to the block figures
+
+def ring_law(blocks, band, vctrl):
+    """Frequency and gain of the found band at the preset, as the model has them."""
+    curves = {curve.band: curve for curve in blocks["ring.curves"]}
+    if band not in curves:
+        raise BenchError(f"ring.curves holds no curve for band {band} (bands {sorted(curves)})")
+    curve = curves[band]
+    span = curve.vctrl[-1] - curve.vctrl[0]
+    if not curve.vctrl[0] - 0.25 * span <= vctrl <= curve.vctrl[-1] + 0.25 * span:
+        raise BenchError(f"the preset vctrl {vctrl:.4f} V lies far outside the curve of band {band} "
+                         f"({curve.vctrl[0]:.4f} to {curve.vctrl[-1]:.4f} V)")
+    return float(plant.ring_frequency(blocks, band, vctrl)), float(plant.ring_gain(blocks, band, vctrl))
+
+
+def expected_ra_to_div(blocks, trim):
+    path = blocks.path
+    return float(path.divider_s + path.trim_s[trim] - path.trim_s[plant.TRIM_MID])
+
+
+class StandIn:
+    """Short runs of the stand-in ring and divider behind the transistor reference path."""
+
+    def __init__(self, setting, setup, rest, folder, workers, ledger):
+        self.setting = setting
+        self.setup = setup
+        self.rest = rest
+        self.folder = Path(folder)
+        self.workers = workers
+        self.ledger = ledger
+        self.count = 0
+
+    def simulate(self, fitted, raen, first, name, stop=None):
+        levels = {key: level for key, level in loopdeck.levels_of(self.setup).items()
+                  if key.startswith(("band", "trim", "n"))}
+        levels["ra_en"] = raen
+        fields = dict(cells=loopdeck.cells(self.setting, {"vco", "divider"}, fitted,
+                                           names=("refbuf", "pulsegen", "raswitch", "vco", "outbuf",
+                                                  "trim", "divider", "pfd"), top=False),
+                      codes=control_lines(levels), ib=self.rest["ib"], vctrl=self.setup.vctrl,
+                      first=first, first_top=first + loopdeck.EDGE,
+                      stop=first + 1.4e-9 if stop is None else stop)
+        folder = self.folder / name
+        _, cpu = loopdeck.run(loopdeck.fill("loop_standin.sp", self.setting, **fields), folder, "standin")
+        self.ledger.add("stand-in fit", cpu)
+        columns = ["refin", "ref_ra", "ref_pfd", "ra", "dclk", "div"]
+        data = read(folder / "standin.dat", columns)
+        half = self.setting.vdd / 2
+        return {key: edges(data, key, half) for key in columns}
+
+    def evaluate(self, fitted, tag, realigned=True):
+        """Free run, and one realigned run for each placement of the reference."""
+        free = self.simulate(fitted, 0, STANDIN_FIRST, f"{tag}_free")
+        ra = free["ra"]
+        ref_ra = free["ref_ra"]
+        if ref_ra.size < 1 or ra.size < 8:
+            raise BenchError(f"{self.folder}: the stand-in check shows no ring or reference edge")
+        delay = ref_ra[0] - STANDIN_FIRST
+        target = ra[np.argmin(abs(ra - BETA_FIRST - delay))]
+        stop = target + (max(LATER_EDGES) + 2) / self.setup.ratio * loopdeck.T_REF
+
+        def placed(error):
+            return self.simulate(fitted, 1, target + error - delay, f"{tag}_{error * 1e12:+.0f}ps", stop)
+
+        beta = kick = math.nan
+        if realigned:
+            with ThreadPoolExecutor(max_workers=self.workers) as pool:
+                runs = list(pool.map(placed, BETA_ERRORS))
+            errors, shifts = [], []
+            k = int(np.argmin(abs(ra - target)))
+            for run in runs:
+                reference = run["ref_ra"][0]
+                if run["ra"].size < k + max(LATER_EDGES) + 1:
+                    raise BenchError(f"{self.folder}: too few ring edges after the realignment")
+                errors.append(reference - target)
+                shifts.append(float(np.mean([run["ra"][k + j] - ra[k + j] for j in LATER_EDGES])))
+            beta, kick = np.polyfit(errors, shifts, 1)
+        late = ra[ra > 2e-9]
+        frequency = (late.size - 1) / (late[-1] - late[0])
+        div = free["div"]
+        if div.size < 1:
+            raise BenchError(f"{self.folder}: the stand-in divider gave no edge")
+        counted = ra[ra < div[0]][-1]
+        return {"beta": float(beta), "kick": float(kick), "frequency": float(frequency),
+                "ra_to_div": float(div[0] - counted), "first_div": float(div[0]),
+                "refin_to_ref_pfd": float(free["ref_pfd"][0] - STANDIN_FIRST),
+                "refin_to_ref_ra": float(delay)}
+
+
+def fit_standins(setting, blocks, setup, rest, folder, workers, ledger):
+    """Stand-in parameters for the found band at the preset, and what the check runs measured."""
+    frequency, gain = ring_law(blocks, setup.band, setup.vctrl)
+    beta = float(blocks["realign.n16.beta"])
+    # With fzero and fstep at zero the frequency law is the straight line kvco (vctrl - vlow)
+    # and leaves out the bias current. A law in proportion to it moved the stand-in ring by
+    # 0.6 % when its resistor load replaced the ring's input diode. rib keeps the bias output
+    # at the voltage that the diode gave it.
+    vco = {"fzero": 0.0, "fstep": 0.0, "kvco": gain, "vlow": setup.vctrl - frequency / gain,
+           "ibnom": rest["ib"], "rib": rest["v_ib"] / rest["ib"], "pull": PULL_START}
+    divider = {"dgate": 8e-12}
+    bench = StandIn(setting, setup, rest, folder, workers, ledger)
+
+    # Pull sets beta. The frequency parameters scale with the pull's effect on the free ring,
+    # and once beta holds only the free run is repeated.
+    history = []
+    realigned = None
+    for round_ in range(FIT_ROUNDS):
+        found = bench.evaluate({"vco": vco, "divider": divider}, f"round{round_}", realigned is None)
+        if realigned is None:
+            history.append((vco["pull"], found["beta"]))
+        else:
+            found.update(beta=realigned["beta"], kick=realigned["kick"])
+        log(f"stand-in round {round_}: pull {vco['pull']:.4f}, beta {found['beta']:.4f}, "
+            f"kick {found['kick'] * 1e12:.2f} ps, ring {found['frequency'] / 1e9:.5f} GHz")
+        scale = frequency / found["frequency"]
+        beta_ok = abs(found["beta"] - beta) <= BETA_TOLERANCE
+        if beta_ok and abs(scale - 1) <= FREQUENCY_TOLERANCE:
+            break
+        vco["kvco"] *= scale
+        if beta_ok:
+            realigned = found
+        elif len(history) > 1 and history[-1][1] != history[-2][1]:
+            (p0, b0), (p1, b1) = history[-2], history[-1]
+            vco["pull"] = p1 + (beta - b1) * (p1 - p0) / (b1 - b0)
+        else:
+            vco["pull"] *= beta / max(found["beta"], 0.05)
+    else:
+        raise BenchError(f"the stand-in ring reached beta {found['beta']:.3f} against "
+                         f"{beta:.3f} and {found['frequency'] / 1e9:.5f} GHz against "
+                         f"{frequency / 1e9:.5f} GHz after {FIT_ROUNDS} rounds")
+
+    # the divider's gate delay takes up the rest of the tap-to-div path
+    wanted = expected_ra_to_div(blocks, setup.trim)
+    divider["dgate"] += wanted - found["ra_to_div"]
+    if divider["dgate"] < MIN_DELAY:
+        vco["dtap"] = STANDIN_DTAP + divider["dgate"] - MIN_DELAY
+        divider["dgate"] = MIN_DELAY
+        if vco["dtap"] < MIN_DELAY:
+            raise BenchError(f"the transistor trim alone is {(MIN_DELAY - vco['dtap']) * 1e12:.1f} ps "
+                             f"slower than the whole tap-to-div path of path.divider_s")
+    found["first_div"] += wanted - found["ra_to_div"]
+    found["ra_to_div"] = wanted
+    fitted = {"vco": vco, "divider": divider}
+    return fitted, {**found, "target_beta": beta, "target_kick": float(blocks["realign.n16.kick_s"]),
+                    "target_hz": frequency, "kvco": gain}
+
+
+# settling run
+
+def lock_of(setting, data, first_ref, cycles=LOCK_CYCLES):
+    half = setting.vdd / 2
+    after = RELEASE + 0.2e-9
+    ref = edges(data, EDGE_SIGNALS["ref"], half, first_ref - loopdeck.T_REF / 2)
+    div = edges(data, EDGE_SIGNALS["div"], half, after)
+    out = edges(data, EDGE_SIGNALS["out"], half, after)
+    return measure.locked(ref, div, out, loopdeck.T_REF, RATIO, cycles=cycles,
+                          vctrl=(data["time"], data["v(xdut.vctrl)"]))
+
+
+def settle(setting, setup, folder, ledger, limit=SETTLE_LIMIT, state_names=()):
+    """Run until the lock criterion holds over the last LOCK_CYCLES cycles, or to the limit.
+
+    The run stops every CHECK_EVERY cycles past FIRST_CHECK to test lock. At the end the
+    named state is read START_LEAD before the last reference edge inside the run.
+    """
+    saved = list(loopdeck.SAVED) + [f"v(xdut.{name})" for name in state_names]
+    setup = replace(setup, cycles=limit)
+    deck = loopdeck.fill("loop_settle.sp", setting, circuit=loopdeck.circuit(setup, setting),
+                         tran=loopdeck.analysis(setup), saved=" ".join(saved))
+    session = loopdeck.Session(deck, folder, "settle")
+    checks = []
+    try:
+        cycles = min(FIRST_CHECK, limit)
+        started = False
+        while True:
+            stop = setup.first_ref + cycles * loopdeck.T_REF + 0.5e-9
+            session.run_to(stop, started)
+            started = True
+            session.send("wrdata settle.dat " + " ".join(loopdeck.SAVED))
+            data = read(Path(folder) / "settle.dat", loopdeck.SAVED)
+            if cycles > LOCK_CYCLES:
+                lock = lock_of(setting, data, setup.first_ref)
+            else:
+                lock = measure.Lock(False, math.nan, math.nan, math.nan, np.array([]), LOCK_CYCLES)
+            checks.append((cycles, lock.locked, lock.worst_error, lock.drift))
+            log(f"settling run, {cycles} cycles: worst error {lock.worst_error * 1e12:.2f} ps, "
+                f"period error {lock.period_error:.2e}, drift {lock.drift * 1e3:.4f} mV a cycle")
+            if lock.locked or cycles + CHECK_EVERY > limit:
+                break
+            cycles += CHECK_EVERY
+
+        state = {}
+        references = edges(data, "v(refin)", setting.vdd / 2, setup.first_ref - 0.1e-9)
+        at = references[references < data["time"][-1] - 0.05e-9][-1] - START_LEAD
+        if state_names:
+            lines = [f"meas tran s{k} find v(xdut.{name}) at={at:.9e}" for k, name in enumerate(state_names)]
+            figures = spice.parse_figures(session.send("\n".join(lines)))
+            missing = [name for k, name in enumerate(state_names) if f"s{k}" not in figures]
+            if missing:
+                raise BenchError(f"{folder}: no state value for {', '.join(missing[:3])}")
+            state = {name: figures[f"s{k}"] for k, name in enumerate(state_names)}
+    finally:
+        cpu = session.close()
+    ledger.add("settling run", cpu)
+    return {"lock": lock, "data": data, "cycles": cycles, "checks": checks, "state": state,
+            "state_at": float(at), "cpu": cpu}
+
+
+# transistor runs
+
+def ring_alone(setting, setup, vctrl, bias_state, folder, ledger):
+    """The transistor ring at one vctrl with its bias, loads and the open switch, from a pinned start."""
+    transistor = loopdeck.subckts(setting.netlist)
+    names = [f"{instance}.{node}" for instance, cell in RING_INSTANCES
+             for node in loopdeck.local_nodes(transistor[cell])]
+    saved = [f"v({name})" for name in names + list(RING_NETS) + ["clkout"]]
+    levels = {key: level for key, level in loopdeck.levels_of(setup).items()
+              if not key.startswith(("hold", "acq", "ra_en"))}
+    initial = pins(bias_state) + f"\n.ic v(ra)={setting.vdd:.4f}"
+    fields = dict(cells=loopdeck.cells(setting, names=("vco", "bias", "cp", "trim", "divider", "outbuf",
+                                                       "raswitch"), top=False),
+                  codes=control_lines(levels), vctrl=vctrl, initial=initial, stop=RING_STOP,
+                  saved=" ".join(saved))
+    _, cpu = loopdeck.run(loopdeck.fill("loop_ring.sp", setting, **fields), folder, "ring")
+    ledger.add("ring alone", cpu)
+    data = read(Path(folder) / "ring.dat", saved)
+    ra = edges(data, "v(ra)", setting.vdd / 2, RING_SETTLE)
+    if ra.size < 4:
+        raise BenchError(f"{folder}: the ring ran {ra.size} cycles after {RING_SETTLE * 1e9:.1f} ns")
+    spacing = np.diff(ra)
+    half = spacing.size // 2
+    if abs(spacing[:half].mean() / spacing[half:].mean() - 1) > 2e-3:
+        raise BenchError(f"{folder}: the ring's period still moves")
+    return {"data": data, "saved": saved, "ra": ra, "frequency": float(1 / spacing.mean()), "cpu": cpu}
+
+
+def ring_state(ring, lead):
+    """Ring, trim and buffer nodes at the time that puts the next ra edge `lead` after it."""
+    at = ring["ra"][-2] - lead
+    if at < RING_SETTLE:
+        raise BenchError("the ring-alone run is too short for the wanted phase")
+    values = interpolate(ring["data"], ring["saved"], at)
+    state = {}
+    for column, value in values.items():
+        node = column[2:-1]
+        state["clkout" if node == "clkout" else f"xdut.{node}"] = value
     return state
 
 
-def worker(task, *args):
-    return task(*args)
-
-
-def presets(setting, folder, workers):
-    """Band, control voltage, trim delays and rest state from block benches of this run."""
-    levels = vhold_levels(setting.vdd)
-    points = [levels["search"], levels["middle"], levels["high"]]
-    with ProcessPoolExecutor(max_workers=workers) as pool:
-        search = pool.submit(worker, band_search, setting, folder / "search")
-        trim = pool.submit(worker, trim_table, setting, folder / "trim")
-        band, trials = search.result()
-        curve = [pool.submit(worker, ring_frequency, setting, band, v, folder / f"preset{index}")
-                 for index, v in enumerate(points)]
-        state = pool.submit(worker, rest_state, setting, levels["middle"], folder / "state")
-        frequencies = [job.result() for job in curve]
-        vctrl, gain, curve = preset_vctrl(points, frequencies, band)
-        delays = trim.result()
-        state = state.result()
-    return {"band": band, "search": trials, "vctrl": vctrl, "kvco_ghz_per_v": gain,
-            "curve": curve, "trim_delays": delays, "state": state,
-            "state_vctrl": levels["middle"]}
-
-
-def follow(state, rest_vctrl, vctrl):
-    """The rest state with the filter's capacitor nodes moved to the preset control voltage."""
+def shifted_state(state, vctrl_from, vctrl_to):
+    """The filter and pump nodes that sit at vctrl moved with it to a new vctrl."""
     moved = dict(state)
     for node, value in state.items():
-        if node.startswith("xlpf.") and abs(value - rest_vctrl) < 5e-3:
-            moved[node] = vctrl
+        if node == "vctrl" or (node.startswith(("xlpf.", "xcp.")) and abs(value - vctrl_from) < FOLLOW):
+            moved[node] = value + vctrl_to - vctrl_from
     return moved
 
 
-def choose_trim(delays, skew_mid):
-    """Code whose delay change cancels the skew measured at mid code."""
-    costs = [abs(skew_mid + delays[code] - delays[TRIM_MID]) for code in range(64)]
-    return min(range(64), key=costs.__getitem__)
+def transistor_run(setting, setup, folder):
+    deck = loopdeck.fill("loop_transistor.sp", setting, circuit=loopdeck.circuit(setup, setting),
+                         tran=loopdeck.analysis(setup), saved=" ".join(loopdeck.SAVED), wrdata="loop.dat")
+    _, cpu = loopdeck.run(deck, folder, "loop")
+    return cpu
 
 
-def analyse(setting, setup, folder, gain):
-    data = spice.read_wrdata(Path(folder) / "loop.dat", list(loopdeck.SAVED))
+def cycle_figures(setting, setup, folder):
+    """Per-cycle errors, counts, vctrl means, the spur and the power of one transistor run."""
+    data = read(Path(folder) / "loop.dat", loopdeck.SAVED)
     half = setting.vdd / 2
-    time_ = data["time"]
-    ref = measure.crossings(time_, data["v(xdut.ref_pfd)"], half, "rise")
-    div = measure.crossings(time_, data["v(xdut.div)"], half, "rise")
-    out = measure.crossings(time_, data["v(clkout)"], half, "rise")
-    lock = measure.locked(ref, div, out, loopdeck.T_REF, RATIO)
-    stop = min(setup.end_time(), float(time_[-1]))
-    start = stop - SETTLE_CYCLES * loopdeck.T_REF
+    ref = edges(data, EDGE_SIGNALS["ref"], half, setup.first_ref - 0.1e-9)
+    div = edges(data, EDGE_SIGNALS["div"], half, setup.release)
+    out = edges(data, EDGE_SIGNALS["out"], half, 0.05e-9)
+    if ref.size < TRANSISTOR_CYCLES + 1:
+        raise BenchError(f"{folder}: {ref.size} reference edges at the pfd, "
+                         f"{TRANSISTOR_CYCLES + 1} expected")
+    ref = ref[:TRANSISTOR_CYCLES + 1]
+
+    # one divider edge for each reference edge after the release, none more
+    errors = []
+    for edge in ref[1:]:
+        near = div[abs(div - edge) < loopdeck.T_REF / 2]
+        if near.size != 1:
+            raise BenchError(f"{folder}: {near.size} divider edges near the reference edge at "
+                             f"{edge * 1e9:.3f} ns")
+        errors.append(near[0] - edge)
+    extra = div[div < ref[1] - loopdeck.T_REF / 2]
+    counts = [int(np.count_nonzero((out >= a) & (out < b))) for a, b in zip(div[:-1], div[1:])]
+    counts = counts[:TRANSISTOR_CYCLES - 1]
+
+    # vctrl over whole reference periods
+    bounds = ref
+    time_, vctrl = data["time"], data["v(xdut.vctrl)"]
+    means = np.diff(measure._integral(time_, vctrl, bounds)) / np.diff(bounds)
+    kept = means[SKIPPED:]
+    drift = float(np.polyfit(np.arange(kept.size), kept, 1)[0])
+    start, stop = ref[SKIPPED], ref[-1]
+    window = out[(out >= start) & (out < stop)]
+    spur = measure.spur(window, 1 / loopdeck.T_REF, RATIO)
     power = measure.average_power(time_, data["i(vsupply)"], setting.vdd, start, stop,
                                   convention="ngspice")
-    drift = measure.settled(time_, data["v(xdut.vctrl)"], loopdeck.T_REF, SETTLE_CYCLES)
-    kick_drift = abs(drift) * gain * 1e9 * loopdeck.T_REF / F_OUT * SETTLE_CYCLES
-    window = out[out > start]
-    spur = measure.spur(window, 1 / loopdeck.T_REF, RATIO)
-    return lock, power, drift, kick_drift, spur
+    phase = [float(np.mean(out[(out >= a) & (out < b)] - a)) for a, b in zip(ref[:-1], ref[1:])]
+    return {"errors": np.array(errors), "counts": counts, "extra_div": int(extra.size),
+            "means": means, "drift": drift, "vctrl": float(kept.mean()), "spur": spur,
+            "power": power, "out_phase": np.array(phase), "ref": ref}
+
+
+def bracket(low, high):
+    """Balance of the two plain runs, where the net change of vctrl per cycle is zero."""
+    if low["drift"] * high["drift"] > 0 or low["drift"] == high["drift"]:
+        raise BenchError(f"the plain runs do not bracket the balance: vctrl moves "
+                         f"{low['drift'] * 1e3:+.4f} and {high['drift'] * 1e3:+.4f} mV a cycle")
+    weight = low["drift"] / (low["drift"] - high["drift"])
+
+    def between(a, b):
+        return a + weight * (b - a)
+
+    phasor = between(low["spur"].phasor, high["spur"].phasor)
+    amplitude = abs(phasor)
+    deviation = 2 * math.pi * F_OUT * amplitude
+    dbc = 20 * math.log10(deviation / 2) if deviation / 2 > 10 ** (measure.SPUR_FLOOR_DBC / 20) \
+        else measure.SPUR_FLOOR_DBC
+    return {"weight": weight, "vctrl": between(low["vctrl"], high["vctrl"]),
+            "spur_dbc": dbc, "kick": math.pi * amplitude,
+            "power": between(low["power"], high["power"])}
+
+
+def step_figures(blocks, setup, plain, twin, start_vctrl):
+    """Transistor step response against the model's from the same state."""
+    response = twin["errors"] - plain["errors"]
+    model = cycle.step_response(blocks, RATIO, setup.band, setup.trim, setup.icp,
+                                vctrl=start_vctrl, error_s=float(plain["errors"][0]),
+                                step_s=STEP, after=SKIPPED, cycles=TRANSISTOR_CYCLES)
+    model = np.asarray(model, dtype=float)
+    over = slice(SKIPPED, TRANSISTOR_CYCLES)
+    difference = response[over] - model[over]
+    error_pct = float(np.max(np.abs(difference)) / STEP * 100)
+    moved = twin["means"] - plain["means"]
+    phase = twin["out_phase"] - plain["out_phase"]
+
+    # a later reference shows first as a negative error, and vctrl must fall to slow the ring
+    right_sign = bool(response[SKIPPED] < 0 and moved[-1] < 0 and phase[-1] > 0)
+    return {"response": response, "model": model, "error_pct": error_pct, "right_sign": right_sign,
+            "vctrl_moved": moved, "phase_moved": phase}
+
+
+# the bench
+
+def settling_run(setting, blocks, setup, folder, workers, ledger, limit=SETTLE_LIMIT):
+    """Rest state, stand-in fit and the settling run from the preset in setup."""
+    log(f"rest state at {setting.corner}, vctrl {setup.vctrl:.4f} V")
+    rest = rest_state(setting, setup, folder / "rest", ledger)
+    fitted, check = fit_standins(setting, blocks, setup, rest, folder / "standin", workers, ledger)
+    first_ref = check["first_div"] - check["refin_to_ref_pfd"] - PHASE_ERROR
+    run = replace(setup, first_ref=first_ref, release=RELEASE, tmax=SETTLE_TMAX,
+                  behavioural={"vco", "divider"}, fitted=fitted,
+                  state={**rest["state"], **STANDIN_START}, pinned=True)
+    names = loopdeck.state_nodes(setting, STATE_CELLS, STATE_NETS)
+    log(f"settling run from {first_ref * 1e9:.4f} ns, up to {limit} cycles")
+    settled = settle(setting, run, folder / "settle", ledger, limit, names)
+    if not settled["lock"].locked:
+        log("the settling run did not lock; the transistor runs start from its last state")
+    return {"rest": rest, "fitted": fitted, "check": check, "first_ref": first_ref, **settled}
+
+
+def transistor_runs(setting, blocks, setup, settling, folder, workers, ledger):
+    """Two plain runs about the balance and the twin with the step, from the settling run's state."""
+    data = settling["data"]
+    at = settling["state_at"]
+    check = settling["check"]
+    half = setting.vdd / 2
+    ref_ra_next = edges(data, EDGE_SIGNALS["ref_ra"], half, at)[0]
+    refin_next = edges(data, EDGE_SIGNALS["refin"], half, at)[0]
+    div_next = edges(data, EDGE_SIGNALS["div"], half, at)[0]
+    state = settling["state"]
+    vctrl_settle = state["vctrl"]
+    bias_state = {node: value for node, value in state.items() if node.startswith(("xbias.", "xcp."))}
+    bias_state.update({"ib_cp": state["ib_cp"], "vhold": state["vhold"]})
+
+    # The plain runs are placed about the vctrl at which the transistor ring alone runs at the
+    # model's balance frequency. The stand-in loop's own balance is no guide: an early ring edge
+    # is held at ref_ra and hidden from the pfd, so that loop can settle with the ring far off.
+    probe = ring_alone(setting, setup, vctrl_settle, bias_state, folder / "ring_settle", ledger)
+    gain = check["kvco"]
+    balance_hz = cycle.balance(blocks, RATIO, setup.band, setup.trim, setup.icp).frequency_hz
+    centre = vctrl_settle + (balance_hz - probe["frequency"]) / gain
+    points = {"low": centre - BRACKET, "high": centre + BRACKET}
+    log(f"transistor ring {probe['frequency'] / 1e9:.5f} GHz at {vctrl_settle:.4f} V against the model's "
+        f"balance at {balance_hz / 1e9:.5f} GHz, plain runs at {points['low']:.4f} and {points['high']:.4f} V")
+
+    with ThreadPoolExecutor(max_workers=min(2, workers)) as pool:
+        rings = dict(zip(points, pool.map(
+            lambda item: ring_alone(setting, setup, item[1], bias_state, folder / f"ring_{item[0]}", ledger),
+            points.items())))
+
+    first = refin_next - at
+    release = first + (div_next - refin_next) + RELEASE_AFTER_DIV
+    runs = {}
+    for name, value in points.items():
+        # the ring edge meets the first ref_ra edge, where the stand-in ring may have been held
+        lead = (ref_ra_next - at) % (1 / rings[name]["frequency"])
+        runs[name] = replace(setup, vctrl=value, first_ref=first, release=release,
+                             cycles=TRANSISTOR_CYCLES, stop=first + TRANSISTOR_CYCLES * loopdeck.T_REF + 0.3e-9,
+                             tmax=TRANSISTOR_TMAX, state=shifted_state(state, vctrl_settle, value),
+                             top_state=ring_state(rings[name], lead), pinned=True)
+    runs["step"] = replace(runs["low"], step=STEP, step_edge=SKIPPED + 1)
+
+    def go(item):
+        name, run_setup = item
+        cpu = transistor_run(setting, run_setup, folder / f"transistor_{name}")
+        log(f"transistor run {name}: {cpu / 60:.1f} CPU minutes")
+        return name, cpu
+
+    with ThreadPoolExecutor(max_workers=min(3, workers)) as pool:
+        cpus = dict(pool.map(go, runs.items()))
+    for name, cpu in cpus.items():
+        ledger.add(f"transistor run {name}", cpu)
+
+    figures_of = {name: cycle_figures(setting, runs[name], folder / f"transistor_{name}") for name in runs}
+    try:
+        balance = bracket(figures_of["low"], figures_of["high"])
+    except BenchError as error:
+        log(str(error))
+        balance = None
+    step = step_figures(blocks, runs["low"], figures_of["low"], figures_of["step"], points["low"])
+    counts_ok = all(all(c == RATIO for c in f["counts"]) and f["extra_div"] == 0 and
+                    len(f["counts"]) == TRANSISTOR_CYCLES - 1 for f in figures_of.values())
+    return {"points": points, "centre": centre, "probe_hz": probe["frequency"], "first": first,
+            "release": release, "cpus": cpus, "figures_of": figures_of, "balance": balance,
+            "step": step, "counts_ok": counts_ok}
+
+
+def run_bench(setting, blocks, *, band, trim, icp, vctrl, folder, workers=3, limit=SETTLE_LIMIT):
+    """The loop bench at one corner, from the model's codes and balance.
+
+    blocks is the corner's model.Blocks, band, trim and icp the codes that the model's cold
+    start with the logic reached, vctrl the model's balance (model.cycle.balance). Returns the
+    figures and the run record, and writes loop.json into folder. spur_dbc and power_mw are
+    None when the two plain runs do not bracket the balance.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    ledger = Ledger()
+    began = time.time()
+    setup = loopdeck.LoopSetup(band=band, trim=trim, icp=icp, vctrl=vctrl, ratio=RATIO)
+    settling = settling_run(setting, blocks, setup, folder, workers, ledger, limit)
+    runs = transistor_runs(setting, blocks, setup, settling, folder, workers, ledger)
+    return finish(setting, setup, settling, runs, ledger, folder, began)
+
+
+def finish(setting, setup, settling, runs, ledger, folder, began):
+    lock = settling["lock"]
+    balance = runs["balance"]
+    step = runs["step"]
+    figures = {"locked": int(lock.locked and runs["counts_ok"] and step["right_sign"]),
+               "spur_dbc": balance["spur_dbc"] if balance else None,
+               "power_mw": balance["power"] * 1e3 if balance else None,
+               "step_error_pct": step["error_pct"]}
+    usage_self = resource.getrusage(resource.RUSAGE_SELF)
+    usage_children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    record = {
+        "corner": setting.corner,
+        "codes": {"band": setup.band, "trim": setup.trim, "icp": setup.icp},
+        "balance_model_v": setup.vctrl,
+        "standin": {"fitted": settling["fitted"], "check": settling["check"]},
+        "rest": {"ib_a": settling["rest"]["ib"], "v_ib": settling["rest"]["v_ib"]},
+        "settle": {"locked": bool(lock.locked), "cycles": settling["cycles"],
+                   "worst_error_ps": lock.worst_error * 1e12, "period_error": lock.period_error,
+                   "drift_mv": lock.drift * 1e3, "checks": settling["checks"],
+                   "first_ref": settling["first_ref"], "state_at": settling["state_at"],
+                   "vctrl": settling["state"]["vctrl"]},
+        "transistor": {
+            "points_v": runs["points"], "centre_v": runs["centre"], "ring_settle_hz": runs["probe_hz"],
+            "release": runs["release"], "first_ref": runs["first"],
+            "runs": {name: {"errors_ps": (f["errors"] * 1e12).tolist(), "counts": f["counts"],
+                            "drift_mv": f["drift"] * 1e3, "vctrl": f["vctrl"],
+                            "spur_dbc": f["spur"].dbc, "kick_ps": f["spur"].kick * 1e12,
+                            "power_mw": f["power"] * 1e3, "cpu_s": runs["cpus"][name]}
+                     for name, f in runs["figures_of"].items()},
+            "balance": ({"vctrl": balance["vctrl"], "weight": balance["weight"],
+                         "kick_ps": balance["kick"] * 1e12} if balance else None),
+            "counts_ok": runs["counts_ok"]},
+        "step": {"response_ps": (step["response"] * 1e12).tolist(),
+                 "model_ps": (step["model"] * 1e12).tolist(), "error_pct": step["error_pct"],
+                 "right_sign": step["right_sign"],
+                 "vctrl_moved_mv": (step["vctrl_moved"] * 1e3).tolist()},
+        "figures": figures,
+        "cpu_s": ledger.stages,
+        "bench_cpu_s": usage_self.ru_utime + usage_self.ru_stime + usage_children.ru_utime + usage_children.ru_stime,
+        "wall_s": time.time() - began,
+    }
+    (folder / "loop.json").write_text(json.dumps(record, indent=1, default=float))
+    return figures, record
+
+
+def print_figures(record, cpu=True):
+    """The run table, then each figure as 'name = value'; a failed figure is left out."""
+    figures = record["figures"]
+    settle = record["settle"]
+    transistor = record["transistor"]
+    runs = transistor["runs"]
+    balance = transistor["balance"]
+    sources = {"locked": "settling run, and count and sign of the transistor runs",
+               "spur_dbc": "plain transistor runs, interpolated to zero vctrl drift",
+               "power_mw": "plain transistor runs, interpolated to zero vctrl drift",
+               "step_error_pct": "transistor step run less plain run, against the model"}
+    print(f"loop bench at {record['corner']}, N = {RATIO}, band {record['codes']['band']}, "
+          f"trim {record['codes']['trim']}, icp {record['codes']['icp']}, schematic, wire 1")
+    print(f"  settling run (stand-in ring and divider): {'locked' if settle['locked'] else 'not locked'} "
+          f"after {settle['cycles']} cycles from {record['balance_model_v']:.4f} V, worst error "
+          f"{settle['worst_error_ps']:.2f} ps, period error {settle['period_error']:.1e}, drift "
+          f"{settle['drift_mv']:.4f} mV a cycle, {record['cpu_s'].get('settling run', 0) / 60:.1f} CPU min")
+    for name in ("low", "high", "step"):
+        run = runs[name]
+        print(f"  transistor run {name}: vctrl {run['vctrl']:.4f} V, drift {run['drift_mv']:+.4f} mV a cycle, "
+              f"errors {min(run['errors_ps']):+.2f} to {max(run['errors_ps']):+.2f} ps, counts "
+              f"{sorted(set(run['counts']))}, spur {run['spur_dbc']:.1f} dBc, power {run['power_mw']:.3f} mW, "
+              f"{run['cpu_s'] / 60:.1f} CPU min")
+    if balance:
+        print(f"  balance {balance['vctrl']:.4f} V, kick {balance['kick_ps']:.2f} ps")
+    else:
+        print("  the plain runs do not bracket the balance, so spur and power fail")
+    print(f"  step response {'right' if record['step']['right_sign'] else 'wrong'} sign, counts "
+          f"{'exactly' if transistor['counts_ok'] else 'not'} {RATIO} in every period")
+    for name, source in sources.items():
+        value = figures[name]
+        shown = "failed" if value is None else f"{value:.4g}"
+        print(f"  {name:<16} {shown:>10}   {source}")
+    for name, value in figures.items():
+        if value is not None:
+            print(f"{name} = {value:.6g}")
+    if cpu:
+        print(f"cpu_min = {record['bench_cpu_s'] / 60:.2f}")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--corner", help="run standalone at this corner (default: signoff's)")
-    parser.add_argument("--workers", type=int, default=4)
-    parser.add_argument("--cycles", type=int, default=40)
+    parser.add_argument("--corner", help="corner (default: signoff's, else tt)")
+    parser.add_argument("--blocks", required=True, help="the corner's block figures (JSON)")
+    parser.add_argument("--band", type=int, required=True)
+    parser.add_argument("--trim", type=int, required=True)
+    parser.add_argument("--icp", type=int, required=True)
+    parser.add_argument("--vctrl", type=float, help="preset vctrl in volts (default: the model's balance)")
+    parser.add_argument("--workers", type=int, default=2)
+    parser.add_argument("--limit", type=int, default=SETTLE_LIMIT, help="cycle limit of the settling run")
     parser.add_argument("--out", help="run folder")
-    parser.add_argument("--table", action="store_true", help="also print the results as a table")
     args = parser.parse_args(argv)
 
-    corner = args.corner or (None if os.environ.get("SIGNOFF_HEADER") else "tt")
-    setting = spice.setting(corner)
-    folder = Path(args.out or setting.run_folder("loop")).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    began = time.time()
-
     try:
-        log(f"block benches at {setting.corner} in {folder}")
-        found = presets(setting, folder / "blocks", args.workers)
-        log(f"band {found['band']}, vctrl {found['vctrl']:.4f} V, "
-            f"K_vco {found['kvco_ghz_per_v']:.3f} GHz/V")
-
-        state = found.pop("state")
-        setup = loopdeck.LoopSetup(band=found["band"], trim=TRIM_MID, icp=ICP_CODE,
-                                   vctrl=found["vctrl"], ratio=RATIO, cycles=args.cycles,
-                                   state=follow(state, found["state_vctrl"], found["vctrl"]))
-        first = first_pass(setting, setup, folder / "pass_mid")
-        skew_mid = first["ra_to_div"] - first["ref_ra_to_ref_pfd"]
-        trim = choose_trim(found["trim_delays"], skew_mid)
-        vctrl = setup.vctrl + (F_OUT / 1e9 - first["ring_ghz"]) / found["kvco_ghz_per_v"]
-        setup = replace(setup, trim=trim, vctrl=vctrl,
-                        state=follow(state, found["state_vctrl"], vctrl))
-        log(f"skew at mid code {skew_mid * 1e12:.1f} ps, trim code {trim}, "
-            f"ring {first['ring_ghz']:.4f} GHz, vctrl now {vctrl:.4f} V")
-
-        # the charge pump's balance amplifier settles slowly, so its rest state is taken again
-        # at the corrected vctrl while the second pass places the reference
-        with ProcessPoolExecutor(max_workers=2) as pool:
-            rest = pool.submit(worker, rest_state, setting, vctrl, folder / "state")
-            second = pool.submit(worker, first_pass, setting, setup, folder / "pass")
-            first = second.result()
-            setup = replace(setup, state=rest.result())
-        skew = first["ra_to_div"] - first["ref_ra_to_ref_pfd"]
-        first_ref = first["first_div"] - first["refin_to_ref_pfd"] - PHASE_ERROR
-        setup = replace(setup, first_ref=first_ref)
-        log(f"skew at code {trim} {skew * 1e12:.1f} ps, first reference edge at "
-            f"{first_ref * 1e9:.4f} ns")
-
-        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-        cpu_before = usage.ru_utime + usage.ru_stime
-        spice.run(loopdeck.text(setup, setting), folder / "loop", "loop")
-        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-        loop_cpu = usage.ru_utime + usage.ru_stime - cpu_before
-        lock, power, drift, kick_drift, spur = analyse(setting, setup, folder / "loop",
-                                                        found["kvco_ghz_per_v"])
-    except (spice.SimulationError, measure.MeasurementError) as error:
+        data = json.loads(Path(args.blocks).read_text())
+        data.pop("note", None)
+        blocks = Blocks.from_dict(data, source=args.blocks)
+        setting = spice.setting(args.corner or (None if os.environ.get("SIGNOFF_HEADER") else "tt"))
+        if blocks.corner != setting.corner:
+            raise BenchError(f"{args.blocks} holds figures of {blocks.corner}, not {setting.corner}")
+        vctrl = args.vctrl
+        if vctrl is None:
+            vctrl = cycle.balance(blocks, RATIO, args.band, args.trim, args.icp).vctrl
+        folder = Path(args.out or spice.ROOT / "build" / "loopdev" / setting.corner)
+        _, record = run_bench(setting, blocks, band=args.band, trim=args.trim, icp=args.icp, vctrl=vctrl,
+                              folder=folder, workers=args.workers, limit=args.limit)
+    except (BenchError, ModelError, spice.SimulationError, measure.MeasurementError, OSError,
+            json.JSONDecodeError) as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1
-
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    record = {"corner": setting.corner, "setup": {k: v for k, v in asdict(setup).items()
-                                                  if k not in ("behavioural", "state")},
-              "presets": found, "pass": first, "skew_ps": skew * 1e12,
-              "locked": int(lock.locked),
-              "worst_error_ps": lock.worst_error * 1e12, "period_error": lock.period_error,
-              "power_mw": power * 1e3, "vctrl_drift_mv_per_cycle": drift * 1e3,
-              "kick_drift_ps": kick_drift * 1e12, "spur_dbc": spur.dbc,
-              "kick_ps": spur.kick * 1e12,
-              "loop_cpu_s": loop_cpu, "bench_cpu_s": usage.ru_utime + usage.ru_stime,
-              "wall_s": time.time() - began}
-    (folder / "loop.json").write_text(json.dumps(record, indent=1))
-
-    print(f"locked = {int(lock.locked)}")
-    print(f"worst_error_ps = {lock.worst_error * 1e12:.3f}")
-    print(f"power_mw = {power * 1e3:.4f}")
-    if kick_drift <= KICK_DRIFT_LIMIT:
-        print(f"spur_dbc = {spur.dbc:.2f}")
-    else:
-        log(f"spur not given: vctrl still moves {drift * 1e3:.4f} mV a cycle, which would "
-            f"change the kick by {kick_drift * 1e12:.2f} ps over the last {SETTLE_CYCLES} cycles")
-    print(f"loop_cpu_min = {loop_cpu / 60:.2f}")
-    print(f"bench_cpu_min = {record['bench_cpu_s'] / 60:.2f}")
-    if args.table:
-        print_table(record, kick_drift <= KICK_DRIFT_LIMIT, folder)
-    return 0
-
-
-def print_table(record, spur_given, folder):
-    found = record["presets"]
-    spur = f"{record['spur_dbc']:.1f}" if spur_given else "not settled"
-    rows = [
-        ("band code", f"{found['band']}"),
-        ("K_vco (GHz/V)", f"{found['kvco_ghz_per_v']:.3f}"),
-        ("trim code", f"{record['setup']['trim']}"),
-        ("skew at the trim code (ps)", f"{record['skew_ps']:.1f}"),
-        ("preset vctrl (V)", f"{record['setup']['vctrl']:.4f}"),
-        ("locked", "yes" if record["locked"] else "no"),
-        ("worst error, last 20 cycles (ps)", f"{record['worst_error_ps']:.2f}"),
-        ("mean period error", f"{record['period_error']:.2e}"),
-        ("power (mW)", f"{record['power_mw']:.3f}"),
-        ("reference spur (dBc)", spur),
-        ("loop run CPU (min)", f"{record['loop_cpu_s'] / 60:.1f}"),
-        ("whole bench CPU (min)", f"{record['bench_cpu_s'] / 60:.1f}"),
-    ]
-    width = max(len(name) for name, _ in rows)
-    print()
-    print(f"closed loop at {record['corner']}, N = {RATIO}, schematic with wire loads as "
-          f"estimated, run folder {folder}")
-    for name, value in rows:
-        print(f"  {name:<{width}}  {value}")
+    print_figures(record)
+    return 0 if all(value is not None for value in record["figures"].values()) else 1
 
 
 if __name__ == "__main__":

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Lock transient of a loop run: phase error at the pfd and vctrl, per reference cycle."""
+"""Lock transient of the loop bench: the settling run, and the transistor runs against the model's step."""
 
 import argparse
 import json
@@ -10,42 +10,66 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from dectile import loopdeck, measure, spice  # noqa: E402
 
+RUNS = {"low": "plain, low vctrl", "high": "plain, high vctrl", "step": "5 ps step"}
+
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("run", help="loop run folder (holds loop.json and loop/loop.dat)")
+    parser.add_argument("run", help="loop bench folder (holds loop.json, settle/ and transistor_*/)")
     parser.add_argument("--png", default=str(spice.ROOT / "doc" / "plots" / "lock.png"))
     args = parser.parse_args(argv)
 
     run = Path(args.run)
-    record = json.loads((run / "loop.json").read_text())
-    data = spice.read_wrdata(run / "loop" / "loop.dat", list(loopdeck.SAVED))
+    try:
+        record = json.loads((run / "loop.json").read_text())
+        data = spice.read_wrdata(run / "settle" / "settle.dat", list(loopdeck.SAVED))
+    except (OSError, ValueError, spice.SimulationError) as error:
+        print(f"plot_lock: {error}", file=sys.stderr)
+        return 1
     vdd = spice.corners()[record["corner"]]["vdd"]
-    start = record["setup"]["first_ref"] - loopdeck.T_REF / 2
+    first = record["settle"]["first_ref"]
 
-    def edges(name):
+    def rising(name, after):
         times = measure.crossings(data["time"], data[name], vdd / 2, "rise")
-        return times[times > start]
+        return times[times > after]
 
-    ref, div, out = edges("v(xdut.ref_pfd)"), edges("v(xdut.div)"), edges("v(clkout)")
-    errors = measure.locked(ref, div, out, loopdeck.T_REF, 16, cycles=len(ref)).errors
+    ref = rising("v(xdut.ref_pfd)", first - loopdeck.T_REF / 2)
+    div = rising("v(xdut.div)", 0.7e-9)
+    nearest = np.array([div[np.argmin(abs(div - edge))] for edge in ref])
+    errors = np.where(abs(nearest - ref) < loopdeck.T_REF / 2, nearest - ref, np.nan)
 
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
-    top.plot(ref * 1e9, errors * 1e12, ".-")
+    figure, (top, middle, bottom) = plt.subplots(3, 1, figsize=(6, 6.5))
+    cycles = np.arange(1, ref.size + 1)
+    top.plot(cycles, errors * 1e12, ".-", ms=3)
     top.axhspan(-10, 10, color="0.9")
-    top.set_ylabel("div - ref at pfd (ps)")
-    bottom.plot(data["time"] * 1e9, data["v(xdut.vctrl)"] * 1e3, lw=0.8)
-    bottom.set_ylabel("vctrl (mV)")
-    bottom.set_xlabel("time (ns)")
-    top.set_title(f"loop bench, {record['corner']}, schematic, wire 1, N = 16, "
-                  f"band {record['setup']['band']}, trim {record['setup']['trim']}", fontsize=9)
+    top.axvspan(cycles[-1] - 19.5, cycles[-1] + 0.5, color="0.8", alpha=0.5)
+    top.set_ylabel("div - ref (ps)")
+    top.set_title(f"settling run, {record['corner']}, N = 16, band {record['codes']['band']}, "
+                  f"trim {record['codes']['trim']}, stand-in ring and divider", fontsize=8)
+    middle.plot((data["time"] - first) / loopdeck.T_REF + 1, data["v(xdut.vctrl)"] * 1e3, lw=0.6)
+    middle.set_ylabel("vctrl (mV)")
+    middle.set_xlabel("reference cycle")
+
+    for name, label in RUNS.items():
+        values = record["transistor"]["runs"][name]["errors_ps"]
+        bottom.plot(np.arange(1, len(values) + 1), values, ".-", ms=3, label=label)
+    step = record["step"]
+    bottom.plot(np.arange(1, len(step["model_ps"]) + 1), step["model_ps"], "k--", lw=0.8,
+                label="model step response")
+    bottom.plot(np.arange(1, len(step["response_ps"]) + 1), step["response_ps"], "k.-", ms=3, lw=0.8,
+                label="step less plain")
+    bottom.set_ylabel("div - ref (ps)")
+    bottom.set_xlabel("reference cycle of the transistor runs")
+    bottom.set_title("transistor runs, every block on transistors, started in lock", fontsize=8)
+    bottom.legend(fontsize=6, ncol=2)
     figure.tight_layout()
-    figure.savefig(args.png, dpi=90)
+    figure.savefig(args.png, dpi=80)
     return 0
 
 

@@ -133,9 +133,11 @@ class Lock:
     period_error: float
     errors: np.ndarray
     missing: int
+    drift: float = np.nan
 
 
-def locked(ref_edges, div_edges, out_edges, t_ref, ratio, window=10e-12, cycles=20, tolerance=1e-3):
+def locked(ref_edges, div_edges, out_edges, t_ref, ratio, window=10e-12, cycles=20, tolerance=1e-3,
+           *, vctrl=None, drift_limit=0.05e-3):
     """Lock over the last `cycles` reference edges at the PFD.
 
     Each reference edge takes the nearest divider edge within half a reference period, and
@@ -144,6 +146,11 @@ def locked(ref_edges, div_edges, out_edges, t_ref, ratio, window=10e-12, cycles=
     largest magnitude with its sign, NaN when no edge matched. Lock holds when every cycle
     has its divider edge within ±window and the mean output period over the same span is
     t_ref / ratio within the relative tolerance.
+
+    vctrl, a (time, value) pair, adds the settling test: drift is the least-squares slope of
+    the mean of vctrl over each reference period of the same span, in volts a cycle, and lock
+    then also needs |drift| at most drift_limit. A loop bench must give it, because with
+    realignment on the edge and period tests pass while vctrl still moves.
     """
     ref_edges = _times("ref_edges", ref_edges)
     div_edges = _times("div_edges", div_edges)
@@ -178,8 +185,23 @@ def locked(ref_edges, div_edges, out_edges, t_ref, ratio, window=10e-12, cycles=
 
     holds = (matched.size == cycles and abs(worst) <= window
              and abs(period_error) <= tolerance)
+
+    drift = np.nan
+    if vctrl is not None:
+        try:
+            time, value = vctrl
+        except (TypeError, ValueError):
+            raise MeasurementError("vctrl must be a (time, value) pair") from None
+        time, value = _waveform(time, value, "vctrl")
+        drift_limit = _number("drift_limit", drift_limit)
+        if time[0] > reference[0] or time[-1] < reference[-1]:
+            raise MeasurementError(f"vctrl covers {time[0]:.6g} s to {time[-1]:.6g} s, not the "
+                                   f"last {cycles} reference edges")
+        means = np.diff(_integral(time, value, reference)) / spacing
+        drift = float(np.polyfit(np.arange(means.size), means, 1)[0])
+        holds = holds and abs(drift) <= drift_limit
     return Lock(bool(holds), float(worst), float(period), float(period_error), errors,
-                int(cycles - matched.size))
+                int(cycles - matched.size), drift)
 
 
 # reference spur
@@ -190,6 +212,7 @@ class Spur:
     amplitude: float
     kick: float
     periods: int
+    phasor: complex = 0j
 
 
 def spur(out_edges, f_ref, ratio):
@@ -199,9 +222,10 @@ def spur(out_edges, f_ref, ratio):
     The time error e_k is the distance of edge k from a least-squares line a + k T' through
     the edge times. With T = 1 / (ratio f_ref) its component at f_ref is
     E = (2/K) sum e_k exp(-j 2 pi f_ref k T), and the phase deviation phi_p = 2 pi f_out |E|
-    gives a sideband of 20 log10(phi_p / 2) dBc. amplitude is |E| in seconds. kick is pi |E|,
-    the jump per reference period of a sawtooth with the same fundamental. A spur under
-    SPUR_FLOOR_DBC is given as the floor.
+    gives a sideband of 20 log10(phi_p / 2) dBc. amplitude is |E| in seconds and phasor is E,
+    with its phase taken from the first edge used. kick is pi |E|, the jump per reference
+    period of a sawtooth with the same fundamental. A spur under SPUR_FLOOR_DBC is given as
+    the floor.
     """
     out_edges = _times("out_edges", out_edges)
     f_ref = _number("f_ref", f_ref)
@@ -229,13 +253,14 @@ def spur(out_edges, f_ref, ratio):
         raise MeasurementError("output edges depart from a steady period by over a quarter period, "
                                "so an edge is missing or extra")
 
-    amplitude = abs(2.0 / samples * np.sum(error * np.exp(-1j * phase)))
+    phasor = 2.0 / samples * np.sum(error * np.exp(-1j * phase))
+    amplitude = abs(phasor)
     deviation = 2 * np.pi * ratio * f_ref * amplitude
     if deviation / 2 <= 10 ** (SPUR_FLOOR_DBC / 20):
         dbc = SPUR_FLOOR_DBC
     else:
         dbc = 20 * np.log10(deviation / 2)
-    return Spur(float(dbc), float(amplitude), float(np.pi * amplitude), count)
+    return Spur(float(dbc), float(amplitude), float(np.pi * amplitude), count, complex(phasor))
 
 
 def spur_dbc(out_edges, f_ref, ratio):

@@ -198,6 +198,57 @@ def test_lock_rejects_bad_settings(t_ref, ratio):
         measure.locked(*lock_scene(np.zeros(30)), t_ref, ratio)
 
 
+def vctrl_trace(slope, cycles=30, ripple=0.02):
+    time = 1e-7 - T_REF + np.arange(0, (cycles + 2) * T_REF, 5 * PS)
+    value = 0.35 + slope * time / T_REF + ripple * np.sin(2 * np.pi * time / T_REF + 0.7)
+    return time, value
+
+
+@pytest.mark.parametrize("slope, holds", [(0.0, True), (0.04e-3, True), (-0.04e-3, True),
+                                          (0.1e-3, False), (-0.1e-3, False), (0.06e-3, False)])
+def test_lock_needs_vctrl_settled(slope, holds):
+    errors = np.tile([3 * PS, -3 * PS], 15)
+    result = measure.locked(*lock_scene(errors), T_REF, RATIO, vctrl=vctrl_trace(slope))
+    assert result.locked is holds
+    assert result.drift == pytest.approx(slope, abs=1e-9)
+
+
+def test_drifting_record_fails_although_edges_hold():
+    errors = np.tile([1 * PS, -1 * PS], 15)
+    scene = lock_scene(errors)
+    assert measure.locked(*scene, T_REF, RATIO).locked
+    drifting = measure.locked(*scene, T_REF, RATIO, vctrl=vctrl_trace(0.13e-3))
+    assert not drifting.locked
+    assert drifting.worst_error == pytest.approx(1 * PS, abs=1e-18)
+    assert drifting.drift == pytest.approx(0.13e-3, rel=1e-3)
+
+
+def test_drift_is_taken_over_the_last_cycles_only():
+    time, value = vctrl_trace(0.0)
+    value = value + np.where(time < 1e-7 + 9 * T_REF, 0.5e-3 * (time - time[0]) / T_REF, 0.0)
+    value[time >= 1e-7 + 9 * T_REF] += 0.5e-3 * (1e-7 + 9 * T_REF - time[0]) / T_REF
+    result = measure.locked(*lock_scene(np.zeros(30)), T_REF, RATIO, vctrl=(time, value))
+    assert result.locked
+    assert abs(result.drift) < 1e-9
+
+
+def test_edges_alone_leave_drift_unknown():
+    assert np.isnan(measure.locked(*lock_scene(np.zeros(30)), T_REF, RATIO).drift)
+
+
+@pytest.mark.parametrize("vctrl", [
+    (np.linspace(0, 1e-7, 11), np.full(11, 0.35)),
+    (np.linspace(1e-7, 3e-7, 11), np.r_[np.full(10, 0.35), np.nan]),
+    (np.linspace(1e-7, 3e-7, 11), np.full(10, 0.35)),
+    (np.linspace(3e-7, 1e-7, 11), np.full(11, 0.35)),
+    (np.linspace(1e-7, 3e-7, 11),),
+    "vctrl",
+])
+def test_lock_rejects_garbled_vctrl(vctrl):
+    with pytest.raises(MeasurementError):
+        measure.locked(*lock_scene(np.zeros(30)), T_REF, RATIO, vctrl=vctrl)
+
+
 # spur
 
 def test_spur_of_sine():
@@ -230,6 +281,14 @@ def test_spur_uses_whole_periods_at_end():
     result = measure.spur(np.concatenate([lead, clean]), F_REF, RATIO)
     assert result.periods == 10
     assert result.dbc == pytest.approx(measure.spur_dbc(clean, F_REF, RATIO), abs=1e-6)
+
+
+def test_spur_phasor_follows_the_sawtooth_sign():
+    up = measure.spur(output_edges(lambda k: 2 * PS * (k % RATIO) / RATIO), F_REF, RATIO)
+    down = measure.spur(output_edges(lambda k: -2 * PS * (k % RATIO) / RATIO), F_REF, RATIO)
+    assert abs(up.phasor) == pytest.approx(up.amplitude)
+    assert up.phasor == pytest.approx(-down.phasor)
+    assert abs(up.phasor + down.phasor) < 1e-3 * up.amplitude
 
 
 def test_spur_without_modulation_is_floor():

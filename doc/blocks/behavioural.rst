@@ -95,7 +95,8 @@ The ring is a point on the unit circle that turns at 2 pi f, with
   f = (f_band(code) ib / 10 uA) + K_vco (vctrl - 0.2 V), f_band(code) = 1.5 GHz + code x 0.14 GHz,
   K_vco = 0.7 GHz/V.
 
-These are placeholders in the parameters at the top of vco.sp until the transistor ring has its own curves.
+The values at the top of vco.sp serve the all-stand-in loop below. The loop bench fits them to its corner
+(see Fitted stand-ins in the loop bench).
 The ring node ra is a smooth square wave driven through 2 kohm. The current drawn out of ra is fed back into the
 phase, weighted by the cosine of the phase, so that pulling ra towards ref_ra moves the ring edge as a switch
 does to a ring node. The weight (pull = 1.45) was chosen for beta near 0.5 at 4 GHz.
@@ -256,3 +257,42 @@ Six reference cycles of the all-stand-in loop were run at several largest steps.
 agree with a 0.25 ps run within 0.1 ps and the clkout edges within 0.4 ps. A 2 ps step halves the CPU time and
 is good to about 0.4 ps at the PFD, which is enough for lock but not for the spur. At 5 ps the errors move by up
 to 3 ps.
+
+Fitted stand-ins in the loop bench
+----------------------------------
+
+The settling run of the loop bench (benches/loop.py) replaces only the ring and the divider by their stand-ins,
+and sets their parameters from the corner's block figures and from short runs of the stand-ins behind the
+transistor reference buffer, pulse generator, switch, trim and pfd (benches/loop_standin.sp). Every other block
+stays on transistors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - value
+     - fitted to
+   * - vco fzero, fstep
+     - 0
+     - the frequency law becomes kvco (vctrl - vlow) and no longer follows the bias current
+   * - vco kvco, vlow
+     - the line through the model's ring frequency and K_vco of the found band at the preset vctrl
+     - ring.curves, as model.plant reads them, scaled so that the free stand-in runs at that frequency
+   * - vco rib, ibnom
+     - the voltage and current of the ring's input diode in the rest-state run
+     - the bias output sees the load that the ring gives it
+   * - vco pull
+     - 2.4 to start, then a secant on beta
+     - realign.n16.beta within 0.01, from reference edges placed 5 ps early, on time and 5 ps late
+   * - divider dgate (vco dtap if dgate would fall under 2 ps)
+     - what closes the ra-to-div delay
+     - path.divider_s plus the trim offset from mid code, path.trim_s
+
+The free frequency depends on pull, because the load current of ra reaches the phase through the same weight, so
+kvco is scaled again after each change of pull until the free stand-in is within 0.02 % of its target. Once beta
+holds, only the free run is repeated.
+
+At tt, with block figures typed for development of the bench (ring curve of band 20 from ring-alone runs of the
+transistor ring), pull 2.4 gave beta 0.631 against 0.64 and a kick at zero error of -1.00 ps, and the free ring
+ran at 4.0256 GHz after one scaling. The fit took 82 to 110 CPU seconds. The kick is not fitted. Its difference
+from realign.n16.kick_s moves the balance of the transistor runs, and the bench allows for it when it places them.

@@ -1,0 +1,111 @@
+#!/usr/bin/env python3
+"""Whole transistor settle: every block on transistors, from the model's balance and a 30 ps
+phase error, until the lock criterion holds or a cycle limit."""
+
+import argparse
+import json
+import resource
+import sys
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import loop  # noqa: E402
+from dectile import loopdeck, measure, spice  # noqa: E402
+from model import cycle  # noqa: E402
+from model.blocks import Blocks, ModelError  # noqa: E402
+
+LIMIT = 150
+TMAX = 1e-12
+
+
+def whole_settle(setting, blocks, *, band, trim, icp, vctrl, folder, limit=LIMIT):
+    folder = Path(folder)
+    ledger = loop.Ledger()
+    setup = loopdeck.LoopSetup(band=band, trim=trim, icp=icp, vctrl=vctrl, ratio=loop.RATIO)
+    rest = loop.rest_state(setting, setup, folder / "rest", ledger)
+
+    # reference path delay, from one free run of the stand-in check deck
+    path = loop.StandIn(setting, setup, rest, folder / "refpath", 1, ledger)
+    probe = path.simulate({}, 0, loop.STANDIN_FIRST, "free")
+    refin_to_ref_pfd = probe["ref_pfd"][0] - loop.STANDIN_FIRST
+
+    # The ring starts pinned at a known phase and the divider is released in a dclk high phase,
+    # so the first divider edge is known without a first pass of the deck.
+    bias_state = {node: value for node, value in rest["state"].items()
+                  if node.startswith(("xbias.", "xcp."))}
+    bias_state.update({"ib_cp": rest["state"]["ib_cp"], "vhold": rest["state"]["vhold"]})
+    ring = loop.ring_alone(setting, setup, vctrl, bias_state, folder / "ring", ledger)
+    period = 1 / ring["frequency"]
+    lead = period / 2
+    dclk = loop.edges(ring["data"], "v(dclk)", setting.vdd / 2)
+    ra_to_dclk = float(np.mean([dclk[dclk > edge][0] - edge for edge in ring["ra"][:-2]]))
+    dclk_edges = lead + ra_to_dclk + period * np.arange(-1, 3 * loop.RATIO)
+    k = int(np.searchsorted(dclk_edges, loop.RELEASE))
+    release = dclk_edges[k] + period / 4
+    gate = loop.expected_ra_to_div(blocks, trim) - ra_to_dclk
+    first_div = dclk_edges[k + loop.RATIO] + gate
+    first_ref = first_div - refin_to_ref_pfd - loop.PHASE_ERROR
+
+    run = replace(setup, first_ref=first_ref, release=release, tmax=TMAX, state=rest["state"],
+                  top_state=loop.ring_state(ring, lead), pinned=True)
+    settled = loop.settle(setting, run, folder / "settle", ledger, limit)
+    return settled, ledger, {"first_ref": first_ref, "release": release, "refin_to_ref_pfd": refin_to_ref_pfd}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--blocks", required=True, help="the corner's block figures (JSON)")
+    parser.add_argument("--band", type=int, required=True)
+    parser.add_argument("--trim", type=int, required=True)
+    parser.add_argument("--icp", type=int, required=True)
+    parser.add_argument("--vctrl", type=float, help="preset vctrl in volts (default: the model's balance)")
+    parser.add_argument("--limit", type=int, default=LIMIT, help="cycle limit")
+    parser.add_argument("--out", help="run folder (default build/settle/CORNER)")
+    args = parser.parse_args(argv)
+
+    try:
+        data = json.loads(Path(args.blocks).read_text())
+        data.pop("note", None)
+        blocks = Blocks.from_dict(data, source=args.blocks)
+        setting = spice.setting(args.corner)
+        if blocks.corner != setting.corner:
+            raise loop.BenchError(f"{args.blocks} holds figures of {blocks.corner}, not {setting.corner}")
+        vctrl = args.vctrl
+        if vctrl is None:
+            vctrl = cycle.balance(blocks, loop.RATIO, args.band, args.trim, args.icp).vctrl
+        folder = Path(args.out or spice.ROOT / "build" / "settle" / setting.corner)
+        settled, ledger, start = whole_settle(setting, blocks, band=args.band, trim=args.trim, icp=args.icp,
+                                              vctrl=vctrl, folder=folder, limit=args.limit)
+    except (loop.BenchError, ModelError, spice.SimulationError, measure.MeasurementError, OSError,
+            json.JSONDecodeError) as error:
+        print(f"settle: {error}", file=sys.stderr)
+        return 1
+
+    lock = settled["lock"]
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    record = {"corner": setting.corner, "codes": {"band": args.band, "trim": args.trim, "icp": args.icp},
+              "vctrl": vctrl, "start": start, "locked": bool(lock.locked), "cycles": settled["cycles"],
+              "worst_error_ps": lock.worst_error * 1e12, "period_error": lock.period_error,
+              "drift_mv": lock.drift * 1e3, "checks": settled["checks"], "cpu_s": ledger.stages}
+    (folder / "settle.json").write_text(json.dumps(record, indent=1, default=float))
+    print(f"whole transistor settle at {setting.corner}, N = {loop.RATIO}, band {args.band}, trim {args.trim}, "
+          f"icp {args.icp}, from vctrl {vctrl:.4f} V and a {loop.PHASE_ERROR * 1e12:.0f} ps error")
+    print(f"locked = {int(lock.locked)}")
+    print(f"cycles = {settled['cycles']}")
+    print(f"worst_error_ps = {lock.worst_error * 1e12:.3f}")
+    print(f"period_error = {lock.period_error:.3e}")
+    print(f"drift_mv_per_cycle = {lock.drift * 1e3:.4f}")
+    print(f"settle_cpu_min = {settled['cpu'] / 60:.2f}")
+    print(f"cpu_min = {(usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime) / 60:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
