@@ -22,10 +22,11 @@ vacq acq 0 0
 xbias refck en vsel1 vsel0 ibvco ibcp vhold vdd 0 bias
 xlpf vctrl vhold hold acq vdd 0 lpf
 
-* ib_vco into a copy of the vco's input: its diode and the gate load of its legs
+* ib_vco into a copy of the vco's input: its diode, its filter capacitor and its legs
 vsensevco ibvco ibvcoin 0
 Nvcoib ibvcoin ibvcoin 0 0 nmos_rvt nfin=8 l=40n
 Nvcolegs vdd ibvcoin 0 0 nmos_rvt nfin=86 l=40n
+cvcoib ibvcoin 0 {40p*cfac}
 
 * ib_cp into the charge pump, idle with cp_en low, its output on vctrl
 vsensecp ibcp ibcpin 0

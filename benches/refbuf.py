@@ -3,6 +3,7 @@
 near 4 GHz and N = 8 near 2 GHz, with the trim at code 32."""
 
 import argparse
+import resource
 import sys
 from pathlib import Path
 
@@ -12,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import numpy  # noqa: E402
 
 import realign  # noqa: E402
-from dectile import deck, spice  # noqa: E402
+from dectile import deck, ringdeck, spice  # noqa: E402
 from dectile.measure import crossings  # noqa: E402
 
 DECK = Path(__file__).resolve().with_suffix(".sp")
@@ -62,11 +63,16 @@ def main(argv=None):
         print(f"refbuf: {error}", file=sys.stderr)
         return 1
     root = setting.run_folder("refbuf")
-    search = realign.Bench(setting, root / "search")
-
     figures = {}
     try:
-        title, body, param_line = realign.deck_body(DECK)
+        search = realign.Bench(setting, root / "search", bias=True)
+        title, body, _ = realign.deck_body(DECK)
+        nodes = ringdeck.bias_nodes(setting, root / "bias")
+        nodes["vhold"] = nodes.pop("vctrl")
+        kept = {name: value for name, value in nodes.items()
+                if name.startswith("xbias.") or name in realign.BIAS_NODES}
+        body = realign.swap_bias(body, ringdeck.initial_lines(kept))
+        param_line = next(k for k, line in enumerate(body) if line.startswith(".param "))
         for tag, (ratio, target) in RATIOS.items():
             band, vctrl, found = search.operating_point(realign.TARGETS[target], target)
             values = {f"b{k}": (band >> k) & 1 for k in range(5)}
@@ -82,13 +88,15 @@ def main(argv=None):
             figures[f"divider_path_{tag}_ps"] = divider_path * 1e12
             figures[f"skew_{tag}_ps"] = (divider_path - replica) * 1e12
             print(f"refbuf: N = {ratio} at band {band}, vctrl {vctrl:.3f} vdd", file=sys.stderr)
-    except (spice.SimulationError, realign.BenchError, OSError, ValueError) as error:
+    except (spice.SimulationError, ringdeck.RingError, realign.BenchError, OSError, ValueError) as error:
         print(f"refbuf: {error}", file=sys.stderr)
         return 1
 
     figures["skew_spread_ps"] = figures["skew_n16_ps"] - figures["skew_n8_ps"]
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_min = {(usage.ru_utime + usage.ru_stime) / 60:.2f}")
     return 0
 
 

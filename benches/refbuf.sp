@@ -8,6 +8,7 @@ refbuf bench: replica delay against the divider path at one trim code
 .include ../circuits/divider.sp
 .include ../circuits/pfd.sp
 .include ../circuits/signdet.sp
+.include ../circuits/bias.sp
 .param b4=1 b3=0 b2=1 b1=1 b0=1 vc=0.5 n4=1 n3=0 stop=14n
 
 * reference path, realignment off
@@ -26,10 +27,6 @@ xdivider dclk nsel4 nsel3 0 0 0 div_rst div vdd 0 divider
 xpfd ref_pfd div div_rst up up_b dn dn_b vdd 0 pfd
 xsigndet up dn ref_pfd sign win vdd 0 signdet
 
-* bias switch gates on ref_pg
-Nbp biasck ref_pg vdd vdd pmos_slvt nfin=6 l=20n
-Nbn biasck ref_pg 0 0 nmos_rvt nfin=2 l=20n
-
 * top-level wire loads
 cw_ref_pfd ref_pfd 0 {0.15f*wire}
 cw_ref_pg ref_pg 0 {0.15f*wire}
@@ -46,15 +43,21 @@ cw_dn dn 0 {0.15f*wire}
 cw_dn_b dn_b 0 {0.15f*wire}
 cw_vctrl vctrl 0 {0.15f*wire}
 cw_ib_vco ib_vco 0 {0.15f*wire}
+
+* ib_vco source
+* benches/refbuf.py puts the bias block here, started from its own operating point, because the
+* capacitor on the ring's input would take microseconds to charge through a resistor. The
+* resistor and the gates on ref_pg stand in for it when the deck runs on its own.
+rib vdd ib_vco {6.5k*rfac}
+Nbp biasck ref_pg vdd vdd pmos_slvt nfin=6 l=20n
+Nbn biasck ref_pg 0 0 nmos_rvt nfin=2 l=20n
 cw_biasck biasck 0 {0.15f*wire}
 
 * supply and codes
-* vctrl comes from a source through the filter's series resistor, and ib_vco from the
-* supply through a resistor that gives about 10 uA at tt.
+* vctrl comes from a source through the filter's series resistor.
 vsupply vdd 0 {vdd}
 vctl vctlsrc 0 {vc*vdd}
 rctl vctlsrc vctrl {4k*rfac}
-rib vdd ib_vco {40k*rfac}
 vband4 band4src 0 {b4*vdd}
 rband4 band4src band4 1k
 vband3 band3src 0 {b3*vdd}

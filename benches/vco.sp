@@ -1,4 +1,4 @@
-vco bench: band 20 near 4 GHz, frequency, K_vco and supply current
+vco bench: band 18 near 4 GHz, frequency, K_vco and supply current
 .include ../circuits/vco.sp
 .include ../circuits/bias.sp
 .include ../circuits/outbuf.sp
@@ -32,13 +32,13 @@ vring vring 0 pwl(0 0 20p 0 50p {vdd})
 vref refsrc 0 pulse(0 {vdd} 0.1n 15p 15p 1.985n 4n)
 rref refsrc refck 200
 
-* band 20, vctrl at 3/7, 4/7 and 1/2 vdd through the filter resistor
+* band 18, vctrl at 3/7, 4/7 and 1/2 vdd through the filter resistor
 vb4 b4src 0 {vdd}
 rb4 b4src band4 1k
 vb3 band3 0 0
-vb2 b2src 0 {vdd}
-rb2 b2src band2 1k
-vb1 band1 0 0
+vb2 band2 0 0
+vb1 b1src 0 {vdd}
+rb1 b1src band1 1k
 vb0 band0 0 0
 vctl ctlsrc 0 pwl(0 {3*vdd/7} 3.5n {3*vdd/7} 3.52n {4*vdd/7} 7n {4*vdd/7} 7.02n {vdd/2})
 rctl ctlsrc vctrl 4k

@@ -39,17 +39,24 @@ kick small. A hold step moves tref by under 3 μV at every corner.
 Ring current
 ~~~~~~~~~~~~
 
-An amplifier with an slvt pmos input pair holds tref across a resistor of 35 kΩ × rfac through a pmos of
-4 fins, and an equal pmos sources ib_vco into the ring's input diode. ib_vco is 9.85 μA at tt and follows
+An amplifier with an slvt pmos input pair holds tref across a resistor of 8.75 kΩ × rfac through a pmos of
+16 fins, and an equal pmos sources ib_vco into the ring's input diode. ib_vco is about 40 μA at tt and follows
 vdd / rfac, from about 0.8 to 1.3 times that over the corners, which the ring's bands absorb. The reference drain
-sits at tref, close to the voltage of the ring's input diode, so the copy error is small.
+sits at tref, close to the voltage of the ring's input diode, so the copy error is small. The current is four
+times that of the first bias, because the noise of the copy is a smaller part of a larger current and the ring
+takes four times its first current (see Ring oscillator).
 
 The node that sets ib_vco is gvcf, the gate of the copy. It is fed from the amplifier output through 5 kΩ × rfac
 and carries 4 pF × cfac to vdd, so its impedance is low and noise or coupled charge above 8 MHz is filtered,
 where realignment and the loop no longer suppress the ring's frequency noise. The copy and the reference
-device each have 10 kΩ × rfac in their source, which lowers the ring's sensitivity to gvcf from 43.6 GHz/V to
-16.2 GHz/V at tt and lowers the copy's own current noise. The 0.1 V across the resistor leaves the copy in
-saturation down to ss.
+device each have 2.5 kΩ × rfac in their source, which lowers the ring's sensitivity to gvcf and the copy's own
+current noise. The 0.1 V across the resistor leaves the copy in saturation down to ss, where the ring's input
+sits at about 0.43 V.
+
+Above a few megahertz the noise of ib_vco comes almost all from the copy itself: its source resistor, its
+channel and its enable switch give 0.8 to 0.9 of it from 10 to 40 MHz. No filter in the bias can reach that
+noise, because it leaves the block as a current. The ring's input capacitor (40 pF × cfac on ib) filters it
+instead, together with the noise of the ring's input diode.
 
 Charge pump current
 ~~~~~~~~~~~~~~~~~~~
@@ -78,7 +85,8 @@ Enable
 en low opens a pmos switch in the source of the ib_vco copy and pulls the gate of the ib_cp copy to vdd, so both
 currents stop. The reference device of ib_vco has an equal switch that is always on. The amplifiers, gvcf and
 both ladders keep running, so ib_vco returns at once when en rises and ib_cp with the 20 ns time constant of
-its output filter. Pulling gvcf to vdd instead would leave the amplifier, which sinks only a few microamperes,
+its output filter. The ring itself follows within a few hundred nanoseconds, while ib_vco charges the capacitor
+on its input. Pulling gvcf to vdd instead would leave the amplifier, which sinks only a few microamperes,
 hundreds of nanoseconds to slew its 4 pF back.
 
 Ports
@@ -91,7 +99,7 @@ refck     in         250 MHz reference (ref_pg) that clocks the switched capacit
 en        in         low turns ib_vco and ib_cp off
 vsel1     in         hold voltage select, MSB
 vsel0     in         hold voltage select, LSB
-ib_vco    out        9.85 μA at tt, sourced into the ring's input diode
+ib_vco    out        38 μA at tt, sourced into the ring's input diode and its capacitor
 ib_cp     out        5 μA at tt, sourced into the charge pump's input diode
 vhold     out        hold voltage for the loop filter
 vdd, vss  supply     0.7 V supply and ground
@@ -101,12 +109,14 @@ Verification
 ------------
 
 Every testbench clocks refck with a 250 MHz pulse with 15 ps edges through 200 Ω, and ib_vco flows into a copy
-of the ring's input (its diode and the gate load of its legs) or into the ring itself.
+of the ring's input (its diode, its 40 pF × cfac capacitor and the gate load of its legs) or into the ring itself.
 
 benches/bias.sp feeds ib_cp into the real charge pump at code 10, whose up current is held on into a vctrl of
 vdd/2, and loads vhold with the real loop filter with its hold switch open. vsel steps through 00, 01, 10 and 11
-at 300 ns intervals and en falls at 1.3 μs. The currents are averaged from 1.2 to 1.3 μs, the ripple is peak to
-peak over the same window, and icp_over_c1 is the pump's code 10 current over 0.5 pF × cfac, the filter's C1.
+at 300 ns intervals, en falls at 1.3 μs and rises again at 1.5 μs. The currents are averaged from 1.2 to 1.3 μs,
+the ripple is peak to peak over the same window, and icp_over_c1 is the pump's code 10 current over 0.5 pF × cfac,
+the filter's C1. ring_input_settle_ns is the time from the second rise of en until the current of the copy's legs
+is back within 1 % of its value before en fell, which is how long the ring takes to follow ib_vco.
 
 benches/holdstep.sp loads the bias with the real loop filter, the charge pump (idle, cp_en low, its output on
 vctrl) and the ring's input diode. vctrl starts at the high limit (40/56 vdd), vsel selects vsearch, and hold
@@ -123,38 +133,42 @@ vctrl): on the gate of the copy (gvcf), at the input of its filter (gvc), and on
 Results
 -------
 
-All figures are from the schematic with wire = 1.
+All figures are from the schematic with wire = 1, with the ring-current branch at four times the first bias's
+current (38 μA of ib_vco at tt).
 
 ``python3 -m dectile.deck benches/bias.sp --corner C``:
 
 =====================  ==========  ==========  ==========
 Figure                 tt          ss          ff
 =====================  ==========  ==========  ==========
-ib_vco_ua              9.85        7.72        13.00
+ib_vco_ua              38.00       28.46       51.12
 ib_cp_ua               5.02        5.60        4.28
 ib_cp_ripple_pct       0.029       0.007       0.127
 ib_cp_settle_ns        159         295         91
+ring_input_settle_ns   388         606         230
 vhold_00_mv            200.0       190.0       210.0
 vhold_01_mv            237.5       225.6       249.4
 vhold_10_mv            350.0       332.5       367.5
 vhold_11_mv            500.0       475.0       525.0
 icp_code10_ua          139.2       149.6       121.3
 icp_over_c1 (V/μs)     278.3       249.3       303.3
-ib_vco_off_ua          0.0002      0.0037      0.0001
-ib_cp_off_ua           0.00007     0.0022      0.00004
-CPU time (s)           250         229         247
+ib_vco_off_ua          0.0004      0.013       0.0002
+ib_cp_off_ua           0.00005     0.0021      0.00002
+CPU time (s)           539         548         505
 =====================  ==========  ==========  ==========
 
 icp_code10_ua depends on the charge pump and icp_over_c1 also on the filter, both as they stood at the time of
 the run. ib_cp_settle_ns is the time from the first refck edge to 1 % of the final current, starting from the DC
-operating point.
+operating point. ring_input_settle_ns is mostly the time that ib_vco needs to charge the ring's input capacitor
+to the diode's voltage, so it is longest at ss, where the current is lowest and the capacitor largest. The run is
+1.3 μs longer than before for this figure, which doubles its CPU time.
 
 ``python3 -m dectile.deck benches/holdstep.sp --corner C``:
 
 =======================  ==========  ==========  ==========
 Figure                   tt          ss          ff
 =======================  ==========  ==========  ==========
-ib_vco_move_pct          0.00002     0.00006     < 0.00001
+ib_vco_move_pct          0.00003     0.00007     < 0.00001
 ib_cp_move_pct           0.015       0.022       0.064
 ib_cp_ripple_before_pct  0.031       0.062       0.127
 tref_move_mv             0.0013      0.0008      0.0024
@@ -162,14 +176,14 @@ vctrl_start_v            0.500       0.586       0.525
 vctrl_end_v              0.2377      0.2285      0.2495
 vsearch_v                0.2375      0.2256      0.2494
 vctrl_settle_ns          22          35          14
-CPU time (s)             184         161         146
+CPU time (s)             115         148         151
 =======================  ==========  ==========  ==========
 
 At ss vctrl rose from its start at 0.475 V to 0.586 V in the 500 ns before hold closed, and it settles 2.9 mV
 above vsearch. Some 0.1 μA leaks into vctrl at 125 °C from the idle charge pump or the filter's devices. The
 step is then larger than at the other corners, and the currents still do not move.
 
-As a check of the bench, the same deck was run once at tt with the previous bias cell (one ladder for vhold and
+As a check of the bench, the same deck was run once at tt with an earlier bias cell (one ladder for vhold and
 the amplifiers, ib_vco from a 100 kΩ, 0.2 pF filter) in place of circuits/bias.sp. The amplifiers' tap then
 moved by 89 mV, ib_vco by 3.2 % and ib_cp by 4.4 %.
 
@@ -178,23 +192,30 @@ moved by 89 mV, ib_vco by 3.2 % and ib_cp by 4.4 %.
 =====================  ==========  ==========  ==========
 Figure                 tt          ss          ff
 =====================  ==========  ==========  ==========
-band                   20          24          18
+band                   18          24          16
 vctrl_v                0.350       0.3325      0.3675
-freq_ghz               4.020       4.012       4.065
-sens_gvcf_ghz_per_v    -16.16      -12.53      -18.82
-sens_gvc_ghz_per_v     -16.16      -12.53      -18.82
-sens_tref_ghz_per_v    10.29       10.48       9.76
-sens_vcx_ghz_per_v     -10.18      -10.60      -10.45
-sens_vctrl_ghz_per_v   0.987       0.800       1.069
-CPU time (s)           175         168         178
+freq_ghz               4.009       4.088       4.069
+sens_gvcf_ghz_per_v    -13.26      -9.66       -17.32
+sens_gvc_ghz_per_v     -14.82      -8.13       -17.32
+sens_tref_ghz_per_v    8.99        8.05        9.57
+sens_vcx_ghz_per_v     -8.91       -7.67       -9.44
+sens_vctrl_ghz_per_v   1.130       0.927       1.223
+CPU time (s)           190         169         203
 =====================  ==========  ==========  ==========
 
-gvc and gvcf give the same figure, because the probes are static and no current flows in the 5 kΩ resistor.
-With the previous bias cell in place of circuits/bias.sp, the gvcf probe of the same deck gave -43.6 GHz/V at tt
-(band 20, vctrl 0.35 V, 4.042 GHz), in a one-off run.
+gvc and gvcf should give the same figure, because the probes are static and no current flows in the 5 kΩ
+resistor. They differ by 12 % at tt and 19 % at ss. Each run starts the ring's input at the voltage of the
+bias's operating point, which ngspice solves only to its default tolerance, and the 40 pF on that input then
+holds an error of some tens of microvolts for the whole run, where the first ring's input settled within
+picoseconds. The figures are therefore good to about 20 %. A run at ss with that operating point solved to a
+relative tolerance of 1e-5 gave -9.656 GHz/V on both probes, but at tt and ff that operating point failed.
+
 The noise that the bias adds to the ring comes from gvcf, which carries the amplifier's, the reference's and the
-filter resistor's noise (``.noise`` of v(xbias.gvcf)), and from the copy's own device and source resistor, which
-show only in ib_vco. The ring's sensitivity to ib_vco itself follows from the tref figure and the 35 kΩ
-reference resistor, about 0.36 GHz/μA at tt. These are sensitivities from transient runs. ngspice devices are
-silent in transient, so any jitter that follows from them is an estimate from these sensitivities and device
-noise.
+filter resistor's noise, and from the copy's own device, source resistor and enable switch, which show only in
+ib_vco. All of it reaches the ring through the input capacitor, which filters it above about 2 MHz at tt. The
+loop model's own bias row does not see that filter (see Ring oscillator, Input filter and the figures). A swept
+.noise estimate of the bias's current into the ring, through the filter and the ring's sensitivity at pb, gives
+0.15, 0.12 and 0.33 ps at tt, ss and ff against 2.07, 2.67 and 2.12 ps for the ring, that is 0.074, 0.045 and
+0.155 of the ring's jitter. Above 10 MHz 0.8 to 0.9 of it comes from the copy's source resistor, channel and
+enable switch. These are estimates from simulated sensitivities and device noise, because ngspice devices are
+silent in transient.

@@ -66,44 +66,46 @@ its own run.
 Results
 -------
 
-Each column is one run of ``python3 benches/realign.py --corner CORNER --workers 2`` on the schematic at wire 1.
-The budget column holds the switch's budget from the Blocks table of the architecture, at 2 and 4 GHz and every corner.
+Each column is one run of ``python3 benches/realign.py --corner CORNER --workers 2`` on the schematic at wire 1, with
+the ring of four times the first ring's current (see Ring oscillator). The switch, f2 and the tap buffer are as in the
+first ring, and f3 on ra has 10 fins where it had 4. The budget column holds the switch's budget from the Blocks table
+of the architecture, at 2 and 4 GHz and every corner.
 
 ============================  =======  =======  =======  ===========
 figure                        tt       ss       ff       budget
 ============================  =======  =======  =======  ===========
-ring_4ghz (GHz)               3.91     3.92     3.94
-band_4ghz                     19       23       17
-shift_ps_for_plus20           11.81    14.22    7.72
-shift_ps_for_plus10           6.95     7.30     6.04
-shift_ps_for_plus5            3.78     3.76     3.61
-kick_ps_at_zero               0.35     0.32     0.32
-shift_ps_for_minus5           -2.64    -2.68    -2.59
-shift_ps_for_minus10          -4.77    -4.93    -4.67
-shift_ps_for_minus20          -7.33    -7.86    -6.91
-beta_4ghz                     0.641    0.643    0.620    0.5 to 0.75
-beta_20_4ghz                  0.478    0.552    0.366
-window_open_ps                -31.4    -31.1    -29.2
-window_close_ps               30.2     33.2     30.1
-ring_2ghz (GHz)               1.99     1.95     1.98
-band_2ghz                     3        4        2
-shift_ps_for_plus20_2ghz      11.91    14.61    7.79
-shift_ps_for_plus10_2ghz      7.33     7.86     6.46
-shift_ps_for_plus5_2ghz       4.18     4.29     4.07
-kick_ps_at_zero_2ghz          0.53     0.71     0.81
-shift_ps_for_minus5_2ghz      -2.80    -2.69    -2.63
-shift_ps_for_minus10_2ghz     -5.80    -5.75    -5.69
-shift_ps_for_minus20_2ghz     -10.60   -10.82   -10.29
-beta_2ghz                     0.693    0.698    0.670    0.5 to 0.75
-beta_20_2ghz                  0.563    0.636    0.452
-window_open_ps_2ghz           -31.4    -31.1    -29.2
-window_close_ps_2ghz          30.2     33.2     30.1
-cpu_min                       12.6     16.9     14.1
+ring_4ghz (GHz)               3.89     4.00     3.94
+band_4ghz                     17       23       15
+shift_ps_for_plus20           13.34    14.85    10.70
+shift_ps_for_plus10           7.34     7.48     7.02
+shift_ps_for_plus5            3.89     3.79     3.87
+kick_ps_at_zero               0.30     0.26     0.31
+shift_ps_for_minus5           -2.74    -2.79    -2.72
+shift_ps_for_minus10          -4.67    -5.00    -4.42
+shift_ps_for_minus20          -6.65    -7.49    -6.25
+beta_4ghz                     0.663    0.660    0.658    0.5 to 0.75
+beta_20_4ghz                  0.500    0.558    0.424
+window_open_ps                -31.4    -31.0    -29.2
+window_close_ps               30.2     33.2     30.2
+ring_2ghz (GHz)               1.88     1.91     1.87
+band_2ghz                     1        3        0
+shift_ps_for_plus20_2ghz      13.44    15.11    10.29
+shift_ps_for_plus10_2ghz      7.86     8.04     7.47
+shift_ps_for_plus5_2ghz       4.29     4.32     4.31
+kick_ps_at_zero_2ghz          0.61     0.67     0.53
+shift_ps_for_minus5_2ghz      -2.73    -2.66    -2.79
+shift_ps_for_minus10_2ghz     -5.13    -5.39    -4.89
+shift_ps_for_minus20_2ghz     -8.18    -9.25    -7.49
+beta_2ghz                     0.702    0.699    0.710    0.5 to 0.75
+beta_20_2ghz                  0.541    0.609    0.445
+window_open_ps_2ghz           -31.3    -31.0    -29.2
+window_close_ps_2ghz          30.2     33.2     30.2
+cpu_min                       13.3     14.3     15.6
 ============================  =======  =======  =======  ===========
 
-beta lies between 0.62 and 0.70 at both targets and every corner, inside its budget, and is about 0.05 higher near
-2 GHz than near 4 GHz. Beyond 10 ps the shift falls well short of proportional. The late side flattens at every
-corner and at ff the early side does too (7.7 ps for an error of 20 ps), so beta_20 runs from 0.37 (ff, near 4 GHz)
-to 0.64 (ss, near 2 GHz). The kick at zero is about 0.3 ps near 4 GHz and 0.5 to 0.8 ps near 2 GHz. Each run takes
-13 to 17 CPU minutes, most of it in the 28 placement runs, because every run starts the ring from rest 2.6 ns before
-the pulse at a 1 ps step.
+beta lies between 0.658 and 0.710 at both targets and every corner, inside its budget, and is about 0.04 higher near
+2 GHz than near 4 GHz. The heavier f3 on ra raised beta near 4 GHz by 0.02 at tt and ss and by 0.04 at ff against the
+first ring, mostly on the early side at ff (10.7 ps for an error of 20 ps, against 7.7 ps). Beyond 10 ps the shift still
+falls well short of proportional, so beta_20 runs from 0.42 (ff, near 4 GHz) to 0.61 (ss, near 2 GHz). The kick at
+zero is about 0.3 ps near 4 GHz and 0.5 to 0.7 ps near 2 GHz. Each run takes 13 to 16 CPU minutes, most of it in the
+28 placement runs, because every run starts the ring from rest 2.6 ns before the pulse at a 1 ps step.

@@ -48,27 +48,34 @@ Results
 
 The path skew testbench (benches/refbuf.py with the deck benches/refbuf.sp) drives refin from a 250 MHz source with
 15 ps edges through 200 ohm and runs the real vco with the trim at code 32, the divider, the PFD and the sign
-detector, so both paths end at their real loads. Realignment is off (ra_en low). ib_vco comes from the supply
-through 40 kohm and vctrl from a source at half supply through 4 kohm, both scaled by rfac. The band for each
-ratio is found by the same binary search as in the realignment bench. replica is t(ref_pfd) - t(ref_ra) and
-divider_path is t(div) - t(ra), each from rising edges at half supply and averaged over the edges after 2 ns. The
-skew is divider_path minus replica. Each column is the refbuf bench of one ``signoff run signoff/dectile.toml`` (the same script as
-``python3 benches/refbuf.py --corner CORNER``), on the schematic with wire loads as estimated.
+detector, so both paths end at their real loads. Realignment is off (ra_en low). ib_vco comes from the bias block,
+started from its own operating point, which also loads ref_pg with its switched capacitor. A resistor from the
+supply would take microseconds to charge the 40 pF on the ring's input. vctrl comes from a source at half supply
+through 4 kohm × rfac. The band for each ratio is found by the same binary search as in the realignment bench, with
+the bias block in that deck as well. replica is t(ref_pfd) - t(ref_ra) and divider_path is t(div) - t(ra), each from
+rising edges at half supply and averaged over the edges after 2 ns. The skew is divider_path minus replica.
+
+Each column is one run of ``python3 benches/refbuf.py --corner CORNER`` on the schematic at wire 1, with the ring of
+four times the first ring's current (see Ring oscillator). The reference buffer itself is unchanged. The tap buffer
+and the realignment switch are also unchanged, so the replica still matches the tap buffer device by device.
 
 ======================  ======  ======  ======
 figure                  tt      ss      ff
 ======================  ======  ======  ======
-ring_n16_ghz            3.92    3.96    3.90
+ring_n16_ghz            3.89    4.00    3.94
 replica_n16_ps          133.60  161.90  117.29
-divider_path_n16_ps     130.22  157.28  114.60
-skew_n16_ps             -3.37   -4.62   -2.69
-ring_n8_ghz             1.90    2.00    1.91
+divider_path_n16_ps     130.75  158.07  114.98
+skew_n16_ps             -2.85   -3.84   -2.31
+ring_n8_ghz             1.88    1.91    1.87
 replica_n8_ps           133.60  161.90  117.29
-divider_path_n8_ps      130.51  157.82  114.73
-skew_n8_ps              -3.09   -4.08   -2.56
-skew_spread_ps          -0.29   -0.54   -0.13
+divider_path_n8_ps      130.93  158.51  115.06
+skew_n8_ps              -2.66   -3.39   -2.23
+skew_spread_ps          -0.18   -0.44   -0.07
 ======================  ======  ======  ======
 
 skew_spread_ps is skew_n16_ps minus skew_n8_ps, the part of the skew that a single trim code cannot remove for
-both ratios. It stays under 0.6 ps at every corner, inside the ±2.5 ps of the row replica_skew_spread (one trim step). The ref_pg and ref_ra timing is reported with the pulse
-generator.
+both ratios. It stays under 0.5 ps at every corner, inside the ±2.5 ps of the row replica_skew_spread (one trim
+step). The skew itself moved by 0.2 to 0.8 ps against the first ring, which the trim absorbs. The bench prints its
+CPU time as cpu_min, 7.8 minutes at ff in this run. The runs at tt and ss predate that line, and their ngspice logs
+give 2.3 and 2.2 minutes of analysis time against 2.5 at ff. The ref_pg and ref_ra timing is reported with the
+pulse generator.

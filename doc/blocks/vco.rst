@@ -11,30 +11,56 @@ drives the trim and the outbuf. Only fixed stages lie between ra and tap, so the
 does not move with the band or with N.
 
 The frequency is set by the current of the starving devices. The bias sources ib_vco
-(10 uA at tt) into an 8-fin nmos diode. Five binary-weighted mirror legs of 2 to 32 fins,
-each with a series switch on its band bit, and a fixed base leg of 22 fins copy that
-current into node pb. A 2-fin slvt nmos with vctrl on its gate and a 31 kohm source
-resistor adds the control current to the same node. The sum flows in a 48-fin pmos diode.
-Every starving pmos has 10 fins on pb, so the ring runs at 10/48 of the sum, and a copy of
-that current in a 10-fin nmos diode sets nb for the starving nmos devices. One band step
-is 2.5 uA of the sum at tt, and the control range adds about two and a half steps, so
-adjacent bands overlap by about 0.6 of a band.
+(38 uA at tt) into an 8-fin nmos diode, so every fin of the band DAC carries about 4.7 uA. Five
+binary-weighted mirror legs of 2 to 32 fins, each with a series switch on its band bit, and
+a fixed base leg of 22 fins copy that current into node pb. An 8-fin slvt nmos with vctrl on
+its gate and a 7.75 kohm source resistor adds the control current to the same node. The sum
+flows in a 192-fin pmos diode. Every starving pmos has 40 fins on pb, so each stage runs at
+40/192 of the sum, and a copy of that current in a 40-fin nmos diode sets nb for the
+starving nmos devices. One band step is about 9.5 uA of the sum at tt, and the control range adds
+about two and a half steps, so adjacent bands overlap by about 0.64 of a band.
+
+Noise
+~~~~~
+
+The ring is sized for its phase noise. The starved inverters (24 fins a device), the
+starving devices (40 fins), the pb and nb diodes and the control device have four times the
+fins of the first ring and carry four times its current at the same frequency, which lowers
+the phase noise of the stages and of the starving bias by three to four times. The fixed stages f1
+and f2 keep 4 fins, so the realignment switch and the tap buffer are unchanged. f3 has
+10 fins, enough to drive the first starved stage without loading ra much further.
+
+The capacitor cib of 40 pF × cfac on ib forms, with the 1/gm of the input diode (about
+2 kohm at tt), a pole near 2 MHz on the noise of that diode and of ib_vco. Realignment passes
+the ring's frequency noise mostly above 10 MHz (nine tenths of the jitter of a white
+frequency noise at tt, in the loop model), so these sources drop out of the jitter, and the
+mirror gain of the DAC (7.25 at band 18) no longer multiplies a noise that counts. The input
+diode keeps 8 fins and 40 nm, the same device as the copy from which the ring decks take the
+bias's operating point, so the .ic of ib_vco matches the ring's input at every corner. A
+deck that starts the ring under uic must give ib its operating point, because through a
+resistor the capacitor would take microseconds to charge. After en rises, ib_vco charges the
+capacitor to within 1 % in a few hundred nanoseconds (ring_input_settle_ns of the bias
+testbench: 388, 606 and 230 ns at tt, ss and ff).
+
+Devices and corners
+~~~~~~~~~~~~~~~~~~~
 
 The starving devices are 40 nm long to lower their flicker noise. The starved inverters
 are 40 nm long as well, because their gate load sets the stage delay for a given current.
-All ring devices are slvt, and the sum diode has 48 slvt fins. In a first version with lvt
-devices and a 24-fin lvt diode, pb fell to 0.23 V at ss, the legs and the control device
+All ring devices are slvt. In a first version with lvt devices and a 24-fin lvt diode for a
+quarter of the present current, pb fell to 0.23 V at ss, the legs and the control device
 left saturation in the top bands, and K_vco near 4 GHz fell to 0.40 GHz/V. The slvt
 inverters also keep the frequency closer to linear in the current at ss.
 
 The control current follows the bias over corners. ib_vco is set by a resistor of the same
 kind as the source resistor of the control device, so both move with rfac and the ratio of
-control span to band step holds. ib_vco itself moves with vdd over rfac (-21 % at ss,
-+31 % at ff), but with slvt devices the ring is faster at ss than at ff for the same
-current, which offsets part of that spread. Band 0 starts between 1.39 and 1.55 GHz at
-every corner, and 4 GHz falls in bands 18 to 23.
+control span to band step holds. ib_vco itself moves with vdd over rfac (-25 % at ss and
++35 % at ff), but with slvt devices the ring is faster at ss than at ff for the same
+current, which offsets part of that spread. Band 0 starts between 1.42 and 1.69 GHz at
+every corner, and 4 GHz falls in bands 16 to 23.
 
-The ring draws 137 uA (96 uW) at 4 GHz at tt, including the band and control currents.
+The ring draws 444 uA (311 uW) at 4 GHz at tt, including the band and control currents,
+against 137 uA (96 uW) for the first ring.
 
 Ports
 -----
@@ -43,7 +69,7 @@ Ports
 port       dir    function
 ========== ====== ==============================================================
 vctrl      in     control voltage, 2/7 to 5/7 of vdd, frequency rises with it
-ib         in     ib_vco from the bias, 10 uA at tt, into a diode to vss
+ib         in     ib_vco from the bias, 38 uA at tt, into a diode to vss and cib
 band4..0   in     band code, MSB first, frequency rises with the code
 ra         inout  output of f2, the node that the realignment switch drives
 tap        out    buffered ra, drives the trim and the outbuf
@@ -61,52 +87,53 @@ range, and each band's frequency at tap is averaged over at least two whole peri
 after it has settled. The overlap is the smallest (f_high(k) - f_low(k+1)) over the
 narrower of the two bands. K_vco is the span of the band that the search picks for 4 GHz
 (the highest band below 4 GHz at vsearch), divided by the vhold swing. The maximum time
-step is 2 ps. In a check at tt this put every band within 0.2 % of a run at 1 ps. Two
-periods in place of three moved every band by under 0.08 % at tt (wire 1, both ends of
-the control range) and shortened each deck by a fifth. The bench runs at most two ngspice
-processes at once and prints its own CPU time as cpu_min.
+step is 2 ps. The bench runs at most two ngspice processes at once and prints its own CPU
+time as cpu_min.
 
 ================== ======= ======= ======= ==========
 figure             tt      ss      ff      limit
 ================== ======= ======= ======= ==========
-fmin_ghz           1.463   1.362   1.551   2.0 max
-fmax_ghz           5.278   4.707   5.722   4.0 min
-overlap            0.605   0.589   0.618   0.25 min
-fband1_low_ghz     1.592   1.479   1.686   2.0 max
-fband30_high_ghz   5.183   4.628   5.617   4.0 min
-kvco_ghz_per_v     0.934   0.761   1.030
-band for 4 GHz     20      24      18
-fmin_wire2_ghz     1.355   1.243   1.454
-fmax_wire2_ghz     4.875   4.274   5.372
-overlap_wire2      0.610   0.591   0.626
-cpu_min, 4 decks   4.84    4.00    4.58
+fmin_ghz           1.584   1.420   1.693   2.0 max
+fmax_ghz           5.551   4.812   6.054   4.0 min
+overlap            0.640   0.643   0.637   0.25 min
+fband1_low_ghz     1.717   1.537   1.835   2.0 max
+fband30_high_ghz   5.454   4.731   5.944   4.0 min
+kvco_ghz_per_v     1.064   0.892   1.164
+band for 4 GHz     18      23      16
+fmin_wire2_ghz     1.535   1.368   1.650
+fmax_wire2_ghz     5.361   4.610   5.892
+overlap_wire2      0.639   0.643   0.640
+cpu_min, 4 decks   4.98    4.47    5.56
 ================== ======= ======= ======= ==========
 
-Each column is one run of the ring bench with the bias block as it stands (5 kΩ and 4 pF
-on gvcf, with a degenerated copy). Band 1 starts below 2.0 GHz at ff (1.686 GHz) and band
-30 ends above 4.0 GHz at ss (4.628 GHz), so both targets fall inside bands 1 to 30. Over
-all 32 bands at wire 1 K_vco ranges from 0.68 to 1.16 GHz/V. The bench takes 4.0 to 4.8
+Each column is one run of the ring bench with the bias block as it stands. Band 1 starts
+below 2.0 GHz at ff (1.835 GHz) and band 30 ends above 4.0 GHz at ss (4.731 GHz), so both
+targets fall inside bands 1 to 30. Against the first ring the bands run 2 to 9 % faster,
+because the wire loads are a smaller part of the larger nodes, and doubling them lowers the
+top band by 2.7 to 4.2 % where it lowered the first ring's by 6.1 to 9.2 %. The bench takes 4.5 to 5.6
 CPU minutes a corner against its budget of 7. Each of its four decks runs about 52 ns at a
 2 ps step with 111 transistors.
 
 The block testbench (``python3 -m dectile.deck benches/vco.sp --corner CORNER``) holds
-band 20 and steps vctrl through 3/7, 4/7 and 1/2 of vdd. ib comes from the bias cell, and
+band 18 and steps vctrl through 3/7, 4/7 and 1/2 of vdd. ib comes from the bias cell, and
 tap drives the outbuf and a copy of the trim's input stage. The current is the vco's own
 supply current at vctrl = vdd/2. It leaves out ib_vco, which the bias draws.
 
 =================== ======= ======= =======
 figure              tt      ss      ff
 =================== ======= ======= =======
-freq_ghz            4.062   3.710   4.346
-kvco_ghz_per_v      0.979   0.837   1.081
-current_ua          136.9   111.2   179.8
-power_uw            95.9    73.9    132.2
+freq_ghz            4.017   3.528   4.335
+kvco_ghz_per_v      1.121   0.999   1.203
+current_ua          443.8   340.1   598.2
+power_uw            310.7   226.1   439.7
+cpu_s               19.0    18.7    18.3
 =================== ======= ======= =======
 
 .. figure:: ../plots/tuning.png
 
    Ring bench, schematic, wire 1. Each band is drawn as a straight line between the two
-   ends of the control range.
+   ends of the control range. The plot was drawn from the first ring's runs and has not
+   been redrawn.
 
 Figures for the loop model
 --------------------------
@@ -188,77 +215,132 @@ schematic, wire 1 except beta_wire2. L(f) = S_φ(f)/2 is given for reading only.
 =====================================  ==========  ==========  ==========
 figure                                 tt          ss          ff
 =====================================  ==========  ==========  ==========
-band for 4 GHz                         20          24          18
-vctrl at 4 GHz (V)                     0.3331      0.3214      0.3097
-K_vco there (GHz/V)                    0.933       0.766       0.992
-band for 2 GHz                         3           5           2
-vctrl at 2 GHz (V)                     0.3565      0.2612      0.3800
-K_vco there (GHz/V)                    1.120       0.855       1.209
-ring.h2 (rad² Hz)                      6.63e+05    5.7e+05     5.97e+05
-ring.h3 (rad² Hz²)                     6.57e+10    4.67e+10    5.76e+10
-L at 1 MHz, ring alone (dBc/Hz)        -64.4       -65.1       -64.8
-L at 10 MHz, ring alone (dBc/Hz)       -84.8       -85.4       -85.2
-share of h2 from r2 (4 nodes)          0.25        0.33        0.22
-share of h2 from r5 (3 nodes)          0.005       0.018       0.044
-share of h2 from pb                    0.68        0.63        0.62
-share of h2 from nb                    0.06        0.02        0.12
-ring.isf_rms, starved                  0.597       0.526       0.631
-ring.isf_rms, fixed                    0.025       0.039       0.088
-ISF rms without noise weight, starved  0.706       0.627       0.758
-ISF rms without noise weight, fixed    0.029       0.047       0.094
-capacitance of r2, r5 (fF)             1.51, 0.66  1.29, 0.59  1.86, 0.76
-ring.bias_hz_per_v (GHz/V)             -16.29      -12.49      -17.80
-bias.vnoise_white (V²/Hz)              9.98e-16    1.42e-15    6.43e-16
-bias.vnoise_flicker (V²)               5.26e-11    8.9e-11     2.89e-11
-h2 through gvcf (rad² Hz)              2.65e+05    2.21e+05    2.04e+05
-realign.n16.beta                       0.639       0.642       0.617
-realign.n16.kick_s (ps)                0.31        0.29        0.28
-realign.n8.beta                        0.699       0.698       0.673
-realign.n8.kick_s (ps)                 0.61        0.66        0.61
-realign.beta_wire2 (wire 2)            0.651       0.656       0.627
-CPU time, all jobs (min)               8.7         7.4         10.8
+band for 4 GHz                         18          23          16
+vctrl at 4 GHz (V)                     0.3447      0.3401      0.3118
+K_vco there (GHz/V)                    1.098       0.922       1.123
+band for 2 GHz                         2           4           1
+vctrl at 2 GHz (V)                     0.3394      0.3094      0.3554
+K_vco there (GHz/V)                    1.232       1.091       1.297
+ring.h2 (rad² Hz)                      1.02e+05    1.60e+05    1.18e+05
+ring.h3 (rad² Hz²)                     2.11e+10    2.89e+10    3.32e+10
+L at 1 MHz, ring alone (dBc/Hz)        -72.1       -70.2       -71.2
+L at 10 MHz, ring alone (dBc/Hz)       -92.8       -90.9       -92.2
+share of h2 from r2 (4 nodes)          0.53        0.35        0.39
+share of h2 from r5 (3 nodes)          0.04        0.04        0.04
+share of h2 from pb                    0.36        0.30        0.48
+share of h2 from nb                    0.07        0.31        0.09
+ring.isf_rms, starved                  0.614       0.512       0.681
+ring.isf_rms, fixed                    0.028       0.030       0.036
+ISF rms without noise weight, starved  0.739       0.626       0.827
+ISF rms without noise weight, fixed    0.034       0.036       0.038
+capacitance of r2, r5 (fF)             5.34, 0.66  4.48, 0.59  6.71, 0.76
+ring.bias_hz_per_v (GHz/V)             -0.076      0.014       -0.428
+bias.vnoise_white (V²/Hz)              5.17e-16    7.37e-16    3.36e-16
+bias.vnoise_flicker (V²)               1.90e-11    3.25e-11    1.01e-11
+realign.n16.beta                       0.661       0.660       0.660
+realign.n16.kick_s (ps)                0.29        0.26        0.26
+realign.n8.beta                        0.697       0.697       0.704
+realign.n8.kick_s (ps)                 0.41        0.60        0.50
+realign.beta_wire2 (wire 2)            0.666       0.661       0.665
+CPU time, all jobs (min)               12.7        9.3         10.5
 =====================================  ==========  ==========  ==========
 
-The ring's own phase noise at tt is dominated by pb (0.68 of h2). Its noise is mostly
-the channel noise of the 8-fin input diode of the band DAC, which the legs copy into pb with
-a gain of about 7.75 at band 20. The starved stages give most of the rest and the fixed
-stages hardly count, because their ISF is narrow and small. Through gvcf the bias adds
-ring.bias_hz_per_v² × bias.vnoise_white = 2.6e5 rad² Hz at tt, 0.40 times the
-ring's own h2, with the bias block as it stands (5 kΩ and 4 pF on gvcf and a degenerated
-copy).
+h2 is 6.5, 3.6 and 5.1 times lower than for the first ring at tt, ss and ff. The starved
+stages now give the largest share at tt. pb still gives a third to a half, most of it from
+the 192-fin pb diode and the legs, and at 1 MHz also from the input diode, whose noise the
+input capacitor has not yet cut there. The nb share at ss rests on the two kicks into nb,
+whose shifts differ by up to three times between the kicks at tt, so it is the least sure
+part of h2.
 
-A run at tt with every kick charge doubled changed the rms of g by under 1 % on r2 and pb,
-which carry about nine tenths of h2, and by 14 % on r5 and nb, whose shifts are small or
-rest on two kicks. benches/ringbias.py, which steps gvcf by a source in series with the
-gate in a run of its own, gives -16.18 GHz/V at the same band and vctrl at tt, against
--16.29 GHz/V here. The jobs take 7.4 to 11 CPU minutes a corner on a loaded machine, of which
-the realignment runs take about 40 % and the band table about 30 %.
+The loop model (model.evaluate) on the model bench's block figures of each corner
+(tests/cases/blocks_CORNER.json, which carry the ring figures above) gives:
 
-The held points leave out what the stages' internal nodes (sp, sn) store between
-transitions. r2 and r5 stand for their kinds, although r4 drives a lighter fixed stage and
-ra and r7 carry more load than r5. The white level at 1 MHz is used over the whole offset
-range, which overstates the bias nodes above their poles.
+=====================================  ==========  ==========  ==========
+model figure                           tt          ss          ff
+=====================================  ==========  ==========  ==========
+jitter_ps, 10 kHz to 125 MHz at 4 GHz  2.47        3.04        2.66
+of which ring                          2.37        2.95        2.57
+of which bias (not valid, see below)   0.013       0.003       0.059
+of which charge pump                   0.43        0.36        0.50
+of which reference path                0.32        0.48        0.22
+of which reference input               0.41        0.41        0.40
+jitter_off_ps                          7.57        9.20        6.29
+bw_n16_mhz, pm_n16_deg                 5.66, 83.6  5.40, 84.6  5.21, 83.5
+bw_n8_mhz, pm_n8_deg                   5.55, 84.3  5.26, 85.4  6.09, 83.2
+=====================================  ==========  ==========  ==========
+
+These are estimates from simulated sensitivities and device noise. The first ring gave
+7.27 ps at tt on the same model.
+
+Input filter and the figures
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Two of the figures above do not describe the input filter, and the bias row of the model
+is not valid with it.
+
+* ring.bias_hz_per_v comes from steps of gvcf held for about 1.5 ns, but the ring follows
+  ib_vco only through cib, with a time constant near 80 ns at tt. The steps read -0.076,
+  +0.014 and -0.43 GHz/V, where ``python3 benches/ringbias.py --corner CORNER`` gives the
+  static -13.3, -9.7 and -17.3 GHz/V (see Bias). The model's bias row is therefore close to
+  zero and says nothing about the bias.
+* The held-point noise is read at 1 MHz and taken as white at every offset. Behind the input
+  pole the noise of the input diode at 1 MHz is still near its low-frequency level, but above
+  10 MHz, where realignment passes the ring's noise, it is under a twentieth of it. ring.h2
+  therefore overstates the ring somewhat.
+
+A swept estimate replaces both. The held-point noise deck is run at the free run's first
+point with the sweep from 100 kHz to 1 GHz at 8 points a decade, and the current into the
+held pb and nb nodes is split into the ring's own devices and the bias block's devices. Each
+part, times f0² g² with g the mean pb or nb sensitivity of the kicks, gives that part's
+S_φ(f)/f² at every offset, through the ring's input filter. The stages keep their h2 and h3
+from the table. The model's transfer of the ring noise (H_ref / (1 + L) at N = 16, realignment
+on) then gives the jitter of each part. This estimate was made with a study script outside
+the project on the job results of the runs above, and is not a bench.
+
+=====================================  ==========  ==========  ==========
+swept estimate (ps)                    tt          ss          ff
+=====================================  ==========  ==========  ==========
+starved and fixed stages               1.77        1.83        1.67
+ring devices into pb                   0.85        1.04        1.06
+ring devices into nb                   0.64        1.64        0.78
+ring, all                              2.07        2.67        2.12
+bias, through pb                       0.15        0.12        0.33
+bias over ring                         0.074       0.045       0.155
+total with the other sources           2.18        2.77        2.25
+=====================================  ==========  ==========  ==========
+
+Above 10 MHz the bias's share comes almost all from the copy that sources ib_vco (its
+2.5 kohm source resistor about 0.55, its channel 0.3 and its enable switch 0.1), which no
+filter in the bias reaches. The bias stays under a tenth of the ring's jitter at tt and ss
+but not at ff, where the input pole is highest (about 3 MHz, with cfac at 0.8 and ib_vco
+at 51 uA). In the same study, cib at 60 pF with 4 pF at the bias amplifier's output gave a
+ratio of 0.108 at ff, and cib at 80 pF with the same 4 pF gave 0.088, at the cost of twice
+the capacitor and twice the charging time after en. In quadrature the bias adds 1.2 % to the ring's jitter
+at ff and under 0.3 % at tt and ss.
 
 Crossings
 ---------
 
-The block testbench was run once at the crossings of the specification's ranges. Band 20
-gives 3.90 GHz with ss devices at -40 C (0.665 V, passives at 1.2), 4.22 GHz with ff
-devices at 125 C and 0.665 V (passives at 0.8), 4.97 GHz with ss devices and passives at
-0.8, and 3.00 GHz with ff devices at -40 C and passives at 1.2, against 3.71 to 4.35 GHz at
-the corners. The passives move the band by about 25 % through ib_vco. The ring bench was
-not run at the crossings.
+The block testbench was run once at the crossings of the specification's ranges with the
+first ring (10 uA of ib_vco, band 20). Band 20 gave 3.90 GHz with ss devices at -40 C
+(0.665 V, passives at 1.2), 4.22 GHz with ff devices at 125 C and 0.665 V (passives at 0.8),
+4.97 GHz with ss devices and passives at 0.8, and 3.00 GHz with ff devices at -40 C and
+passives at 1.2, against 3.71 to 4.35 GHz at the corners. The passives moved the band by
+about 25 % through ib_vco. Neither the block testbench nor the ring bench has been run at
+the crossings with the present ring.
 
 Limits
 ------
 
-The ring bench runs with mismatch off. A DC estimate of the band currents with mismatch
-on (30 seeds at tt, no transient) shows that the binary legs do not match well enough for
-a monotonic band DAC. A threshold offset of 30 mV over the square root of the fin count
-moves the current of a 1.25 uA fin in moderate inversion by about 60 % (one sigma), and the input diode's offset
-scales every band step against the fixed control span. 14 of the 30 seeds show a gap
-between two bands and 21 fall below an overlap of 0.25, most of them at the step from
-band 15 to band 16. Closing this needs a segmented DAC or a calibration of the bands,
+The ring bench runs with mismatch off. A DC estimate of the band currents of the first ring
+with mismatch on (30 seeds at tt, no transient) showed that the binary legs do not match
+well enough for a monotonic band DAC. A threshold offset of 30 mV over the square root of
+the fin count moved the current of a 1.25 uA fin in moderate inversion by about 60 % (one
+sigma), and the input diode's offset scales every band step against the fixed control span.
+14 of the 30 seeds showed a gap between two bands and 21 fell below an overlap of 0.25, most
+of them at the step from band 15 to band 16. The legs now run at 5 uA a fin, deeper in
+inversion, which lowers the current's sensitivity to a threshold offset, but the estimate
+has not been repeated. Closing this needs a segmented DAC or a calibration of the bands,
 which the budget of 60 devices does not hold.
 
 The ring bench and the ring decks of the loop bench load ra with the realignment switch held
