@@ -1,26 +1,42 @@
 PYTHON ?= python3
 CORNER ?= tt
 BLOCK_BENCHES := $(basename $(notdir $(wildcard benches/*.sp)))
+RTL := rtl/dectile_ctrl.sv rtl/regs.sv rtl/sequencer.sv rtl/bandsearch.sv rtl/trimloop.sv rtl/lockdet.sv
 
-.PHONY: setup loop test ring benches signoff plots pending clean
+.PHONY: setup loop model logic lint test ring settle benches signoff plots pending clean
 
 setup: build/.setup
 
 build/.setup: requirements.txt
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
-	@command -v ngspice >/dev/null || { echo "ngspice is not on PATH"; exit 1; }
+	@for tool in ngspice verilator iverilog yosys; do \
+	    command -v $$tool >/dev/null || { echo "$$tool is not on PATH"; exit 1; }; done
 	@test -f $${PDK_ROOT:-/opt/pdk}/asap7/models/osdi/bsimcmg.osdi || { echo "no ASAP7 kit under PDK_ROOT"; exit 1; }
 	@mkdir -p build && touch $@
 
-# typical-corner closed loop and its results table
+# the loop at one corner: block benches, model, logic, then the two loop runs, and its table
 loop: setup
-	$(PYTHON) benches/loop.py --corner $(CORNER) --table
+	$(PYTHON) benches/model.py --loop --corner $(CORNER)
+
+model: setup
+	$(PYTHON) benches/model.py --corner $(CORNER)
+
+logic: setup
+	$(PYTHON) benches/logic.py
+
+lint:
+	verilator --lint-only -Wall -Irtl --top-module dectile_ctrl $(RTL)
+	yosys -q -p "read_slang -I rtl $(RTL) --top dectile_ctrl; hierarchy -check -top dectile_ctrl; proc; check -assert"
 
 test: setup
 	$(PYTHON) -m pytest -q tests
 
 ring: setup
 	$(PYTHON) benches/ring.py --corner $(CORNER)
+
+# whole transistor settle, outside CI
+settle: setup
+	$(PYTHON) benches/settle.py --corner $(CORNER)
 
 bench-%: setup
 	$(PYTHON) -m dectile.deck benches/$*.sp --corner $(CORNER)
@@ -32,7 +48,7 @@ signoff: setup
 
 plots: setup
 	$(PYTHON) benches/plot_tuning.py build/ring/tt build/ring/ss build/ring/ff
-	$(PYTHON) benches/plot_lock.py build/loop/tt
+	$(PYTHON) benches/plot_lock.py build/model/tt/loop
 
 pending:
 	@cat signoff/pending

@@ -27,7 +27,8 @@ class BenchError(RuntimeError):
 
 
 def case_names():
-    sys.path.insert(0, str(BENCHES))
+    if str(BENCHES) not in sys.path:
+        sys.path.append(str(BENCHES))
     import logic_cases
     return list(logic_cases.NAMES)
 

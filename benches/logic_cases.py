@@ -9,7 +9,8 @@ import numpy as np
 
 from model import plant
 from model.cosim import (AUTO_BAND, BAND, CTRL, CTRL_RUN, LOCK_CYCLES, RATIO, T_REF, Checks, Tile, cold_start,
-                         failed_checks, load_blocks, loop_class, ratio_change, save_record, start_clock)
+                         failed_checks, load_blocks, ratio_change, save_record, start_clock)
+from model.cycle import Loop
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -39,9 +40,8 @@ BEYOND_RANGE_S = 15e-12
 
 
 def blocks_path(corner):
-    """The corner's block figures from the model bench, or the typed logic case file until they exist."""
-    measured = CASES / f"blocks_{corner}.json"
-    return measured if measured.is_file() else CASES / f"logic_blocks_{corner}.json"
+    """The corner's block figures, as the model bench wrote them with --write-blocks."""
+    return CASES / f"blocks_{corner}.json"
 
 
 def blocks(corner="tt"):
@@ -72,21 +72,22 @@ def search_fraction(figures):
     return (plant.vsearch(figures) - ring.vctrl_low) / (ring.vctrl_high - ring.vctrl_low)
 
 
-class DriftingLoop(loop_class()):
+class DriftingLoop(Loop):
     """The cycle model with the ring's frequency scaled by 1 + drift(time), as a slow temperature drift."""
 
     def __init__(self, figures, *, drift, **options):
         super().__init__(figures, **options)
         self.drift = drift
 
-    def _frequency(self, band, vctrl, settling):
-        return super()._frequency(band, vctrl, settling) * (1 + self.drift(self.time_s))
+    def step(self, controls):
+        self.frequency_scale = 1 + self.drift(self.time_s)
+        return super().step(controls)
 
 
 def loop_for(figures, seed=1, skew_s=None, drift=None):
     if drift is not None:
         return DriftingLoop(figures, drift=drift, seed=seed, skew_s=skew_s)
-    return loop_class()(figures, seed=seed, skew_s=skew_s)
+    return Loop(figures, seed=seed, skew_s=skew_s)
 
 
 NAMES = []
@@ -181,8 +182,12 @@ def first_run(history, flag, length, start=0, predicate=lambda cycle: True):
     return None
 
 
-def best_trim(loop):
-    return int(np.argmin([abs(loop.skew(code)) for code in range(64)]))
+def best_trim(loop, ratio=16):
+    """The code nearest the end of a good trim search: the skew cp.offset_s - kick/beta, where the
+    balance of the locked loop has no kick left (cycle.balance(...).kick_s == 0)."""
+    figures = loop.blocks
+    aim = figures.cp.offset_s - plant.kick(figures, ratio) / plant.beta(figures, ratio)
+    return int(np.argmin([abs(loop.skew(code) - aim) for code in range(64)]))
 
 
 # checks of one calibration
@@ -333,8 +338,8 @@ async def checked_coldstart(tile, checks, figures, ratio=16, label="cold start")
     code = check_trim(checks, history, trim_begin, lock_index + 1)
     final = history[lock_index].controls["trim"]
     checks.check(f"{label}: trim from the reads", final == code, f"{final} against {code}")
-    best = best_trim(tile.loop)
-    checks.check(f"{label}: trim within {TRIM_TOLERANCE} codes of the zero-skew code",
+    best = best_trim(tile.loop, ratio)
+    checks.check(f"{label}: trim within {TRIM_TOLERANCE} codes of the code without a kick",
                  abs(final - best) <= TRIM_TOLERANCE, f"{final} against {best}")
     locked = history[lock_index:]
     checks.check(f"{label}: locked with realignment on, acq low, trim valid and frozen, no cal_err",

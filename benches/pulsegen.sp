@@ -13,8 +13,8 @@ xraswitch ref_ra ra pulse pulse_b vdd 0 raswitch
 Nfp ra hold vdd vdd pmos_slvt nfin=4 l=20n
 Nfn ra hold 0 0 nmos_slvt nfin=4 l=20n
 vhold hold 0 {vdd}
-Nlp ring ra vdd vdd pmos_slvt nfin=4 l=20n
-Nln ring ra 0 0 nmos_slvt nfin=4 l=20n
+Nlp ring ra vdd vdd pmos_slvt nfin=10 l=20n
+Nln ring ra 0 0 nmos_slvt nfin=10 l=20n
 Ntp tapin ra vdd vdd pmos_slvt nfin=2 l=20n
 Ntn tapin ra 0 0 nmos_slvt nfin=2 l=20n
 

@@ -13,7 +13,7 @@ rrefck refs refck 200
 * vctrl ramps at 2 mV a period across each threshold, up and down, through the loop filter's
 * series resistor into its small capacitor. The pause at 15/56 lets vwin's input filters catch up
 * after the fast step.
-vramp ramp 0 pwl(0 {41*vdd/56} 14n {41*vdd/56} 64n {43*vdd/56} 114n {41*vdd/56} 124n {15*vdd/56}
+vramp ramp 0 pwl(0 {42*vdd/56} 14n {42*vdd/56} 64n {44*vdd/56} 114n {42*vdd/56} 124n {15*vdd/56}
 + 164n {15*vdd/56} 214n {13*vdd/56} 264n {15*vdd/56} 266n {15*vdd/56})
 rramp ramp vctrl {2k*rfac}
 cramp vctrl 0 {40f*cfac}

@@ -1,9 +1,12 @@
 .subckt vwin vctrl refck vlow vhigh vdd vss
 
-* ladder taps at 14 and 42 of 56
+* ladder taps at 14 and 43 of 56
+* The high tap sits three 56ths above the control range, one more than the low tap below it,
+* because the highest lock point lies close under 40/56 and the comparator's 3 sigma offset is
+* near 29 mV.
 rlad1 tlow vss {70k*rfac}
-rlad2 thigh tlow {140k*rfac}
-rlad3 vdd thigh {70k*rfac}
+rlad2 thigh tlow {145k*rfac}
+rlad3 vdd thigh {65k*rfac}
 
 * input filters
 * The comparators kick their input gates on every decision. Every gate takes the kick on its own

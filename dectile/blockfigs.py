@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from dectile import deck, spice
+from dectile import deck, ringdeck, spice
 from dectile.measure import MeasurementError, crossings
 from dectile.ringfigs import Job, read_raw, run_jobs
 
@@ -29,6 +29,7 @@ FINAL_SPAN = 80e-9
 FINAL_DRIFT = 2e-3
 SETTLE_BAND = 0.01
 CODES = 16
+BIAS_TMAX = 40e-12
 VSEL_TIME = 20e-9
 VSEL_SETTLE = 10e-9
 
@@ -40,8 +41,9 @@ NOISE_BAND = (2e6, 3e8)
 NOISE_MISFIT = 0.1
 
 # filter
-FILTER_FIT_TOLERANCE = 0.03
+FILTER_FIT_TOLERANCE = 0.01
 FILTER_AGREEMENT = 0.10
+FILTER_ROUNDS = 4
 
 # phase detector and sign detector
 LEAD_IN = 10e-12
@@ -53,12 +55,12 @@ DETECT_FIRST = 1.00013e-9
 CHARGE_BEFORE = 0.5e-9
 READ_AFTER_FALL = 1.5e-9
 DETECT_TMAX = 1e-12
-DETECT_PERIOD = 2e-9
+DETECT_PERIOD = 1.5e-9
 PLACE_TOLERANCE = 0.3e-12
 SLOPE_RANGE = (30e-6, 400e-6)
 
 # window comparators
-VWIN_TAPS = {"low": 14 / 56, "high": 42 / 56}
+VWIN_TAPS = {"low": 14 / 56, "high": 43 / 56}
 VWIN_BELOW = 0.037
 VWIN_ABOVE = 0.043
 VWIN_STEPS = 7
@@ -295,40 +297,61 @@ def overlap(up_rise, up_fall, dn_rise, dn_fall):
     return float(width)
 
 
-def fit_filter(frequency, impedance):
-    """R, C1 and C2 of R in series with C1, both beside C2, and a conductance g across them.
+def _weighted_solve(columns, target, weight):
+    """Real least-squares solution of columns x = target, each complex row weighted."""
+    matrix = columns * weight[:, None]
+    stacked = np.vstack([matrix.real, matrix.imag])
+    scale = np.abs(stacked).max(axis=0)
+    if np.any(scale == 0):
+        raise BlockError("the fit has a column of zeros")
+    right = np.concatenate([(target * weight).real, (target * weight).imag])
+    return np.linalg.lstsq(stacked / scale, right, rcond=None)[0] / scale
 
-    From the admittance Y = 1 / Z, the network gives
-    Y = g + jw (C1 + C2 + g R C1) + (jw)^2 C2 R C1 - jw R C1 Y, which is linear in
-    g, C1 + C2 + g R C1, C2 R C1 and R C1. Each row is weighted by 1 / |Y|. Returns r, c1,
-    c2, g and the largest relative misfit of the admittance.
+
+def fit_node(frequency, impedance, rounds=FILTER_ROUNDS):
+    """R, C1 and C2 of the vctrl node, from its impedance.
+
+    The node is fitted as a conductance g, a capacitance C2, R in series with C1, and a second
+    series branch (vwin's input filters, about 200 kohm with 50 fF). The two time constants come
+    from a linearised fit of Y D(s) = N(s) with D of second and N of third order, reweighted by
+    1 / |D| each round, and g, C2 and the branch capacitances from a linear fit with those time
+    constants held. The branch with the larger capacitance is R with C1. The loop model takes
+    c2 as the node's whole capacitance beside C1 below the branch's corner, C2 plus the branch,
+    so that it never counts less capacitance on vctrl than the node has.
     """
-    frequency, _ = _pair("frequency", frequency, "impedance", np.abs(np.asarray(impedance, dtype=complex)), 6)
+    frequency, _ = _pair("frequency", frequency, "impedance", np.abs(np.asarray(impedance, dtype=complex)), 8)
     impedance = np.asarray(impedance, dtype=complex)
     if not np.all(np.isfinite(impedance)) or np.any(impedance == 0):
         raise BlockError("impedance holds a zero or a value that is not a number")
     if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
         raise BlockError("frequencies must be positive and rising")
-    omega = 2 * np.pi * frequency
     admittance = 1 / impedance
-    s = 1j * omega
-    columns = np.column_stack([np.ones_like(s), s, s ** 2, -s * admittance])
+    s = 2j * np.pi * frequency
+
     weight = 1 / np.abs(admittance)
-    matrix = np.vstack([(columns * weight[:, None]).real, (columns * weight[:, None]).imag])
-    target = np.concatenate([(admittance * weight).real, (admittance * weight).imag])
-    scale = np.abs(matrix).max(axis=0)
-    solution = np.linalg.lstsq(matrix / scale, target, rcond=None)[0] / scale
-    g, total, product, time_constant = solution
-    if time_constant <= 0:
-        raise BlockError("the fit gives no series resistor with C1")
-    c2 = product / time_constant
-    c1 = total - g * time_constant - c2
-    if c1 <= 0 or c2 <= 0:
-        raise BlockError(f"the fit gives C1 {c1:.3g} F and C2 {c2:.3g} F")
-    r = time_constant / c1
-    model = g + s * c2 + s * c1 / (1 + s * r * c1)
+    columns = np.column_stack([np.ones_like(s), s, s ** 2, s ** 3, -s * admittance, -s ** 2 * admittance])
+    for _ in range(rounds):
+        solution = _weighted_solve(columns, admittance, weight)
+        first, second = solution[4], solution[5]
+        weight = 1 / np.abs(admittance * (1 + first * s + second * s ** 2))
+    if second <= 0 or first * first < 4 * second:
+        raise BlockError("the fit gives no two real time constants")
+    times = np.sort(-1 / np.roots([second, first, 1.0]).real)
+    if np.any(times <= 0):
+        raise BlockError("the fit gives a time constant that is not positive")
+
+    branches = np.column_stack([np.ones_like(s), s, s / (1 + s * times[0]), s / (1 + s * times[1])])
+    g, c2, first_c, second_c = _weighted_solve(branches, admittance, 1 / np.abs(admittance))
+    if min(c2, first_c, second_c) <= 0:
+        raise BlockError(f"the fit gives capacitances {c2:.3g}, {first_c:.3g} and {second_c:.3g} F")
+    model = g + s * c2 + s * first_c / (1 + s * times[0]) + s * second_c / (1 + s * times[1])
     misfit = float(np.max(np.abs(model - admittance) / np.abs(admittance)))
-    return {"r": float(r), "c1": float(c1), "c2": float(c2), "g": float(g), "misfit": misfit}
+    if first_c >= second_c:
+        (c1, tau1), (cb, taub) = (first_c, times[0]), (second_c, times[1])
+    else:
+        (c1, tau1), (cb, taub) = (second_c, times[1]), (first_c, times[0])
+    return {"r": float(tau1 / c1), "c1": float(c1), "c2": float(c2 + cb), "g": float(g),
+            "c2_plain": float(c2), "r_branch": float(taub / cb), "c_branch": float(cb), "misfit": misfit}
 
 
 def bisect(decide, low, high, steps):
@@ -489,7 +512,7 @@ def path_delays(data, level, settle=PATH_SETTLE, spread=PATH_SPREAD):
 
 def bias_job(setting, folder):
     params = {"ten": f"{BIAS_EN:.4e}", "tsweep": f"{BIAS_SWEEP:.4e}", "tcode": f"{CODE_TIME:.4e}",
-              "stop": f"{BIAS_SWEEP + CODES * CODE_TIME:.4e}"}
+              "stop": f"{BIAS_SWEEP + CODES * CODE_TIME:.4e}", "tmax": f"{BIAS_TMAX:.2e}"}
     result, cpu = run_model_deck("bias_start.sp", setting, folder, params)
     data = spice.read_wrdata(Path(folder) / "bias.txt", ["en", "ib_vco", "ib_cp", "out", "vhold"])
     time = data["time"]
@@ -531,15 +554,16 @@ def pump_noise_job(setting, folder):
 
 
 def filter_job(setting, folder):
+    needs_cells(setting, ["lpf", "vwin", "cp", "vco"])
     result, cpu = run_model_deck("filter_ac.sp", setting, folder)
     fits = {}
     for mode in ("low", "high"):
         data = spice.read_wrdata(Path(folder) / f"acq_{mode}.txt", ["real", "imag"])
-        fits[mode] = fit_filter(data["time"], data["real"] + 1j * data["imag"])
+        fits[mode] = fit_node(data["time"], data["real"] + 1j * data["imag"])
         if fits[mode]["misfit"] > FILTER_FIT_TOLERANCE:
-            raise BlockError(f"the filter with acq {mode} departs by {fits[mode]['misfit']:.1%} "
-                             "from R with C1 beside C2")
-    for name in ("c1", "c2"):
+            raise BlockError(f"the vctrl node with acq {mode} departs by {fits[mode]['misfit']:.1%} "
+                             "from R with C1, C2 and vwin's branch")
+    for name in ("c1", "c2", "c_branch"):
         if abs(fits["high"][name] / fits["low"][name] - 1) > FILTER_AGREEMENT:
             raise BlockError(f"{name} reads {fits['low'][name]:.4g} F with acq low and "
                              f"{fits['high'][name]:.4g} F with acq high")
@@ -548,7 +572,8 @@ def filter_job(setting, folder):
     return {"r": fits["low"]["r"], "r_acq": fits["high"]["r"] - fits["low"]["r"],
             "c1": fits["low"]["c1"], "c2": fits["low"]["c2"], "misfit_low": fits["low"]["misfit"],
             "misfit_high": fits["high"]["misfit"], "c1_acq": fits["high"]["c1"], "c2_acq": fits["high"]["c2"],
-            "cpu_s": cpu}
+            "c2_plain": fits["low"]["c2_plain"], "r_branch": fits["low"]["r_branch"],
+            "c_branch": fits["low"]["c_branch"], "vctrl_op": figure(result, "vctrl_op"), "cpu_s": cpu}
 
 
 def pump_rest(setting, folder):
@@ -685,10 +710,20 @@ def vwin_job(setting, folder):
             "resolution_v": high["low"] - low["low"], "runs": runs[0], "cpu_s": cpu[0]}
 
 
+def bias_start_lines(setting, folder):
+    """.ic lines of the bias block at its operating point, with en high, for decks that clock it."""
+    nodes = ringdeck.bias_nodes(setting, folder)
+    nodes["vhold"] = nodes.pop("vctrl")
+    kept = {name: value for name, value in nodes.items()
+            if name.startswith("xbias.") or name in ("ib_vco", "ib_cp", "vhold")}
+    return initial_lines(kept)
+
+
 def path_job(setting, folder):
     params = {f"b{bit}": (PATH_BAND >> bit) & 1 for bit in range(5)}
     params.update(n4=int(PATH_RATIO == 16), n3=int(PATH_RATIO != 16), stop=f"{PATH_STOP:.4e}")
-    result, cpu = run_model_deck("path_delay.sp", setting, folder, params)
+    initial = bias_start_lines(setting, Path(folder) / "bias")
+    result, cpu = run_model_deck("path_delay.sp", setting, folder, params, initial)
     data = spice.read_wrdata(Path(folder) / "path.txt", ["ra", "tap", "dclk", "div", "ref_ra", "ref_pfd"])
     divider, replica = path_delays(data, setting.vdd / 2)
     try:
@@ -785,7 +820,7 @@ def block_figures(results):
 def block_details(results):
     """Figures beside the Blocks ones, for the record."""
     details = {}
-    pairs = {"filter_ac": ("misfit_low", "misfit_high"), "bias_start": ("ib_vco", "ib_cp", "settle_vco_s", "settle_cp_s"),
+    pairs = {"filter_ac": ("misfit_low", "misfit_high", "c2_plain", "r_branch", "c_branch", "vctrl_op"), "bias_start": ("ib_vco", "ib_cp", "settle_vco_s", "settle_cp_s"),
              "pump_noise": ("misfit", "i_net"), "detect_edges": ("slope_a", "hysteresis_s", "win_late_s", "win_early_s"), "detect_vwin": ("resolution_v",),
              "path_delay": ("ring_hz",), "ref_noise": ("edge_rms_s",)}
     for job, keys in pairs.items():

@@ -5,6 +5,7 @@
 
 import argparse
 import re
+import resource
 import sys
 from pathlib import Path
 
@@ -59,7 +60,14 @@ def main(argv=None):
         return 1
     for key, value in result.figures.items():
         print(f"{key} = {value:.6g}")
+    print(f"cpu_s = {children_cpu_seconds():.2f}")
     return 0
+
+
+def children_cpu_seconds():
+    """CPU time of the finished child processes (ngspice), user and system."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 if __name__ == "__main__":

@@ -27,6 +27,9 @@ CELLS = ["refbuf", "pulsegen", "raswitch", "vco", "outbuf", "trim", "bias"]
 TARGETS = {"4g": 4.0e9, "2g": 2.0e9}
 BIAS_SKIP = ("vctrl", "refck", "refsrc", "sel1src", "sel0src", "vsel1", "vsel0")
 
+# band table at the high end, windows from the low end's periods
+BAND_MARGIN = 1.1
+
 # curves
 CURVE_STEP = 3 / 56
 CURVE_START = 1.0e-9
@@ -63,7 +66,10 @@ WHITE_FROM = 1e6
 CAP_FREQUENCY = 1e9
 
 # realignment
-REALIGN_TARGETS = {"n16": ("4g", 1), "n8": ("2g", 1), "wire2": ("4g", 2)}
+# beta_wire2 takes the slope alone, and with the placements at -5 and +5 ps about the free run's
+# edge the least-squares slope is the same with or without the one at zero
+REALIGN_TARGETS = {"n16": ("4g", 1, ("minus5", "zero", "plus5")), "n8": ("2g", 1, ("minus5", "zero", "plus5")),
+                   "wire2": ("4g", 2, ("minus5", "plus5"))}
 
 
 class FigureError(RuntimeError):
@@ -93,7 +99,8 @@ class Job:
 def ring_jobs(setting, folder):
     """The ring's jobs at the setting's corner, each with its own run folder under folder."""
     folder = Path(folder)
-    jobs = [Job(f"bands_{end}", band_job, (setting, folder / f"bands_{end}", end)) for end in ringdeck.ENDS]
+    jobs = [Job("bands_low", band_job, (setting, folder / "bands_low", "low")),
+            Job("bands_high", fitted_band_job, (setting, folder / "bands_high", "high"), ("bands_low",))]
     for tag in TARGETS:
         jobs.append(Job(f"curve_{tag}", curve_job, (setting, folder / f"curve_{tag}", tag),
                         ("bands_low", "bands_high")))
@@ -101,8 +108,8 @@ def ring_jobs(setting, folder):
     jobs.append(Job("isf_kicked", kicked_job, (setting, folder / "isf_kicked"), ("curve_4g",)))
     jobs.append(Job("isf_noise", noise_job, (setting, folder / "isf_noise"), ("curve_4g", "isf_free")))
     jobs.append(Job("bias_gate", gate_job, (setting, folder / "bias_gate"), ("curve_4g",)))
-    for name, (tag, wire) in REALIGN_TARGETS.items():
-        jobs.append(Job(f"realign_{name}", realign_job, (setting, folder / f"realign_{name}", wire),
+    for name, (tag, wire, placed) in REALIGN_TARGETS.items():
+        jobs.append(Job(f"realign_{name}", realign_job, (setting, folder / f"realign_{name}", wire, placed),
                         (f"curve_{tag}",)))
     return jobs
 
@@ -199,6 +206,57 @@ def segments(start, length, count, settle=CURVE_SETTLE):
 def band_job(setting, folder, end):
     table = ringdeck.band_table(setting, Path(folder), 1, end)
     return {"frequency": table["frequency"].tolist(), "vctrl": table["vctrl"], "cpu_s": table["cpu_s"]}
+
+
+def band_windows(periods, margin=BAND_MARGIN):
+    """Start and end of every band in the stepped transient, from an upper bound on each band's period."""
+    periods = np.asarray(periods, dtype=float)
+    if periods.shape != (ringdeck.BANDS,) or not np.all(np.isfinite(periods)) or np.any(periods <= 0):
+        raise FigureError(f"band periods must be {ringdeck.BANDS} positive numbers")
+    edges = [ringdeck.START]
+    for period in periods:
+        edges.append(edges[-1] + ringdeck.SETTLE + (ringdeck.MIN_PERIODS + 1) * margin * period)
+    return list(zip(edges[:-1], edges[1:]))
+
+
+def band_sources(vdd, windows):
+    """A PWL source for each band bit, through 1 kohm, stepping the code from 0 to 31 at the windows."""
+    lines = []
+    for bit in range(5):
+        points = [(0.0, 0.0)]
+        level = 0.0
+        for band, (start, _) in enumerate(windows):
+            value = vdd if (band >> bit) & 1 else 0.0
+            if value != level:
+                points += [(start, level), (start + 20e-12, value)]
+                level = value
+        text = " ".join(f"{t:.4e} {v:.4f}" for t, v in points)
+        lines += [f"vband{bit} band{bit}src 0 pwl({text})", f"rband{bit} band{bit}src band{bit} 1k",
+                  f"cw_band{bit} band{bit} 0 {{0.15f*wire}}"]
+    return "\n".join(lines)
+
+
+def fitted_band_job(setting, folder, end, inputs):
+    """The band table at the high end of vctrl, each band's window sized from its period at the low
+    end, which is longer at every band."""
+    folder = Path(folder)
+    windows = band_windows(1 / np.asarray(inputs["bands_low"]["frequency"], dtype=float))
+    sel1, sel0 = ringdeck.ENDS[end]
+    initial = ringdeck.initial_lines(ringdeck.bias_nodes(setting, folder, end))
+    body = ringdeck.DECK.format(sel1=sel1 * setting.vdd, sel0=sel0 * setting.vdd,
+                               bands=band_sources(setting.vdd, windows), initial=initial,
+                               stop=f"{windows[-1][1]:.4e}", step=f"{ringdeck.MAX_STEP:.1e}")
+    result = spice.run(spice.deck_text(f"ring bench, wire 1, vctrl {end}", setting, body), folder, "ring")
+    ringdeck.check_wire(result, 1)
+    data = spice.read_wrdata(folder / "tap.txt", ["tap", "vctrl"])
+    try:
+        frequency = tuning.band_frequencies(data["time"], data["tap"], setting.vdd / 2, windows, ringdeck.SETTLE,
+                                            ringdeck.MIN_PERIODS, ringdeck.SETTLED)
+        vctrl = tuning.mean_level(data["time"], data["vctrl"], ringdeck.START)
+    except MeasurementError as error:
+        raise FigureError(f"{folder}: {error}") from None
+    return {"frequency": frequency.tolist(), "vctrl": vctrl, "windows": windows,
+            "cpu_s": ringdeck.cpu_seconds(result.log)}
 
 
 def target_vctrl(low, high, vctrl_low, vctrl_high, band, target):
@@ -648,16 +706,34 @@ def load_realign():
     return module
 
 
-def realign_job(setting, folder, wire, inputs):
+def realign_job(setting, folder, wire, placed, inputs):
     realign = load_realign()
     (tag,) = [name[len("curve_"):] for name in inputs]
     band, vctrl, target = curve_point(inputs, tag)
     bench = realign.Bench(setting, folder, 1, bias=True, wire=wire)
     ghz = target / 1e9
-    result = realign.placements(bench, tag, band, vctrl / setting.vdd, ghz, list(realign.FIT), shared_off=True)
-    result.update(realign.beta_fit(result["shifts"], result["errors"]))
-    return {"band": band, "vctrl": vctrl, "wire": wire, "beta": result["beta"], "kick_s": result["kick"],
-            "shifts": result["shifts"], "own_off": result["own_off"], "cpu_s": bench.cpu}
+    result = realign.placements(bench, tag, band, vctrl / setting.vdd, ghz, list(placed), shared_off=True)
+    if "zero" in placed:
+        fit = realign.beta_fit(result["shifts"], result["errors"], placed)
+    else:
+        fit = {"beta": slope(result["shifts"], result["errors"], placed), "kick": None}
+    return {"band": band, "vctrl": vctrl, "wire": wire, "beta": fit["beta"], "kick_s": fit["kick"],
+            "shifts": result["shifts"], "errors": result["errors"], "own_off": result["own_off"], "cpu_s": bench.cpu}
+
+
+def slope(shifts, errors, names):
+    """Least-squares slope of shift against error over the named placements."""
+    missing = [name for name in names if name not in shifts or name not in errors]
+    if missing:
+        raise FigureError(f"no shift measured for {missing[0]}")
+    error = np.array([errors[name] for name in names], dtype=float)
+    shift = np.array([shifts[name] for name in names], dtype=float)
+    if not (np.all(np.isfinite(error)) and np.all(np.isfinite(shift))):
+        raise FigureError("a shift or error is not a number")
+    if error.size < 2 or np.ptp(error) <= 0:
+        raise FigureError("the placements do not spread the error")
+    centred = error - error.mean()
+    return float(np.sum(centred * (shift - shift.mean())) / np.sum(centred ** 2))
 
 
 # figures

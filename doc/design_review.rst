@@ -2,8 +2,10 @@ Design review
 =============
 
 The plan was reviewed before design work by reading and arithmetic, with no simulation, and again later for a
-second set of cases (C1 to C4). Each finding below gives the failing case, its severity, the fix and the test or
-run that covers it. A part that is not built yet is named with the run that will cover it.
+second set of cases (C1 to C4). The first closed loop and the plan revised after it were reviewed in the same way
+(R12 to R23), with one short simulation of the bias and pump and one of the ring's sensitivity to its bias. Each
+finding below gives the failing case, its severity, the fix and the test or run that covers it. A part that is not
+built yet is named with the run that will cover it.
 
 First review
 ------------
@@ -23,8 +25,8 @@ First review
      - serious
      - Search with vctrl at vsearch (an eighth of the range above the low limit). 2.0 GHz at ff and 4.0 GHz at ss
        lie inside bands 1 to 30. cal_err comes from an acquisition time-out or a vctrl rail.
-     - ring bench at every corner (rows ring_band1_low and ring_band30_high); band search cases of the logic
-       bench, not built yet
+     - ring bench at every corner (rows ring_band1_low and ring_band30_high); logic bench cases band_top_third,
+       band_end_low and band_end_high
    * - R2
      - After a divider restart a stale UP pairs the reference with the wrong divider edge, and a fast trial band
        reads slow for about 20 cycles.
@@ -36,15 +38,15 @@ First review
        the wrong cycle and trim to the wrong end.
      - serious
      - signdet retimes sign and win on the falling reference edge and holds them for a whole period.
-     - signdet bench (arrival either side of zero); logic bench sweep of the arrival, not built yet
+     - signdet bench (arrival either side of zero); logic bench case sign_arrival_sweep
    * - R4
      - Charge-pump and detector offsets reach the residual kick unscaled. A kit flip-flop decides 3 to 20 ps off
        zero (-36 to -22 dBc).
      - serious
      - A symmetric arbiter with offset under 2 ps (3 sigma). Each trim decision reads after four blanked pulses.
        The trim code is frozen after the search.
-     - signdet bench (systematic offset); the mismatch bench, not built yet (3 sigma offset); spur row of the loop
-       bench
+     - signdet bench and the model bench's detect_edges job (systematic offset); the mismatch bench, not built
+       yet (3 sigma offset); spur row of the loop bench
    * - R5
      - Five trim bits give too little range once switched loads shrink the step at ff.
      - serious
@@ -55,27 +57,28 @@ First review
      - serious
      - ib_cp from a switched capacitor of the filter's kind, so I_cp/C1 holds. A 4-bit icp code set from a table
        fitted by the model.
-     - bias bench (I_cp/C1 at every corner); bandwidth rows of the model, not built yet
+     - bias bench (I_cp/C1 at every corner); rows bandwidth_n8 and bandwidth_n16 of the model bench
    * - R7
      - With realignment off the damping is 0.27 and the phase margin 16 to 25 degrees.
      - serious
      - An acq input adds a second resistor during acquisition, with its own icp code.
-     - lpf bench (series resistance with acq low and high); relock row of the model, not built yet
+     - lpf bench (series resistance with acq low and high); model bench (phase margin with realignment off,
+       reported); row relock
    * - R8
      - A ratio write during the trim search keeps a half-searched trim code.
      - moderate
      - A trim-valid flag. A write during calibration restarts the calibration.
-     - logic bench, not built yet
+     - logic bench cases ratio_write_off to ratio_write_fail, one in every sequencer state
    * - R9
      - A loop that drifts out of band with realignment on shows only d/beta at the PFD and keeps lock high.
      - moderate
      - A window on vctrl detects the out-of-band loop (see C3).
-     - logic bench, not built yet
+     - logic bench cases drift_fast and drift_slow
    * - R10
      - A trim failure leaves the tile without a clock.
      - moderate
      - On a trim failure the loop stays locked with realignment off and cal_err is set.
-     - logic bench, not built yet
+     - logic bench cases trim_end_low and trim_end_high
    * - R11
      - A whole transistor settle at every corner costs about 40 minutes a corner.
      - moderate
@@ -101,8 +104,7 @@ Second review
      - serious
      - After the search the found band is tested again over 16 cycles and the search steps down one band if it
        reads fast.
-     - rule in the control logic's description; logic bench case, not built yet (case:band_recheck in
-       signoff/pending). The divider gives its first edge after exactly N dclk edges for N = 8 to 16 (divider
+     - logic bench case band_recheck. The divider gives its first edge after exactly N dclk edges for N = 8 to 16 (divider
        bench), so the only late start left is the ring's own phase at the release.
    * - C2
      - Nothing matched the trim and divider delay on the reference side, so the tap edge met ref_ra about 110 ps
@@ -118,12 +120,106 @@ Second review
        one-sided sign reads fires on a locked loop.
      - moderate
      - A vctrl window comparator with its own logic input detects the out-of-band loop.
-     - rule in the control logic's description; the comparator and the logic bench case, not built yet
-       (case:vctrl_window in signoff/pending)
+     - vwin bench (thresholds at 14/56 and 43/56 of vdd); logic bench cases drift_fast, drift_slow and
+       one_sided_sign
    * - C4
      - A spur taken from a short run depends on the preset vctrl, not on the skew, because only the slow loop moves
        vctrl to the value that the skew demands.
      - serious
-     - The spur is taken from the whole transistor settle and is given only when vctrl has stopped moving: its
-       drift over the last 16 cycles must change the kick by less than 0.25 ps.
-     - loop bench (spur_dbc and its drift check)
+     - The spur is taken where vctrl has stopped moving. This was first a drift check on the whole transistor
+       settle, which did not settle in CI time. The spur now comes from two transistor runs that bracket the
+       vctrl of zero net change per cycle (R17).
+     - loop bench (spur_dbc, interpolated at the balance)
+
+Review of the first loop and of the revised plan
+------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 30 21
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R12
+     - ib_vco was copied from a 0.2 pF node behind 100 kΩ. The ring moved 44 GHz/V with that node, 47 times
+       K_vco, so the resistor's noise alone gave an estimated 5.5 ps at tt.
+     - serious
+     - The ring current's copy and its reference are degenerated by 10 kΩ each, and the copy's gate (gvcf) sits
+       on 4 pF behind 5 kΩ. en opens a switch in the copy's source.
+     - ringbias bench (sensitivity to each bias node, -16.2 GHz/V to gvcf at tt); the bias as its own source in
+       the model bench's noise budget
+   * - R13
+     - The loop deck started every node at zero under uic, and the preset vctrl was read from the ring during that
+       start, so the preset was off by 13 to 18 mV and the loop failed at ff. The failure note blamed
+       device-internal nodes, which the kit's cards do not create.
+     - serious
+     - Transistor runs start with the ring running: nodes pinned by .ic without uic, the ring's nodes from a
+       ring-alone run, divider and PFD in reset. The failure note is corrected.
+     - loop bench transistor runs at every corner
+   * - R14
+     - The lock figure was 1 while vctrl still moved 0.13 mV a cycle, enough to move the kick by 1.9 ps over 16
+       cycles.
+     - serious
+     - Lock also needs vctrl to move less than 0.05 mV a cycle over the last 20 cycles of the settling run.
+     - test of the lock measurement on a drifting record (tests/test_measure.py); loop bench
+   * - R15
+     - The vhold mux and both bias amplifiers shared one ladder, so closing hold moved the amplifiers' reference
+       by 75 mV and ib_vco by 15 %.
+     - moderate
+     - The current references have their own ladder (28 µW).
+     - holdstep bench (largest move of ib_vco and ib_cp, under 0.1 % at every corner)
+   * - R16
+     - CI took 67 minutes wall and about 230 CPU minutes with only three benches.
+     - serious
+     - The two-run loop, a CPU budget for each bench, long sweeps as make targets, every bench printing its CPU
+       time.
+     - CI's printed wall time; each bench's cpu_min
+   * - R17
+     - A phase step inside the runs that give the spur reads as kick, and puts 1 to 2 mV on the filter.
+     - serious
+     - The spur runs carry no step and leave out the first three cycles. A twin run carries the step.
+     - loop bench
+   * - R18
+     - beta over ±20 ps (0.37 at ff) is far below the small-signal slope near lock (0.62 to 0.70), which
+       misplaces the realignment corner and the icp table.
+     - serious
+     - beta is fitted over -5, 0 and +5 ps everywhere, with a budget of 0.5 to 0.75, and the step is 5 ps.
+     - realign bench at every corner; model.beta
+   * - R19
+     - The loop bench as first planned would take 85 to 100 CPU minutes a corner.
+     - serious
+     - beta from ±5 ps placements only, a settling run at up to 2 ps steps from one 100-cycle rest state, one
+       round of three transistor runs, workers capped.
+     - each bench's printed CPU time
+   * - R20
+     - vwin's low threshold inside the control range left 37.5 mV to vsearch against 15 mV sigma of offset, so a
+       lock point just above vsearch could relock forever.
+     - moderate
+     - Thresholds just outside the control range, at least 3 sigma clear of vsearch and the highest lock point.
+     - vwin bench; vwin offset in the mismatch bench, not built yet
+   * - R21
+     - After a trim failure realignment went off with acq low (damping about 0.21), the released drift fired win,
+       and the tile relocked every 2.4 µs.
+     - moderate
+     - On a trim failure the logic sets acq high and the acquisition icp code, then turns realignment off,
+       ignores win for 64 cycles and keeps realignment off until reset.
+     - logic bench cases trim_end_low, trim_end_high and ratio_write_fallback
+   * - R22
+     - A transistor run started from a behavioural settle has no state for the divider's dynamic nodes, so its
+       count starts anywhere.
+     - moderate
+     - The transistor runs start divider and PFD in reset with div_rst high and release both on the first
+       reference edge.
+     - loop bench (exactly N output cycles a period)
+   * - R23
+     - The divider counts the ring edge after the switch has moved it, so the PFD sees (1 - beta) of the ring's
+       error. The first loop's bandwidth was 0.9 to 1.7 MHz by an exact cycle model, under the 3 MHz row.
+     - serious
+     - The loop is resized from the model: R 2 kΩ, R_acq 80 kΩ, C1 0.5 pF, C2 40 fF, I_cp of (1 + code) units of
+       about 13 µA, and an icp table indexed by N and band. The model's loop gain is checked against its own cycle
+       model, and the settling run starts at the model's balance.
+     - rows bandwidth_n8, bandwidth_n16, phase_margin_n8, phase_margin_n16; tests/test_model_loop.py and
+       tests/test_model_cycle.py

@@ -232,23 +232,22 @@ through failing trim searches.
 Timing
 ------
 
-===========================  =============  =========  ================================================
-step                         cycles         us         budget (us)
-===========================  =============  =========  ================================================
-bias                         75             0.30       0.3
-band search and recheck      100            0.40       0.4
-acquisition                  24 to 31       0.1        0.5 (time-out at 256 cycles)
-realignment on, trim search  16 + 1 + 330   1.39       1.5
-cold start                   550 to 554     2.20       5 (the specification's limit)
-relock 16 to 8               141 to 144     0.57       1 (the specification's limit)
-===========================  =============  =========  ================================================
+===========================  =============  =============  ================================================
+step                         cycles         us             budget (us)
+===========================  =============  =============  ================================================
+bias                         75             0.30           0.3
+band search and recheck      100            0.40           0.4
+acquisition                  28 to 39       0.11 to 0.16   0.5 (time-out at 256 cycles)
+realignment on, trim search  16 + 1 + 330   1.39           1.5
+cold start                   551 to 562     2.20 to 2.25   5 (the specification's limit)
+relock 16 to 8               149 to 165     0.60 to 0.66   1 (the specification's limit)
+===========================  =============  =============  ================================================
 
 The acquisition, cold start and relock figures are from the cycle model with the logic in the loop, run by
-``python3 benches/logic.py`` on the typed block figures in tests/cases/logic_blocks_tt.json, logic_blocks_ss.json
-and logic_blocks_ff.json (2.204, 2.200 and 2.216 us cold start, 0.564, 0.564 and 0.576 us relock at tt, ss and
-ff). Those files
-are typed test inputs near the schematic results, not measurements. The model bench gives model.coldstart_us and
-model.relock_us from the measured block figures of each corner through model/cosim.py.
+``python3 benches/logic.py`` on the model bench's block figures of each corner (schematic, wire 1): 2.248, 2.248
+and 2.204 us cold start and 0.644, 0.660 and 0.596 us relock at tt, ss and ff, with the icp table fitted to the
+same runs. The model bench gives model.coldstart_us and model.relock_us from the block figures of its own run
+through model/cosim.py.
 
 Verification
 ------------
@@ -271,21 +270,34 @@ missed case on stderr. The Icarus reset test (benches/logic_reset_tb.sv, ``iveri
 every output bit and every register read for x or z in reset, after release and after enable, and prints
 reset_unknowns.
 
-The switch in the cycle model moves an edge by beta of any error. The realignment bench shows the shift flatten
-beyond 10 to 20 ps and the window close near 30 ps, so model/cosim.py limits the error that beta acts on to
-20 ps. With a linear switch, four blanked pulses at a trial code 16 codes from the right one let the ring drift
-past half a ring period, the switch then pulls the wrong edge and the loop loses lock in every trim search.
+The logic runs against model.cycle.Loop as it is, whose switch acts on at most 20 ps of error (SWITCH_RANGE_S).
+With a linear switch, four blanked pulses at a trial code 16 codes from the right one let the ring drift past
+half a ring period, the switch then pulls the wrong edge and the loop loses lock in every trim search. The drift
+cases scale the ring's frequency through Loop.frequency_scale before every step.
 
-Results of one run of ``python3 benches/logic.py`` with the typed block figures (cycle model, no corner of its own):
-failures = 0, reset_unknowns = 0, about 30 s of CPU time without the Verilator build and 55 s with it.
+The block figures of every case come from the model bench's case files tests/cases/blocks_tt.json,
+blocks_ss.json and blocks_ff.json, written by ``python3 benches/model.py --corner C --write-blocks
+tests/cases/blocks_C.json`` on the schematic at wire 1 and read through model.cosim.load_blocks. Each file names
+that command in its "about" field. A case whose file is missing fails. Cases without a corner in their name use
+tt.
+
+The trim check compares the code that the search reaches with the code whose skew lies nearest
+cp.offset_s - kick/β, where the balance of the locked loop has no kick left (model.cycle.balance gives
+kick_s = 0 there), and allows 2 codes. The search aims there and not at zero skew, because in lock the PFD rests
+at the pump's offset and the switch adds its own kick, so the skew that leaves no kick is offset - kick/β.
+
+Results of one run of ``python3 benches/logic.py`` on the model bench's block figures (cycle model, no corner of its
+own): failures = 4, reset_unknowns = 0, 43 s of CPU time with the Verilator build. The four failed checks belong to
+three cases, which stay in and are listed below with their causes. The logic made every decision that its reads
+gave in each of them.
 
 ======================  =========================================================================  ======
 case                    what it checks                                                             result
 ======================  =========================================================================  ======
 coldstart_tt, _ss, _ff  cold start at the corner's block figures, every rule of the sequence       pass
 band_top_third          target in the top third of a band                                          pass
-band_end_low            target only band 0 reaches, at N = 8                                       pass
-band_end_high           target only band 31 reaches                                                pass
+band_end_low            target only band 0 reaches, at N = 8                                       miss
+band_end_high           target only band 31 reaches                                                miss
 fast_trial_band         first trial band 5 % fast at vsearch reads fast                            pass
 band_recheck            band 16 kept by a four-cycle trial, dropped by the recheck                 pass
 trim_end_low, _high     skew 15 ps beyond either end of the trim range: cal_err, fallback, clock   pass
@@ -299,8 +311,9 @@ ratio_write_relock      write during a relock that keeps the trim               
 ratio_write_fallback    write after a trim failure: relock with realignment off                    pass
 ratio_write_fail        write after an acquisition time-out                                        pass
 ratio_out_of_range      7, 17, 0, 31 and 255 refused with ratio_err, lock held                     pass
-drift_fast, drift_slow  ring drifting 0.03 % a cycle with realignment on: vlow or vhigh restarts    pass
-                        the search, relock in the band that follows the drift
+drift_fast              ring drifting 0.03 % a cycle faster, up to 4.5 %, with realignment on:     miss
+                        vlow restarts the search, relock in the band that follows the drift
+drift_slow              the same 0.03 % a cycle slower, up to 6 %: vhigh                           pass
 win_in_lock             one win read in lock ends it three cycles later                            pass
 one_sided_sign          400 reads of sign 1, then of sign 0, in lock: lock held                    pass
 acquisition_timeout     win held high: time-out after 256 cycles, fail held, no retry              pass
@@ -308,6 +321,22 @@ acquisition_range       forced band 5 at N = 16: vhigh during acquisition sets c
 sign_arrival_sweep      reads driven 0, 250, 1000, 1750 and 1990 ps after the falling edge         pass
 ======================  =========================================================================  ======
 
-Not run: the kit's OpenROAD flow for this logic, and the cases with the block figures that the model bench
-measures (tests/cases/blocks_tt.json and the others), which the bench takes in place of the typed files once they
-exist.
+The misses come from the tuning of the ring in these block figures, whose control range spans about 2.7 band
+steps (0.32 GHz against a step of 0.117 GHz near 4 GHz at tt):
+
+=============  ===========================================================================================
+case           cause
+=============  ===========================================================================================
+band_end_low   The case sets the target at band 0's frequency halfway up the control range. Band 1 at
+               vsearch, an eighth of the range up, then runs 0.01 band steps below the target, so band 1 is
+               slow at vsearch too and the search rightly returns it. The case's premise (only band 0 slow)
+               fails, and so does its check that band 0 is found (two failed checks).
+band_end_high  Lock rises at band 31 while the loop model still shows a PFD error of up to 12.2 ps (limit
+               10 ps) and a period error of 1.2e-4 over the next 20 cycles. Band 31 lies beyond the fitted
+               cells, so it takes the icp codes of the nearest one (band 23 at ss), which were not fitted to
+               its K_vco. Not analysed further.
+drift_fast     A 4.5 % faster ring is met at vctrl 0.184 V at tt, 9 mV above vlow's threshold (0.175 V), so
+               the loop absorbs the whole drift inside the window, vlow never rises and lock is never lost.
+=============  ===========================================================================================
+
+Not run: the kit's OpenROAD flow for this logic.

@@ -148,6 +148,8 @@ Loop.step(controls) -> Reads              one reference period
 Loop.vctrl, v1, error_s, freq_hz,         vctrl and the C1 voltage now, the last PFD error, the ring frequency now,
 time_s, pulse_s, ref_shift_s              the time, the last PFD pulse, and an offset of the reference edges
                                           (later when positive) that steps the reference phase
+Loop.frequency_scale                      factor on the ring's frequency at every band and vctrl (1 by default),
+                                          set between steps for a slow drift such as temperature
 Loop.in_lock(blocks, controls, vctrl,     a loop running in lock with the given controls, from balance() unless
 v1, error_s, seed, skew_s)                given; error_s is the error of the first step, after its realignment
 balance(blocks, ratio, band, trim, icp,   vctrl at which the locked loop's net change of vctrl per cycle is zero,
@@ -220,52 +222,52 @@ high, that has the best worst phase margin of the sampled loop among the codes t
 where ζ = (R C1 / 2) sqrt(I_cp K_vco / (N (C1 + C2))). Bands between fitted cells take codes interpolated linearly
 in the band, and bands beyond them the code of the nearest cell.
 
-model/fit holds the inputs of the committed table. They are typed from these runs, all on the schematic at wire 1:
-
-=============  =========================================================================================
-figures        from
-=============  =========================================================================================
-ring tables    ``python3 benches/ring.py --corner C --workers 1`` (build/ring/C/tuning.csv), no curves
-realign betas  the realignment bench's shifts at -5, 0 and +5 ps: 0.640, 0.642, 0.622 near 4 GHz and 0.703,
-               0.692, 0.685 near 2 GHz at tt, ss and ff
-cp.i_cp        ``python3 -m dectile.deck benches/cp.sp --corner C``, codes 0, 10 and 15 with an ideal 5 μA and a
-               parabola in the code between them, times ib_cp / 5 μA of the bias testbench (4.99, 5.54 and
-               4.27 μA)
-lpf            ``python3 -m dectile.deck benches/lpf.sp --corner C``
-vhold          16, 19, 28 and 40 of 56 of vdd, as the bias testbench gives them
-=============  =========================================================================================
+model/fit holds the inputs of the committed table, the figures that the fit reads (model.icp.FIT_FIGURES) of one
+model bench run at each corner, written by ``python3 benches/model.py --corner C --write-fit model/fit/C.json``.
+Each file names that command in its "_source" field. They are measured on the schematic at wire 1, with lpf.c2
+the whole vctrl node beside C1 (the filter, vwin's inputs, the pump's output and the ring's control input). The
+curves are not among them, so the fit takes K_vco from the straight line between the band table's two ends.
 
 Results
 -------
 
-Model, from the figures in model/fit and the committed table. Bandwidth and phase margin come from L(s), and the
-acquisition margin in parentheses from the sampled loop.
+Model, from the figures in model/fit and the committed table, both from the model bench runs of one state of the
+cells at each corner (schematic, wire 1). Bandwidth and phase margin come from L(s), and the acquisition margin
+in parentheses from the sampled loop.
 
 =====  ======  ====  =====  =====  =============  ==========  =====  =============  ==========  ======  =====
 N      corner  band  K_vco  β      code (I_cp)    bandwidth   PM     acq code       acq         acq PM  ζ
                      GHz/V                        MHz         deg    (I_cp)         bandwidth   deg
 =====  ======  ====  =====  =====  =============  ==========  =====  =============  ==========  ======  =====
-8      tt      3     1.084  0.703  6 (88.7 μA)    5.83        84.3   0 (13.2 μA)    20.3        58.7    1.17
-                                                                                                (55.5)
-8      ss      4     0.978  0.692  7 (111.5 μA)   5.84        85.0   0 (15.1 μA)    22.6        52.0    1.55
-                                                                                                (49.2)
-8      ff      2     1.149  0.685  4 (54.8 μA)    5.15        84.1   0 (11.2 μA)    15.9        58.9    0.79
-                                                                                                (55.9)
-16     tt      20    0.927  0.640  11 (149.2 μA)  5.57        83.5   1 (26.0 μA)    17.5        59.6    1.08
-                                                                                                (57.0)
-16     ss      24    0.751  0.642  15 (207.1 μA)  5.21        84.7   0 (15.1 μA)    10.1        59.9    0.96
-                                                                                                (58.9)
-16     ff      18    1.036  0.622  8 (97.8 μA)    5.46        82.6   2 (33.0 μA)    20.5        60.4    0.92
-                                                                                                (56.0)
+8      tt      2     1.219  0.697  5 (77.8 μA)    5.37        84.5   0 (13.7 μA)    18.6        40.8    1.23
+                                                                                                (39.4)
+8      ss      4     1.111  0.697  6 (99.1 μA)    5.22        85.4   0 (15.4 μA)    18.8        33.6    1.62
+                                                                                                (32.6)
+8      ff      1     1.276  0.704  5 (67.3 μA)    5.81        83.5   0 (11.7 μA)    16.0        46.3    0.83
+                                                                                                (44.9)
+16     tt      18    1.065  0.661  11 (151.2 μA)  5.38        83.9   0 (13.7 μA)    9.9         46.7    0.81
+                                                                                                (46.1)
+16     ss      23    0.892  0.660  15 (205.4 μA)  5.13        84.9   0 (15.4 μA)    10.0        44.3    1.03
+                                                                                                (43.8)
+16     ff      16    1.166  0.660  9 (110.6 μA)   5.35        83.3   1 (23.0 μA)    14.7        46.4    0.79
+                                                                                                (45.2)
 =====  ======  ====  =====  =====  =============  ==========  =====  =============  ==========  ======  =====
 
-Over every ratio from 8 to 16 the fitted cells give 5.15 to 5.84 MHz and 82.4 to 85.3° with realignment on, and a
-damping of 0.75 to 1.55 with 49.2 to 58.9° in the sampled loop at the acquisition codes. The first loop (I_cp about
-150 μA, C1 1.5 pF, R 4 kΩ, C2 0.2 pF) gives 1.4 to 2.3 MHz at N = 16 on the same model. ss near 4 GHz takes the top
-code, so the table has no code to spare there. The K_vco of these inputs is the span of the band table, which is
-about 3 % above the slope of the ring's curve at the lock point at tt. The model bench evaluates the committed table
-with each corner's own measured figures, including curves, and prints model.bw_n8_mhz, bw_n16_mhz, pm_n8_deg and
-pm_n16_deg, the same figures without realignment, and jitter_ps and jitter_off_ps. No jitter figure is given here.
+Over every ratio from 8 to 16 the fitted cells give 5.13 to 5.85 MHz and 83.1 to 85.4° with realignment on, and a
+damping of 0.74 to 1.62 with 32.6 to 46.2° in the sampled loop at the acquisition codes. ss near 4 GHz takes the
+top code at N = 15 and 16, so the table has no code to spare there. The K_vco of these inputs is the span of the
+band table.
+
+lpf.c2 is the whole vctrl node beside C1 (95.7, 115.5 and 78.5 fF at tt, ss and ff), of which vwin's input branch
+is 54, 66 and 43 fF. Against the node without that branch (42.1, 49.9 and 35.8 fF) at the same codes, it lowers
+the realigned bandwidth by about 9 % (5.88 to 5.37 MHz at N = 8, tt), which the refit has taken back, and leaves
+its margin within 0.5°. The acquisition loop loses 10 to 14° (sampled 52.2 to 39.4° at N = 8, tt) and misses the
+45° aimed at in most cells, with its codes already at the bottom. The lump is pessimistic there, because the branch
+is 200 kΩ in series with its capacitance and its corner (near 16 MHz) lies where the acquisition loop crosses:
+with the branch as R and C in series, L(s) gives 52 to 57° at the acquisition codes of N = 8 and 16, and the
+realigned loop moves by under 2 % and 2.2°. The model bench evaluates the committed table with each corner's own
+measured figures, including curves, and prints model.bw_n8_mhz, bw_n16_mhz, pm_n8_deg and pm_n16_deg, the same
+figures without realignment, and jitter_ps and jitter_off_ps (Model bench, Results).
 
 Checks
 ------
@@ -282,8 +284,9 @@ test_model_loop.py          H_ref and H_vco against the paper's printed equation
                             hand-solved bandwidth and phase margin; the sampled gain against the cycle model's
                             open loop within 1 % and 0.5°; the unity-gain frequency of L(s) against the cycle
                             model; the closed-loop error against a sinusoidal reference phase in the cycle model
-test_model_cycle.py         balance, drift, realignment by β, the ra_en timing, the pump charge, reads, hold,
-                            release phase, band-search reads, tri-state slipping, bias settling, step response
+test_model_cycle.py         balance, drift, realignment by β and its 20 ps range, the ra_en timing, the pump
+                            charge, reads, hold, release phase, band-search reads, tri-state slipping, bias
+                            settling, step response, the frequency scale
 test_model_noise.py         the budget at β = 0 against a textbook loop; known jitter integrals; evaluate()
 test_model_icp.py           the fit picks the worst corner in either order; the written table reads back; the
                             committed table is the fit of model/fit; every fitted cell meets its targets

@@ -142,10 +142,11 @@ def simulate(build_dir, test_module, cases, work_dir, module_dir=None):
 
     env = {CASES_ENV: str(cases_file), RESULTS_ENV: str(results_file)}
 
-    # the runner hands the simulator this process's sys.path as PYTHONPATH
+    # The runner hands the simulator this process's sys.path as PYTHONPATH. The root goes first,
+    # because benches/model.py would otherwise hide the model package from the test module.
     paths = [str(ROOT)] + ([str(Path(module_dir).resolve())] if module_dir else [])
     saved = list(sys.path)
-    sys.path[:0] = [path for path in paths if path not in sys.path]
+    sys.path[:] = paths + [path for path in saved if path not in paths]
     runner = cocotb_runner.get_runner("verilator")
     names = sorted({case["name"] for case in cases})
     try:
@@ -239,37 +240,6 @@ class Checks:
 def cycle_model():
     from model import cycle
     return cycle
-
-
-# The cycle model's switch moves an edge by beta of any error. The realignment bench shows the
-# shift flatten beyond 10 to 20 ps and the window close near 30 ps, so the error is clipped at
-# SWITCH_RANGE_S before beta applies. Without the clip, four blanked pulses at a trial code far
-# from the right one let the ring drift past half a ring period, and the switch then pulls the
-# wrong ring edge.
-SWITCH_RANGE_S = 20e-12
-_loop_class = None
-
-
-def loop_class():
-    """The cycle model's Loop with the switch's pull limited to its range."""
-    global _loop_class
-    if _loop_class is None:
-        from model import plant
-        base = cycle_model().Loop
-
-        class Loop(base):
-            def _realign(self, controls, frequency):
-                if not self._armed or frequency <= 0:
-                    return
-                ring_period = 1 / frequency
-                due = self._remaining / frequency
-                nearest = due - ring_period * round(due / ring_period)
-                error = min(max(nearest, -SWITCH_RANGE_S), SWITCH_RANGE_S)
-                moved = -plant.beta(self.blocks, controls.nsel) * error + plant.kick(self.blocks, controls.nsel)
-                self._remaining += moved * frequency
-
-        _loop_class = Loop
-    return _loop_class
 
 
 def start_clock(dut):
@@ -483,7 +453,7 @@ async def cosim_coldstart(dut):
     start_clock(dut)
     for case in case_for("cosim_coldstart"):
         checks = Checks(case["key"])
-        loop = loop_class()(load_blocks(case["blocks"]), seed=case["seed"])
+        loop = cycle_model().Loop(load_blocks(case["blocks"]), seed=case["seed"])
         tile = Tile(dut, loop)
         await tile.start()
         start, lock_index = await cold_start(tile)
@@ -499,7 +469,7 @@ async def cosim_relock(dut):
     start_clock(dut)
     for case in case_for("cosim_relock"):
         checks = Checks(case["key"])
-        loop = loop_class()(load_blocks(case["blocks"]), seed=case["seed"])
+        loop = cycle_model().Loop(load_blocks(case["blocks"]), seed=case["seed"])
         tile = Tile(dut, loop)
         await tile.start()
         start, lock_index = await cold_start(tile)

@@ -118,6 +118,8 @@ class Loop:
     skew_s replaces the path skew at mid trim code (path.divider_s - path.replica_s), for a
     die with its own skew; the trim's offset from mid code still adds to it. error_s is NaN
     in a cycle without a comparison (PFD in reset, or the cycle that releases it).
+    frequency_scale multiplies the ring's frequency at every band and vctrl from the next
+    step on, for a slow drift of the ring (temperature) that the block figures do not hold.
     """
 
     def __init__(self, blocks, *, seed=1, skew_s=None, vctrl=0.0, v1=None):
@@ -131,6 +133,7 @@ class Loop:
         self.error_s = math.nan
         self.freq_hz = 0.0
         self.ref_shift_s = 0.0
+        self.frequency_scale = 1.0
         self.pulse_s = 0.0
         self._applied_shift = 0.0
         self._enabled_at = None
@@ -174,7 +177,7 @@ class Loop:
         return self._networks[key]
 
     def _frequency(self, band, vctrl, settling):
-        return max(plant.tuning(self.blocks, band)(vctrl), 0.0) * settling
+        return max(plant.tuning(self.blocks, band)(vctrl), 0.0) * settling * self.frequency_scale
 
     # one reference period
 

@@ -254,3 +254,35 @@ def test_controls_are_checked(blocks, locked):
         loop.step(replace(locked, ra_en=0.5))
     with pytest.raises(ModelError, match="ratios 8 to 16, nsel is 20"):
         loop.step(replace(locked, nsel=20))
+
+
+def test_switch_pulls_at_most_its_range(blocks):
+    controls = cycle.Controls(en=1, band=20, nsel=16, ra_en=1, div_rst=0)
+    beta = plant.beta(blocks, 16)
+    kick = plant.kick(blocks, 16)
+    frequency = 4e9
+    for error, expected in ((5e-12, -beta * 5e-12), (-40e-12, beta * cycle.SWITCH_RANGE_S),
+                            (60e-12, -beta * cycle.SWITCH_RANGE_S)):
+        loop = cycle.Loop(blocks)
+        loop._armed = True
+        loop._remaining = 16 + error * frequency
+        loop._realign(controls, frequency)
+        assert (loop._remaining - 16) / frequency - error == pytest.approx(expected + kick, abs=1e-15)
+
+
+def test_frequency_scale_moves_the_ring(blocks, locked):
+    open_loop = replace(locked, cp_en=0, ra_en=0)
+    drifts = {}
+    for scale in (1.0, 1.001, 0.999):
+        loop = cycle.Loop.in_lock(blocks, open_loop, error_s=0.0)
+        loop.frequency_scale = scale
+        start = loop.freq_hz
+        errors = []
+        for _ in range(3):
+            loop.step(open_loop)
+            errors.append(loop.error_s)
+        assert loop.freq_hz == pytest.approx(start * scale, rel=1e-9)
+        drifts[scale] = errors[-1] - errors[-2]
+    # a fast ring brings the divider edge in earlier every cycle, by about T (scale - 1)
+    assert drifts[1.001] - drifts[1.0] == pytest.approx(-T * 1e-3, rel=0.02)
+    assert drifts[0.999] - drifts[1.0] == pytest.approx(T * 1e-3, rel=0.02)

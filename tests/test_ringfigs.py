@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from dectile import ringfigs
+from dectile import ringdeck, ringfigs
 from dectile.ringfigs import FigureError
 
 PS = 1e-12
@@ -350,3 +350,63 @@ def test_target_vctrl_on_the_line_between_band_ends():
     assert ringfigs.target_vctrl(low, high, 0.2, 0.5, 1, 4.0e9) == pytest.approx(0.2 + 0.3 / 6)
     with pytest.raises(FigureError):
         ringfigs.target_vctrl([4.1e9], [3.5e9], 0.2, 0.5, 0, 4.0e9)
+
+
+def test_slope_of_known_placements():
+    errors = {"minus5": -5e-12, "zero": 0.0, "plus5": 5e-12}
+    shifts = {name: 0.64 * value + 0.3e-12 for name, value in errors.items()}
+    assert ringfigs.slope(shifts, errors, ("minus5", "plus5")) == pytest.approx(0.64)
+    doubled = {name: 2 * value for name, value in shifts.items()}
+    assert ringfigs.slope(doubled, errors, ("minus5", "plus5")) == pytest.approx(1.28)
+    swapped = {"minus5": shifts["plus5"], "plus5": shifts["minus5"]}
+    assert ringfigs.slope(swapped, errors, ("minus5", "plus5")) == pytest.approx(-0.64)
+
+
+def test_slope_over_symmetric_placements_ignores_the_one_at_zero():
+    errors = {"minus5": -5e-12, "zero": 0.0, "plus5": 5e-12}
+    shifts = {"minus5": -2.62e-12, "zero": 0.31e-12, "plus5": 3.77e-12}
+    assert ringfigs.slope(shifts, errors, ("minus5", "plus5")) == pytest.approx(
+        ringfigs.slope(shifts, errors, ("minus5", "zero", "plus5")))
+
+
+def test_slope_refuses_missing_or_garbled_placements():
+    errors = {"minus5": -5e-12, "plus5": 5e-12}
+    with pytest.raises(ringfigs.FigureError, match="plus5"):
+        ringfigs.slope({"minus5": -2e-12}, errors, ("minus5", "plus5"))
+    with pytest.raises(ringfigs.FigureError):
+        ringfigs.slope({"minus5": -2e-12, "plus5": float("nan")}, errors, ("minus5", "plus5"))
+    with pytest.raises(ringfigs.FigureError, match="spread"):
+        ringfigs.slope({"minus5": -2e-12, "plus5": 2e-12}, {"minus5": 5e-12, "plus5": 5e-12}, ("minus5", "plus5"))
+
+
+def test_wire2_needs_no_placement_at_zero():
+    placed = {name: item[2] for name, item in ringfigs.REALIGN_TARGETS.items()}
+    assert "zero" in placed["n16"] and "zero" in placed["n8"]
+    assert set(placed["wire2"]) == {"minus5", "plus5"}
+
+
+def test_band_windows_hold_each_band_for_its_periods():
+    periods = np.linspace(0.7e-9, 0.2e-9, 32)
+    windows = ringfigs.band_windows(periods)
+    assert len(windows) == 32 and windows[0][0] == ringdeck.START
+    lengths = np.array([stop - start for start, stop in windows])
+    expected = ringdeck.SETTLE + (ringdeck.MIN_PERIODS + 1) * ringfigs.BAND_MARGIN * periods
+    assert lengths == pytest.approx(expected)
+    assert all(later[0] == earlier[1] for earlier, later in zip(windows, windows[1:]))
+    doubled = ringfigs.band_windows(2 * periods)
+    assert doubled[-1][1] - ringdeck.START > 1.9 * (windows[-1][1] - ringdeck.START)
+
+
+@pytest.mark.parametrize("periods", [np.full(31, 1e-9), np.r_[np.full(31, 1e-9), 0.0],
+                                     np.r_[np.full(31, 1e-9), np.nan]])
+def test_band_windows_refuse_garbled_periods(periods):
+    with pytest.raises(ringfigs.FigureError):
+        ringfigs.band_windows(periods)
+
+
+def test_band_sources_step_the_code_at_the_windows():
+    windows = ringdeck.windows()
+    assert ringfigs.band_sources(0.7, windows) == ringdeck.band_sources(0.7)
+    text = ringfigs.band_sources(0.7, ringfigs.band_windows(np.full(32, 0.5e-9)))
+    first = ringdeck.START + ringdeck.SETTLE + 3 * ringfigs.BAND_MARGIN * 0.5e-9
+    assert f"{first:.4e} 0.0000 {first + 20e-12:.4e} 0.7000" in text.splitlines()[0]

@@ -2,11 +2,11 @@
 .param gon=10m vw=0.04
 .func sg(u) {0.5+0.5*tanh(u)}
 
-* filter
-r1 vctrl series {4k*rfac}
-racq series bottom {8k*rfac}
-c1 bottom vss {1.5p*cfac}
-c2 vctrl vss {0.2p*cfac}
+* filter, the values of the cell
+r1 vctrl series {2k*rfac}
+racq series bottom {80k*rfac}
+c1 bottom vss {0.5p*cfac}
+c2 vctrl vss {40f*cfac}
 
 * switches
 bacq series bottom I = V(series,bottom)*gon*(1 - sg((V(acq,vss) - V(vdd,vss)/2)/vw))

@@ -2,7 +2,7 @@ bias start-up from en, vhold at every vsel, the pump current at every code
 .include ../../circuits/bias.sp
 .include ../../circuits/cp.sp
 .include ../../circuits/lpf.sp
-.param ten=2n tsweep=360n tcode=5n stop=440n tmax=20p
+.param ten=2n tsweep=480n tcode=5n stop=560n tmax=40p
 
 vsupply vdd 0 {vdd}
 
@@ -52,7 +52,9 @@ cw_vhold vhold 0 {0.15f*wire}
 
 * The transient starts from the operating point with en low. From zero instead, the ring's
 * reference amplifier takes over 400 ns to slew its 4 pF, which en never has to wait for.
-.option method=trap rshunt=1e12 noopiter
+* At 1 Tohm from every node the operating point fails at ff (every stepping method, at node refck).
+* 10 Gohm converges at every corner and leaks 70 pA a node, far below the bias currents.
+.option method=trap rshunt=1e10 noopiter
 .tran 5p {stop} 0 {tmax}
 .control
 run

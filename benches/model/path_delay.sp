@@ -8,6 +8,7 @@ path delays: ref_ra to ref_pfd through the replica, ra to div through the trim a
 .include ../../circuits/divider.sp
 .include ../../circuits/pfd.sp
 .include ../../circuits/signdet.sp
+.include ../../circuits/bias.sp
 .param b4=1 b3=0 b2=1 b1=0 b0=0 vc=0.5 n4=0 n3=1 stop=5.6n tmax=2.5p
 
 * reference path, realignment off
@@ -48,13 +49,19 @@ cw_vctrl vctrl 0 {0.15f*wire}
 cw_ib_vco ib_vco 0 {0.15f*wire}
 cw_biasck biasck 0 {0.15f*wire}
 
+* ib_vco from the bias block, clocked by ref_pg and started from its own operating point (.ic
+* lines added by the script), because the ring's input carries 40 pF and a start from zero would
+* leave it far from its current for hundreds of nanoseconds
+xbias ref_pg vdd 0 0 ib_vco ib_cp vhold vdd 0 bias
+ncp ib_cp ib_cp 0 0 nmos_rvt nfin=2 l=40n
+cw_ib_cp ib_cp 0 {0.15f*wire}
+cw_vhold vhold 0 {0.15f*wire}
+
 * supply and codes
-* vctrl comes from a source through the filter's series resistor, and ib_vco from the
-* supply through a resistor that gives about 10 uA at tt.
+* vctrl comes from a source through the filter's series resistor.
 vsupply vdd 0 {vdd}
 vctl vctlsrc 0 {vc*vdd}
 rctl vctlsrc vctrl {4k*rfac}
-rib vdd ib_vco {40k*rfac}
 vband4 band4src 0 {b4*vdd}
 rband4 band4src band4 1k
 vband3 band3src 0 {b3*vdd}

@@ -25,8 +25,8 @@ pm_n8_deg           loop model, realignment on, N = 8
 pm_n16_deg          loop model, realignment on, N = 16
 jitter_ps           noise budget at 4 GHz, 10 kHz to 125 MHz, realignment on
 jitter_off_ps       the same with realignment off
-coldstart_us        logic through cocotb against the cycle model, enable to lock at N = 16
-relock_us           the same, ratio write from 16 to 8 to lock
+coldstart_us        logic through cocotb against the cycle model, enable to the rise of lock at N = 16
+relock_us           the same, ratio write from 16 to 8 to the rise of lock
 beta                realign.n16.beta from the realignment bench
 beta_wire2          the same near 4 GHz with wire = 2
 cpu_min             the bench's CPU time, its ngspice processes included
@@ -36,9 +36,12 @@ With ``--loop`` (signoff bench ``loop``) the same script goes on to the loop ben
 started from the band, trim and icp codes that the model's cold start reached and from the model's balance vctrl,
 and prints loop.locked, spur_dbc, power_mw, step_error_pct and cpu_min. ``--blocks-only`` stops after
 blocks.json, ``--write-blocks PATH`` also writes the figures as a case file of the logic bench, with a field that
-names the command and corner that made it, and ``--plot PATH`` copies the phase-noise plot drawn at tt.
+names the command and corner that made it, ``--write-fit PATH`` writes the figures that the icp fit reads
+(model/fit), also naming the command, and ``--plot PATH`` copies the phase-noise plot drawn at tt.
 
 A failed job, a missing figure or a model error ends the bench with a non-zero exit and a message that names it.
+So does a cold start or relock in which lock rises while the loop model is not in lock (PFD error within 10 ps and
+mean period within 0.1 % over the 20 cycles from the rise).
 The reference input's noise, refin.dbc_hz = -145 dBc/Hz, is the specification's kind of assumption and is typed,
 not measured.
 
@@ -51,18 +54,19 @@ schematic with the corner's wire factor, and every clock comes from a source thr
 ==============  =================  ====================================================================
 job             deck               what it measures
 ==============  =================  ====================================================================
-bias_start      bias_start.sp      vhold at each vsel (operating points); en rising at 2 ns with the
-                                   reference running, ib_vco into a copy of the ring's input and ib_cp
-                                   into the pump; then the pump's up current into vctrl = vdd/2 at each
-                                   code, 5 ns a code
+bias_start      bias_start.sp      en rising at 2 ns with the reference running, ib_vco into a copy of
+                                   the ring's input and ib_cp into the pump; vhold at each vsel; then the
+                                   pump's up current into vctrl = vdd/2 at each code, 5 ns a code
 pump_noise      pump_noise.sp      .noise of the pump's output current with up and dn both on, code 10,
                                    vctrl = vdd/2, sparse solver
-filter_ac       filter_ac.sp       impedance at vctrl from 100 kHz to 100 MHz, acq low and high
+filter_ac       filter_ac.sp       impedance of the vctrl node from 100 kHz to 100 MHz, acq low and
+                                   high: the filter, vwin, the pump's output and the ring's control input
 detect_edges    detect_edges.sp    pfd, pump at code 10 and sign detector with 33 set phase errors, one
-                pump_rest.sp       a 2 ns period, from the pump's own rest state
+                pump_rest.sp       a 1.5 ns period, from the pump's own rest state
 detect_vwin     detect_vwin.sp     one decision of each window comparator at a fixed vctrl, 9 runs
 path_delay      path_delay.sp      reference buffer and switch (realignment off), ring at band 20 and
-                                   vctrl = vdd/2, trim at code 32, divider at N = 8, pfd and detector
+                                   vctrl = vdd/2 with ib_vco from the bias block, trim at code 32,
+                                   divider at N = 8, pfd and detector
 path_trim       path_trim.sp       tap to dclk at every trim code, one code a nanosecond at 4 GHz
 ref_noise       ref_noise.sp       slope of each reference buffer node on the rising ref_ra edge, then
                                    .noise of each node with refin high
@@ -76,7 +80,10 @@ takes ib_cp from the real bias block, which by then has settled (its mean over t
 must agree with the 80 ns before that within 0.2 %).
 
 **Bias settling.** bias.settle_s is the later of the times at which ib_vco and ib_cp enter and stay within 1 % of
-their final values, counted from en crossing half supply.
+their final values, counted from en crossing half supply. The deck runs at a maximum step of 40 ps. At tt a 20 ps
+step gives the same settling time within 0.05 ns, the same pump currents within 0.003 % and the same vhold, at
+1.7 times the CPU time. The operating point with en low needs rshunt at 10 GΩ at ff (Design failures, Bias
+start-up at ff).
 
 **Pump offset and reset.** Each period's net charge into vctrl is integrated from 0.5 ns before the reference
 edge over one period. cp.offset_s is the error at which a least-squares line through charge against error crosses
@@ -84,23 +91,33 @@ zero. The slope must lie between 30 and 400 μA, which catches swapped up and dn
 up and dn are both high. Errors are measured at the pfd pins, div less ref_pfd.
 
 **Sign detector.** The error sweeps up through -5.5 to +0.5 ps and back through -0.4 to -4.6 ps. Each sweep's flip
-lies halfway between the last period with the old sign and the first with the new, read 0.75 ns after the falling
+lies halfway between the last period with the old sign and the first with the new, read 0.56 ns after the falling
 reference edge, and signdet.offset_s is the mean of the two. signdet.win_s is the mean of the leads at which win is
 set with the divider late and early, from sweeps of 9 to 36 ps in 3 ps steps, and both are kept in jobs.json.
 
 The pump starts from its operating point at rest (.ic lines from pump_rest.sp) on a supply of its own, with cp_en
-raised after the pfd has come up. The pfd and the detector start from zero on a ramped supply. The 2 ns period
-halves the run time. The detector's decision and the pump's charge per period do not depend on it.
+raised after the pfd has come up. The pfd and the detector start from zero on a ramped supply. The 1.5 ns period
+cuts the run to 37 % of one at 4 ns. At tt the figures of a 1.5 ns period agree with those of a 2 ns period
+within 0.01 ps (offsets, reset overlap and both window edges), while at 1.25 ns the early window edge moves by a
+whole 3 ps step, so the period is not shortened further.
 
 **Window comparators.** Each comparator is bisected seven times from a bracket 37 mV below to 43 mV above its
-ladder tap (14/56 and 42/56 of vdd), two copies at once, so that vwin.low_v and vwin.high_v are known to 0.6 mV.
+ladder tap (14/56 and 43/56 of vdd), two copies at once, so that vwin.low_v and vwin.high_v are known to 0.6 mV.
 Both ends of the bracket are checked first.
 
-**Filter.** The admittance at vctrl is fitted, as a linear least-squares problem, to R in series with C1, both
-beside C2, with a conductance across them. The fit must hold within 3 %, and C1 and C2 with acq high must agree
-with acq low within 10 %. lpf.r, lpf.c1 and lpf.c2 come from acq low, and lpf.r_acq is the resistance that acq
-adds. Above about 100 MHz the open bypass gate's capacitance makes the network depart from this form, so the
-sweep stops there.
+**Filter.** The model's filter is the whole vctrl node, not the filter cell alone. The deck holds the lpf cell
+with hold open, the vwin cell with refck held high (its comparators resting), the pump enabled at code 10 with up
+and dn low (both steering switches off) and the vco with its control input on vctrl (band 20, ib_vco from an ideal
+10 μA), all at their operating point with vctrl at vdd/2 through 10 MΩ. A 1 A AC current into vctrl gives the
+node's impedance. vwin's two input filters (400 kΩ with 25 fF each) load vctrl as a series branch with a corner
+near 16 MHz, which a plain C2 does not fit (4 % off with acq low, 9 % with acq high, with R 50 % high). The
+admittance is therefore fitted to a conductance, C2, R in series with C1 and a second series branch. A linearised
+fit, reweighted four times, gives the two time constants, and a linear fit with them held gives the capacitances.
+The branch with the larger capacitance is R with C1. lpf.c2 is C2 plus the second branch's capacitance, the
+node's whole capacitance beside C1 below that corner, so that the model never counts less capacitance than the
+node has. The fit must hold within 1 %, and C1, C2 and the branch with acq high must agree with acq low within
+10 %. lpf.r, lpf.c1 and lpf.c2 come from acq low, and lpf.r_acq is the resistance that acq adds. Above about
+100 MHz the open bypass gate's capacitance makes the network depart from this form, so the sweep stops there.
 
 **Paths.** path.replica_s is ref_pfd less ref_ra, and path.divider_s is div less the ra edge that started its
 count through tap and dclk, both at half supply and averaged over the edges after 1.5 ns. The divider path must
@@ -122,75 +139,145 @@ refpath.jitter_white is twice that variance over f_ref, flat from 0 to f_ref / 2
 transient, so this, like every random-jitter figure of the model, is an estimate from simulated sensitivities and
 device noise.
 
+Run time
+--------
+
+Almost all of the bench's CPU time is in ngspice, and every transient runs at its maximum time step for over 90 %
+of its points, so a job's CPU time follows its simulated time over that step. Four jobs were shortened, each where
+a check at tt showed its figures move by less than stated:
+
+==============  ==========================================================  =====================================
+job             change                                                      check at tt
+==============  ==========================================================  =====================================
+detect_edges    1.5 ns reference period in place of 2 ns                    every figure within 0.01 ps
+bias_start      40 ps maximum step in place of 20 ps                        settling within 0.05 ns, currents
+                                                                            within 0.003 %
+bands_high      each band held for 0.1 ns plus three of its periods at the  every band within 0.07 % of the ring
+                low end of vctrl times 1.1, in place of the ring bench's    bench's windows (most within
+                fixed windows; a band always runs faster at the high end    0.03 %), 24 % less CPU
+realign_wire2   placements at -5 and +5 ps only                             the least-squares slope is the same
+                                                                            with the one at 0 ps, because the
+                                                                            placements share the free run
+==============  ==========================================================  =====================================
+
+bands_high therefore waits for bands_low. Other cuts moved a figure too far and were not taken: a 1.25 ns period
+moved the early window edge by one 3 ps step, a 3 ps step in the band table moved frequencies by up to 0.3 %, a
+1.25 ps step in the impulse-sensitivity runs moved ring.h2 by -5 % and ring.h3 by -8 %, 12 kicks a stage node in
+place of 16 moved them by +2.5 % and +4 % (the kicks on pb and nb alone by up to 40 %), and a 1.25 ps step in the
+realignment runs moved β near 2 GHz by -0.013. Near 2 GHz β also moves by 0.006 between runs of the same cells
+whose control voltage differs by 0.1 mV, because that decides which placements share the free run. The largest
+remaining item is the realignment bench's runs, each of which spends 2.6 ns starting the ring from rest before its
+pulse.
+
 Results
 -------
 
-Schematic, wire 1. The tt and ss columns come from ``python3 benches/model.py --corner C --workers 2
---write-blocks tests/cases/blocks_C.json`` (ring and block jobs together, ``--blocks-only`` at ss), and the ff
-column from the block jobs alone, ``python3 -m dectile.blockfigs --corner ff``. At tt the bench ran before the
-window sweep was widened to 9 to 36 ps and before vhold was read from the transient. bias_start was run again
-alone at tt with the present deck and gave the same figures, and detect_edges was not run again at tt. At ff
-bias_start fails (doc/failures.rst), so its figures are not given, and the ring's isf_noise job fails too, so no
-ff case file was written.
+Schematic, wire 1 except beta_wire2, from ``python3 benches/model.py --corner C --workers 2`` (``--plot
+doc/plots/phase_noise.png`` at tt), run at ss, ff and tt in that order with one state of the cells and the icp
+table fitted to the same cells. That table came from an earlier run of each corner with ``--write-blocks
+tests/cases/blocks_C.json --write-fit model/fit/C.json``, whose block figures are the same as these. The noise
+figures are estimates from simulated sensitivities and device noise.
 
-============================  ============  ==============  ==============  =========
-figure                        job           tt              ss              ff
-============================  ============  ==============  ==============  =========
-cp.i_cp, code 0 (μA)          bias_start    13.7            15.4            not given
-cp.i_cp, code 10 (μA)         bias_start    139.2           149.6           not given
-cp.i_cp, code 15 (μA)         bias_start    197.9           205.4           not given
-bias.settle_s (ns)            bias_start    219             294             not given
-vhold.levels (V)              bias_start    0.200 to 0.500  0.190 to 0.475  not given
-cp.offset_s (ps)              detect_edges  -2.78           -3.05           -2.34
-cp.noise_white (A²/Hz)        pump_noise    6.8e-22         6.7e-22         7.0e-22
-cp.noise_flicker (A²)         pump_noise    1.1e-16         2.7e-16         7.6e-17
-pfd.reset_s (ps)              detect_edges  39.7            48.9            31.5
-lpf.r (kΩ)                    filter_ac     2.056           2.482           1.639
-lpf.r_acq (kΩ)                filter_ac     79.9            95.8            63.9
-lpf.c1 (pF)                   filter_ac     0.511           0.610           0.414
-lpf.c2 (fF)                   filter_ac     40.5            48.5            32.5
-signdet.offset_s (ps)         detect_edges  -2.90           -3.26           -2.53
-signdet.win_s (ps)            detect_edges  22.5            28.5            16.5
-win, divider late (ps)        detect_edges  19.4            25.4            13.4
-win, divider early (ps)       detect_edges  25.6            31.6            19.6
-vwin.low_v (V)                detect_vwin   0.1752          0.1664          0.1839
-vwin.high_v (V)               detect_vwin   0.5252          0.4989          0.5514
-path.replica_s (ps)           path_delay    134.6           162.8           118.1
-path.divider_s (ps)           path_delay    131.4           158.4           115.6
-ring in path_delay (GHz)      path_delay    3.61            3.36            3.89
-path.trim_s, code 0 (ps)      path_trim     56.8            74.7            44.1
-path.trim_s, code 32 (ps)     path_trim     113.3           134.6           101.8
-path.trim_s, code 63 (ps)     path_trim     168.2           191.4           157.2
-refpath.jitter_white (s²/Hz)  ref_noise     1.6e-33         3.5e-33         7.4e-34
-edge rms of ref_ra (ps)       ref_noise     0.44            0.67            0.30
-============================  ============  ==============  ==============  =========
+============================  =============  ==============  ==============  ==============
+figure                        job            tt              ss              ff
+============================  =============  ==============  ==============  ==============
+cp.i_cp, code 0 (μA)          bias_start     13.7            15.4            11.7
+cp.i_cp, code 10 (μA)         bias_start     139.2           149.6           121.3
+cp.i_cp, code 15 (μA)         bias_start     197.9           205.4           174.4
+bias.settle_s (ns)            bias_start     213             293             157
+vhold.levels (V)              bias_start     0.200 to 0.500  0.190 to 0.475  0.210 to 0.525
+cp.offset_s (ps)              detect_edges   -2.77           -3.05           -2.35
+cp.noise_white (A²/Hz)        pump_noise     6.8e-22         6.7.0e-22       7e-22
+cp.noise_flicker (A²)         pump_noise     1.1e-16         2.7e-16         7.6e-17
+pfd.reset_s (ps)              detect_edges   39.6            48.9            31.5
+lpf.r (kΩ)                    filter_ac      2.063           2.488           1.661
+lpf.r_acq (kΩ)                filter_ac      80.0            95.2            63.8
+lpf.c1 (pF)                   filter_ac      0.511           0.610           0.412
+lpf.c2, whole node (fF)       filter_ac      95.7            115.5           78.5
+C2 without vwin (fF)          filter_ac      42.1            49.9            35.8
+vwin branch (kΩ, fF)          filter_ac      199, 53.6       243, 65.6       162, 42.6
+node fit misfit (%)           filter_ac      0.04            0.05            0.04
+signdet.offset_s (ps)         detect_edges   -2.90           -3.26           -2.53
+signdet.win_s (ps)            detect_edges   22.5            28.5            16.5
+win, divider late (ps)        detect_edges   19.4            25.4            13.4
+win, divider early (ps)       detect_edges   25.6            31.6            19.6
+vwin.low_v (V)                detect_vwin    0.1752          0.1664          0.1839
+vwin.high_v (V)               detect_vwin    0.5377          0.5108          0.5646
+path.replica_s (ps)           path_delay     134.6           162.8           118.1
+path.divider_s (ps)           path_delay     131.6           159.0           115.6
+ring in path_delay (GHz)      path_delay     4.07            3.63            4.26
+path.trim_s, code 0 (ps)      path_trim      56.6            74.7            44.1
+path.trim_s, code 32 (ps)     path_trim      113.3           134.6           101.8
+path.trim_s, code 63 (ps)     path_trim      168.2           191.4           157.2
+refpath.jitter_white (s²/Hz)  ref_noise      1.6e-33         3.5e-33         7.4e-34
+edge rms of ref_ra (ps)       ref_noise      0.45            0.67            0.30
+realign.n16.beta              realign_n16    0.661           0.660           0.660
+realign.n16.kick_s (ps)       realign_n16    0.29            0.26            0.26
+realign.n8.beta               realign_n8     0.697           0.697           0.704
+realign.n8.kick_s (ps)        realign_n8     0.41            0.60            0.50
+realign.beta_wire2            realign_wire2  0.666           0.661           0.665
+ring.h2 (rad² Hz)             isf_*          1.02e+05        1.6e+05         1.18e+05
+ring.h3 (rad² Hz²)            isf_*          2.11e+10        2.89e+10        3.32e+10
+============================  =============  ==============  ==============  ==============
 
 The sign detector's offset referred to the pins is -2.5 to -3.3 ps, against 0.1 ps at tt in the detector's own
-testbench, whose pump starts from zero. With the pump at rest its steering gates load up and dn unequally, and up reaches the
-arbiter about 2.7 ps ahead of dn at zero error. This is the same skew that sets the pump's static offset, and it
-misses the detector's 2 ps budget. Most of the reference path's jitter comes from the ramp node ahead of the
-ref_ra driver, whose slope is 3.5 V/ns. These are estimates from simulated sensitivities and device noise.
+testbench, whose pump starts from zero. With the pump at rest its steering gates load up and dn unequally, and up
+reaches the arbiter about 2.7 ps ahead of dn at zero error. This is the same skew that sets the pump's static
+offset, and it misses the detector's 2 ps budget. Most of the reference path's jitter comes from the ramp node
+ahead of the ref_ra driver.
 
-In the tt run the model stopped in model.evaluate, because the icp table (rtl/icp_table.svh) held no row for ratio 8,
-so the bench exited with that message and no model.* figure, cold start or relock is given here. The loop mode
-(``--loop``) has not been run.
+The printed figures, model and logic (cosim) against these block figures:
 
-CPU time in the same runs, from the ngspice analysis times of each job (seconds):
+============================  ==============  ==============  ==============
+figure                        tt              ss              ff
+============================  ==============  ==============  ==============
+bw_n8_mhz                     5.55            5.26            6.09
+bw_n16_mhz                    5.66            5.40            5.21
+pm_n8_deg                     84.3            85.4            83.2
+pm_n16_deg                    83.6            84.6            83.5
+jitter_ps                     2.47            3.04            2.66
+jitter_off_ps                 7.57            9.20            6.29
+coldstart_us                  2.248           2.248           2.204
+relock_us                     0.644           0.660           0.596
+beta                          0.661           0.660           0.660
+beta_wire2                    0.666           0.661           0.665
+cpu_min                       15.04           13.19           14.20
+============================  ==============  ==============  ==============
 
-==============  ======  ======
-job             tt      ss
-==============  ======  ======
-bias_start      33.2    35.0
-pump_noise      0.1     0.1
-filter_ac       0.0     0.0
-detect_edges    107.1   130.0
-detect_vwin     24.3    22.1
-path_delay      24.8    24.8
-path_trim       34.2    35.5
-ref_noise       4.6     4.0
-block jobs      228     252
-ring jobs       677     485
-==============  ======  ======
+Without realignment, at acq high and the acquisition codes, the loop model gives 19.0, 18.9 and 16.6 MHz with
+40.4, 33.5 and 46.2° at N = 8 and 10.3, 10.4 and 14.4 MHz with 46.6, 43.8 and 46.4° at N = 16 (tt, ss, ff), which
+is pessimistic because lpf.c2 lumps vwin's branch (Loop model, Results). The ring gives 2.37, 2.95 and 2.57 ps of
+jitter_ps, the pump 0.36 to 0.50 ps and the reference path and input about 0.2 to 0.5 ps each. The loop mode
+(``--loop``) was not run.
 
-The whole bench took 15.1 CPU minutes at tt and 12.4 at ss (blocks only), model loading and the Python side
-included, on a machine shared with other runs. The wider window sweep adds about 15 s to detect_edges.
+The bench's CPU time is the printed cpu_min, with the ngspice analysis time of each job below (seconds). The
+machine carried a load of 4 to 7 from other runs, and the same job varies by up to 30 % between runs, so a
+figure here is good to about that. cpu_min is 13.2 to 15.0 minutes against the 12 minutes planned for the bench
+a corner, so the plan's aim is not met (Run time above). The rest of cpu_min, 35 to 48 s a run, is the Verilator
+build, the two co-simulations, the model and ngspice's start-up.
+
+==============  ========  ========  ========
+job             tt        ss        ff
+==============  ========  ========  ========
+bias_start      21.3      27.2      19.7
+pump_noise      0.1       0.1       0.1
+filter_ac       1.6       3.4       2.1
+bands_low       71.0      83.7      72.6
+detect_vwin     23.5      19.2      18.1
+path_delay      37.4      25.3      28.7
+detect_edges    114.0     95.6      103.1
+ref_noise       5.1       3.1       3.7
+path_trim       43.1      31.5      46.2
+bands_high      56.9      50.8      73.3
+curve_4g        7.6       8.2       11.6
+curve_2g        12.6      12.5      16.2
+isf_free        46.0      56.5      50.7
+isf_kicked      42.5      50.9      52.0
+bias_gate       9.8       14.0      10.1
+realign_wire2   83.3      60.9      47.6
+realign_n16     97.9      86.6      64.3
+isf_noise       25.4      27.2      20.0
+realign_n8      154.8     99.1      171.3
+==============  ========  ========  ========
+all jobs        854       756       811
+==============  ========  ========  ========
