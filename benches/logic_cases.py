@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 
 # rules of the logic, as the bench checks them
-BIAS_CYCLES = 75
+BIAS_CYCLES = 320
 HOLD_CYCLES = 12
 WINDOWS = (4, 4, 8, 16, 16)
 RECHECK_WINDOW = 16
@@ -37,6 +37,9 @@ TRIM_TOLERANCE = 2
 VSEARCH_TOLERANCE_V = 2e-3
 LIMIT = 2500
 BEYOND_RANGE_S = 15e-12
+BIAS_MARGIN = 1.25
+DRIFT_RATE = 3e-4
+DRIFT_BEYOND = 0.1
 
 
 def blocks_path(corner):
@@ -315,6 +318,9 @@ async def checked_coldstart(tile, checks, figures, ratio=16, label="cold start")
     checks.check(f"{label}: states in order", sequence == ["bias", "search", "acquire", "trim", "locked"],
                  str(sequence))
     bias = runs(history, lambda cycle: cycle.state == "bias", start, lock_index)
+    settle_s = tile.loop.blocks.bias.settle_s
+    checks.check(f"{label}: bias wait at least {BIAS_MARGIN:g} times bias.settle_s",
+                 BIAS_CYCLES * T_REF >= BIAS_MARGIN * settle_s, f"{settle_s * 1e9:.0f} ns")
     checks.check(f"{label}: bias wait of {BIAS_CYCLES} cycles with hold high at vsearch",
                  len(bias) == 1 and bias[0][1] - bias[0][0] + 1 == BIAS_CYCLES
                  and all(history[i].controls["en"] and history[i].controls["hold"]
@@ -402,10 +408,17 @@ async def band_top_third(dut, checks):
     await placed_target(dut, checks, figures, 16)
 
 
+def below_band_one(figures):
+    """Halfway between bands 0 and 1 at vsearch, where band 0 alone is slow however many band
+    steps the control range spans."""
+    search = plant.vsearch(figures)
+    return 0.5 * float(plant.ring_frequency(figures, 0, search) + plant.ring_frequency(figures, 1, search))
+
+
 @case
 async def band_end_low(dut, checks):
     figures = blocks()
-    figures = scaled(figures, target(8) / at_fraction(figures, 0, 0.5))
+    figures = scaled(figures, target(8) / below_band_one(figures))
     checks.check("only band 0 is slow at vsearch", plant.search_band(figures, target(8)) == 0)
     await placed_target(dut, checks, figures, 8, expect=0)
 
@@ -725,16 +738,27 @@ async def ratio_out_of_range(dut, checks):
 
 # loss of lock
 
-async def drift_case(dut, checks, rate, limit, flag):
-    """The ring drifts by rate a cycle up to limit, with realignment on: vwin must restart the search."""
+def drift_limit(figures, band, ratio, flag):
+    """The frequency factor, less one, at which the band's lock point lies DRIFT_BEYOND of the control
+    range past vwin's threshold (below vlow's for a faster ring, above vhigh's for a slower one)."""
+    ring = figures.ring
+    beyond = DRIFT_BEYOND * (ring.vctrl_high - ring.vctrl_low)
+    vctrl = figures.vwin.low_v - beyond if flag == "vlow" else figures.vwin.high_v + beyond
+    return target(ratio) / float(plant.ring_frequency(figures, band, vctrl)) - 1
+
+
+async def drift_case(dut, checks, flag):
+    """The ring drifts by DRIFT_RATE a cycle, with realignment on, until its lock point in the band
+    found lies past vwin's threshold: vwin must restart the search."""
     figures = blocks()
+    rate = DRIFT_RATE if flag == "vlow" else -DRIFT_RATE
     span = {}
 
     def drift(time_s):
         if "from" not in span:
             return 0.0
         cycles = (time_s - span["from"]) / T_REF
-        return math.copysign(min(abs(rate) * max(cycles, 0.0), limit), rate)
+        return math.copysign(min(abs(rate) * max(cycles, 0.0), abs(span["limit"])), rate)
 
     loop = loop_for(figures, drift=drift)
     tile = Tile(dut, loop)
@@ -743,6 +767,7 @@ async def drift_case(dut, checks, rate, limit, flag):
     if not checks.check("cold start locks", lock_index is not None):
         return
     band = tile.history[lock_index].controls["band"]
+    span["limit"] = drift_limit(figures, band, 16, flag)
     span["from"] = loop.time_s
     drift_start = tile.index
     lost = await tile.run_until(lambda cycle: not cycle.lock, 3000)
@@ -765,16 +790,17 @@ async def drift_case(dut, checks, rate, limit, flag):
         new_band = tile.history[relock_index].controls["band"]
         checks.check("relock in a band that follows the drift", new_band < band if rate > 0 else new_band > band,
                      f"{band} to {new_band}")
+    return {"drift": span["limit"]}
 
 
 @case
 async def drift_fast(dut, checks):
-    await drift_case(dut, checks, 3e-4, 0.045, "vlow")
+    return await drift_case(dut, checks, "vlow")
 
 
 @case
 async def drift_slow(dut, checks):
-    await drift_case(dut, checks, -3e-4, 0.06, "vhigh")
+    return await drift_case(dut, checks, "vhigh")
 
 
 @case

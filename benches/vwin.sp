@@ -16,7 +16,7 @@ rrefck refs refck 200
 vramp ramp 0 pwl(0 {42*vdd/56} 14n {42*vdd/56} 64n {44*vdd/56} 114n {42*vdd/56} 124n {15*vdd/56}
 + 164n {15*vdd/56} 214n {13*vdd/56} 264n {15*vdd/56} 266n {15*vdd/56})
 rramp ramp vctrl {2k*rfac}
-cramp vctrl 0 {40f*cfac}
+cramp vctrl 0 {10f*cfac}
 
 xvwin vctrl refck vlow vhigh vddwin 0 vwin
 

@@ -1,12 +1,13 @@
 .subckt lpf vctrl vhold hold acq vdd vss
 
 * loop filter
-* R_acq is forty times R because only the loop without realignment needs the zero; with acq high and the
-* acquisition code it damps that loop to 0.7 or more, while R alone leaves the realigned loop near 84 degrees.
+* Only the loop without realignment needs the zero, so R_acq carries it and R stays small for its noise.
+* vwin's inputs add about 50 fF beside C1 below 16 MHz, so ctwo is kept at 10 fF to hold C1 near eight times
+* the whole node, which the acquisition loop needs for 45 degrees.
 rser vctrl mid {2k*rfac}
-racq mid bot {80k*rfac}
+racq mid bot {50k*rfac}
 cone bot vss {0.5p*cfac}
-ctwo vctrl vss {40f*cfac}
+ctwo vctrl vss {10f*cfac}
 
 * acquisition resistor bypass
 Nacqp acq_b acq vdd vdd pmos_rvt nfin=1 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(1),1)} $ 1 fin: static control

@@ -22,14 +22,14 @@ T_REF = 4e-9
 
 # bias start-up and pump current
 BIAS_EN = 2e-9
-BIAS_SWEEP = 480e-9
+BIAS_SWEEP = 1.6e-6
 CODE_TIME = 5e-9
 CODE_SETTLE = 1e-9
 FINAL_SPAN = 80e-9
 FINAL_DRIFT = 2e-3
 SETTLE_BAND = 0.01
 CODES = 16
-BIAS_TMAX = 40e-12
+BIAS_TMAX = 100e-12
 VSEL_TIME = 20e-9
 VSEL_SETTLE = 10e-9
 
@@ -514,7 +514,7 @@ def bias_job(setting, folder):
     params = {"ten": f"{BIAS_EN:.4e}", "tsweep": f"{BIAS_SWEEP:.4e}", "tcode": f"{CODE_TIME:.4e}",
               "stop": f"{BIAS_SWEEP + CODES * CODE_TIME:.4e}", "tmax": f"{BIAS_TMAX:.2e}"}
     result, cpu = run_model_deck("bias_start.sp", setting, folder, params)
-    data = spice.read_wrdata(Path(folder) / "bias.txt", ["en", "ib_vco", "ib_cp", "out", "vhold"])
+    data = spice.read_wrdata(Path(folder) / "bias.txt", ["en", "ib_vco", "ib_cp", "out", "vhold", "ring"])
     time = data["time"]
     levels = [_window_mean(time, data["vhold"], BIAS_SWEEP - (4 - k) * VSEL_TIME + VSEL_SETTLE,
                            BIAS_SWEEP - (3 - k) * VSEL_TIME) for k in range(4)]
@@ -524,22 +524,37 @@ def bias_job(setting, folder):
         raise BlockError(f"en: {error}") from None
     if rise.size != 1:
         raise BlockError(f"en rises {rise.size} times")
-    finals, settles = {}, {}
-    for name in ("ib_vco", "ib_cp"):
-        final = _window_mean(time, data[name], BIAS_SWEEP - FINAL_SPAN, BIAS_SWEEP)
-        before = _window_mean(time, data[name], BIAS_SWEEP - 2 * FINAL_SPAN, BIAS_SWEEP - FINAL_SPAN)
-        if final <= 0 or abs(before / final - 1) > FINAL_DRIFT:
-            raise BlockError(f"{name} is {before * 1e6:.4f} uA and then {final * 1e6:.4f} uA in the last "
-                             f"{2 * FINAL_SPAN * 1e9:.0f} ns, so it has not settled")
-        finals[name] = final
-        before_sweep = time <= BIAS_SWEEP
-        settles[name] = settle_time(time[before_sweep], data[name][before_sweep], rise[0], final)
+    finals, settles, settle = start_settling(time, data, rise[0], BIAS_SWEEP)
     currents = code_currents(time, data["out"], BIAS_SWEEP, CODE_TIME)
     if min(currents) <= 0:
         raise BlockError("the pump gives no up current at some code")
-    return {"vhold": levels, "ib_vco": finals["ib_vco"], "ib_cp": finals["ib_cp"],
-            "settle_vco_s": settles["ib_vco"], "settle_cp_s": settles["ib_cp"],
-            "settle_s": max(settles.values()), "i_cp": currents, "cpu_s": cpu}
+    return {"vhold": levels, "ib_vco": finals["ib_vco"], "ib_cp": finals["ib_cp"], "ring": finals["ring"],
+            "settle_vco_s": settles["ib_vco"], "settle_ring_s": settles["ring"], "settle_cp_s": settles["ib_cp"],
+            "settle_s": settle, "i_cp": currents, "cpu_s": cpu}
+
+
+def start_settling(time, currents, start, end, span=FINAL_SPAN, drift=FINAL_DRIFT):
+    """Final value of ib_vco, the ring's current and ib_cp over the last span before end, the time
+    from start until each stays within 1 % of it, and the later of the ring's and ib_cp's times.
+
+    The ring's current is the drain current of the copy of its legs. It follows ib_vco only as
+    ib_vco charges cib, so it stands for ib_vco in the bias's settling.
+    """
+    time = _array("time", time, 2)
+    finals, settles = {}, {}
+    for name in ("ib_vco", "ring", "ib_cp"):
+        if name not in currents:
+            raise BlockError(f"the record holds no {name}")
+        value = _array(name, currents[name], time.size)
+        final = _window_mean(time, value, end - span, end)
+        before = _window_mean(time, value, end - 2 * span, end - span)
+        if final <= 0 or abs(before / final - 1) > drift:
+            raise BlockError(f"{name} is {before * 1e6:.4f} uA and then {final * 1e6:.4f} uA in the last "
+                             f"{2 * span * 1e9:.0f} ns, so it has not settled")
+        finals[name] = final
+        inside = time <= end
+        settles[name] = settle_time(time[inside], value[inside], start, final)
+    return finals, settles, max(settles["ring"], settles["ib_cp"])
 
 
 def pump_noise_job(setting, folder):
@@ -820,9 +835,11 @@ def block_figures(results):
 def block_details(results):
     """Figures beside the Blocks ones, for the record."""
     details = {}
-    pairs = {"filter_ac": ("misfit_low", "misfit_high", "c2_plain", "r_branch", "c_branch", "vctrl_op"), "bias_start": ("ib_vco", "ib_cp", "settle_vco_s", "settle_cp_s"),
-             "pump_noise": ("misfit", "i_net"), "detect_edges": ("slope_a", "hysteresis_s", "win_late_s", "win_early_s"), "detect_vwin": ("resolution_v",),
-             "path_delay": ("ring_hz",), "ref_noise": ("edge_rms_s",)}
+    pairs = {"filter_ac": ("misfit_low", "misfit_high", "c2_plain", "r_branch", "c_branch", "vctrl_op"),
+             "bias_start": ("ib_vco", "ib_cp", "ring", "settle_vco_s", "settle_ring_s", "settle_cp_s"),
+             "pump_noise": ("misfit", "i_net"),
+             "detect_edges": ("slope_a", "hysteresis_s", "win_late_s", "win_early_s"),
+             "detect_vwin": ("resolution_v",), "path_delay": ("ring_hz",), "ref_noise": ("edge_rms_s",)}
     for job, keys in pairs.items():
         for key in keys:
             if job in results and key in results[job]:

@@ -38,9 +38,11 @@ CURVE_PERIODS = 4
 CURVE_SLOWEST = 0.8
 TMAX = 2e-12
 
-# bias sensitivity
-GATE_STEP = 2e-3
-GATE_SETTLE = 0.5e-9
+# ring input sensitivity
+# The ring's input ib is held by a source and stepped, because behind cib the ring follows
+# ib_vco with a time constant near 80 ns and a short step of the bias reads almost nothing.
+INPUT_STEP = 2e-3
+INPUT_SETTLE = 0.3e-9
 
 # impulse sensitivity
 KINDS = {"starved": ("xvco.r2", 4, 10e-18), "fixed": ("xvco.r5", 3, 5e-18),
@@ -59,11 +61,17 @@ SHIFT_SPREAD = 0.06e-12
 NOISE_POINTS = 24
 HELD = {"r1": "xvco.r1", "r2": "xvco.r2", "r3": "xvco.r3", "r4": "xvco.r4", "r5": "xvco.r5",
         "ra": "ra", "r7": "xvco.r7", "pb": "xvco.pb", "nb": "xvco.nb"}
-SENSES = {"starved": "r2", "fixed": "r5", "pb": "pb", "nb": "nb"}
+SENSES = {"starved": "r2", "fixed": "r5"}
 NOISE_SWEEP = "lin 1 1e6 1e6"
 SEEDS = ("ib_vco", "ib_bias", "ib_cp", "vhold")
 WHITE_FROM = 1e6
 CAP_FREQUENCY = 1e9
+
+# swept noise of the bias nodes and the ring's input, over the whole jitter band and beyond
+SPECTRUM_SWEEP = "dec 8 1e4 1e9"
+SWEPT = {"pb": "v(sense_pb)", "nb": "v(sense_nb)", "ib": "v(ib_vco)"}
+BIAS_KINDS = ("pb", "nb")
+CHECK_HZ = (1e6, 1e7)
 
 # realignment
 # beta_wire2 takes the slope alone, and with the placements at -5 and +5 ps about the free run's
@@ -107,7 +115,7 @@ def ring_jobs(setting, folder):
     jobs.append(Job("isf_free", free_job, (setting, folder / "isf_free"), ("curve_4g",)))
     jobs.append(Job("isf_kicked", kicked_job, (setting, folder / "isf_kicked"), ("curve_4g",)))
     jobs.append(Job("isf_noise", noise_job, (setting, folder / "isf_noise"), ("curve_4g", "isf_free")))
-    jobs.append(Job("bias_gate", gate_job, (setting, folder / "bias_gate"), ("curve_4g",)))
+    jobs.append(Job("ring_input", input_job, (setting, folder / "ring_input"), ("curve_4g",)))
     for name, (tag, wire, placed) in REALIGN_TARGETS.items():
         jobs.append(Job(f"realign_{name}", realign_job, (setting, folder / f"realign_{name}", wire, placed),
                         (f"curve_{tag}",)))
@@ -309,39 +317,28 @@ def curve_point(inputs, tag):
     return curve["band"], curve["vctrl_target"], curve["target"]
 
 
-# bias gate sensitivity
+# ring input sensitivity
 
-def gate_job(setting, folder, inputs):
+def input_job(setting, folder, inputs):
+    """Slope of the ring frequency against its input node ib, held by a source at the bias's
+    operating point and stepped by -2, +2 and -2 mV."""
     band, vctrl, target = curve_point(inputs, "4g")
     _, nodes = bias_start(setting, folder)
-    gate = nodes["xbias.gvcf"]
-    levels = gate + GATE_STEP * np.array([-1.0, 1.0, -1.0])
-    length = GATE_SETTLE + (CURVE_PERIODS + 1) / (CURVE_SLOWEST * target)
-    windows = segments(CURVE_START, length, 3, GATE_SETTLE)
+    level = nodes["ib_vco"]
+    levels = level + INPUT_STEP * np.array([-1.0, 1.0, -1.0])
+    length = INPUT_SETTLE + (CURVE_PERIODS + 1) / (CURVE_SLOWEST * target)
+    windows = segments(CURVE_START, length, 3, INPUT_SETTLE)
     t1, t2 = windows[1][0], windows[2][0]
-    force = (f"vforce_gvcf xbias.gvcf 0 pwl(0 {levels[0]:.6f} {t1:.5e} {levels[0]:.6f} "
+    force = (f"vforce_ib ib_vco 0 pwl(0 {levels[0]:.6f} {t1:.5e} {levels[0]:.6f} "
              f"{t1 + 10e-12:.5e} {levels[1]:.6f} {t2:.5e} {levels[1]:.6f} {t2 + 10e-12:.5e} {levels[2]:.6f})")
     params = band_bits(band)
     params.update(v1=f"{vctrl:.5f}", v2=f"{vctrl:.5f}", v3=f"{vctrl:.5f}", t1=f"{t1:.5e}", t2=f"{t2:.5e}",
                   stop=f"{windows[2][1]:.5e}", tmax=f"{TMAX:.1e}")
-    data, _, cpu = run_fixed(setting, folder, params, ["* bias gate held and stepped", force])
-    freq = tuning.band_frequencies(data["time"], data["tap"], setting.vdd / 2, windows, GATE_SETTLE,
+    data, _, cpu = run_fixed(setting, folder, params, ["* ring input held and stepped", force])
+    freq = tuning.band_frequencies(data["time"], data["tap"], setting.vdd / 2, windows, INPUT_SETTLE,
                                    CURVE_PERIODS, ringdeck.SETTLED)
-    current = window_means(data["time"], data["vsense_ib"], windows, GATE_SETTLE)
-    return {"band": band, "vctrl": vctrl, "gate": gate, "levels": levels.tolist(), "freq": freq.tolist(),
-            "current": current.tolist(), "cpu_s": cpu}
-
-
-def window_means(time, value, windows, settle):
-    """Time average of value over each window after its settling time."""
-    time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
-    means = []
-    for start, stop in windows:
-        inside = (time >= start + settle) & (time <= stop)
-        if np.count_nonzero(inside) < 2:
-            raise FigureError(f"no samples between {start + settle:.4g} s and {stop:.4g} s")
-        means.append(np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
-    return np.array(means)
+    return {"band": band, "vctrl": vctrl, "input": level, "levels": levels.tolist(), "freq": freq.tolist(),
+            "hz_per_v": stepped_slope(levels, freq), "cpu_s": cpu}
 
 
 def stepped_slope(levels, values):
@@ -489,8 +486,9 @@ def isf_samples(free, kicked):
 # device noise at frozen points of the cycle
 
 def noise_job(setting, folder, inputs):
-    """Noise into the held nodes at the free run's points of one cycle, with each node's capacitance
-    there, and the noise of the bias into ib_vco."""
+    """Noise into the held stage nodes at the free run's points of one cycle, with each node's
+    capacitance there, and at the first point the noise into the held pb and nb nodes and at the
+    ring's input ib over frequency."""
     band, vctrl, _ = curve_point(inputs, "4g")
     free = inputs["isf_free"]
     held, phases = free["held"], free["noise_phase"]
@@ -512,13 +510,17 @@ def noise_job(setting, folder, inputs):
     omega = 2 * np.pi * CAP_FREQUENCY
     for point in range(len(phases)):
         lines += [f"alter vheld_{name} dc = {held[name][point]:.6f}" for name in HELD]
-        outputs = [(kind, SENSES[kind]) for kind in (SENSES if point == 0 else STAGE_KINDS)]
-        outputs += [("ib", "ib")] if point == 0 else []
-        for kind, sense in outputs:
+        for kind in STAGE_KINDS:
             name = f"p{point:02d}_{kind}.raw"
             # one frequency point leaves the spectrum as the current plot, with no integrated plot after it
-            lines += [f"noise v(sense_{sense}) vctl {NOISE_SWEEP} 1", f"write {name}"]
+            lines += [f"noise v(sense_{SENSES[kind]}) vctl {NOISE_SWEEP} 1", f"write {name}"]
             files.append((point, kind, name))
+        if point == 0:
+            for kind, output in SWEPT.items():
+                # a sweep leaves the integrated noise as the current plot and the spectrum before it
+                name = f"p00_{kind}_swept.raw"
+                lines += [f"noise {output} vctl {SPECTRUM_SWEEP} 1", "setplot previous", f"write {name}"]
+                files.append((point, kind, name))
         lines.append("alter @vctl[acmag] = 0")
         for kind in STAGE_KINDS:
             source = f"vheld_{SENSES[kind]}"
@@ -532,13 +534,18 @@ def noise_job(setting, folder, inputs):
     cpu = ringdeck.cpu_seconds(result.log)
 
     points = {kind: [] for kind in STAGE_KINDS}
-    steady = {}
+    swept = {}
     for point, kind, name in files:
-        parts = device_noise(read_raw(folder / name))
+        vectors = read_raw(folder / name)
         if kind in STAGE_KINDS:
-            points[kind].append(parts)
-        else:
-            steady[kind] = parts
+            points[kind].append(device_noise(vectors))
+            continue
+        frequency, spectra = device_spectra(vectors)
+        swept[kind] = {"frequency": frequency.tolist(),
+                       "vco": spectrum_sum(spectra, "xvco.").tolist(),
+                       "bias": spectrum_sum(spectra, "xbias.").tolist(),
+                       "bias_devices": {device: value.tolist() for device, value in spectra.items()
+                                        if "xbias." in device}}
     capacitance = {}
     for kind in STAGE_KINDS:
         names = [f"cap_{kind}_{point:02d}" for point in range(len(phases))]
@@ -546,7 +553,7 @@ def noise_job(setting, folder, inputs):
         if missing:
             raise FigureError(f"{folder}: no {missing[0]} in the log")
         capacitance[kind] = [result.figures[name] for name in names]
-    return {"phase": list(phases), "points": points, "steady": steady, "capacitance": capacitance, "cpu_s": cpu}
+    return {"phase": list(phases), "points": points, "swept": swept, "capacitance": capacitance, "cpu_s": cpu}
 
 
 def read_raw(path):
@@ -604,6 +611,40 @@ def noise_sum(parts, within):
         raise FigureError(f"no noisy element inside {within}")
     white = sum(value[0] for value in chosen.values())
     return white, {name: value[1] for name, value in chosen.items()}
+
+
+def device_spectra(vectors):
+    """Frequency and the noise density (unit^2/Hz) of every noisy element at the output over a sweep.
+
+    An element is a name onoise_NAME with a flicker part onoise_NAME_1overf beside it. The parts of a
+    device (onoise_NAME_id and the like) are not elements, because its total holds them.
+    """
+    if "frequency" not in vectors:
+        raise FigureError("noise vectors hold no frequency")
+    frequency = np.asarray(vectors["frequency"], dtype=float)
+    if frequency.ndim != 1 or frequency.size < 2 or not np.all(np.isfinite(frequency)):
+        raise FigureError("the noise sweep holds fewer than two frequencies")
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise FigureError("the noise sweep's frequencies do not rise from zero up")
+    spectra = {}
+    for name, values in vectors.items():
+        if not name.startswith("onoise_") or f"{name}_1overf" not in vectors:
+            continue
+        density = np.asarray(values, dtype=float) ** 2
+        if density.shape != frequency.shape or not np.all(np.isfinite(density)):
+            raise FigureError(f"{name} is not a number at every frequency")
+        spectra[name[len("onoise_"):]] = density
+    if not spectra:
+        raise FigureError("noise vectors hold no element with a flicker part")
+    return frequency, spectra
+
+
+def spectrum_sum(spectra, within):
+    """Sum of the spectra of the elements whose names contain within."""
+    chosen = [value for name, value in spectra.items() if within in name]
+    if not chosen:
+        raise FigureError(f"no noisy element inside {within}")
+    return np.sum(chosen, axis=0)
 
 
 # phase noise of the free ring
@@ -667,34 +708,72 @@ def effective_isf(frequency, vdd, item, grid_points=720):
 
 
 def ring_noise_inputs(samples, noise):
-    """The per-kind inputs of phase_noise from the ISF samples and the frozen-point noise."""
+    """The per-kind inputs of phase_noise for the stage nodes, from the ISF samples and the frozen-point
+    noise of the ring's own devices."""
     kinds = {}
-    for kind, (_, count, _) in KINDS.items():
+    for kind in STAGE_KINDS:
         sample = samples[kind]
-        if kind in STAGE_KINDS:
-            points, phases = noise["points"][kind], noise["phase"]
-            if len(points) != len(phases):
-                raise FigureError(f"{kind}: {len(points)} noise points for {len(phases)} phases")
-            sensitivity, sample_phase = sample["sensitivity"], sample["phase"]
-        else:
-            # a bias node is held in the noise run and answers a kick alike at every phase, so one
-            # noise point and the mean kick stand for the cycle
-            if kind not in noise["steady"]:
-                raise FigureError(f"no noise into {kind}")
-            points, phases = [noise["steady"][kind]] * 2, [0.0, 0.5]
-            level = float(np.mean(sample["sensitivity"]))
-            sensitivity, sample_phase = [level, level], [0.0, 0.5]
+        points, phases = noise["points"][kind], noise["phase"]
+        if len(points) != len(phases):
+            raise FigureError(f"{kind}: {len(points)} noise points for {len(phases)} phases")
         whites, flickers = [], {}
         for parts in points:
             white, flicker = noise_sum(parts, "xvco.")
             whites.append(white)
             for device, value in flicker.items():
                 flickers.setdefault(device, []).append(value)
-        kinds[kind] = {"count": count, "phase": sample_phase, "sensitivity": sensitivity, "noise_phase": phases,
-                       "white": whites, "flicker": flickers}
-        if kind in STAGE_KINDS:
-            kinds[kind]["capacitance"] = float(np.mean(noise["capacitance"][kind]))
+        kinds[kind] = {"count": KINDS[kind][1], "phase": sample["phase"], "sensitivity": sample["sensitivity"],
+                       "noise_phase": phases, "white": whites, "flicker": flickers,
+                       "capacitance": float(np.mean(noise["capacitance"][kind]))}
     return kinds
+
+
+def swept_noise(noise, kind):
+    """Frequency and the swept spectra of one held node or of the ring's input."""
+    swept = noise.get("swept", {})
+    if kind not in swept:
+        raise FigureError(f"no swept noise at {kind}")
+    item = swept[kind]
+    frequency = np.asarray(item["frequency"], dtype=float)
+    parts = {}
+    for block in ("vco", "bias"):
+        values = np.asarray(item[block], dtype=float)
+        if values.shape != frequency.shape or not np.all(np.isfinite(values)) or np.any(values < 0):
+            raise FigureError(f"the swept noise of the {block} at {kind} is garbled")
+        parts[block] = values
+    return frequency, parts
+
+
+def node_noise(samples, noise, frequency):
+    """Frequency noise of the ring (Hz^2/Hz) from the current into its held bias nodes, by block.
+
+    pb and nb are held in the noise run and answer a kick alike at every phase, so the mean kick
+    sensitivity g of each stands for the cycle, and a current of density S(f) into the node gives
+    f0^2 g^2 S(f). The ring's input filter shows in S over the sweep.
+    """
+    sweep, total = None, {"vco": 0.0, "bias": 0.0}
+    parts = {}
+    for kind in BIAS_KINDS:
+        grid, spectra = swept_noise(noise, kind)
+        if sweep is None:
+            sweep = grid
+        elif grid.shape != sweep.shape or not np.allclose(grid, sweep, rtol=1e-9):
+            raise FigureError(f"the swept noise at {kind} has a different frequency grid")
+        level = float(np.mean(samples[kind]["sensitivity"]))
+        for block, values in spectra.items():
+            parts[(kind, block)] = frequency ** 2 * level ** 2 * values
+            total[block] = total[block] + parts[(kind, block)]
+    return sweep, total, parts
+
+
+def input_noise(noise, hz_per_v):
+    """Frequency noise of the ring (Hz^2/Hz) from the bias block's devices, through the voltage noise
+    that they leave on the ring's input ib and the ring's static slope against that node. The ring's
+    own input diode is left out, because it belongs to the ring's noise at pb."""
+    if not math.isfinite(hz_per_v) or hz_per_v == 0:
+        raise FigureError(f"the ring's slope against its input must be a non-zero number, got {hz_per_v!r}")
+    sweep, spectra = swept_noise(noise, "ib")
+    return sweep, hz_per_v ** 2 * spectra["bias"]
 
 
 # realignment
@@ -757,15 +836,8 @@ def ring_figures(results):
     kinds = ring_noise_inputs(samples, noise)
     h2, h3, _ = phase_noise(frequency, kinds)
     isf = {kind: effective_isf(frequency, vdd, kinds[kind])[1] for kind in STAGE_KINDS}
-
-    gate = _result(results, "bias_gate")
-    hz_per_v = stepped_slope(gate["levels"], gate["freq"])
-    siemens = stepped_slope(gate["levels"], gate["current"])
-    if siemens == 0:
-        raise FigureError("the ib_vco current does not move with its gate")
-    if "ib" not in noise["steady"]:
-        raise FigureError("no noise of ib_vco in the frozen-point run")
-    white, flicker = noise_sum(noise["steady"]["ib"], "xbias.")
+    ring_sweep, node_total, _ = node_noise(samples, noise, frequency)
+    bias_sweep, bias_noise = input_noise(noise, float(_result(results, "ring_input")["hz_per_v"]))
 
     realign = {}
     for name in ("n16", "n8"):
@@ -776,16 +848,25 @@ def ring_figures(results):
     return {"ring": {"vctrl_low": float(low["vctrl"]), "vctrl_high": float(high["vctrl"]),
                      "f_low": list(map(float, low["frequency"])), "f_high": list(map(float, high["frequency"])),
                      "curves": curves, "h2": float(h2), "h3": float(h3), "isf_rms": isf,
-                     "bias_hz_per_v": hz_per_v},
-            "bias": {"vnoise_white": white / siemens ** 2, "vnoise_flicker": sum(flicker.values()) / siemens ** 2},
+                     "noise_hz": ring_sweep.tolist(), "freq_noise": node_total["vco"].tolist()},
+            "bias": {"noise_hz": bias_sweep.tolist(), "freq_noise": bias_noise.tolist()},
             "realign": realign}
 
 
+def at_frequency(sweep, values, frequency):
+    """A spectrum at one frequency, by straight lines in log-log between the sweep's points."""
+    if not np.any(values):
+        return 0.0
+    return float(np.exp(np.interp(math.log(frequency), np.log(sweep), np.log(np.maximum(values, 1e-300)))))
+
+
 def ring_details(results):
-    """Figures beside the Blocks ones, for the record: parts of h2 and h3, ISF, capacitances, CPU."""
+    """Figures beside the Blocks ones, for the record: parts of h2 and h3, ISF, capacitances, the
+    frequency noise by node and block, CPU."""
     samples, frequency = isf_samples(results["isf_free"], results["isf_kicked"])
     vdd = float(results["isf_free"]["vdd"])
-    kinds = ring_noise_inputs(samples, results["isf_noise"])
+    noise = results["isf_noise"]
+    kinds = ring_noise_inputs(samples, noise)
     _, _, parts = phase_noise(frequency, kinds)
     details = {"ring_isf_ghz": frequency / 1e9}
     for kind, (part2, part3) in parts.items():
@@ -797,8 +878,25 @@ def ring_details(results):
         details[f"isf_eff_rms_{kind}"] = effective
         details[f"isf_dc_{kind}"] = dc
         details[f"node_ff_{kind}"] = kinds[kind]["capacitance"] * 1e15
-    gate = results["bias_gate"]
-    details["ib_vco_siemens"] = stepped_slope(gate["levels"], gate["current"])
+
+    # frequency noise in Hz^2/Hz at a few offsets, by node and block, and the bias through ib
+    hz_per_v = float(results["ring_input"]["hz_per_v"])
+    details["ring_input_ghz_per_v"] = hz_per_v / 1e9
+    sweep, _, node_parts = node_noise(samples, noise, frequency)
+    bias_sweep, bias_noise = input_noise(noise, hz_per_v)
+    for offset in CHECK_HZ:
+        tag = f"{offset / 1e6:g}mhz"
+        for (kind, block), values in node_parts.items():
+            details[f"freq_noise_{kind}_{block}_{tag}"] = at_frequency(sweep, values, offset)
+        details[f"freq_noise_bias_{tag}"] = at_frequency(bias_sweep, bias_noise, offset)
+        through_pb = sum(at_frequency(sweep, node_parts[(kind, "bias")], offset) for kind in BIAS_KINDS)
+        details[f"bias_ib_over_pb_{tag}"] = details[f"freq_noise_bias_{tag}"] / through_pb
+    devices = noise["swept"]["ib"]["bias_devices"]
+    at_ten = {name: at_frequency(bias_sweep, np.asarray(values), 1e7) for name, values in devices.items()}
+    total = sum(at_ten.values())
+    for name in sorted(at_ten, key=at_ten.get, reverse=True)[:4]:
+        details[f"bias_share_10mhz_{name}"] = at_ten[name] / total
+
     for name in REALIGN_TARGETS:
         item = results[f"realign_{name}"]
         details[f"realign_{name}_vctrl"] = item["vctrl"]

@@ -218,7 +218,7 @@ Review of the first loop and of the revised plan
      - The divider counts the ring edge after the switch has moved it, so the PFD sees (1 - beta) of the ring's
        error. The first loop's bandwidth was 0.9 to 1.7 MHz by an exact cycle model, under the 3 MHz row.
      - serious
-     - The loop is resized from the model: R 2 kΩ, R_acq 80 kΩ, C1 0.5 pF, C2 40 fF, I_cp of (1 + code) units of
+     - The loop is resized from the model: R 2 kΩ, R_acq 50 kΩ, C1 0.5 pF, C2 10 fF, I_cp of (1 + code) units of
        about 13 µA, and an icp table indexed by N and band. The model's loop gain is checked against its own cycle
        model, and the settling run starts at the model's balance.
      - rows bandwidth_n8, bandwidth_n16, phase_margin_n8, phase_margin_n16; tests/test_model_loop.py and

@@ -81,7 +81,7 @@ code and then watches for loss of lock.
 state  name      controls                                             leaves when
 =====  ========  ===================================================  ==============================================
 0      off       en low, hold high, div_rst high, pump off            enable is written 1
-1      bias      en, hold at vsearch, div_rst high                    75 cycles (0.3 us) have passed
+1      bias      en, hold at vsearch, div_rst high                    320 cycles (1.28 us) have passed
 2      search    hold at vsearch, pump off, realignment off           the band search and its recheck are done
 3      acquire   hold off, pump on, acq high with the acquisition     16 reads in a row without win (to trim, or to
                  icp code, realignment off, div_rst released on       locked when realignment is not allowed or
@@ -95,6 +95,10 @@ state  name      controls                                             leaves whe
 7      fail      hold at the middle of the control range, pump off,   a ratio write, or enable written 0
                  div_rst high
 =====  ========  ===================================================  ==============================================
+
+The bias wait must cover the time from en to the ring's input and the pump's current within 1 % of their final
+values (bias.settle_s, see Timing), because the band search reads the ring's frequency from its first trial. The
+ring's input, behind its 40 pF filter, sets that time.
 
 Every control is a register output or a decode of registers, and changes just after a rising edge.
 div_rst comes straight from a flip-flop, because it resets the divider and the PFD asynchronously.
@@ -235,19 +239,19 @@ Timing
 ===========================  =============  =============  ================================================
 step                         cycles         us             budget (us)
 ===========================  =============  =============  ================================================
-bias                         75             0.30           0.3
+bias                         320            1.28           1.25 times bias.settle_s (1.26 at ss)
 band search and recheck      100            0.40           0.4
-acquisition                  28 to 39       0.11 to 0.16   0.5 (time-out at 256 cycles)
+acquisition                  27 to 38       0.11 to 0.15   0.5 (time-out at 256 cycles)
 realignment on, trim search  16 + 1 + 330   1.39           1.5
-cold start                   551 to 562     2.20 to 2.25   5 (the specification's limit)
-relock 16 to 8               149 to 165     0.60 to 0.66   1 (the specification's limit)
+cold start                   799 to 802     3.20 to 3.21   5 (the specification's limit)
+relock 16 to 8               144 to 155     0.58 to 0.62   1 (the specification's limit)
 ===========================  =============  =============  ================================================
 
-The acquisition, cold start and relock figures are from the cycle model with the logic in the loop, run by
-``python3 benches/logic.py`` on the model bench's block figures of each corner (schematic, wire 1): 2.248, 2.248
-and 2.204 us cold start and 0.644, 0.660 and 0.596 us relock at tt, ss and ff, with the icp table fitted to the
-same runs. The model bench gives model.coldstart_us and model.relock_us from the block figures of its own run
-through model/cosim.py.
+bias.settle_s is 0.685, 1.010 and 0.414 us at tt, ss and ff (the model bench's block figures, schematic, wire 1),
+set by the ring's input. The acquisition, cold start and relock figures are from the cycle model with the logic in
+the loop, run by ``python3 benches/logic.py`` on the same block figures: 3.200, 3.208 and 3.196 us cold start and
+0.600, 0.620 and 0.576 us relock at tt, ss and ff, with the icp table fitted to the same runs. The model bench
+gives model.coldstart_us and model.relock_us from the block figures of its own run through model/cosim.py.
 
 Verification
 ------------
@@ -287,17 +291,16 @@ kick_s = 0 there), and allows 2 codes. The search aims there and not at zero ske
 at the pump's offset and the switch adds its own kick, so the skew that leaves no kick is offset - kick/β.
 
 Results of one run of ``python3 benches/logic.py`` on the model bench's block figures (cycle model, no corner of its
-own): failures = 4, reset_unknowns = 0, 43 s of CPU time with the Verilator build. The four failed checks belong to
-three cases, which stay in and are listed below with their causes. The logic made every decision that its reads
-gave in each of them.
+own): failures = 0, reset_unknowns = 0, 42 s of CPU time with the Verilator build.
 
 ======================  =========================================================================  ======
 case                    what it checks                                                             result
 ======================  =========================================================================  ======
-coldstart_tt, _ss, _ff  cold start at the corner's block figures, every rule of the sequence       pass
+coldstart_tt, _ss, _ff  cold start at the corner's block figures, every rule of the sequence, a    pass
+                        bias wait of at least 1.25 times bias.settle_s
 band_top_third          target in the top third of a band                                          pass
-band_end_low            target only band 0 reaches, at N = 8                                       miss
-band_end_high           target only band 31 reaches                                                miss
+band_end_low            target halfway between bands 0 and 1 at vsearch, at N = 8                  pass
+band_end_high           target only band 31 reaches                                                pass
 fast_trial_band         first trial band 5 % fast at vsearch reads fast                            pass
 band_recheck            band 16 kept by a four-cycle trial, dropped by the recheck                 pass
 trim_end_low, _high     skew 15 ps beyond either end of the trim range: cal_err, fallback, clock   pass
@@ -311,32 +314,16 @@ ratio_write_relock      write during a relock that keeps the trim               
 ratio_write_fallback    write after a trim failure: relock with realignment off                    pass
 ratio_write_fail        write after an acquisition time-out                                        pass
 ratio_out_of_range      7, 17, 0, 31 and 255 refused with ratio_err, lock held                     pass
-drift_fast              ring drifting 0.03 % a cycle faster, up to 4.5 %, with realignment on:     miss
-                        vlow restarts the search, relock in the band that follows the drift
-drift_slow              the same 0.03 % a cycle slower, up to 6 %: vhigh                           pass
+drift_fast              ring drifting 0.03 % a cycle faster, with realignment on, until its lock   pass
+                        point lies a tenth of the control range below vlow's threshold (5.64 % at
+                        tt): vlow restarts the search, relock in the band that follows the drift
+drift_slow              the same 0.03 % a cycle slower, to a tenth above vhigh's threshold         pass
+                        (5.63 %): vhigh
 win_in_lock             one win read in lock ends it three cycles later                            pass
 one_sided_sign          400 reads of sign 1, then of sign 0, in lock: lock held                    pass
 acquisition_timeout     win held high: time-out after 256 cycles, fail held, no retry              pass
 acquisition_range       forced band 5 at N = 16: vhigh during acquisition sets cause 2             pass
 sign_arrival_sweep      reads driven 0, 250, 1000, 1750 and 1990 ps after the falling edge         pass
 ======================  =========================================================================  ======
-
-The misses come from the tuning of the ring in these block figures, whose control range spans about 2.7 band
-steps (0.32 GHz against a step of 0.117 GHz near 4 GHz at tt):
-
-=============  ===========================================================================================
-case           cause
-=============  ===========================================================================================
-band_end_low   The case sets the target at band 0's frequency halfway up the control range. Band 1 at
-               vsearch, an eighth of the range up, then runs 0.01 band steps below the target, so band 1 is
-               slow at vsearch too and the search rightly returns it. The case's premise (only band 0 slow)
-               fails, and so does its check that band 0 is found (two failed checks).
-band_end_high  Lock rises at band 31 while the loop model still shows a PFD error of up to 12.2 ps (limit
-               10 ps) and a period error of 1.2e-4 over the next 20 cycles. Band 31 lies beyond the fitted
-               cells, so it takes the icp codes of the nearest one (band 23 at ss), which were not fitted to
-               its K_vco. Not analysed further.
-drift_fast     A 4.5 % faster ring is met at vctrl 0.184 V at tt, 9 mV above vlow's threshold (0.175 V), so
-               the loop absorbs the whole drift inside the window, vlow never rises and lock is never lost.
-=============  ===========================================================================================
 
 Not run: the kit's OpenROAD flow for this logic.

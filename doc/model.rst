@@ -31,8 +31,8 @@ group      figures                                                     from
 =========  ==========================================================  ============================================
 (top)      corner, vdd, temp, t_ref, wire                              the corner
 ring       vctrl_low, vctrl_high, f_low[32], f_high[32], curves, h2,   ring bench, impulse sensitivity and .noise
-           h3, isf_rms, bias_hz_per_v
-bias       vnoise_white, vnoise_flicker, settle_s                      bias .noise and start-up
+           h3, isf_rms, noise_hz[M], freq_noise[M]
+bias       noise_hz[M], freq_noise[M], settle_s                        .noise at the ring's input, start-up
 realign    n16.beta, n16.kick_s, n16.band, n8.(same), beta_wire2       realignment bench, ±5 ps placements
 cp         i_cp[16], offset_s, noise_white, noise_flicker              pump with the bias, with the pfd, .noise
 pfd        reset_s                                                     pfd
@@ -44,6 +44,13 @@ vhold      levels[4]                                                   bias ladd
 refpath    jitter_white                                                reference buffer .noise
 refin      dbc_hz                                                      the assumption -145 dBc/Hz, not measured
 =========  ==========================================================  ============================================
+
+Two figures of each of the ring and bias groups are spectra. noise_hz holds the frequencies of a sweep (M points,
+at least two, rising) and freq_noise the ring's frequency noise in Hz²/Hz at each of them, one-sided. ring.freq_noise
+comes from the ring's own devices through its current bias (pb and nb, behind the input filter cib), and ring.h2
+and ring.h3 from the stage nodes alone. bias.freq_noise comes from the bias block's devices. Both are positive and
+of the same length as their frequencies. The model reads a spectrum by straight lines in log-log between its
+points and refuses a frequency outside them, so a sweep must cover the budget's 10 kHz to 125 MHz.
 
 lpf.r_acq is the resistance that acq adds, so the series resistance with acq high is lpf.r + lpf.r_acq. A band's
 frequency follows the straight line between f_low and f_high. Where ring.curves holds the band, a parabola through
@@ -121,6 +128,7 @@ order    step
          settling of the lpf testbench.
 4        Ring. It runs at its band's frequency at the mean of vctrl over the period, times the bias settling
          factor, which rises to 99 % in bias.settle_s after en. The divider counts whole ring cycles.
+         bias.settle_s is the later of the ring's current and ib_cp, and the same factor scales the pump.
 5        Falling edge. sign is 1 when the error exceeds signdet.offset_s, win is 1 when the error's magnitude exceeds
          signdet.win_s, vlow and vhigh compare vctrl at the falling edge with vwin.low_v and vwin.high_v, and
          ra_en is sampled for the next reference edge.
@@ -187,9 +195,8 @@ where U is the ring's phase and θ_cp = 2π i_n / I_cp the pump's noise as a PFD
 =================  ====================================================  =====================================
 source             density at its point of entry (one-sided)             to the output
 =================  ====================================================  =====================================
-ring               ring.h2 / f² + ring.h3 / f³                           H_ref / (1 + L)
-bias               ring.bias_hz_per_v² (bias.vnoise_white                H_ref / (1 + L)
-                   + bias.vnoise_flicker / f) / f²
+ring               (ring.h2 + ring.freq_noise(f)) / f² + ring.h3 / f³    H_ref / (1 + L)
+bias               bias.freq_noise(f) / f²                               H_ref / (1 + L)
 charge pump        (cp.noise_white + cp.noise_flicker / f) times         H_ref G / (1 + L) · 2π / I_cp
                    pfd.reset_s / t_ref, the share of each period in
                    which the pump conducts
@@ -199,6 +206,10 @@ reference path     (2π f_ref)² refpath.jitter_white                      H_ref
 reference input    2 · 10^(refin.dbc_hz / 10), the assumption            H_ref G F / (1 + L) + H_vco
                    -145 dBc/Hz flat
 =================  ====================================================  =====================================
+
+The bias reaches the ring only through the voltage of its input ib, behind the ring's input filter, so its entry
+is the ring's frequency noise bias.freq_noise and not a noise at a gate. Its share of the ring's jitter at each
+corner is given on the Ring oscillator page (Bias share).
 
 jitter_ps takes realignment on at the normal icp code, jitter_off_ps realignment off with acq high at the
 acquisition code. With β = 0 the budget is the conventional charge-pump loop, which a test checks against a
@@ -279,7 +290,9 @@ measurements.
 test file                   what it checks
 ==========================  ==================================================================================
 test_model_blocks.py        every figure required; missing, garbled, non-finite, short and wrongly signed
-                            figures fail by their dotted name; nested and dotted forms agree
+                            figures fail by their dotted name; a spectrum of another length than its
+                            frequencies, or with falling frequencies, fails by name; nested and dotted
+                            forms agree
 test_model_loop.py          H_ref and H_vco against the paper's printed equations; F at its limits; a
                             hand-solved bandwidth and phase margin; the sampled gain against the cycle model's
                             open loop within 1 % and 0.5°; the unity-gain frequency of L(s) against the cycle
@@ -287,7 +300,9 @@ test_model_loop.py          H_ref and H_vco against the paper's printed equation
 test_model_cycle.py         balance, drift, realignment by β and its 20 ps range, the ra_en timing, the pump
                             charge, reads, hold, release phase, band-search reads, tri-state slipping, bias
                             settling, step response, the frequency scale
-test_model_noise.py         the budget at β = 0 against a textbook loop; known jitter integrals; evaluate()
+test_model_noise.py         the budget at β = 0 against a textbook loop; known jitter integrals; log-log
+                            reading of a spectrum; the jitter of a flat bias spectrum; a spectrum short of
+                            the band fails by name; evaluate()
 test_model_icp.py           the fit picks the worst corner in either order; the written table reads back; the
                             committed table is the fit of model/fit; every fitted cell meets its targets
 ==========================  ==================================================================================

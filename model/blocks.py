@@ -14,7 +14,11 @@ TRIM_CODES = 64
 VSEL_LEVELS = 4
 CURVE_POINTS = 3
 
-# shape of every figure: None for a number, an int for a list of that length
+# a spectrum: frequencies and densities of one length, at least this many points
+SWEEP = "sweep"
+SWEEP_POINTS = 2
+
+# shape of every figure: None for a number, an int for a list of that length, SWEEP for a spectrum
 SCHEMA = {
     "vdd": None,
     "temp": None,
@@ -26,9 +30,10 @@ SCHEMA = {
     "ring.f_high": BANDS,
     "ring.h2": None,
     "ring.h3": None,
-    "ring.bias_hz_per_v": None,
-    "bias.vnoise_white": None,
-    "bias.vnoise_flicker": None,
+    "ring.noise_hz": SWEEP,
+    "ring.freq_noise": SWEEP,
+    "bias.noise_hz": SWEEP,
+    "bias.freq_noise": SWEEP,
     "bias.settle_s": None,
     "realign.n16.beta": None,
     "realign.n16.kick_s": None,
@@ -61,11 +66,14 @@ SCHEMA = {
 # figures with their own checks: the corner name, the curves and the ISF summary
 SPECIAL = ("corner", "ring.curves", "ring.isf_rms")
 
+# each spectrum's densities and the frequencies they belong to
+SPECTRA = {"ring.freq_noise": "ring.noise_hz", "bias.freq_noise": "bias.noise_hz"}
+
 WHOLE = ("wire", "realign.n16.band", "realign.n8.band")
 POSITIVE = ("vdd", "t_ref", "wire", "ring.f_low", "ring.f_high", "bias.settle_s", "cp.i_cp",
-            "pfd.reset_s", "lpf.r", "lpf.c1", "lpf.c2")
-NOT_NEGATIVE = ("ring.h2", "ring.h3", "bias.vnoise_white", "bias.vnoise_flicker",
-                "cp.noise_white", "cp.noise_flicker", "refpath.jitter_white", "lpf.r_acq")
+            "pfd.reset_s", "lpf.r", "lpf.c1", "lpf.c2", "ring.noise_hz", "ring.freq_noise",
+            "bias.noise_hz", "bias.freq_noise")
+NOT_NEGATIVE = ("ring.h2", "ring.h3", "cp.noise_white", "cp.noise_flicker", "refpath.jitter_white", "lpf.r_acq")
 
 
 class ModelError(ValueError):
@@ -111,6 +119,27 @@ def _numbers(name, value, length):
     return np.array([_number(f"{name}[{index}]", item) for index, item in enumerate(value)])
 
 
+def _sweep(name, value):
+    if not isinstance(value, (list, tuple)):
+        raise ModelError(f"{name} must be a list of at least {SWEEP_POINTS} numbers, got {type(value).__name__}")
+    if len(value) < SWEEP_POINTS:
+        raise ModelError(f"{name} holds {len(value)} values, at least {SWEEP_POINTS} expected")
+    return np.array([_number(f"{name}[{index}]", item) for index, item in enumerate(value)])
+
+
+def _check_spectra(figures):
+    """Each spectrum as long as its frequencies, which must rise from point to point."""
+    for density, frequency in SPECTRA.items():
+        if density not in figures or frequency not in figures:
+            continue
+        if figures[density].size != figures[frequency].size:
+            raise ModelError(f"{density} holds {figures[density].size} values but {frequency} "
+                             f"{figures[frequency].size}")
+        if np.any(np.diff(figures[frequency]) <= 0):
+            index = int(np.argmax(np.diff(figures[frequency]) <= 0)) + 1
+            raise ModelError(f"{frequency}[{index}] must lie above {frequency}[{index - 1}]")
+
+
 def _check_sign(name, value):
     values = np.atleast_1d(value)
     if name in POSITIVE and np.any(values <= 0):
@@ -133,9 +162,15 @@ def read_figures(data, names):
         if name not in flat:
             raise ModelError(f"{name} is missing")
         length = SCHEMA[name]
-        value = _number(name, flat[name]) if length is None else _numbers(name, flat[name], length)
+        if length is None:
+            value = _number(name, flat[name])
+        elif length == SWEEP:
+            value = _sweep(name, flat[name])
+        else:
+            value = _numbers(name, flat[name], length)
         _check_sign(name, value)
         figures[name] = int(value) if name in WHOLE else value
+    _check_spectra(figures)
     return figures, flat
 
 

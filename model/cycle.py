@@ -150,7 +150,7 @@ class Loop:
         return plant.skew(self.blocks, trim) - plant.skew(self.blocks, plant.TRIM_MID) + self.skew_s
 
     def _settling(self, time):
-        """Bias settling factor of ib_vco and ib_cp at a time, 0 before en."""
+        """Bias settling factor of the ring's current and ib_cp at a time, 0 before en."""
         if self._enabled_at is None or time < self._enabled_at:
             return 0.0
         tau = self.blocks.bias.settle_s / SETTLED

@@ -20,6 +20,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from model.blocks import ModelError
 from model.loop import h_ref, h_vco
 
 BOLTZMANN = 1.380649e-23
@@ -71,17 +72,28 @@ def transfers(point, frequency):
     }
 
 
+def spectrum(blocks, group, frequency):
+    """A group's frequency noise (Hz^2/Hz) at each frequency, by straight lines in log-log between
+    its measured points. A frequency outside them is refused, because the spectrum has no rule there."""
+    values = getattr(blocks, group)
+    points, density = values.noise_hz, values.freq_noise
+    low, high = float(np.min(frequency)), float(np.max(frequency))
+    if low < points[0] * (1 - 1e-9) or high > points[-1] * (1 + 1e-9):
+        raise ModelError(f"{group}.noise_hz spans {points[0]:.4g} to {points[-1]:.4g} Hz, "
+                         f"short of the {low:.4g} to {high:.4g} Hz asked for")
+    return np.exp(np.interp(np.log(frequency), np.log(points), np.log(density)))
+
+
 def source_densities(blocks, point, frequency):
     """Each source's own noise density at its point of entry, one-sided."""
     ring = blocks.ring
-    bias = blocks.bias
     pump = blocks.cp
     f_ref = 1 / blocks.t_ref
     kelvin = blocks.temp + 273.15
     conducting = blocks.pfd.reset_s / blocks.t_ref
     return {
-        "ring": ring.h2 / frequency ** 2 + ring.h3 / frequency ** 3,
-        "bias": ring.bias_hz_per_v ** 2 * (bias.vnoise_white + bias.vnoise_flicker / frequency) / frequency ** 2,
+        "ring": (ring.h2 + spectrum(blocks, "ring", frequency)) / frequency ** 2 + ring.h3 / frequency ** 3,
+        "bias": spectrum(blocks, "bias", frequency) / frequency ** 2,
         "charge pump": conducting * (pump.noise_white + pump.noise_flicker / frequency),
         "filter resistor": np.full_like(frequency, 4 * BOLTZMANN * kelvin * point.r),
         "reference path": np.full_like(frequency, (2 * np.pi * f_ref) ** 2 * blocks.refpath.jitter_white),

@@ -1,5 +1,5 @@
 module sequencer #(
-  parameter int BIAS_CYCLES     = 75,
+  parameter int BIAS_CYCLES     = 320,
   parameter int ACQ_TIMEOUT     = 256,
   parameter int REALIGN_SETTLE  = 16,
   parameter int FALLBACK_LEAD   = 4,

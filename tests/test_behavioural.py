@@ -33,7 +33,7 @@ def test_filter_standin_has_the_cell_values():
     kinds = [kind for kind, _ in sorted(standin)]
     values = [value for _, value in sorted(standin)]
     assert kinds == ["c", "c", "r", "r"]
-    assert values == pytest.approx([40e-15, 0.5e-12, 2e3, 80e3])
+    assert values == pytest.approx([10e-15, 0.5e-12, 2e3, 50e3])
 
 
 def test_passives_reader_refuses_garbled_values():

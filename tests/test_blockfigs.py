@@ -186,6 +186,40 @@ def test_settle_time_fails_when_never_settled_or_garbled():
         blockfigs.settle_time(time, np.full(101, np.nan), 0.0, 1.0)
 
 
+def start_record(ring_tau, cp_tau, start=2e-9, end=1.6e-6):
+    time = np.linspace(0, end, 160001)
+    rise = np.clip(time - start, 0, None)
+    return time, {"ib_vco": 38e-6 * (1 - np.exp(-rise / 5e-9)), "ring": 0.4e-3 * (1 - np.exp(-rise / ring_tau)),
+                  "ib_cp": 5e-6 * (1 - np.exp(-rise / cp_tau))}
+
+
+@pytest.mark.parametrize("ring_tau, cp_tau", [(150e-9, 50e-9), (50e-9, 150e-9)])
+def test_start_settling_takes_the_later_of_the_ring_and_ib_cp(ring_tau, cp_tau):
+    time, currents = start_record(ring_tau, cp_tau)
+    finals, settles, settle = blockfigs.start_settling(time, currents, 2e-9, 1.6e-6)
+    assert finals["ring"] == pytest.approx(0.4e-3, rel=1e-4)
+    assert settles["ring"] == pytest.approx(ring_tau * math.log(100), rel=2e-3)
+    assert settles["ib_cp"] == pytest.approx(cp_tau * math.log(100), rel=2e-3)
+    assert settle == pytest.approx(150e-9 * math.log(100), rel=2e-3)
+
+
+def test_start_settling_ignores_a_late_ib_vco():
+    time, currents = start_record(100e-9, 50e-9)
+    currents["ib_vco"] = 38e-6 * (1 - np.exp(-np.clip(time - 2e-9, 0, None) / 150e-9))
+    _, settles, settle = blockfigs.start_settling(time, currents, 2e-9, 1.6e-6)
+    assert settles["ib_vco"] > settle == pytest.approx(100e-9 * math.log(100), rel=2e-3)
+
+
+def test_start_settling_fails_on_a_missing_or_unsettled_current():
+    time, currents = start_record(200e-9, 50e-9)
+    del currents["ring"]
+    with pytest.raises(BlockError, match="no ring"):
+        blockfigs.start_settling(time, currents, 2e-9, 1.6e-6)
+    time, currents = start_record(800e-9, 50e-9)
+    with pytest.raises(BlockError, match="ring is .* so it has not settled"):
+        blockfigs.start_settling(time, currents, 2e-9, 1.6e-6)
+
+
 def test_code_currents_from_steps():
     time = np.linspace(0, 80e-9, 80001)
     code = np.clip((time // 5e-9).astype(int), 0, 15)
@@ -387,9 +421,9 @@ def test_block_figures_name_a_missing_or_garbled_figure():
 def test_bench_assembly_refuses_a_figure_given_twice():
     bench = bench_module()
     setting = plain_setting()
-    data = bench.assemble(setting, {"ring": {"h2": 1.0}, "bias": {"vnoise_white": 1.0}},
+    data = bench.assemble(setting, {"ring": {"h2": 1.0}, "bias": {"freq_noise": [1.0, 2.0]}},
                           {"bias": {"settle_s": 2e-7}})
-    assert data["bias"] == {"vnoise_white": 1.0, "settle_s": 2e-7}
+    assert data["bias"] == {"freq_noise": [1.0, 2.0], "settle_s": 2e-7}
     assert data["refin"]["dbc_hz"] == -145.0
     with pytest.raises(bench.BenchError, match="bias.settle_s"):
         bench.assemble(setting, {"bias": {"settle_s": 1.0}}, {"bias": {"settle_s": 2e-7}})

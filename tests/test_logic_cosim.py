@@ -214,3 +214,28 @@ def test_drifting_loop_scales_the_ring_by_its_drift():
         drifting.step(controls)
     assert drifting.frequency_scale == pytest.approx(1 + 2e-3 * 4)
     assert drifting.freq_hz == pytest.approx(plain.freq_hz * (1 + 2e-3 * 4), rel=1e-9)
+
+
+def test_drift_limit_places_the_lock_point_past_either_threshold():
+    import logic_cases
+    blocks = cosim.load_blocks(CASES / "blocks_tt.json")
+    band = plant.search_band(blocks, 4e9)
+    ring = blocks.ring
+    beyond = logic_cases.DRIFT_BEYOND * (ring.vctrl_high - ring.vctrl_low)
+    fast = logic_cases.drift_limit(blocks, band, 16, "vlow")
+    slow = logic_cases.drift_limit(blocks, band, 16, "vhigh")
+    assert fast > 0 > slow
+    lock = plant.vctrl_for(logic_cases.scaled(blocks, 1 + fast), band, 4e9)
+    assert lock == pytest.approx(blocks.vwin.low_v - beyond, abs=1e-6)
+    lock = plant.vctrl_for(logic_cases.scaled(blocks, 1 + slow), band, 4e9)
+    assert lock == pytest.approx(blocks.vwin.high_v + beyond, abs=1e-6)
+
+
+def test_band_end_low_target_leaves_only_band_zero_slow():
+    import logic_cases
+    blocks = cosim.load_blocks(CASES / "blocks_tt.json")
+    search = plant.vsearch(blocks)
+    placed = logic_cases.scaled(blocks, 2e9 / logic_cases.below_band_one(blocks))
+    assert plant.search_band(placed, 2e9) == 0
+    assert float(plant.ring_frequency(placed, 1, search)) > 2e9 > float(plant.ring_frequency(placed, 0, search))
+    assert plant.vctrl_for(placed, 0, 2e9) < blocks.ring.vctrl_high

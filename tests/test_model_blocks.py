@@ -45,7 +45,8 @@ def test_round_trip(data):
 
 
 @pytest.mark.parametrize("path", ["cp.offset_s", "ring.h2", "realign.n8.kick_s", "refin.dbc_hz", "lpf.c2",
-                                  "ring.curves", "ring.isf_rms", "corner"])
+                                  "ring.curves", "ring.isf_rms", "corner", "bias.freq_noise", "bias.noise_hz",
+                                  "ring.noise_hz"])
 def test_missing_figure_is_named(data, path):
     *groups, leaf = path.split(".")
     node = data
@@ -107,6 +108,27 @@ def test_signs_and_shapes_are_checked(data):
     bad["corner"] = "nokit"
     with pytest.raises(ModelError, match="corner must be one of"):
         Blocks.from_dict(bad)
+
+
+def test_spectra_are_read_with_their_frequencies(data):
+    blocks = Blocks.from_dict(data)
+    assert blocks.bias.noise_hz.tolist() == data["bias"]["noise_hz"]
+    assert blocks.bias.freq_noise[3] == data["bias"]["freq_noise"][3]
+    assert blocks.ring.freq_noise.shape == blocks.ring.noise_hz.shape
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda bias: bias["freq_noise"].__setitem__(2, "loud"), r"bias[.]freq_noise\[2\] must be a number"),
+    (lambda bias: bias["freq_noise"].__setitem__(4, 0.0), r"bias[.]freq_noise\[4\] must be positive"),
+    (lambda bias: bias["freq_noise"].pop(), r"bias[.]freq_noise holds 5 values but bias[.]noise_hz 6"),
+    (lambda bias: bias["noise_hz"].reverse(), r"bias[.]noise_hz\[1\] must lie above bias[.]noise_hz\[0\]"),
+    (lambda bias: bias.__setitem__("noise_hz", [1e4]), r"bias[.]noise_hz holds 1 values, at least 2 expected"),
+    (lambda bias: bias.__setitem__("freq_noise", 3e4), r"bias[.]freq_noise must be a list of at least 2"),
+])
+def test_garbled_spectrum_is_named(data, change, message):
+    change(data["bias"])
+    with pytest.raises(ModelError, match=message):
+        Blocks.from_dict(data)
 
 
 def test_unknown_figure_is_refused(data):

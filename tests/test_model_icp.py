@@ -118,9 +118,6 @@ def test_committed_figures_meet_the_design_targets():
         assert acquisition.damping >= icp.ACQ_DAMPING
 
 
-@pytest.mark.xfail(strict=True, reason="with vwin's input branch lumped into C2 the acquisition loop's margin "
-                                       "reads 33 to 46 degrees (Design failures, Acquisition margin with the "
-                                       "whole vctrl node)")
 def test_committed_figures_meet_the_acquisition_margin_target():
     corners = [Blocks.load(path, names=icp.FIT_FIGURES) for path in FITS]
     table = icp.fit(corners)

@@ -27,12 +27,13 @@ def conventional(blocks, i_cp, kvco, ratio, r, c1, c2, frequency):
     closed = ratio * open_loop / (1 + open_loop)
     divider = (1 / (s * c2)) / (r + 1 / (s * c1) + 1 / (s * c2))
     ring = blocks.ring
+    ring_nodes = noise.spectrum(blocks, "ring", frequency)
+    bias = noise.spectrum(blocks, "bias", frequency)
     white_phase = 2 * 10 ** (blocks.refin.dbc_hz / 10) + (2 * np.pi / T) ** 2 * blocks.refpath.jitter_white
     pump = blocks.cp.noise_white + blocks.cp.noise_flicker / frequency
     return {
-        "ring": np.abs(1 / (1 + open_loop)) ** 2 * (ring.h2 / frequency ** 2 + ring.h3 / frequency ** 3),
-        "bias": np.abs(1 / (1 + open_loop)) ** 2 * ring.bias_hz_per_v ** 2
-        * (blocks.bias.vnoise_white + blocks.bias.vnoise_flicker / frequency) / frequency ** 2,
+        "ring": np.abs(1 / (1 + open_loop)) ** 2 * ((ring.h2 + ring_nodes) / frequency ** 2 + ring.h3 / frequency ** 3),
+        "bias": np.abs(1 / (1 + open_loop)) ** 2 * bias / frequency ** 2,
         "charge pump": np.abs(filter_z * k_v / (s * (1 + open_loop))) ** 2 * pump * blocks.pfd.reset_s / T,
         "filter resistor": np.abs(k_v * divider / (s * (1 + open_loop))) ** 2 * 4 * BOLTZMANN
         * (blocks.temp + 273.15) * r,
@@ -98,7 +99,8 @@ def test_evaluate_gives_every_model_figure(blocks):
 
 
 @pytest.mark.parametrize("path, value", [("ring.h2", None), ("cp.noise_white", "small"),
-                                         ("refpath.jitter_white", -1e-36)])
+                                         ("refpath.jitter_white", -1e-36), ("bias.freq_noise", None),
+                                         ("bias.noise_hz", "1e4 to 1e9"), ("ring.freq_noise", None)])
 def test_a_missing_or_garbled_noise_figure_fails_by_name(blocks, path, value):
     data = blocks.to_dict()
     group, leaf = path.split(".")
@@ -107,4 +109,37 @@ def test_a_missing_or_garbled_noise_figure_fails_by_name(blocks, path, value):
     else:
         data[group][leaf] = value
     with pytest.raises(ModelError, match=path.replace(".", "[.]")):
+        evaluate(Blocks.from_dict(data))
+
+
+def test_spectrum_is_interpolated_in_log_log(blocks):
+    # 9e4 at 1 MHz and 9e2 at 10 MHz: a power law f^-2 between them, so 9e3 at sqrt(10) MHz
+    middle = math.sqrt(1e6 * 1e7)
+    value = noise.spectrum(blocks, "bias", np.array([1e6, middle, 1e7]))
+    assert value == pytest.approx([9e4, 9e3, 9e2], rel=1e-9)
+    assert noise.spectrum(blocks, "ring", np.array([3e7])) == pytest.approx(2e4, rel=1e-9)
+
+
+def test_white_frequency_noise_of_the_bias_gives_its_known_jitter(blocks):
+    # a flat frequency noise S_f is a phase noise S_f / f^2; with the loop and realignment taken out
+    # (beta = 0, no pump current) its jitter over the band is sqrt(S_f (1/f1 - 1/f2)) / (2 pi f0)
+    level = 4e3
+    data = blocks.to_dict()
+    data["bias"]["freq_noise"] = [level] * len(data["bias"]["noise_hz"])
+    flat = Blocks.from_dict(data)
+    point = loop.Operating(ratio=16, band=21, icp=1, i_cp=1e-18, kvco=0.9e9, beta=0.0, r=80e3, c1=0.5e-12,
+                           c2=40e-15, t_ref=T)
+    expected = math.sqrt(level * (1 / 10e3 - 1 / 125e6)) / (2 * math.pi * 4e9)
+    assert noise.budget(flat, point).jitter_s["bias"] == pytest.approx(expected, rel=1e-3)
+    data["bias"]["freq_noise"] = [4 * level] * len(data["bias"]["noise_hz"])
+    louder = noise.budget(Blocks.from_dict(data), point).jitter_s["bias"]
+    assert louder == pytest.approx(2 * expected, rel=1e-3)
+
+
+@pytest.mark.parametrize("group", ["ring", "bias"])
+def test_a_spectrum_short_of_the_band_fails_by_name(blocks, group):
+    data = blocks.to_dict()
+    data[group]["noise_hz"] = [1e5, 1e6, 1e7, 1e8, 1e9]
+    data[group]["freq_noise"] = data[group]["freq_noise"][1:]
+    with pytest.raises(ModelError, match=rf"{group}[.]noise_hz spans 1e\+05"):
         evaluate(Blocks.from_dict(data))

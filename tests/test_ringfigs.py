@@ -299,6 +299,91 @@ def test_device_noise_rejects_missing_or_garbled_vectors():
         ringfigs.noise_sum(ringfigs.device_noise(noise_vectors()), "xnokit.")
 
 
+def swept_vectors():
+    frequency = np.array([1e4, 1e6, 1e8])
+    return {"frequency": frequency,
+            "onoise_n.xvco.nib": np.sqrt([4e-14, 4e-16, 4e-20]), "onoise_n.xvco.nib_1overf": np.sqrt([1e-14, 1e-16, 0]),
+            "onoise_n.xvco.nib_id": np.sqrt([3e-14, 3e-16, 4e-20]),
+            "onoise_n.xbias.nvco": np.sqrt([2e-14, 2e-16, 2e-20]), "onoise_n.xbias.nvco_1overf": np.zeros(3),
+            "onoise_r.xbias.rvos": np.sqrt([1e-14, 1e-16, 1e-20]), "onoise_r.xbias.rvos_1overf": np.zeros(3),
+            "onoise_spectrum": np.sqrt([7e-14, 7e-16, 7e-20])}
+
+
+def test_device_spectra_keep_each_element_whole():
+    frequency, spectra = ringfigs.device_spectra(swept_vectors())
+    assert frequency.tolist() == [1e4, 1e6, 1e8]
+    assert set(spectra) == {"n.xvco.nib", "n.xbias.nvco", "r.xbias.rvos"}
+    assert spectra["n.xvco.nib"] == pytest.approx([4e-14, 4e-16, 4e-20])
+    assert ringfigs.spectrum_sum(spectra, "xbias.") == pytest.approx([3e-14, 3e-16, 3e-20])
+    with pytest.raises(FigureError, match="xnokit"):
+        ringfigs.spectrum_sum(spectra, "xnokit.")
+
+
+@pytest.mark.parametrize("change", ["no frequency", "falling", "nan", "short", "no element"])
+def test_device_spectra_reject_garbled_sweeps(change):
+    vectors = swept_vectors()
+    if change == "no frequency":
+        del vectors["frequency"]
+    elif change == "falling":
+        vectors["frequency"] = vectors["frequency"][::-1]
+    elif change == "nan":
+        vectors["onoise_r.xbias.rvos"] = np.array([1e-7, np.nan, 1e-10])
+    elif change == "short":
+        vectors["onoise_r.xbias.rvos"] = vectors["onoise_r.xbias.rvos"][:2]
+    else:
+        vectors = {name: value for name, value in vectors.items() if not name.endswith("_1overf")}
+    with pytest.raises(FigureError):
+        ringfigs.device_spectra(vectors)
+
+
+def swept_noise_record(ring_pb, bias_pb, ring_nb, bias_ib, frequency=(1e4, 1e6, 1e8)):
+    grid = list(frequency)
+    return {"swept": {"pb": {"frequency": grid, "vco": ring_pb, "bias": bias_pb},
+                      "nb": {"frequency": grid, "vco": ring_nb, "bias": [0.0] * len(grid)},
+                      "ib": {"frequency": grid, "vco": [1.0] * len(grid), "bias": bias_ib}}}
+
+
+def test_node_noise_of_known_currents():
+    samples = {"pb": {"sensitivity": np.array([3e5, 5e5])}, "nb": {"sensitivity": np.array([-2e5, -2e5])}}
+    record = swept_noise_record([1e-24, 1e-25, 1e-26], [4e-24, 4e-25, 4e-26], [2e-24, 2e-25, 2e-26], [0.0] * 3)
+    sweep, total, parts = ringfigs.node_noise(samples, record, F0)
+    assert sweep.tolist() == [1e4, 1e6, 1e8]
+    # f0^2 g^2 S for each node, g the mean kick sensitivity, then summed
+    expected = F0 ** 2 * (4e5 ** 2 * np.array([1e-24, 1e-25, 1e-26]) + 2e5 ** 2 * np.array([2e-24, 2e-25, 2e-26]))
+    assert total["vco"] == pytest.approx(expected, rel=1e-12)
+    assert parts[("pb", "bias")] == pytest.approx(F0 ** 2 * 4e5 ** 2 * np.array([4e-24, 4e-25, 4e-26]))
+
+
+def test_node_noise_refuses_missing_or_mismatched_sweeps():
+    samples = {"pb": {"sensitivity": np.array([4e5])}, "nb": {"sensitivity": np.array([2e5])}}
+    record = swept_noise_record([1.0] * 3, [1.0] * 3, [1.0] * 3, [1.0] * 3)
+    record["swept"]["nb"]["frequency"] = [1e4, 1e6, 1e9]
+    with pytest.raises(FigureError, match="nb has a different frequency grid"):
+        ringfigs.node_noise(samples, record, F0)
+    del record["swept"]["nb"]
+    with pytest.raises(FigureError, match="no swept noise at nb"):
+        ringfigs.node_noise(samples, record, F0)
+    record = swept_noise_record([1.0, -1.0, 1.0], [1.0] * 3, [1.0] * 3, [1.0] * 3)
+    with pytest.raises(FigureError, match="vco at pb is garbled"):
+        ringfigs.node_noise(samples, record, F0)
+
+
+def test_input_noise_takes_the_bias_alone_times_the_slope_squared():
+    record = swept_noise_record([1.0] * 3, [1.0] * 3, [1.0] * 3, [4e-14, 4e-16, 4e-18])
+    sweep, density = ringfigs.input_noise(record, -40e9)
+    assert density == pytest.approx(1600e18 * np.array([4e-14, 4e-16, 4e-18]), rel=1e-12)
+    with pytest.raises(FigureError, match="slope"):
+        ringfigs.input_noise(record, 0.0)
+    del record["swept"]["ib"]
+    with pytest.raises(FigureError, match="no swept noise at ib"):
+        ringfigs.input_noise(record, -40e9)
+
+
+def test_at_frequency_is_log_log():
+    assert ringfigs.at_frequency([1e6, 1e7], [100.0, 1.0], math.sqrt(1e13)) == pytest.approx(10.0, rel=1e-12)
+    assert ringfigs.at_frequency([1e6, 1e7], [0.0, 0.0], 3e6) == 0.0
+
+
 def test_read_raw_rejects_a_cut_file(tmp_path):
     raw = tmp_path / "cut.raw"
     raw.write_text("Title: t\nNo. Variables: 2\nNo. Points: 2\nVariables:\n\t0\tfrequency\tfrequency\n"
@@ -334,15 +419,6 @@ def test_run_jobs_follows_needs_and_stops_after_a_failure():
 def test_run_jobs_refuses_a_need_that_is_not_listed():
     with pytest.raises(FigureError):
         ringfigs.run_jobs([ringfigs.Job("alone", lambda inputs: {}, (), ("missing",))], 1)
-
-
-def test_window_means_of_a_known_signal():
-    time = np.linspace(0, 3e-9, 3001)
-    value = np.where(time < 1e-9, 1e-5, np.where(time < 2e-9, 2e-5, 1e-5)) + 1e-7 * np.sin(2 * np.pi * 4e9 * time)
-    means = ringfigs.window_means(time, value, [(0, 1e-9), (1e-9, 2e-9), (2e-9, 3e-9)], 0.25e-9)
-    assert means == pytest.approx([1e-5, 2e-5, 1e-5], rel=1e-3)
-    with pytest.raises(FigureError):
-        ringfigs.window_means(time, value, [(3e-9, 4e-9)], 0.25e-9)
 
 
 def test_target_vctrl_on_the_line_between_band_ends():

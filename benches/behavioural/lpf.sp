@@ -4,9 +4,9 @@
 
 * filter, the values of the cell
 r1 vctrl series {2k*rfac}
-racq series bottom {80k*rfac}
+racq series bottom {50k*rfac}
 c1 bottom vss {0.5p*cfac}
-c2 vctrl vss {40f*cfac}
+c2 vctrl vss {10f*cfac}
 
 * switches
 bacq series bottom I = V(series,bottom)*gon*(1 - sg((V(acq,vss) - V(vdd,vss)/2)/vw))

@@ -1,5 +1,5 @@
 .subckt vwin vctrl refck vlow vhigh vdd vss
-.param lowshare={14/56} highshare={42/56} vw=0.04 cw=0.002 tq=5p ro=500
+.param lowshare={14/56} highshare={43/56} vw=0.04 cw=0.002 tq=5p ro=500
 .func sg(u) {0.5+0.5*tanh(u)}
 bclock clock vss V = sg((V(refck,vss) - V(vdd,vss)/2)/vw)
 

@@ -18,10 +18,13 @@ vsel0 vsel0 0 pwl(0 0 {tsweep-60n} 0 {tsweep-60n+20p} {vdd} {tsweep-40n} {vdd} {
 + {tsweep-20n} 0 {tsweep-20n+20p} {vdd})
 xbias refck en vsel1 vsel0 ibvco ibcp vhold vdd 0 bias
 
-* ib_vco into a copy of the vco's input, its diode and the gate load of its legs
+* ib_vco into a copy of the vco's input: its diode, its capacitor and its legs, whose drain
+* current is the ring's current
 vsensevco ibvco ibvcoin 0
 Nvcoib ibvcoin ibvcoin 0 0 nmos_rvt nfin=8 l=40n
-Nvcolegs vdd ibvcoin 0 0 nmos_rvt nfin=86 l=40n
+cvcoib ibvcoin 0 {40p*cfac}
+vsenselegs vdd legs 0
+Nvcolegs legs ibvcoin 0 0 nmos_rvt nfin=86 l=40n
 
 * ib_cp into the charge pump, up held on into vctrl at vdd/2
 * The code is 10 until tsweep and then counts from 0 to 15, one code every tcode.
@@ -47,6 +50,7 @@ rfilt vfilt 0 1meg
 cw_refck refck 0 {0.15f*wire}
 cw_en en 0 {0.15f*wire}
 cw_ibvco ibvco 0 {0.15f*wire}
+cw_legs legs 0 {0.15f*wire}
 cw_ibcp ibcp 0 {0.15f*wire}
 cw_vhold vhold 0 {0.15f*wire}
 
@@ -58,7 +62,7 @@ cw_vhold vhold 0 {0.15f*wire}
 .tran 5p {stop} 0 {tmax}
 .control
 run
-wrdata bias.txt v(en) i(vsensevco) i(vsensecp) i(vsenseout) v(vhold)
+wrdata bias.txt v(en) i(vsensevco) i(vsensecp) i(vsenseout) v(vhold) i(vsenselegs)
 rusage time
 .endc
 .end

@@ -56,7 +56,6 @@ hsense_r2 sense_r2 0 vheld_r2 1
 hsense_r5 sense_r5 0 vheld_r5 1
 hsense_pb sense_pb 0 vheld_pb 1
 hsense_nb sense_nb 0 vheld_nb 1
-hsense_ib sense_ib 0 vsense_ib 1
 
 * Every operating point here needs gmin stepping, so the plain Newton attempt is skipped.
 .option noopiter

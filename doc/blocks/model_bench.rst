@@ -55,8 +55,9 @@ schematic with the corner's wire factor, and every clock comes from a source thr
 job             deck               what it measures
 ==============  =================  ====================================================================
 bias_start      bias_start.sp      en rising at 2 ns with the reference running, ib_vco into a copy of
-                                   the ring's input and ib_cp into the pump; vhold at each vsel; then the
-                                   pump's up current into vctrl = vdd/2 at each code, 5 ns a code
+                                   the ring's input (its diode, cib and its legs) and ib_cp into the pump
+                                   for 1.6 μs; vhold at each vsel; then the pump's up current into
+                                   vctrl = vdd/2 at each code, 5 ns a code
 pump_noise      pump_noise.sp      .noise of the pump's output current with up and dn both on, code 10,
                                    vctrl = vdd/2, sparse solver
 filter_ac       filter_ac.sp       impedance of the vctrl node from 100 kHz to 100 MHz, acq low and
@@ -79,11 +80,13 @@ Measurements
 takes ib_cp from the real bias block, which by then has settled (its mean over the last 80 ns before the sweep
 must agree with the 80 ns before that within 0.2 %).
 
-**Bias settling.** bias.settle_s is the later of the times at which ib_vco and ib_cp enter and stay within 1 % of
-their final values, counted from en crossing half supply. The deck runs at a maximum step of 40 ps. At tt a 20 ps
-step gives the same settling time within 0.05 ns, the same pump currents within 0.003 % and the same vhold, at
-1.7 times the CPU time. The operating point with en low needs rshunt at 10 GΩ at ff (Design failures, Bias
-start-up at ff).
+**Bias settling.** bias.settle_s is the later of the times at which the ring's current and ib_cp enter and stay
+within 1 % of their final values, counted from en crossing half supply. The ring's current is the drain current of
+the copy of its legs, which follows ib_vco only as ib_vco charges cib from zero, so it settles last. ib_vco's own
+settling is kept in jobs.json. Each final value is the mean over the last 80 ns before the sweep and must agree
+with the 80 ns before that within 0.2 %. The deck runs at a maximum step of 100 ps. At tt a 40 ps step gave the
+same settling times within 0.005 ns, the same pump currents within 0.006 % and the same vhold, at 1.6 times the
+CPU time. The operating point with en low needs rshunt at 10 GΩ at ff (Design failures, Bias start-up at ff).
 
 **Pump offset and reset.** Each period's net charge into vctrl is integrated from 0.5 ns before the reference
 edge over one period. cp.offset_s is the error at which a least-squares line through charge against error crosses
@@ -150,8 +153,10 @@ a check at tt showed its figures move by less than stated:
 job             change                                                      check at tt
 ==============  ==========================================================  =====================================
 detect_edges    1.5 ns reference period in place of 2 ns                    every figure within 0.01 ps
-bias_start      40 ps maximum step in place of 20 ps                        settling within 0.05 ns, currents
-                                                                            within 0.003 %
+bias_start      100 ps maximum step in place of 20 ps                       40 ps against 20 ps: settling
+                                                                            within 0.05 ns, currents within
+                                                                            0.003 %; 100 ps against 40 ps:
+                                                                            0.005 ns and 0.006 %
 bands_high      each band held for 0.1 ns plus three of its periods at the  every band within 0.07 % of the ring
                 low end of vctrl times 1.1, in place of the ring bench's    bench's windows (most within
                 fixed windows; a band always runs faster at the high end    0.03 %), 24 % less CPU
@@ -165,18 +170,21 @@ moved the early window edge by one 3 ps step, a 3 ps step in the band table move
 1.25 ps step in the impulse-sensitivity runs moved ring.h2 by -5 % and ring.h3 by -8 %, 12 kicks a stage node in
 place of 16 moved them by +2.5 % and +4 % (the kicks on pb and nb alone by up to 40 %), and a 1.25 ps step in the
 realignment runs moved β near 2 GHz by -0.013. Near 2 GHz β also moves by 0.006 between runs of the same cells
-whose control voltage differs by 0.1 mV, because that decides which placements share the free run. The largest
-remaining item is the realignment bench's runs, each of which spends 2.6 ns starting the ring from rest before its
-pulse.
+whose control voltage differs by 0.1 mV, because that decides which placements share the free run.
+
+The largest remaining item is the realignment runs. Each starts the ring from rest, but the ring settles within
+its first period, and the 2.6 ns before the pulse are the 2 ns low phase of the reference before its edge. A start
+from a running state with a shorter low phase cut the runs near 4 GHz by about 40 % but moved β near 2 GHz by
++0.0067, so it was not taken (Design failures, Running start of the realignment runs). Near 2 GHz at tt and ff
+every placement also takes a run of its own with ra_en low (Realignment switch, Testbench).
 
 Results
 -------
 
-Schematic, wire 1 except beta_wire2, from ``python3 benches/model.py --corner C --workers 2`` (``--plot
-doc/plots/phase_noise.png`` at tt), run at ss, ff and tt in that order with one state of the cells and the icp
-table fitted to the same cells. That table came from an earlier run of each corner with ``--write-blocks
-tests/cases/blocks_C.json --write-fit model/fit/C.json``, whose block figures are the same as these. The noise
-figures are estimates from simulated sensitivities and device noise.
+Schematic, wire 1 except beta_wire2, from ``python3 benches/model.py --corner C --workers 2 --write-blocks
+tests/cases/blocks_C.json --write-fit model/fit/C.json --out build/biasnoise/C``, run at tt, ss and ff in that
+order with one state of the cells, the loop filter with R_acq at 50 kΩ and C2 at 10 fF. The noise figures are
+estimates from simulated sensitivities and device noise.
 
 ============================  =============  ==============  ==============  ==============
 figure                        job            tt              ss              ff
@@ -184,19 +192,21 @@ figure                        job            tt              ss              ff
 cp.i_cp, code 0 (μA)          bias_start     13.7            15.4            11.7
 cp.i_cp, code 10 (μA)         bias_start     139.2           149.6           121.3
 cp.i_cp, code 15 (μA)         bias_start     197.9           205.4           174.4
-bias.settle_s (ns)            bias_start     213             293             157
+bias.settle_s (ns)            bias_start     685             1010            414
+ib_vco to 1 % (ns)            bias_start     457             746             242
+ib_cp to 1 % (ns)             bias_start     213             294             157
 vhold.levels (V)              bias_start     0.200 to 0.500  0.190 to 0.475  0.210 to 0.525
 cp.offset_s (ps)              detect_edges   -2.77           -3.05           -2.35
-cp.noise_white (A²/Hz)        pump_noise     6.8e-22         6.7.0e-22       7e-22
+cp.noise_white (A²/Hz)        pump_noise     6.8e-22         6.7e-22         7.0e-22
 cp.noise_flicker (A²)         pump_noise     1.1e-16         2.7e-16         7.6e-17
 pfd.reset_s (ps)              detect_edges   39.6            48.9            31.5
 lpf.r (kΩ)                    filter_ac      2.063           2.488           1.661
-lpf.r_acq (kΩ)                filter_ac      80.0            95.2            63.8
+lpf.r_acq (kΩ)                filter_ac      50.3            59.4            39.9
 lpf.c1 (pF)                   filter_ac      0.511           0.610           0.412
-lpf.c2, whole node (fF)       filter_ac      95.7            115.5           78.5
-C2 without vwin (fF)          filter_ac      42.1            49.9            35.8
+lpf.c2, whole node (fF)       filter_ac      65.7            79.5            54.5
+C2 without vwin (fF)          filter_ac      12.1            13.9            11.8
 vwin branch (kΩ, fF)          filter_ac      199, 53.6       243, 65.6       162, 42.6
-node fit misfit (%)           filter_ac      0.04            0.05            0.04
+node fit misfit (%)           filter_ac      0.05            0.05            0.03
 signdet.offset_s (ps)         detect_edges   -2.90           -3.26           -2.53
 signdet.win_s (ps)            detect_edges   22.5            28.5            16.5
 win, divider late (ps)        detect_edges   19.4            25.4            13.4
@@ -216,68 +226,68 @@ realign.n16.kick_s (ps)       realign_n16    0.29            0.26            0.2
 realign.n8.beta               realign_n8     0.697           0.697           0.704
 realign.n8.kick_s (ps)        realign_n8     0.41            0.60            0.50
 realign.beta_wire2            realign_wire2  0.666           0.661           0.665
-ring.h2 (rad² Hz)             isf_*          1.02e+05        1.6e+05         1.18e+05
-ring.h3 (rad² Hz²)            isf_*          2.11e+10        2.89e+10        3.32e+10
+ring.h2, stages (rad² Hz)     isf_*          5.75e+04        6.21e+04        4.99e+04
+ring.h3, stages (rad² Hz²)    isf_*          1.08e+09        1.53e+09        1.10e+09
+slope against ib (GHz/V)      ring_input     42.6            34.4            49.3
 ============================  =============  ==============  ==============  ==============
 
 The sign detector's offset referred to the pins is -2.5 to -3.3 ps, against 0.1 ps at tt in the detector's own
 testbench, whose pump starts from zero. With the pump at rest its steering gates load up and dn unequally, and up
 reaches the arbiter about 2.7 ps ahead of dn at zero error. This is the same skew that sets the pump's static
 offset, and it misses the detector's 2 ps budget. Most of the reference path's jitter comes from the ramp node
-ahead of the ref_ra driver.
+ahead of the ref_ra driver. The spectra ring.freq_noise and bias.freq_noise are given on the vco page (Ring
+oscillator, Results).
 
 The printed figures, model and logic (cosim) against these block figures:
 
 ============================  ==============  ==============  ==============
 figure                        tt              ss              ff
 ============================  ==============  ==============  ==============
-bw_n8_mhz                     5.55            5.26            6.09
-bw_n16_mhz                    5.66            5.40            5.21
-pm_n8_deg                     84.3            85.4            83.2
-pm_n16_deg                    83.6            84.6            83.5
-jitter_ps                     2.47            3.04            2.66
-jitter_off_ps                 7.57            9.20            6.29
-coldstart_us                  2.248           2.248           2.204
-relock_us                     0.644           0.660           0.596
+bw_n8_mhz                     5.83            5.53            5.36
+bw_n16_mhz                    5.95            5.68            5.48
+pm_n8_deg                     84.2            85.3            84.1
+pm_n16_deg                    83.4            84.5            83.2
+jitter_ps                     2.18            2.76            2.24
+jitter_off_ps                 5.03            6.22            4.08
+coldstart_us                  2.720           2.724           3.196
+relock_us                     0.600           0.620           0.576
 beta                          0.661           0.660           0.660
 beta_wire2                    0.666           0.661           0.665
-cpu_min                       15.04           13.19           14.20
+cpu_min                       13.82           11.10           12.76
 ============================  ==============  ==============  ==============
 
-Without realignment, at acq high and the acquisition codes, the loop model gives 19.0, 18.9 and 16.6 MHz with
-40.4, 33.5 and 46.2° at N = 8 and 10.3, 10.4 and 14.4 MHz with 46.6, 43.8 and 46.4° at N = 16 (tt, ss, ff), which
-is pessimistic because lpf.c2 lumps vwin's branch (Loop model, Results). The ring gives 2.37, 2.95 and 2.57 ps of
-jitter_ps, the pump 0.36 to 0.50 ps and the reference path and input about 0.2 to 0.5 ps each. The loop mode
+The logic's wait after en was 200 cycles in the runs at tt and ss and 320 cycles in the run at ff. With 320
+cycles and the icp table fitted to these figures (model/fit), model.cosim on the same block figures gives a cold
+start of 3.200, 3.208 and 3.196 μs, and the model the same bandwidths, margins and relock times. The ring gives 2.07, 2.66 and 2.12 ps of jitter_ps and the bias 0.159, 0.103 and 0.255 ps. The loop mode
 (``--loop``) was not run.
 
 The bench's CPU time is the printed cpu_min, with the ngspice analysis time of each job below (seconds). The
-machine carried a load of 4 to 7 from other runs, and the same job varies by up to 30 % between runs, so a
-figure here is good to about that. cpu_min is 13.2 to 15.0 minutes against the 12 minutes planned for the bench
-a corner, so the plan's aim is not met (Run time above). The rest of cpu_min, 35 to 48 s a run, is the Verilator
-build, the two co-simulations, the model and ngspice's start-up.
+machine carried a load of 4 to 6 from other runs, and the same job varies by up to 30 % between runs, so a figure
+here is good to about that. cpu_min is 11.1 to 13.8 minutes against the 12 minutes planned for the bench a
+corner, so the plan's aim is met at ss alone (Run time above). The rest of cpu_min, 30 to 60 s a run, is the
+Verilator build, the two co-simulations, the model and ngspice's start-up.
 
 ==============  ========  ========  ========
 job             tt        ss        ff
 ==============  ========  ========  ========
-bias_start      21.3      27.2      19.7
+bias_start      33.0      27.4      28.2
 pump_noise      0.1       0.1       0.1
-filter_ac       1.6       3.4       2.1
-bands_low       71.0      83.7      72.6
-detect_vwin     23.5      19.2      18.1
-path_delay      37.4      25.3      28.7
-detect_edges    114.0     95.6      103.1
-ref_noise       5.1       3.1       3.7
-path_trim       43.1      31.5      46.2
-bands_high      56.9      50.8      73.3
-curve_4g        7.6       8.2       11.6
-curve_2g        12.6      12.5      16.2
-isf_free        46.0      56.5      50.7
-isf_kicked      42.5      50.9      52.0
-bias_gate       9.8       14.0      10.1
-realign_wire2   83.3      60.9      47.6
-realign_n16     97.9      86.6      64.3
-isf_noise       25.4      27.2      20.0
-realign_n8      154.8     99.1      171.3
-==============  ========  ========  ========
-all jobs        854       756       811
+filter_ac       1.8       3.0       1.9
+bands_low       72.2      59.2      76.2
+detect_vwin     17.5      22.8      17.5
+path_delay      25.5      24.1      21.3
+detect_edges    91.9      88.5      91.7
+ref_noise       3.5       3.7       3.0
+path_trim       33.9      30.9      32.8
+bands_high      47.4      47.3      45.9
+curve_4g        9.1       6.8       9.2
+curve_2g        16.2      11.5      15.9
+isf_free        51.3      43.6      45.8
+isf_kicked      56.3      42.3      45.6
+ring_input      11.4      8.4       8.6
+realign_wire2   61.3      47.0      50.4
+realign_n16     78.2      65.6      67.3
+isf_noise       24.7      18.2      20.4
+realign_n8      157.1     79.3      150.0
+all jobs        792       630       732
 ==============  ========  ========  ========

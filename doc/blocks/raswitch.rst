@@ -59,9 +59,20 @@ when no pulse holds the ref_ra edge. It runs at most four ngspice processes at o
 each on one thread, and prints its CPU time as cpu_min.
 
 The loop model's beta comes from the same code (dectile/ringfigs.py) at the band and vctrl that the ring's own
-figures give for 4 GHz and 2 GHz, with the placements at -5, 0 and +5 ps only. There the free run serves as the run
-with ra_en low for every placement that agrees with it before the pulse within 0.05 ps, and any other placement gets
-its own run.
+figures give for 4 GHz and 2 GHz, with the placements at -5, 0 and +5 ps only. realign.beta_wire2 takes the
+placements at -5 and +5 ps alone, because with both sharing the free run the least-squares slope is the same with
+or without the one at 0 ps. The free run serves as the run with ra_en low for every placement that agrees with it
+before the pulse within 0.05 ps, and any other placement gets its own run. Near 2 GHz the ring edge nearest the
+reference lies about 160 ps from it at every corner, so each placement moves the whole reference by that much. At
+tt and ff the ring edges before the pulse then differ from the free run's by up to 0.1 ps, and all three
+placements take runs of their own.
+
+Every run starts the ring from rest, and the reference falls 2 ns before its realigning edge at 2.6 ns, which is
+the low phase of the 250 MHz reference. The ring itself settles within its first period. A start from a running
+state (a free run of 1 ns, its node voltages pinned with .ic, and the reference edge put on a ring edge) cut the
+runs near 4 GHz at tt from 118 to 73 CPU seconds with beta within 0.0003. It needs a low phase of the reference
+shorter than 2 ns, and beta near 2 GHz moved by +0.0067 with 0.6 ns and by +0.0018 with 1.2 ns, so the model's
+runs keep the 2 ns low phase and the start from rest.
 
 Results
 -------

@@ -39,8 +39,10 @@ diode keeps 8 fins and 40 nm, the same device as the copy from which the ring de
 bias's operating point, so the .ic of ib_vco matches the ring's input at every corner. A
 deck that starts the ring under uic must give ib its operating point, because through a
 resistor the capacitor would take microseconds to charge. After en rises, ib_vco charges the
-capacitor to within 1 % in a few hundred nanoseconds (ring_input_settle_ns of the bias
-testbench: 388, 606 and 230 ns at tt, ss and ff).
+capacitor until the ring's current is within 1 % of its final value. From an empty capacitor,
+as at a cold start, that takes 685, 1010 and 414 ns at tt, ss and ff (bias.settle_s of the
+model bench), and after en has been low for 200 ns it takes 388, 606 and 230 ns
+(ring_input_settle_ns of the bias testbench).
 
 Devices and corners
 ~~~~~~~~~~~~~~~~~~~
@@ -147,7 +149,9 @@ Band table and curves
 ~~~~~~~~~~~~~~~~~~~~~
 
 The band table is the ring bench's deck at wire 1, every band at both ends of the control
-range. The band that the logic's search returns for 4 GHz and for 2 GHz (the highest band
+range. At the low end each band keeps the ring bench's window. At the high end each band's
+window is sized from its period at the low end (0.1 ns plus three of those periods times 1.1),
+because a band always runs faster at the high end. The band that the logic's search returns for 4 GHz and for 2 GHz (the highest band
 slower than the target at vsearch) is then run in benches/model/ring_fixed.sp at three
 control voltages 3/56 vdd apart, centred where the straight line between that band's two
 ends meets the target. That deck holds the same cells and loads as the ring bench, with
@@ -179,38 +183,53 @@ kicks.
 The noise comes from .noise of benches/model/isf_noise.sp, the ring held at 24 points of one
 cycle of the free run. Every ring node, pb and nb is held by a source at its voltage at that
 point, and the current into the sources on r2 and r5 is read at 1 MHz through a unit
-transresistance, with the white and flicker parts of every device apart. The currents into
-pb and nb are read at one point, because those nodes move by under 25 mV over the cycle, and
-an AC analysis of the sources on r2 and r5 at 1 GHz gives each node's capacitance. The trim
-and outbuf are left off tap in this deck, because their switched loads float at dc.
+transresistance, with the white and flicker parts of every device apart. An AC analysis of
+the sources on r2 and r5 at 1 GHz gives each node's capacitance. The currents into pb and nb
+are read at the first point only, because those nodes move by under 25 mV over the cycle, and
+over a sweep from 10 kHz to 1 GHz at 8 points a decade. The sweep is needed there because the
+input diode's noise reaches pb through the input filter (cib), which a reading at one
+frequency would take as white. The trim and outbuf are left off tap in this deck, because
+their switched loads float at dc.
 
 With f0 the ring frequency, a white current S_w(θ) into a node gives S_φ(f) = f0² ⟨g² S_w⟩ /
 f², one-sided. The flicker of each device, K(θ)/f, gives f0² ⟨g √K⟩² / f³, so it reaches the
 phase only through the dc value of g weighted by that device's noise amplitude. r2 stands
-for the four starved stages and r5 for the three fixed stages, and pb and nb count once
-each. The sum gives ring.h2 and ring.h3 in S_φ(f) = h2 / f² + h3 / f³. Devices of the bias
-block are left out, because they enter through the bias figures below. ring.isf_rms is the
-rms of the effective ISF Γ(θ) α(θ) of each kind of node, with Γ = 2π f0 g C vdd and α the
-square root of the white noise over its largest value.
+for the four starved stages and r5 for the three fixed stages, and their sum gives ring.h2
+and ring.h3. pb and nb are held and answer a kick alike at every phase, so a current of
+density S(f) into either gives the ring a frequency noise of f0² g² S(f), with g the mean of
+that node's kicks. The sum over both nodes of the vco's own devices, the input diode
+included, is ring.freq_noise at the frequencies ring.noise_hz. The ring's phase noise is then
+S_φ(f) = (h2 + ring.freq_noise(f)) / f² + h3 / f³. Devices of the bias block are left out,
+because they enter through the bias figures below. ring.isf_rms is the rms of the effective
+ISF Γ(θ) α(θ) of each kind of node, with Γ = 2π f0 g C vdd and α the square root of the white
+noise over its largest value.
 
-Bias node
-~~~~~~~~~
+Ring input and bias noise
+~~~~~~~~~~~~~~~~~~~~~~~~~
 
-ring.bias_hz_per_v is the slope of the ring frequency against gvcf, the gate of the pmos
-that sources ib_vco. In ring_fixed.sp gvcf is held by a source at its operating point and
-stepped by -2, +2 and -2 mV, and the slope is taken from the middle step against the mean of
-the other two, which removes a drift that is linear in time. The same steps give the change
-of ib_vco and so the transconductance of that pmos. bias.vnoise_white and
-bias.vnoise_flicker are the noise current that the bias block's own devices send into the
-ring's ib input (from the held-point noise run, with the vco as load), divided by the square
-of that transconductance. They are the noise of gvcf referred to the gate of the pmos and so
-include that device's own channel noise.
+The bias reaches the ring only through the voltage of the ring's input ib, on which cib
+filters the bias's current noise together with the input diode. The bias's figures are
+therefore taken at that node. The job ring_input holds ib in ring_fixed.sp by a source at the
+bias's operating point and steps it by -2, +2 and -2 mV, with 0.3 ns to settle and at least
+four periods at each level. The slope of the ring frequency from the middle step against the
+mean of the other two (which removes a drift that is linear in time) is the ring's static
+sensitivity to ib. The held-point noise run gives the voltage noise on ib over the same sweep
+as pb and nb, with the bias, the input diode and cib in place. Only the bias block's devices
+are counted, because the input diode's noise belongs to ring.freq_noise through pb.
+bias.freq_noise is the square of the slope times that noise, at the frequencies
+bias.noise_hz.
+
+As a check, the bias block's noise current into the held pb node, times f0² g² with the mean
+kick on pb, gives the same spectrum by a second route. The ratio of the two at 10 MHz is
+given in the results.
 
 Results
 ~~~~~~~
 
-The figures below are from ``python3 -m dectile.ringfigs --corner CORNER --workers 2``,
-schematic, wire 1 except beta_wire2. L(f) = S_φ(f)/2 is given for reading only.
+The figures below are from the model bench, ``python3 benches/model.py --corner CORNER --workers 2
+--write-blocks tests/cases/blocks_CORNER.json --write-fit model/fit/CORNER.json``, which runs these
+jobs, on the schematic at wire 1 except beta_wire2. L(f) = S_φ(f)/2 is given for reading only.
+Frequency noise is one-sided, in Hz²/Hz.
 
 =====================================  ==========  ==========  ==========
 figure                                 tt          ss          ff
@@ -221,102 +240,68 @@ K_vco there (GHz/V)                    1.098       0.922       1.123
 band for 2 GHz                         2           4           1
 vctrl at 2 GHz (V)                     0.3394      0.3094      0.3554
 K_vco there (GHz/V)                    1.232       1.091       1.297
-ring.h2 (rad² Hz)                      1.02e+05    1.60e+05    1.18e+05
-ring.h3 (rad² Hz²)                     2.11e+10    2.89e+10    3.32e+10
+ring.h2, stage nodes (rad² Hz)         5.75e+04    6.21e+04    4.99e+04
+ring.h3, stage nodes (rad² Hz²)        1.08e+09    1.53e+09    1.10e+09
+share of h2 from r2 (4 nodes)          0.93        0.90        0.91
+ring.freq_noise at 1 MHz               6.46e+04    1.25e+05    9.97e+04
+ring.freq_noise at 10 MHz              2.19e+04    7.07e+04    3.48e+04
+of which nb at 10 MHz                  0.35        0.71        0.31
 L at 1 MHz, ring alone (dBc/Hz)        -72.1       -70.2       -71.2
-L at 10 MHz, ring alone (dBc/Hz)       -92.8       -90.9       -92.2
-share of h2 from r2 (4 nodes)          0.53        0.35        0.39
-share of h2 from r5 (3 nodes)          0.04        0.04        0.04
-share of h2 from pb                    0.36        0.30        0.48
-share of h2 from nb                    0.07        0.31        0.09
+L at 10 MHz, ring alone (dBc/Hz)       -94.0       -91.8       -93.7
 ring.isf_rms, starved                  0.614       0.512       0.681
 ring.isf_rms, fixed                    0.028       0.030       0.036
-ISF rms without noise weight, starved  0.739       0.626       0.827
-ISF rms without noise weight, fixed    0.034       0.036       0.038
-capacitance of r2, r5 (fF)             5.34, 0.66  4.48, 0.59  6.71, 0.76
-ring.bias_hz_per_v (GHz/V)             -0.076      0.014       -0.428
-bias.vnoise_white (V²/Hz)              5.17e-16    7.37e-16    3.36e-16
-bias.vnoise_flicker (V²)               1.90e-11    3.25e-11    1.01e-11
+slope against ib (GHz/V)               42.6        34.4        49.3
+bias.freq_noise at 1 MHz               9.37e+04    4.77e+04    9.89e+04
+bias.freq_noise at 10 MHz              911         381         2406
+through pb over through ib, 10 MHz     0.88        1.26        1.57
+share of rvos at 10 MHz                0.50        0.47        0.44
+share of Nvco at 10 MHz                0.29        0.37        0.19
+share of Nvcen at 10 MHz               0.10        0.13        0.08
 realign.n16.beta                       0.661       0.660       0.660
 realign.n16.kick_s (ps)                0.29        0.26        0.26
 realign.n8.beta                        0.697       0.697       0.704
 realign.n8.kick_s (ps)                 0.41        0.60        0.50
 realign.beta_wire2 (wire 2)            0.666       0.661       0.665
-CPU time, all jobs (min)               12.7        9.3         10.5
+CPU time of the ring jobs (min)        9.8         7.2         8.9
 =====================================  ==========  ==========  ==========
 
-h2 is 6.5, 3.6 and 5.1 times lower than for the first ring at tt, ss and ff. The starved
-stages now give the largest share at tt. pb still gives a third to a half, most of it from
-the 192-fin pb diode and the legs, and at 1 MHz also from the input diode, whose noise the
-input capacitor has not yet cut there. The nb share at ss rests on the two kicks into nb,
-whose shifts differ by up to three times between the kicks at tt, so it is the least sure
-part of h2.
+Above the input pole the ring's own bias nodes fall to about a third of their level at
+1 MHz, and at ss nb gives most of what remains. The nb share rests on the two kicks into nb,
+whose shifts differ by up to three times between the kicks, so it is the least sure part of
+the ring's noise. The bias's noise at 10 MHz comes mostly from the copy that sources ib_vco:
+its 2.5 kΩ source resistor (rvos), its channel (Nvco) and its enable switch (Nvcen), which no
+filter in the bias reaches. The second route through the pb kicks gives 0.88 to 1.57 times
+the figure through ib, which is how far the two kicks on pb and the static slope agree.
 
-The loop model (model.evaluate) on the model bench's block figures of each corner
-(tests/cases/blocks_CORNER.json, which carry the ring figures above) gives:
+The loop model (model.evaluate) on the block figures of the same runs gives:
 
 =====================================  ==========  ==========  ==========
 model figure                           tt          ss          ff
 =====================================  ==========  ==========  ==========
-jitter_ps, 10 kHz to 125 MHz at 4 GHz  2.47        3.04        2.66
-of which ring                          2.37        2.95        2.57
-of which bias (not valid, see below)   0.013       0.003       0.059
-of which charge pump                   0.43        0.36        0.50
+jitter_ps, 10 kHz to 125 MHz at 4 GHz  2.18        2.76        2.24
+of which ring                          2.07        2.66        2.12
+of which bias                          0.159       0.103       0.255
+bias over ring                         0.077       0.039       0.121
+of which charge pump                   0.44        0.37        0.51
 of which reference path                0.32        0.48        0.22
 of which reference input               0.41        0.41        0.40
-jitter_off_ps                          7.57        9.20        6.29
-bw_n16_mhz, pm_n16_deg                 5.66, 83.6  5.40, 84.6  5.21, 83.5
-bw_n8_mhz, pm_n8_deg                   5.55, 84.3  5.26, 85.4  6.09, 83.2
+jitter_off_ps                          5.03        6.22        4.08
 =====================================  ==========  ==========  ==========
 
 These are estimates from simulated sensitivities and device noise. The first ring gave
-7.27 ps at tt on the same model.
+7.27 ps at tt on the same model, and the present ring 2.47 ps while the bias nodes were read
+as white at 1 MHz.
 
-Input filter and the figures
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Bias share
+~~~~~~~~~~
 
-Two of the figures above do not describe the input filter, and the bias row of the model
-is not valid with it.
-
-* ring.bias_hz_per_v comes from steps of gvcf held for about 1.5 ns, but the ring follows
-  ib_vco only through cib, with a time constant near 80 ns at tt. The steps read -0.076,
-  +0.014 and -0.43 GHz/V, where ``python3 benches/ringbias.py --corner CORNER`` gives the
-  static -13.3, -9.7 and -17.3 GHz/V (see Bias). The model's bias row is therefore close to
-  zero and says nothing about the bias.
-* The held-point noise is read at 1 MHz and taken as white at every offset. Behind the input
-  pole the noise of the input diode at 1 MHz is still near its low-frequency level, but above
-  10 MHz, where realignment passes the ring's noise, it is under a twentieth of it. ring.h2
-  therefore overstates the ring somewhat.
-
-A swept estimate replaces both. The held-point noise deck is run at the free run's first
-point with the sweep from 100 kHz to 1 GHz at 8 points a decade, and the current into the
-held pb and nb nodes is split into the ring's own devices and the bias block's devices. Each
-part, times f0² g² with g the mean pb or nb sensitivity of the kicks, gives that part's
-S_φ(f)/f² at every offset, through the ring's input filter. The stages keep their h2 and h3
-from the table. The model's transfer of the ring noise (H_ref / (1 + L) at N = 16, realignment
-on) then gives the jitter of each part. This estimate was made with a study script outside
-the project on the job results of the runs above, and is not a bench.
-
-=====================================  ==========  ==========  ==========
-swept estimate (ps)                    tt          ss          ff
-=====================================  ==========  ==========  ==========
-starved and fixed stages               1.77        1.83        1.67
-ring devices into pb                   0.85        1.04        1.06
-ring devices into nb                   0.64        1.64        0.78
-ring, all                              2.07        2.67        2.12
-bias, through pb                       0.15        0.12        0.33
-bias over ring                         0.074       0.045       0.155
-total with the other sources           2.18        2.77        2.25
-=====================================  ==========  ==========  ==========
-
-Above 10 MHz the bias's share comes almost all from the copy that sources ib_vco (its
-2.5 kohm source resistor about 0.55, its channel 0.3 and its enable switch 0.1), which no
-filter in the bias reaches. The bias stays under a tenth of the ring's jitter at tt and ss
-but not at ff, where the input pole is highest (about 3 MHz, with cfac at 0.8 and ib_vco
-at 51 uA). In the same study, cib at 60 pF with 4 pF at the bias amplifier's output gave a
-ratio of 0.108 at ff, and cib at 80 pF with the same 4 pF gave 0.088, at the cost of twice
-the capacitor and twice the charging time after en. In quadrature the bias adds 1.2 % to the ring's jitter
-at ff and under 0.3 % at tt and ss.
+The plan holds the bias under a tenth of the ring's own jitter. It is at tt and ss, but at ff
+the bias gives 0.121 of the ring's jitter, where the input pole is highest (about 3 MHz, with
+cfac at 0.8 and ib_vco at 51 uA) and the slope against ib the steepest. Through the pb kicks
+the share would be 0.072, 0.044 and 0.15. In quadrature the bias adds 0.7 % to the ring's
+jitter at ff. A study outside the project on the same cells gave 0.108 with 4 pF at the bias
+amplifier's output beside 60 pF on ib, and 0.088 with 80 pF, at twice the capacitor and about
+twice the time that the ring takes to follow en.
 
 Crossings
 ---------
