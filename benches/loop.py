@@ -32,8 +32,9 @@ SETTLE_TMAX = 2e-12
 REST_CYCLES = 100
 LOCK_CYCLES = 20
 FIRST_CHECK = 30
-CHECK_EVERY = 4
-SETTLE_LIMIT = 100
+CHECK_EVERY = 2
+# 50 cycles keep the whole bench, model part included, near its 60 CPU minutes
+SETTLE_LIMIT = 50
 RELEASE = 0.5e-9
 
 # transistor runs
@@ -41,7 +42,8 @@ TRANSISTOR_CYCLES = 10
 TRANSISTOR_TMAX = 1e-12
 START_LEAD = 0.4e-9
 RELEASE_AFTER_DIV = 20e-12
-BRACKET = 6e-3
+# 3 mV keeps the ring within about 5 ps of the reference, the span over which beta was fitted
+BRACKET = 3e-3
 FOLLOW = 3e-3
 RING_STOP = 3.0e-9
 RING_SETTLE = 1.5e-9
@@ -51,14 +53,15 @@ BETA_ERRORS = (-5e-12, 0.0, 5e-12)
 BETA_TOLERANCE = 0.01
 FREQUENCY_TOLERANCE = 2e-4
 FIT_ROUNDS = 7
-# pull 2.4 gave beta 0.63 against the transistor switch at tt
+# the first pull comes from beta 0.631 at pull 2.4 and a slope of 0.138 a unit of pull (tt)
 PULL_START = 2.4
+BETA_AT_START = 0.631
+PULL_SLOPE = 0.138
 STANDIN_FIRST = 4.4e-9
 BETA_FIRST = 1.7e-9
 STANDIN_DTAP = 10e-12
 MIN_DELAY = 2e-12
 LATER_EDGES = (2, 3, 4)
-STANDIN_START = {"xvco.x": 0.0, "xvco.y": 1.0}
 
 STATE_CELLS = ("pulsegen", "cp", "lpf", "bias")
 STATE_NETS = ("vctrl", "vhold", "ib_cp", "ref_pfd", "ref_pg", "ref_ra", "pulse", "pulse_b",
@@ -71,6 +74,15 @@ EDGE_SIGNALS = {"ref": "v(xdut.ref_pfd)", "div": "v(xdut.div)", "out": "v(clkout
 
 class BenchError(RuntimeError):
     pass
+
+
+def standin_start(vdd):
+    """Stand-in ring at the top of its wave, with ra and tap pinned high.
+
+    Without tap pinned the operating point of the settling deck failed at the transistor
+    trim behind it (trouble with node xdut.tap), although the phase alone puts tap high.
+    """
+    return {"xvco.x": 0.0, "xvco.y": 1.0, "xvco.state": 1.0, "ra": vdd, "tap": vdd}
 
 
 def log(message):
@@ -148,15 +160,22 @@ def rest_state(setting, setup, folder, ledger):
 # stand-in ring and divider, fitted to the block figures
 
 def ring_law(blocks, band, vctrl):
-    """Frequency and gain of the found band at the preset, as the model has them."""
+    """Frequency and gain of the found band at the preset, as the model has them.
+
+    The logic's band search can end one band from the band that the ring bench found, which
+    has no curve in ring.curves. The model then takes the band table's line between the two
+    ends of the control range, and so does the stand-in.
+    """
     curves = {curve.band: curve for curve in blocks["ring.curves"]}
-    if band not in curves:
-        raise BenchError(f"ring.curves holds no curve for band {band} (bands {sorted(curves)})")
-    curve = curves[band]
-    span = curve.vctrl[-1] - curve.vctrl[0]
-    if not curve.vctrl[0] - 0.25 * span <= vctrl <= curve.vctrl[-1] + 0.25 * span:
-        raise BenchError(f"the preset vctrl {vctrl:.4f} V lies far outside the curve of band {band} "
-                         f"({curve.vctrl[0]:.4f} to {curve.vctrl[-1]:.4f} V)")
+    if band in curves:
+        low, high = curves[band].vctrl[0], curves[band].vctrl[-1]
+        span = high - low
+        low, high, source = low - 0.25 * span, high + 0.25 * span, "the curve"
+    else:
+        low, high, source = blocks["ring.vctrl_low"], blocks["ring.vctrl_high"], "the band table"
+    if not low <= vctrl <= high:
+        raise BenchError(f"the preset vctrl {vctrl:.4f} V lies outside {source} of band {band} "
+                         f"({low:.4f} to {high:.4f} V)")
     return float(plant.ring_frequency(blocks, band, vctrl)), float(plant.ring_gain(blocks, band, vctrl))
 
 
@@ -243,7 +262,8 @@ def fit_standins(setting, blocks, setup, rest, folder, workers, ledger):
     # 0.6 % when its resistor load replaced the ring's input diode. rib keeps the bias output
     # at the voltage that the diode gave it.
     vco = {"fzero": 0.0, "fstep": 0.0, "kvco": gain, "vlow": setup.vctrl - frequency / gain,
-           "ibnom": rest["ib"], "rib": rest["v_ib"] / rest["ib"], "pull": PULL_START}
+           "ibnom": rest["ib"], "rib": rest["v_ib"] / rest["ib"],
+           "pull": PULL_START + (beta - BETA_AT_START) / PULL_SLOPE}
     divider = {"dgate": 8e-12}
     bench = StandIn(setting, setup, rest, folder, workers, ledger)
 
@@ -270,7 +290,7 @@ def fit_standins(setting, blocks, setup, rest, folder, workers, ledger):
             (p0, b0), (p1, b1) = history[-2], history[-1]
             vco["pull"] = p1 + (beta - b1) * (p1 - p0) / (b1 - b0)
         else:
-            vco["pull"] *= beta / max(found["beta"], 0.05)
+            vco["pull"] += (beta - found["beta"]) / PULL_SLOPE
     else:
         raise BenchError(f"the stand-in ring reached beta {found['beta']:.3f} against "
                          f"{beta:.3f} and {found['frequency'] / 1e9:.5f} GHz against "
@@ -445,10 +465,9 @@ def cycle_figures(setting, setup, folder):
     spur = measure.spur(window, 1 / loopdeck.T_REF, RATIO)
     power = measure.average_power(time_, data["i(vsupply)"], setting.vdd, start, stop,
                                   convention="ngspice")
-    phase = [float(np.mean(out[(out >= a) & (out < b)] - a)) for a, b in zip(ref[:-1], ref[1:])]
     return {"errors": np.array(errors), "counts": counts, "extra_div": int(extra.size),
             "means": means, "drift": drift, "vctrl": float(kept.mean()), "spur": spur,
-            "power": power, "out_phase": np.array(phase), "ref": ref}
+            "power": power, "ref": ref}
 
 
 def bracket(low, high):
@@ -471,23 +490,28 @@ def bracket(low, high):
             "power": between(low["power"], high["power"])}
 
 
-def step_figures(blocks, setup, plain, twin, start_vctrl):
-    """Transistor step response against the model's from the same state."""
+def step_figures(blocks, setup, plain, twin, model_vctrl):
+    """Transistor step response against the model's, started as far from the model's balance as
+    the plain run is from the transistor loop's."""
     response = twin["errors"] - plain["errors"]
     model = cycle.step_response(blocks, RATIO, setup.band, setup.trim, setup.icp,
-                                vctrl=start_vctrl, error_s=float(plain["errors"][0]),
+                                vctrl=model_vctrl, error_s=float(plain["errors"][0]),
                                 step_s=STEP, after=SKIPPED, cycles=TRANSISTOR_CYCLES)
     model = np.asarray(model, dtype=float)
+    if model.shape != response.shape or not np.all(np.isfinite(model[SKIPPED:])):
+        raise BenchError("the model's step response does not cover the transistor cycles")
     over = slice(SKIPPED, TRANSISTOR_CYCLES)
     difference = response[over] - model[over]
     error_pct = float(np.max(np.abs(difference)) / STEP * 100)
     moved = twin["means"] - plain["means"]
-    phase = twin["out_phase"] - plain["out_phase"]
 
-    # a later reference shows first as a negative error, and vctrl must fall to slow the ring
-    right_sign = bool(response[SKIPPED] < 0 and moved[-1] < 0 and phase[-1] > 0)
+    # a later reference shows first as a divider edge ahead of it, and vctrl must fall to slow the ring
+    right_sign = bool(response[SKIPPED] < 0 and np.mean(moved[SKIPPED + 1:]) < 0)
+
+    # ref_ra moves with the step, so the switch takes back part of it in the step's own cycle
     return {"response": response, "model": model, "error_pct": error_pct, "right_sign": right_sign,
-            "vctrl_moved": moved, "phase_moved": phase}
+            "vctrl_moved": moved, "taken_back": float(1 + response[SKIPPED] / STEP),
+            "model_taken_back": float(1 + model[SKIPPED] / STEP)}
 
 
 # the bench
@@ -500,7 +524,7 @@ def settling_run(setting, blocks, setup, folder, workers, ledger, limit=SETTLE_L
     first_ref = check["first_div"] - check["refin_to_ref_pfd"] - PHASE_ERROR
     run = replace(setup, first_ref=first_ref, release=RELEASE, tmax=SETTLE_TMAX,
                   behavioural={"vco", "divider"}, fitted=fitted,
-                  state={**rest["state"], **STANDIN_START}, pinned=True)
+                  state={**rest["state"], **standin_start(setting.vdd)}, pinned=True)
     names = loopdeck.state_nodes(setting, STATE_CELLS, STATE_NETS)
     log(f"settling run from {first_ref * 1e9:.4f} ns, up to {limit} cycles")
     settled = settle(setting, run, folder / "settle", ledger, limit, names)
@@ -565,15 +589,18 @@ def transistor_runs(setting, blocks, setup, settling, folder, workers, ledger):
     figures_of = {name: cycle_figures(setting, runs[name], folder / f"transistor_{name}") for name in runs}
     try:
         balance = bracket(figures_of["low"], figures_of["high"])
+        unbracketed = None
     except BenchError as error:
         log(str(error))
         balance = None
-    step = step_figures(blocks, runs["low"], figures_of["low"], figures_of["step"], points["low"])
+        unbracketed = str(error)
+    model_vctrl = cycle.balance(blocks, RATIO, setup.band, setup.trim, setup.icp).vctrl + points["low"] - centre
+    step = step_figures(blocks, runs["low"], figures_of["low"], figures_of["step"], model_vctrl)
     counts_ok = all(all(c == RATIO for c in f["counts"]) and f["extra_div"] == 0 and
                     len(f["counts"]) == TRANSISTOR_CYCLES - 1 for f in figures_of.values())
     return {"points": points, "centre": centre, "probe_hz": probe["frequency"], "first": first,
             "release": release, "cpus": cpus, "figures_of": figures_of, "balance": balance,
-            "step": step, "counts_ok": counts_ok}
+            "step": step, "counts_ok": counts_ok, "unbracketed": unbracketed}
 
 
 def run_bench(setting, blocks, *, band, trim, icp, vctrl, folder, workers=3, limit=SETTLE_LIMIT):
@@ -628,9 +655,11 @@ def finish(setting, setup, settling, runs, ledger, folder, began):
             "counts_ok": runs["counts_ok"]},
         "step": {"response_ps": (step["response"] * 1e12).tolist(),
                  "model_ps": (step["model"] * 1e12).tolist(), "error_pct": step["error_pct"],
-                 "right_sign": step["right_sign"],
+                 "right_sign": step["right_sign"], "taken_back": step["taken_back"],
+                 "model_taken_back": step["model_taken_back"],
                  "vctrl_moved_mv": (step["vctrl_moved"] * 1e3).tolist()},
         "figures": figures,
+        "missing": {name: runs["unbracketed"] for name, value in figures.items() if value is None},
         "cpu_s": ledger.stages,
         "bench_cpu_s": usage_self.ru_utime + usage_self.ru_stime + usage_children.ru_utime + usage_children.ru_stime,
         "wall_s": time.time() - began,
@@ -639,44 +668,57 @@ def finish(setting, setup, settling, runs, ledger, folder, began):
     return figures, record
 
 
-def print_figures(record, cpu=True):
-    """The run table, then each figure as 'name = value'; a failed figure is left out."""
+def print_figures(record, cpu=True, values=True, file=None):
+    """The run table, then each figure as 'name = value' unless values is false; a failed figure
+    is left out."""
+    file = sys.stdout if file is None else file
+
+    def show(text):
+        print(text, file=file)
+
     figures = record["figures"]
     settle = record["settle"]
     transistor = record["transistor"]
     runs = transistor["runs"]
     balance = transistor["balance"]
+    step = record["step"]
     sources = {"locked": "settling run, and count and sign of the transistor runs",
                "spur_dbc": "plain transistor runs, interpolated to zero vctrl drift",
                "power_mw": "plain transistor runs, interpolated to zero vctrl drift",
                "step_error_pct": "transistor step run less plain run, against the model"}
-    print(f"loop bench at {record['corner']}, N = {RATIO}, band {record['codes']['band']}, "
-          f"trim {record['codes']['trim']}, icp {record['codes']['icp']}, schematic, wire 1")
-    print(f"  settling run (stand-in ring and divider): {'locked' if settle['locked'] else 'not locked'} "
-          f"after {settle['cycles']} cycles from {record['balance_model_v']:.4f} V, worst error "
-          f"{settle['worst_error_ps']:.2f} ps, period error {settle['period_error']:.1e}, drift "
-          f"{settle['drift_mv']:.4f} mV a cycle, {record['cpu_s'].get('settling run', 0) / 60:.1f} CPU min")
+    show(f"loop bench at {record['corner']}, N = {RATIO}, band {record['codes']['band']}, "
+         f"trim {record['codes']['trim']}, icp {record['codes']['icp']}, schematic, wire 1")
+    show(f"  settling run (stand-in ring and divider): {'locked' if settle['locked'] else 'not locked'} "
+         f"after {settle['cycles']} cycles from {record['balance_model_v']:.4f} V, worst error "
+         f"{settle['worst_error_ps']:.2f} ps, period error {settle['period_error']:.1e}, drift "
+         f"{settle['drift_mv']:.4f} mV a cycle, vctrl {settle['vctrl']:.4f} V at the end")
     for name in ("low", "high", "step"):
         run = runs[name]
-        print(f"  transistor run {name}: vctrl {run['vctrl']:.4f} V, drift {run['drift_mv']:+.4f} mV a cycle, "
-              f"errors {min(run['errors_ps']):+.2f} to {max(run['errors_ps']):+.2f} ps, counts "
-              f"{sorted(set(run['counts']))}, spur {run['spur_dbc']:.1f} dBc, power {run['power_mw']:.3f} mW, "
-              f"{run['cpu_s'] / 60:.1f} CPU min")
+        show(f"  transistor run {name}: from {transistor['points_v'][name if name != 'step' else 'low']:.4f} V, "
+             f"mean {run['vctrl']:.4f} V, drift {run['drift_mv']:+.4f} mV a cycle, errors "
+             f"{min(run['errors_ps']):+.2f} to {max(run['errors_ps']):+.2f} ps, counts {sorted(set(run['counts']))}, "
+             f"spur {run['spur_dbc']:.1f} dBc, power {run['power_mw']:.3f} mW")
     if balance:
-        print(f"  balance {balance['vctrl']:.4f} V, kick {balance['kick_ps']:.2f} ps")
+        show(f"  balance {balance['vctrl']:.4f} V (weight {balance['weight']:.2f}), kick {balance['kick_ps']:.2f} ps")
     else:
-        print("  the plain runs do not bracket the balance, so spur and power fail")
-    print(f"  step response {'right' if record['step']['right_sign'] else 'wrong'} sign, counts "
-          f"{'exactly' if transistor['counts_ok'] else 'not'} {RATIO} in every period")
+        show("  the plain runs do not bracket the balance, so spur and power fail")
+    show(f"  step response of {'the right' if step['right_sign'] else 'the wrong'} sign, counts "
+         f"{'exactly' if transistor['counts_ok'] else 'not'} {RATIO} in every period")
+    show("  step response (ps), transistors against the model: " + ", ".join(
+        f"{a:+.2f}/{b:+.2f}" for a, b in list(zip(step["response_ps"], step["model_ps"]))[SKIPPED:]))
+    show(f"  share of the step taken back in its own cycle: {step['taken_back']:.2f} on transistors, "
+         f"{step['model_taken_back']:.2f} in the model")
+    show("  CPU (min): " + ", ".join(f"{stage} {seconds / 60:.1f}" for stage, seconds in record["cpu_s"].items()))
     for name, source in sources.items():
         value = figures[name]
         shown = "failed" if value is None else f"{value:.4g}"
-        print(f"  {name:<16} {shown:>10}   {source}")
-    for name, value in figures.items():
-        if value is not None:
-            print(f"{name} = {value:.6g}")
+        show(f"  {name:<16} {shown:>10}   {source}")
+    if values:
+        for name, value in figures.items():
+            if value is not None:
+                show(f"{name} = {value:.6g}")
     if cpu:
-        print(f"cpu_min = {record['bench_cpu_s'] / 60:.2f}")
+        show(f"cpu_min = {record['bench_cpu_s'] / 60:.2f}")
 
 
 def main(argv=None):

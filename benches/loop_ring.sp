@@ -49,7 +49,7 @@ vctl vctrl 0 {vctrl:.6f}
 {initial}
 * 10 Gohm from every node to ground gives the dynamic nodes of the divider and pfd a DC
 * path, without which the operating point has no solution. It leaks under 70 pA.
-.options method=trap rshunt=1e10
+.options method=trap rshunt=1e10 klu
 .tran 0.5p {stop:.6e} 0 1p
 .save {saved}
 .control

@@ -46,7 +46,7 @@ rdiv_rst div_rst_src div_rst 1k
 .ic v(xvco.x)=0 v(xvco.y)=1
 * 10 Gohm from every node to ground gives the dynamic nodes of the divider and pfd a DC
 * path, without which the operating point has no solution. It leaks under 70 pA.
-.options method=trap rshunt=1e10
+.options method=trap rshunt=1e10 klu
 .tran 0.5p {stop:.6e} 0 1p
 .control
 run

@@ -1,3 +1,4 @@
+import json
 import sys
 from pathlib import Path
 
@@ -58,26 +59,81 @@ def test_bracket_fails_without_a_sign_change(low_drift, high_drift):
 
 # step response against the model
 
-def test_step_response_right_and_wrong_sign(monkeypatch):
+def step_case(decay, moved):
     cycles = loop.TRANSISTOR_CYCLES
-    plain = {"errors": np.full(cycles, 1 * PS), "means": np.full(cycles, 0.3),
-             "out_phase": np.zeros(cycles)}
-    decay = np.r_[np.zeros(loop.SKIPPED), -1.8 * PS * 0.7 ** np.arange(cycles - loop.SKIPPED)]
-    moved = np.r_[np.zeros(loop.SKIPPED), -0.1e-3 * np.ones(cycles - loop.SKIPPED)]
-    phase = np.r_[np.zeros(loop.SKIPPED), 4 * PS * np.ones(cycles - loop.SKIPPED)]
-    twin = {"errors": plain["errors"] + decay, "means": plain["means"] + moved,
-            "out_phase": phase}
-    model = decay * 1.1
-    monkeypatch.setattr(loop.cycle, "step_response", lambda *args, **kwargs: model)
-    setup = loopdeck.LoopSetup(band=20, trim=32, icp=10, vctrl=0.3)
-    result = loop.step_figures(None, setup, plain, twin, 0.3)
+    plain = {"errors": np.full(cycles, 1 * PS), "means": np.full(cycles, 0.3)}
+    twin = {"errors": plain["errors"] + decay, "means": plain["means"] + moved}
+    return plain, twin
+
+
+AFTER = loop.TRANSISTOR_CYCLES - loop.SKIPPED
+DECAY = np.r_[np.zeros(loop.SKIPPED), -1.8 * PS * 0.7 ** np.arange(AFTER)]
+FALLING = np.r_[np.zeros(loop.SKIPPED), -0.1e-3 * np.ones(AFTER)]
+SETUP = loopdeck.LoopSetup(band=20, trim=32, icp=10, vctrl=0.3)
+
+
+def test_step_response_against_model(monkeypatch):
+    monkeypatch.setattr(loop.cycle, "step_response", lambda *args, **kwargs: DECAY * 1.1)
+    result = loop.step_figures(None, SETUP, *step_case(DECAY, FALLING), 0.3)
     assert result["right_sign"]
     assert result["error_pct"] == pytest.approx(0.1 * 1.8 / 5 * 100, rel=1e-6)
+    assert result["taken_back"] == pytest.approx(1 - 1.8 / 5)
+    assert result["model_taken_back"] == pytest.approx(1 - 1.1 * 1.8 / 5)
 
-    wrong = dict(twin, errors=plain["errors"] - decay)
-    assert not loop.step_figures(None, setup, plain, wrong, 0.3)["right_sign"]
-    backwards = dict(twin, means=plain["means"] - moved)
-    assert not loop.step_figures(None, setup, plain, backwards, 0.3)["right_sign"]
+
+def test_step_error_takes_the_largest_difference_either_way(monkeypatch):
+    for late, early in ((0.5 * PS, -0.2 * PS), (-0.2 * PS, 0.5 * PS)):
+        model = DECAY.copy()
+        model[loop.SKIPPED + 1] += late
+        model[loop.SKIPPED + 4] += early
+        monkeypatch.setattr(loop.cycle, "step_response", lambda *args, model=model, **kwargs: model)
+        result = loop.step_figures(None, SETUP, *step_case(DECAY, FALLING), 0.3)
+        assert result["error_pct"] == pytest.approx(0.5 / 5 * 100, rel=1e-6)
+
+
+def test_step_response_of_wrong_sign_fails(monkeypatch):
+    monkeypatch.setattr(loop.cycle, "step_response", lambda *args, **kwargs: DECAY)
+    assert not loop.step_figures(None, SETUP, *step_case(-DECAY, FALLING), 0.3)["right_sign"]
+    assert not loop.step_figures(None, SETUP, *step_case(DECAY, -FALLING), 0.3)["right_sign"]
+
+
+@pytest.mark.parametrize("model", [DECAY[:-1], np.r_[DECAY[:-1], np.nan]])
+def test_step_response_needs_the_whole_model(monkeypatch, model):
+    monkeypatch.setattr(loop.cycle, "step_response", lambda *args, **kwargs: model)
+    with pytest.raises(loop.BenchError):
+        loop.step_figures(None, SETUP, *step_case(DECAY, FALLING), 0.3)
+
+
+# ring law of the stand-in
+
+def case_blocks():
+    from model.blocks import Blocks
+
+    return Blocks.from_dict(json.loads((CASES / "blocks_tt.json").read_text())["blocks"])
+
+
+def test_ring_law_follows_the_curve_of_a_measured_band():
+    blocks = case_blocks()
+    curve = next(curve for curve in blocks["ring.curves"] if curve.band == 18)
+    frequency, gain = loop.ring_law(blocks, 18, float(curve.vctrl[1]))
+    assert frequency == pytest.approx(float(curve.freq[1]), rel=1e-9)
+    slope = (curve.freq[2] - curve.freq[0]) / (curve.vctrl[2] - curve.vctrl[0])
+    assert gain == pytest.approx(float(slope), rel=0.05)
+
+
+def test_ring_law_takes_the_band_line_without_a_curve():
+    blocks = case_blocks()
+    ring = blocks.ring
+    middle = float(ring.vctrl_low + ring.vctrl_high) / 2
+    frequency, gain = loop.ring_law(blocks, 19, middle)
+    assert frequency == pytest.approx(float(ring.f_low[19] + ring.f_high[19]) / 2, rel=1e-9)
+    assert gain == pytest.approx(float((ring.f_high[19] - ring.f_low[19]) / (ring.vctrl_high - ring.vctrl_low)))
+
+
+@pytest.mark.parametrize("band, vctrl", [(19, 0.1), (19, 0.6), (18, 0.1)])
+def test_ring_law_refuses_a_preset_off_the_band(band, vctrl):
+    with pytest.raises(loop.BenchError):
+        loop.ring_law(case_blocks(), band, vctrl)
 
 
 # deck composition
@@ -107,3 +163,38 @@ def test_reference_steps_from_its_edge():
 def test_local_nodes_leave_out_ports():
     text = (CASES / "loop_cell.sp").read_text()
     assert loopdeck.local_nodes(text) == ["mid", "bot", "inner"]
+
+
+# run table
+
+def bench_record(spur):
+    run = {"vctrl": 0.34, "drift_mv": 0.1, "errors_ps": [-1.0, 1.0], "counts": [RATIO], "spur_dbc": -40.0,
+           "power_mw": 0.7, "cpu_s": 60.0}
+    return {"corner": "tt", "codes": {"band": 18, "trim": 31, "icp": 8}, "balance_model_v": 0.3435,
+            "settle": {"locked": True, "cycles": 34, "worst_error_ps": -3.7, "period_error": 3e-5,
+                       "drift_mv": 0.02, "vctrl": 0.35},
+            "transistor": {"runs": {"low": run, "high": run, "step": run}, "counts_ok": True,
+                           "points_v": {"low": 0.337, "high": 0.343},
+                           "balance": None if spur is None else {"vctrl": 0.34, "weight": 0.5, "kick_ps": 1.0}},
+            "step": {"right_sign": True, "response_ps": [0.0] * 4 + [-1.5], "model_ps": [0.0] * 4 + [-1.7],
+                     "taken_back": 0.7, "model_taken_back": 0.66},
+            "cpu_s": {"settling run": 600.0},
+            "figures": {"locked": 1, "spur_dbc": spur, "power_mw": None if spur is None else 0.7,
+                        "step_error_pct": 4.0},
+            "bench_cpu_s": 3000.0}
+
+
+def test_table_names_a_failed_figure_and_leaves_out_its_value(capsys):
+    loop.print_figures(bench_record(None))
+    out = capsys.readouterr().out
+    assert "spur_dbc = " not in out and "power_mw = " not in out
+    assert "locked = 1" in out and "step_error_pct = 4" in out
+    assert "do not bracket" in out and "failed" in out
+
+
+def test_table_goes_to_the_given_stream_without_values(capsys):
+    loop.print_figures(bench_record(-40.0), cpu=False, values=False, file=sys.stderr)
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "spur_dbc" in captured.err and "spur_dbc = " not in captured.err
+    assert "cpu_min" not in captured.err

@@ -30,10 +30,14 @@ bwave wave vss V = V(vdd,vss)*sg(sharp*V(y)/V(radius))
 rout wave ra {rout}
 
 * tap buffer
+* tap follows the phase (wave), not the pulled ra node. A tap from ra counted the ra crossing that
+* the switch holds, which moved by nearly the whole error of an early edge while the phase moved by
+* beta of it, so the divider hid an early ring from the pfd. In the transistor ring the held ra
+* crossing is the ring's own transition.
 * Timers run at 1 V per 100 ps. In the operating point they rest at zero and the state
 * follows its input, because the timers' settled values near 100 V keep the solver from
 * converging.
-blevel level vss V = sg((V(ra,vss) - V(vdd,vss)/2)/vw)
+blevel level vss V = sg((V(wave,vss) - V(vdd,vss)/2)/vw)
 crise rise vss 1p
 cfall fall vss 1p
 rrise rise vss 1meg

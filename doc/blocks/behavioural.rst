@@ -46,8 +46,9 @@ level open loop at trim codes 0, 32 and 63 and drives the PFD and the sign detec
      - conductance of 0.5 mS between ref_ra and ra while pulse is high and pulse_b low, 0.3 fF on each side
      - see below
    * - vco
-     - phase oscillator with the frequency law below, ra behind 2 kohm, tap a timed copy of ra
-     - ra to tap 13.43 ps
+     - phase oscillator with the frequency law below, ra behind 2 kohm, tap a timed copy of the wave that
+       drives ra
+     - ra to tap 13.43 ps (measured while tap still followed ra)
    * - outbuf
      - timed copy of tap behind 200 ohm
      - tap to clkout 16.86 ps; edge 14.2 ps into 20 fF
@@ -66,11 +67,11 @@ level open loop at trim codes 0, 32 and 63 and drives the PFD and the sign detec
        lead; both decisions retimed on the falling edge of ref_pfd
      - sign 1 for leads of 1, 15 and 30 ps and 0 for the same lags; win 1 at 30 ps only
    * - cp
-     - (5 + code) x 10 uA scaled by the ib current over 5 uA, steered by up against up_b and dn against dn_b;
+     - (1 + code) x 12.8 uA scaled by the ib current over 5 uA, steered by up against up_b and dn against dn_b;
        each source turns off within 0.1 V of its rail; cp_en low turns both off
-     - 150 uA at code 10
+     - as drawn (140.8 uA at code 10 with 5 uA in ib)
    * - lpf
-     - ideal R = 4 kohm, C1 = 1.5 pF, C2 = 0.2 pF and R_acq = 8 kohm, scaled by rfac and cfac; the acq and hold
+     - ideal R = 2 kohm, C1 = 0.5 pF, C2 = 10 fF and R_acq = 50 kohm, scaled by rfac and cfac; the acq and hold
        switches are 100 ohm conductances
      - as drawn
    * - bias
@@ -99,7 +100,8 @@ The values at the top of vco.sp serve the all-stand-in loop below. The loop benc
 (see Fitted stand-ins in the loop bench).
 The ring node ra is a smooth square wave driven through 2 kohm. The current drawn out of ra is fed back into the
 phase, weighted by the cosine of the phase, so that pulling ra towards ref_ra moves the ring edge as a switch
-does to a ring node. The weight (pull = 1.45) was chosen for beta near 0.5 at 4 GHz.
+does to a ring node. tap follows the wave before the 2 kohm, so that the divider counts the ring's phase and not
+the ra crossing that the switch holds (Design failures, Stand-in counting the held ra crossing). The weight (pull = 1.45) was chosen for beta near 0.5 at 4 GHz.
 
 Beta was measured with ``python3 benches/behavioural_loop.py --beta``. The stand-in ring and raswitch run free,
 and one reference edge is placed 5 and 10 ps before and after a ring edge with a 50 ps pulse around it. Beta is
@@ -146,7 +148,7 @@ supply power and the vctrl drift per cycle from the last 16 cycles. Any failed s
 the script exit with an error.
 
 The results at tt are given below, one run each, with the transistor cells as they stood when the runs were
-made. CPU is the time of the loop run alone, and the last column is the number of time points it wrote. The vco
+made and with tap still following ra. CPU is the time of the loop run alone, and the last column is the number of time points it wrote. The vco
 run used band 19, a vctrl guess of 0.41 V with K_vco = 0.98 GHz/V for the preset, and ``--trim auto``, which
 chose code 36 for a skew of -7.3 ps at code 32.
 

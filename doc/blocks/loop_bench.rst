@@ -1,0 +1,110 @@
+Loop bench
+==========
+
+Design
+------
+
+The loop bench closes the whole loop in ngspice at one corner. A whole transistor settle takes far more than the
+CPU that a corner's bench may use, so the bench makes the two runs that the specification allows in its place: a
+settling run with the ring and the divider as behavioural stand-ins fitted at that corner, and ten reference
+cycles with every block on transistors, started in lock from the settling run's state. It is the second half of
+``python3 benches/model.py --loop --corner C`` (signoff bench ``loop``), which first measures the block figures,
+runs the loop model and the logic's cold start, and then calls benches/loop.py with the band, trim and icp codes
+of that cold start and the model's balance vctrl (model.cycle.balance). Every run is at N = 16 (4 GHz) with
+realignment on, and every reference edge comes from a source through 200 Ω with 15 ps edges. The run folder is
+build/model/CORNER/loop, or loop/ below signoff's folder.
+
+All decks of the bench set rshunt to 10 GΩ, which gives the dynamic nodes of the divider and the pfd a DC path
+(under 70 pA of leakage), and use the KLU solver. At tt KLU took the same time points and iterations as the
+default solver over 5 ns of the settling deck, with vctrl within 1 μV, in 60 % of the CPU time.
+
+Settling run
+------------
+
+**Rest state.** The bias, the pump and the filter run alone for 100 reference periods with vctrl held at the
+preset through 1 kΩ, and the ring's input diode in place of the ring. Their node voltages at the end, and the
+current and voltage of that diode, are kept.
+
+**Stand-in fit.** The ring and divider stand-ins (benches/behavioural/vco.sp and divider.sp, see Behavioural
+stand-ins) run behind the transistor reference buffer, pulse generator, switch, trim, output buffer and pfd
+(benches/loop_standin.sp). The ring's frequency law is the line through the model's frequency and gain of the
+found band at the preset, its pull is set for realign.n16.beta within 0.01 from reference edges placed 5 ps early,
+on time and 5 ps late, and the divider's gate delay closes the ra-to-div path to path.divider_s plus the trim
+offset.
+
+**Run.** The whole deck (benches/loop_settle.sp) has the stand-ins in place of the ring and the divider and every
+other block on transistors. It starts from an operating point with the rest state, the preset vctrl on the filter
+and the stand-in ring at the top of its wave pinned by .ic, and div_rst falls at 0.5 ns. The first reference edge
+is placed 30 ps after the first divider edge that the fit predicts. The largest time step is 2 ps. The run goes
+through a pipe, which stops it after 30 cycles and every 2 cycles after that to test lock, up to 50 cycles. The
+limit keeps the whole bench near its CPU budget.
+
+Lock means that every divider edge of the last 20 reference cycles lies within ±10 ps of the reference edge at the
+pfd, that the mean output period over them is T_ref / 16 within 0.1 %, and that the per-cycle mean of vctrl moves
+by less than 0.05 mV a cycle over them (a least-squares slope). At the end the state of the pulse generator, pump,
+filter and bias and of the top-level nets is read 0.4 ns before the last reference edge.
+
+Transistor runs
+---------------
+
+Every block is on transistors (benches/loop_transistor.sp), and each run lasts ten reference cycles at a largest
+time step of 1 ps. The nodes that carry state are pinned by .ic without uic, so that the operating point solves
+the rest:
+
+* the bias, pump, filter and pulse generator from the settling run's state, with the filter and pump nodes that sit
+  at vctrl moved to the run's vctrl,
+* the ring, trim and output buffer from a ring-alone run (benches/loop_ring.sp) at the run's vctrl, taken at the
+  phase that puts the ring's next ra edge on the first ref_ra edge,
+* the divider and the pfd in reset, with div_rst falling 20 ps after the first divider edge expected from the
+  settling run, so that the count starts on a known edge.
+
+A ring-alone run at the settling run's final vctrl gives the transistor ring's frequency there. The two plain runs
+are placed 3 mV below and above the vctrl at which the transistor ring runs at the model's balance frequency. A
+twin of the low run carries a reference step of 5 ps on its fourth edge. The runs go two at a time.
+
+For each run the bench takes the divider-less-reference error at the pfd in every cycle, the output edges between
+divider edges, and the mean of vctrl over every reference period. The drift is the least-squares slope of those
+means over the cycles after the first three, and the spur and the supply power are taken over the same cycles from
+the clkout edges and the supply current (dectile/measure.py).
+
+Figures
+-------
+
+================  ==========================================================================================
+figure            source
+================  ==========================================================================================
+locked            1 when the settling run meets the lock criterion and every transistor run counts exactly 16
+                  output cycles between divider edges with one divider edge per reference edge, and the step
+                  response has the right sign (the first response is negative and vctrl falls)
+spur_dbc          plain transistor runs: the reference-frequency phasor of the output's time error, interpolated
+                  between the two runs to zero drift of vctrl; fails when the drifts have the same sign
+power_mw          plain transistor runs: supply power interpolated to zero drift in the same way
+step_error_pct    twin less plain run, cycle by cycle after the step, against model.cycle.step_response from the
+                  model's balance moved by the plain run's offset from the transistor centre and from the plain
+                  run's first error; the largest difference in percent of the 5 ps step
+cpu_min           the whole command's CPU, the model part and every ngspice process included
+================  ==========================================================================================
+
+A figure that cannot be given (spur_dbc and power_mw without a bracket) is left out of the printed figures, its
+reason is printed on stderr, and the bench exits non-zero. The run table, with each run's figures and the CPU by
+stage, is printed on stderr by benches/model.py and on stdout by ``python3 benches/loop.py``, which repeats the loop
+part from a blocks.json and given codes.
+
+Results
+-------
+
+RESULTS
+
+Step response and the model
+---------------------------
+
+STEP
+
+Whole transistor settle
+-----------------------
+
+``python3 benches/settle.py --corner C`` (``make settle CORNER=C``) runs every block on transistors from the model's
+balance and a 30 ps phase error, at a largest step of 1 ps, until lock or 150 cycles. With no --blocks it measures
+the block figures itself in build/settle/CORNER/model and takes the codes from the logic's cold start, as the loop
+bench does. It was tried at tt for three cycles only. Its result at full length is recorded in the README when it
+has been run.
