@@ -35,7 +35,7 @@ rctl vctl_src vctrl 1k
 {initial}
 
 * Only the last reference period is kept, which holds the memory of a long run down.
-.options method=trap klu
+.options method=trap rshunt=1e10 klu
 .tran 1p {stop:.6e} {keep_from:.6e} 5p{start}
 .control
 set filetype=ascii

@@ -10,7 +10,6 @@ import sys
 from dataclasses import replace
 from pathlib import Path
 
-import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
@@ -48,38 +47,36 @@ def model_part(setting, blocks_path, folder, workers):
     return Path(blocks_path), cold.band, cold.trim, cold.icp
 
 
-def whole_settle(setting, blocks, *, band, trim, icp, vctrl, folder, limit=LIMIT):
+def whole_settle(setting, blocks, *, band, trim, icp, vctrl, folder, limit=LIMIT, workers=2):
     folder = Path(folder)
     ledger = loop.Ledger()
     setup = loopdeck.LoopSetup(band=band, trim=trim, icp=icp, vctrl=vctrl, ratio=loop.RATIO)
-    rest = loop.rest_state(setting, setup, folder / "rest", ledger)
 
-    # reference path delay, from one free run of the stand-in check deck
-    path = loop.StandIn(setting, setup, rest, folder / "refpath", 1, ledger)
-    probe = path.simulate({}, 0, loop.STANDIN_FIRST, "free")
-    refin_to_ref_pfd = probe["ref_pfd"][0] - loop.STANDIN_FIRST
-
-    # The ring starts pinned at a known phase and the divider is released in a dclk high phase,
-    # so the first divider edge is known without a first pass of the deck.
-    bias_state = {node: value for node, value in rest["state"].items()
-                  if node.startswith(("xbias.", "xcp."))}
-    bias_state.update({"ib_cp": rest["state"]["ib_cp"], "vhold": rest["state"]["vhold"]})
+    # From the rest state alone the whole deck's operating point failed at tt (timestep too small
+    # at the reference buffer, with the pfd and the switch window pinned as well). The run therefore
+    # starts from the stand-in loop's state, as the loop bench's transistor runs do, with vctrl
+    # moved back to the preset and the reference edge PHASE_ERROR ahead of the divider edge.
+    settling = loop.settling_run(setting, blocks, setup, folder, workers, ledger)
+    data, at, state = settling["data"], settling["state_at"], settling["state"]
+    half = setting.vdd / 2
+    ref_ra_next = loop.edges(data, loop.EDGE_SIGNALS["ref_ra"], half, at)[0]
+    refin_next = loop.edges(data, loop.EDGE_SIGNALS["refin"], half, at)[0]
+    div_next = loop.edges(data, loop.EDGE_SIGNALS["div"], half, at)[0]
+    bias_state = {node: value for node, value in state.items() if node.startswith(("xbias.", "xcp."))}
+    bias_state.update({"ib_cp": state["ib_cp"], "vhold": state["vhold"]})
     ring = loop.ring_alone(setting, setup, vctrl, bias_state, folder / "ring", ledger)
-    period = 1 / ring["frequency"]
-    lead = period / 2
-    dclk = loop.edges(ring["data"], "v(dclk)", setting.vdd / 2)
-    ra_to_dclk = float(np.mean([dclk[dclk > edge][0] - edge for edge in ring["ra"][:-2]]))
-    dclk_edges = lead + ra_to_dclk + period * np.arange(-1, 3 * loop.RATIO)
-    k = int(np.searchsorted(dclk_edges, loop.RELEASE))
-    release = dclk_edges[k] + period / 4
-    gate = loop.expected_ra_to_div(blocks, trim) - ra_to_dclk
-    first_div = dclk_edges[k + loop.RATIO] + gate
-    first_ref = first_div - refin_to_ref_pfd - loop.PHASE_ERROR
 
-    run = replace(setup, first_ref=first_ref, release=release, tmax=TMAX, state=rest["state"],
+    first = refin_next - at
+    release = first + (div_next - refin_next) + loop.RELEASE_AFTER_DIV
+    lead = (ref_ra_next - at) % (1 / ring["frequency"])
+    first_ref = first - loop.PHASE_ERROR
+    run = replace(setup, first_ref=first_ref, release=release, tmax=TMAX,
+                  state=loop.shifted_state(state, state["vctrl"], vctrl),
                   top_state=loop.ring_state(ring, lead), pinned=True)
-    settled = loop.settle(setting, run, folder / "settle", ledger, limit)
-    return settled, ledger, {"first_ref": first_ref, "release": release, "refin_to_ref_pfd": refin_to_ref_pfd}
+    settled = loop.settle(setting, run, folder / "whole", ledger, limit)
+    return settled, ledger, {"first_ref": first_ref, "release": release,
+                             "stand_in_locked": bool(settling["lock"].locked),
+                             "stand_in_cycles": settling["cycles"]}
 
 
 def main(argv=None):
@@ -118,8 +115,8 @@ def main(argv=None):
         vctrl = args.vctrl
         if vctrl is None:
             vctrl = cycle.balance(blocks, loop.RATIO, band, trim, icp).vctrl
-        settled, ledger, start = whole_settle(setting, blocks, band=band, trim=trim, icp=icp,
-                                              vctrl=vctrl, folder=folder, limit=args.limit)
+        settled, ledger, start = whole_settle(setting, blocks, band=band, trim=trim, icp=icp, vctrl=vctrl,
+                                              folder=folder, limit=args.limit, workers=args.workers)
     except (loop.BenchError, model_bench.BenchError, ModelError, spice.SimulationError,
             measure.MeasurementError, OSError, json.JSONDecodeError) as error:
         print(f"settle: {error}", file=sys.stderr)

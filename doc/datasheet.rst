@@ -12,9 +12,12 @@ transmission gate from a buffered reference edge onto the ring node ra, which pu
 to the reference (realignment). A six-bit switched-load trim ahead of the divider matches the divider path to the
 realignment path, so that the realignment kick and the reference spur vanish once the trim is set.
 
-The control logic that runs the band search, the trim search and the lock detection, and the loop model, are not
-built yet. Their rules are given in logic.rst. All figures below are from ngspice on the schematic with the wire
-load estimate of 0.15 fF on every local net, pre-layout and with mismatch off, unless a row says otherwise.
+The control logic in rtl/ runs on the reference clock. After reset it enables the bias, searches the band with
+the loop open, closes the loop, turns realignment on once the lock window holds, searches the trim code and then
+watches for loss of lock, with the charge pump current taken from a table by ratio and band (logic.rst). The loop
+model in model/ gives the bandwidth, phase margin and jitter from block figures measured at each corner
+(model.rst). Figures below are from ngspice on the schematic with the wire load estimate of 0.15 fF on every
+local net, pre-layout and with mismatch off, or from the loop model on such figures, as each row says.
 
 Operating conditions
 --------------------
@@ -50,9 +53,10 @@ vsel1, vsel0        in     vhold level: low limit, vsearch, middle or high limit
 band4..0            in     ring band, the frequency rises with the code
 trim5..0            in     divider-path trim, the delay rises with the code
 n4..0               in     ratio N in binary, 8 to 16
-icp3..0             in     charge pump current, I_cp = (4 + code) units
+icp3..0             in     charge pump current, I_cp = (1 + code) units of about 13 μA
 sign                out    1 when the reference edge came first, retimed on the falling reference edge
 win                 out    1 when the first edge led by more than the lock window, retimed likewise
+vlow, vhigh         out    vctrl below 0.25 vdd or above 0.77 vdd, sampled on the falling reference edge
 clkout              out    tile clock
 vdd, vss            supply
 ==================  =====  ===========================================================================
@@ -60,32 +64,40 @@ vdd, vss            supply
 Characteristics
 ---------------
 
-The table holds every binding row of the specification. Each figure names its source: the ring, refbuf and
-loop benches of one ``signoff run signoff/dectile.toml`` on the schematic with the wire load estimate. No figure
-here comes from a model, because the loop model is not built yet.
+The table holds every binding row of the specification. The ring, model and loop figures come from the ring bench
+(``python3 benches/ring.py --corner C``), the model bench (``python3 benches/model.py --corner C``) and the loop
+bench (``python3 benches/model.py --loop --corner C``), each run once at each corner on the schematic at wire 1.
+Model rows are the loop model evaluated on block figures measured in the same run. The jitter is an estimate from
+simulated sensitivities and device noise, because ngspice devices are silent in a transient.
 
-=============================  ======================  =================================  ==========================
+=============================  ======================  =================================  ==============================
 quantity                       limit                   result (tt / ss / ff)              state
-=============================  ======================  =================================  ==========================
-ring range, lowest (GHz)       ≤ 2.0 every corner      1.473 / 1.385 / 1.553              met (ring bench)
-ring range, highest (GHz)      ≥ 4.0 every corner      5.318 / 4.770 / 5.754              met (ring bench)
-band overlap (bands)           ≥ 0.25 every corner     0.604 / 0.582 / 0.616              met (ring bench)
-loop bandwidth, N = 8, 16      3 to 10 MHz             not built                          needs the loop model
-phase margin, N = 8, 16        ≥ 50°                   not built                          needs the loop model
-jitter, 10 kHz to 125 MHz      ≤ 5 ps rms              not built                          needs the noise budget
-reference spur at 4 GHz        ≤ -35 dBc               not settled in the 40-cycle run    open (loop bench)
-lock at tt                     locked                  locked, worst error -3.14 ps       met (loop bench)
-lock at every corner           locked                  locked / locked / not in the run   open at ff (loop bench)
-power at 4 GHz, tt (mW)        ≤ 6                     0.438                              met (loop bench)
-cold start                     ≤ 5 µs                  not built                          needs the logic and model
-relock 16 to 8                 ≤ 1 µs                  not built                          needs the logic and model
-model against transistors      ≤ 20 %                  not built                          needs the loop model
+=============================  ======================  =================================  ==============================
+ring range, lowest (GHz)       ≤ 2.0 every corner      1.584 / 1.420 / 1.693              met (ring bench)
+ring range, highest (GHz)      ≥ 4.0 every corner      5.551 / 4.812 / 6.054              met (ring bench)
+band overlap (bands)           ≥ 0.25 every corner     0.640 / 0.643 / 0.637              met (ring bench)
+loop bandwidth, N = 8 (MHz)    3 to 10                 5.83 / 5.53 / 5.36                 met (model)
+loop bandwidth, N = 16 (MHz)   3 to 10                 5.95 / 5.68 / 5.48                 met (model)
+phase margin, N = 8 (°)        ≥ 50                    84.2 / 85.3 / 84.1                 met (model)
+phase margin, N = 16 (°)       ≥ 50                    83.4 / 84.5 / 83.2                 met (model)
+jitter at 4 GHz (ps rms)       ≤ 5                     2.18 / 2.76 / 2.24                 met (model, estimate)
+jitter without realignment     reported                5.03 / 6.22 / 4.08                 model, estimate
+cold start (μs)                ≤ 5                     3.20 / 3.21 / 3.20                 met (model with the logic)
+relock 16 to 8 (μs)            ≤ 1                     0.60 / 0.62 / 0.58                 met (model with the logic)
+lock at tt                     locked                  locked                             met (loop bench)
+lock at every corner           locked                  locked / not locked / locked       unmet at ss (loop bench)
+reference spur at 4 GHz (dBc)  ≤ -35                   -38.85 / not given / -38.26        open at ss (loop bench)
+power at 4 GHz, tt (mW)        ≤ 6                     0.764                              met (loop bench)
+model against transistors (%)  ≤ 20                    17.0 / 16.3 / 45.4                 unmet at ff (loop bench)
 trim range against skew        covers mean and 3σ      not built                          needs the mismatch bench
-=============================  ======================  =================================  ==========================
+=============================  ======================  =================================  ==============================
 
-The power is the supply current of the whole deck over the last 16 cycles of the loop run, including the 20 fF
-clock root, at 0.70 V. The noise of the devices is not simulated in a transient, so the jitter will be an
-estimate from simulated sensitivities and device noise once the model exists.
+The power is the supply current of the whole deck at the balance of the loop bench's transistor runs, including
+the 20 fF clock root, at 0.70 V. At ss the loop bench's settling run does not lock within its 50 cycles and its
+transistor runs do not bracket the balance, so the spur and the power are not given there (blocks/loop_bench.rst).
+"model against transistors" is the largest difference between the transistor loop's and the model's response to
+a 5 ps reference step, in percent of the step. The state of every row that is not met is listed in
+signoff/pending.
 
 Blocks
 ------
@@ -104,7 +116,10 @@ pfd        31       tri-state PFD with delayed reset, cleared with the divider  
 signdet    50       arbiter sign detector and lock window, retimed              blocks/signdet.rst
 cp         32       current-steering charge pump with up/down balance           blocks/cp.rst
 lpf        8        passive filter with acquisition and hold switches           blocks/lpf.rst
-bias       32       switched-capacitor ib_cp, ib_vco and vhold ladder           blocks/bias.rst
+bias       35       switched-capacitor ib_cp and ib_vco, vhold ladder           blocks/bias.rst
+vwin       48       vctrl window comparators, sampled and held                  blocks/vwin.rst
 =========  =======  ==========================================================  =========================
+
+The control logic's ports and registers are given in logic.rst, and the loop model in model.rst.
 
 Each block page gives the design, the ports and the results of its own testbench at tt, ss and ff.

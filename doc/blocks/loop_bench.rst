@@ -93,18 +93,58 @@ part from a blocks.json and given codes.
 Results
 -------
 
-RESULTS
+Schematic, wire 1, from ``python3 benches/model.py --loop --corner C`` run once at each corner with the
+block figures that the same command measured. Errors are the divider edge less the reference edge at the pfd.
+
+==========================================  ============  ============  ============
+figure                                      tt            ss            ff
+==========================================  ============  ============  ============
+band, trim and icp codes (logic cold start)  18, 31, 11    24, 31, 15    16, 31, 9
+preset vctrl, the model's balance (V)       0.3435        0.2220        0.3089
+settling run                                locked at 30  not locked    locked at 30
+                                            cycles        at 50 cycles  cycles
+worst error, last 20 cycles (ps)            -4.09         -17.84        -5.11
+vctrl drift, last 20 cycles (mV a cycle)    0.0041        -0.1654       -0.0012
+vctrl at the end (V)                        0.3504        0.2375        0.3167
+plain runs, start (V)                       0.3371,       0.2252,       0.3030,
+                                            0.3431        0.2312        0.3090
+plain runs, drift (mV a cycle)              +0.221,       +0.901,       +0.462,
+                                            -0.338        +0.693        -0.227
+balance between the plain runs (V)          0.3387        no bracket    0.3063
+realignment kick at the balance (ps)        2.85          no bracket    3.05
+locked                                      1             0             1
+spur_dbc                                    -38.85        failed        -38.26
+power_mw                                    0.764         failed        0.932
+step_error_pct                              17.0          16.3          45.4
+cpu_min, whole command                      48.4          57.5          52.2
+==========================================  ============  ============  ============
+
+Every transistor run counted exactly 16 output cycles in every period at every corner. The CPU of the loop part
+at tt was 1.4 minutes for the rest state, 1.3 for the stand-in fit, 9.1 for the settling run, 1.2 for the ring
+alone and 7.3 to 7.5 for each transistor run, and the model part took the rest.
+
+At ss the loop does not settle in the bench. The pump's dummy node, which the trim amplifier holds at vctrl, sits
+0.27 V above vctrl at the end of the 0.4 μs rest run and still 17 mV above it after 1.6 μs, so the pump's up
+current exceeds its down current in the reset overlap. The settling run pulls vctrl 23 mV up in its first cycles,
+then recovers over some 40 cycles (doc/failures.rst, Pump trim at ss in the loop bench). In the transistor runs
+vctrl rises at both points, so spur_dbc and power_mw are not given there.
 
 Step response and the model
 ---------------------------
 
-STEP
+The transistor step response is the twin run less the plain run at the lower vctrl, and the model's is
+model.cycle.step_response() from the same offset against its own balance. In the cycle of the step the switch
+takes back part of the step at once, because ref_ra moves with it. The model takes back β (0.66) at every corner.
+The transistor loop took back 0.49 at tt, 0.82 at ss and 0.21 at ff, and that first cycle sets step_error_pct at
+every corner. The later cycles of the transistor response stay within 0.7 ps of the model's at tt, 0.2 ps at ss
+and 1.9 ps at ff. The reason for the spread of the first cycle over the corners has not been found.
 
 Whole transistor settle
 -----------------------
 
-``python3 benches/settle.py --corner C`` (``make settle CORNER=C``) runs every block on transistors from the model's
-balance and a 30 ps phase error, at a largest step of 1 ps, until lock or 150 cycles. With no --blocks it measures
-the block figures itself in build/settle/CORNER/model and takes the codes from the logic's cold start, as the loop
-bench does. It was tried at tt for three cycles only. Its result at full length is recorded in the README when it
-has been run.
+``python3 benches/settle.py --corner C`` (``make settle CORNER=C``) runs every block on transistors until lock or
+150 cycles, at a largest step of 1 ps. It starts from the state of the loop bench's settling run with the
+stand-ins, as the transistor runs do, with vctrl moved back to the model's balance and the reference edge 30 ps
+ahead of the divider edge, and it tests lock as the settling run does. With no --blocks it measures the block
+figures itself in build/settle/CORNER/model and takes the codes from the logic's cold start, as the loop bench
+does. Its run at tt is recorded in the README.

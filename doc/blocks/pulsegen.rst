@@ -55,7 +55,7 @@ schematic with wire loads as estimated.
 ======================  ======  ======  ======  ==========
 figure                  tt      ss      ff      limit
 ======================  ======  ======  ======  ==========
-pulse_width_ps          61.5    64.3    59.4    under 70
+pulse_width_ps          61.5    64.3    59.4    40 to 60
 pulse_lead_ps           31.5    31.6    29.0    25 to 35
 pulse_lag_ps            30.1    32.8    30.4    25 to 35
 pulse_b_skew_ps         1.3     1.8     1.0
@@ -79,3 +79,7 @@ highest level of pulse at the edges that must stay shut (2, 6, 7 and 9).
 
 The window is measured here against a ring node held low, and in the realignment testbench against the running
 ring, where it lies within 2 ps of these figures.
+
+The plan asks for a window of 40 to 60 ps. The window is 61.5, 64.3 and 59.4 ps at tt, ss and ff, over the range
+at tt and ss, because each of lead and lag was sized to cover a 20 ps ring error plus the ring edge's own
+transition. The miss is listed in signoff/pending (budget:pulsegen:window).
