@@ -46,7 +46,7 @@ Nol1 oa oa vdd vdd pmos_slvt nfin=1 l=40n delvtrand={mismatch*agauss(0,0.030/sqr
 Nol2 oc oa vdd vdd pmos_slvt nfin=1 l=40n delvtrand={mismatch*agauss(0,0.030/sqrt(1),1)} $ 1 fin slvt long: same as its diode
 rtail ot oy {75k*rfac}
 Nots oy cp_en vss vss nmos_rvt nfin=2 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(2),1)} $ 2 fins: freezes the trim while disabled
-ctrim oc vdd {5p*cfac}
+ctrim oc vdd {2p*cfac} $ 2 pF: still the dominant pole, and the trim follows vctrl at ss within the loop settling
 
 * enable
 Nenp cp_en_b cp_en vdd vdd pmos_rvt nfin=1 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(1),1)} $ 1 fin: static control

@@ -24,7 +24,8 @@ flow into the dummy node whenever up and dn are low, so the dummy settles where 
 amplifier moves the trim until that point is vctrl itself, which matches up and down at the actual control voltage
 over the whole range, with no separate replica. The amplifier drives the trim through a pmos and a diode so that
 its output sits near 0.45 V, where its slvt input pair keeps gain at the top of the vctrl range. The dummy node
-carries 0.2 pF, and 5 pF on the amplifier output makes its pole dominant.
+carries 0.2 pF, and 2 pF on the amplifier output makes its pole dominant. With 5 pF the trim took over 1.6 μs
+to follow vctrl at ss, and the loop did not settle there (Design failures, Pump trim at ss in the loop bench).
 
 Note that the amplifier balances the average current into the dummy node. A phase error that lasts makes one
 steering pair send its current to vctrl for longer than the other, and the trim then shifts by about that share of
@@ -85,16 +86,16 @@ Schematic, wire 1, run with ``python3 -m dectile.deck benches/cp.sp --corner C``
 ==============================  ==========  ==========  ==========
 Figure                          tt          ss          ff
 ==============================  ==========  ==========  ==========
-icp_code0_ua                    13.21       13.61       13.08
-icp_code10_ua                   137.5       134.7       139.4
-icp_code15_ua                   196.4       186.9       201.0
-icp_span                        14.87       13.74       15.37
-mismatch_pct (code 10)          0.21        1.40        0.25
-mismatch_all_codes_pct          0.43        5.24        0.39
+icp_code0_ua                    13.22       13.61       13.10
+icp_code10_ua                   137.6       134.7       139.6
+icp_code15_ua                   196.4       186.9       201.2
+icp_span                        14.86       13.74       15.36
+mismatch_pct (code 10)          0.28        1.42        0.43
+mismatch_all_codes_pct          0.51        5.24        0.62
 reset_overlap_ps (pfd)          41.8        51.2        33.4
-static_phase_offset_ps (pfd)    -3.23       -3.20       -2.73
-static_phase_offset_sources_ps  -0.55       -0.80       -0.02
-CPU time (s)                    297         273         349
+static_phase_offset_ps (pfd)    -3.23       -3.23       -2.72
+static_phase_offset_sources_ps  -0.08       -0.79       -0.06
+CPU time (s)                    222         241         233
 ==============================  ==========  ==========  ==========
 
 The currents are taken at vctrl = vdd/2 with an ideal 5 μA for ib. With the real bias the pump follows ib_cp, which
@@ -106,7 +107,7 @@ The current per unit falls from 13.2 μA at code 0 to 12.3 μA at code 15 at tt.
 measured currents, so this needs no correction.
 
 The mismatch meets 2 % at code 10 at every corner, and the dummy-node amplifier holds the balance at code 0 as
-well (0.43 % at most). At ss the worst case over codes is 5.2 % at code 15 with vctrl at the low limit, where the
+well (0.62 % at most). At ss the worst case over codes is 5.2 % at code 15 with vctrl at the low limit, where the
 trim sink runs out of headroom (the sink node is near 0.1 V). At the top of the range at ss the code 15 up current
 falls to 146 μA, because the up source leaves saturation. The icp table uses code 15 only at ss near 4 GHz, where
 vctrl locks in the lower half of the range.
