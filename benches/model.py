@@ -242,7 +242,8 @@ def main(argv=None):
     record = {"corner": setting.corner, "figures": figures, "job_cpu_s": cpu, "wall_s": time.time() - began}
     (folder / "model.json").write_text(json.dumps(record, indent=1, default=float) + "\n")
     if args.loop:
-        # a figure that the loop bench could not give is left out and named, and the bench fails
+        # An unbracketed figure is left out and named, so that its row finds no value and fails,
+        # while the figures that the runs do give still stand.
         absent = [name for name in LOOP_FIGURES if loop_figures[name] is None]
         for name in LOOP_FIGURES:
             if name not in absent:
@@ -250,9 +251,6 @@ def main(argv=None):
         for name in absent:
             reason = loop_record.get("missing", {}).get(name) or "no reason recorded"
             print(f"model: loop.{name} is missing: {reason}", file=sys.stderr)
-        if absent:
-            print(f"cpu_min = {cpu_seconds() / 60:.2f}")
-            return 1
     else:
         for name in MODEL_FIGURES:
             print(f"{name} = {figures[name]:.6g}")

@@ -76,25 +76,25 @@ quantity                       limit                   result (tt / ss / ff)    
 ring range, lowest (GHz)       ≤ 2.0 every corner      1.584 / 1.420 / 1.693              met (ring bench)
 ring range, highest (GHz)      ≥ 4.0 every corner      5.551 / 4.812 / 6.054              met (ring bench)
 band overlap (bands)           ≥ 0.25 every corner     0.640 / 0.643 / 0.637              met (ring bench)
-loop bandwidth, N = 8 (MHz)    3 to 10                 5.83 / 5.53 / 5.36                 met (model)
-loop bandwidth, N = 16 (MHz)   3 to 10                 5.95 / 5.68 / 5.48                 met (model)
-phase margin, N = 8 (°)        ≥ 50                    84.2 / 85.3 / 84.1                 met (model)
+loop bandwidth, N = 8 (MHz)    3 to 10                 5.84 / 5.55 / 5.37                 met (model)
+loop bandwidth, N = 16 (MHz)   3 to 10                 5.95 / 5.70 / 5.48                 met (model)
+phase margin, N = 8 (°)        ≥ 50                    84.2 / 85.2 / 84.1                 met (model)
 phase margin, N = 16 (°)       ≥ 50                    83.4 / 84.5 / 83.2                 met (model)
 jitter at 4 GHz (ps rms)       ≤ 5                     2.18 / 2.76 / 2.24                 met (model, estimate)
-jitter without realignment     reported                5.03 / 6.22 / 4.08                 model, estimate
+jitter without realignment     reported                5.04 / 6.19 / 4.07                 model, estimate
 cold start (μs)                ≤ 5                     3.20 / 3.21 / 3.20                 met (model with the logic)
 relock 16 to 8 (μs)            ≤ 1                     0.60 / 0.62 / 0.58                 met (model with the logic)
 lock at tt                     locked                  locked                             met (loop bench)
-lock at every corner           locked                  locked / not locked / locked       unmet at ss (loop bench)
-reference spur at 4 GHz (dBc)  ≤ -35                   -38.85 / not given / -38.26        open at ss (loop bench)
+lock at every corner           locked                  locked / locked / locked           met (loop bench)
+reference spur at 4 GHz (dBc)  ≤ -35                   -38.79 / not given / -38.22        open at ss (loop bench)
 power at 4 GHz, tt (mW)        ≤ 6                     0.764                              met (loop bench)
-model against transistors (%)  ≤ 20                    17.0 / 16.3 / 45.4                 unmet at ff (loop bench)
+model against transistors (%)  ≤ 20                    18.1 / 13.1 / 46.5                 unmet at ff (loop bench)
 trim range against skew        covers mean and 3σ      not built                          needs the mismatch bench
 =============================  ======================  =================================  ==============================
 
 The power is the supply current of the whole deck at the balance of the loop bench's transistor runs, including
-the 20 fF clock root, at 0.70 V. At ss the loop bench's settling run does not lock within its 50 cycles and its
-transistor runs do not bracket the balance, so the spur and the power are not given there (blocks/loop_bench.rst).
+the 20 fF clock root, at 0.70 V. At ss the loop bench's transistor runs do not bracket the balance, so the spur
+and the power are not given there (blocks/loop_bench.rst).
 "model against transistors" is the largest difference between the transistor loop's and the model's response to
 a 5 ps reference step, in percent of the step. The state of every row that is not met is listed in
 signoff/pending.

@@ -85,8 +85,9 @@ step_error_pct    twin less plain run, cycle by cycle after the step, against mo
 cpu_min           the whole command's CPU, the model part and every ngspice process included
 ================  ==========================================================================================
 
-A figure that cannot be given (spur_dbc and power_mw without a bracket) is left out of the printed figures, its
-reason is printed on stderr, and the bench exits non-zero. The run table, with each run's figures and the CPU by
+A figure that cannot be given (spur_dbc and power_mw without a bracket) is left out of the printed figures and
+its reason is printed on stderr, so that its row finds no value and fails while the other figures of the corner
+stand. A failed simulation or measurement fails the whole command. The run table, with each run's figures and the CPU by
 stage, is printed on stderr by benches/model.py and on stdout by ``python3 benches/loop.py``, which repeats the loop
 part from a blocks.json and given codes.
 
@@ -101,33 +102,32 @@ figure                                      tt            ss            ff
 ==========================================  ============  ============  ============
 band, trim and icp codes (logic cold start)  18, 31, 11    24, 31, 15    16, 31, 9
 preset vctrl, the model's balance (V)       0.3435        0.2220        0.3089
-settling run                                locked at 30  not locked    locked at 30
-                                            cycles        at 50 cycles  cycles
-worst error, last 20 cycles (ps)            -4.09         -17.84        -5.11
-vctrl drift, last 20 cycles (mV a cycle)    0.0041        -0.1654       -0.0012
-vctrl at the end (V)                        0.3504        0.2375        0.3167
-plain runs, start (V)                       0.3371,       0.2252,       0.3030,
-                                            0.3431        0.2312        0.3090
-plain runs, drift (mV a cycle)              +0.221,       +0.901,       +0.462,
-                                            -0.338        +0.693        -0.227
-balance between the plain runs (V)          0.3387        no bracket    0.3063
-realignment kick at the balance (ps)        2.85          no bracket    3.05
-locked                                      1             0             1
-spur_dbc                                    -38.85        failed        -38.26
+settling run                                locked at 30  locked at 30  locked at 30
+                                            cycles        cycles        cycles
+worst error, last 20 cycles (ps)            -3.95         -5.92         -4.72
+vctrl drift, last 20 cycles (mV a cycle)    -0.0042       0.0069        0.0011
+vctrl at the end (V)                        0.3504        0.2316        0.3167
+plain runs, start (V)                       0.3372,       0.2244,       0.3030,
+                                            0.3432        0.2304        0.3090
+plain runs, drift (mV a cycle)              +0.249,       +0.278,       +0.498,
+                                            -0.345        +0.053        -0.210
+balance between the plain runs (V)          0.3386        no bracket    0.3063
+realignment kick at the balance (ps)        2.87          no bracket    3.07
+locked                                      1             1             1
+spur_dbc                                    -38.79        failed        -38.22
 power_mw                                    0.764         failed        0.932
-step_error_pct                              17.0          16.3          45.4
-cpu_min, whole command                      48.4          57.5          52.2
+step_error_pct                              18.1          13.1          46.5
+cpu_min, whole command                      46.2          45.1          48.2
 ==========================================  ============  ============  ============
 
 Every transistor run counted exactly 16 output cycles in every period at every corner. The CPU of the loop part
-at tt was 1.4 minutes for the rest state, 1.3 for the stand-in fit, 9.1 for the settling run, 1.2 for the ring
-alone and 7.3 to 7.5 for each transistor run, and the model part took the rest.
+at tt was 1.4 minutes for the rest state, 1.1 for the stand-in fit, 7.6 for the settling run, 0.9 for the ring
+alone and 7.5 to 8.0 for each transistor run, and the model part took the rest. The machine carried three such
+runs at once.
 
-At ss the loop does not settle in the bench. The pump's dummy node, which the trim amplifier holds at vctrl, sits
-0.27 V above vctrl at the end of the 0.4 μs rest run and still 17 mV above it after 1.6 μs, so the pump's up
-current exceeds its down current in the reset overlap. The settling run pulls vctrl 23 mV up in its first cycles,
-then recovers over some 40 cycles (doc/failures.rst, Pump trim at ss in the loop bench). In the transistor runs
-vctrl rises at both points, so spur_dbc and power_mw are not given there.
+At ss the balance lies just above the high plain run, where vctrl still moves +0.05 mV a cycle, so the runs do not
+bracket it and spur_dbc and power_mw are not given there. At ss the lock point lies near the bottom of the control
+range, where the pump's trim needs longest to settle (Design failures, Pump trim at ss in the loop bench).
 
 Step response and the model
 ---------------------------
@@ -135,8 +135,8 @@ Step response and the model
 The transistor step response is the twin run less the plain run at the lower vctrl, and the model's is
 model.cycle.step_response() from the same offset against its own balance. In the cycle of the step the switch
 takes back part of the step at once, because ref_ra moves with it. The model takes back β (0.66) at every corner.
-The transistor loop took back 0.49 at tt, 0.82 at ss and 0.21 at ff, and that first cycle sets step_error_pct at
-every corner. The later cycles of the transistor response stay within 0.7 ps of the model's at tt, 0.2 ps at ss
+The transistor loop took back 0.48 at tt, 0.79 at ss and 0.19 at ff, and that first cycle sets step_error_pct at
+every corner. The later cycles of the transistor response stay within 0.8 ps of the model's at tt, 0.2 ps at ss
 and 1.9 ps at ff. The reason for the spread of the first cycle over the corners has not been found.
 
 Whole transistor settle

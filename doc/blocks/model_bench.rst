@@ -258,8 +258,30 @@ cpu_min                       13.82           11.10           12.76
 
 The logic's wait after en was 200 cycles in the runs at tt and ss and 320 cycles in the run at ff. With 320
 cycles and the icp table fitted to these figures (model/fit), model.cosim on the same block figures gives a cold
-start of 3.200, 3.208 and 3.196 μs, and the model the same bandwidths, margins and relock times. The ring gives 2.07, 2.66 and 2.12 ps of jitter_ps and the bias 0.159, 0.103 and 0.255 ps. The loop mode
-(``--loop``) was not run.
+start of 3.200, 3.208 and 3.196 μs, and the model the same bandwidths, margins and relock times. The ring gives
+2.07, 2.66 and 2.12 ps of jitter_ps and the bias 0.159, 0.103 and 0.255 ps. The loop mode (``--loop``) was not
+run with these cells.
+
+The pump's trim capacitor was later cut from 5 to 2 pF (Design failures, Pump trim at ss in the loop bench). With
+it, ``python3 benches/model.py --loop --corner C`` gave the following model figures, with the icp table and the
+logic's wait of 320 cycles unchanged:
+
+============================  ==============  ==============  ==============
+figure                        tt              ss              ff
+============================  ==============  ==============  ==============
+bw_n8_mhz                     5.84            5.55            5.37
+bw_n16_mhz                    5.95            5.70            5.48
+pm_n8_deg                     84.2            85.2            84.1
+pm_n16_deg                    83.4            84.5            83.2
+jitter_ps                     2.18            2.76            2.24
+jitter_off_ps                 5.04            6.19            4.07
+coldstart_us                  3.200           3.208           3.196
+relock_us                     0.600           0.620           0.576
+beta                          0.661           0.660           0.660
+beta_wire2                    0.666           0.661           0.665
+============================  ==============  ==============  ==============
+
+The figures of the CI run are given in the README.
 
 The bench's CPU time is the printed cpu_min, with the ngspice analysis time of each job below (seconds). The
 machine carried a load of 4 to 6 from other runs, and the same job varies by up to 30 % between runs, so a figure

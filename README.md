@@ -28,17 +28,17 @@ through `signoff run signoff/dectile.toml`.
 
 | figure | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
-| bandwidth, N = 8 (MHz) | 3 to 10 | 5.83 | 5.53 | 5.36 | model |
-| bandwidth, N = 16 (MHz) | 3 to 10 | 5.95 | 5.68 | 5.48 | model |
-| phase margin, N = 8 (°) | ≥ 50 | 84.2 | 85.3 | 84.1 | model |
+| bandwidth, N = 8 (MHz) | 3 to 10 | 5.84 | 5.55 | 5.37 | model |
+| bandwidth, N = 16 (MHz) | 3 to 10 | 5.95 | 5.70 | 5.48 | model |
+| phase margin, N = 8 (°) | ≥ 50 | 84.2 | 85.2 | 84.1 | model |
 | phase margin, N = 16 (°) | ≥ 50 | 83.4 | 84.5 | 83.2 | model |
 | jitter at 4 GHz, 10 kHz to 125 MHz (ps rms) | ≤ 5 (stretch 3.5) | 2.18 | 2.76 | 2.24 | model, estimate |
-| jitter without realignment (ps rms) | reported | 5.03 | 6.22 | 4.08 | model, estimate |
+| jitter without realignment (ps rms) | reported | 5.04 | 6.19 | 4.07 | model, estimate |
 | cold start (μs) | ≤ 5 | 3.20 | 3.21 | 3.20 | logic in Verilator with the cycle model |
 | relock 16 to 8 (μs) | ≤ 1 | 0.60 | 0.62 | 0.58 | logic in Verilator with the cycle model |
 | β, realignment bench, ±5 ps | reported | 0.661 | 0.660 | 0.660 | schematic |
 | β at wire 2 | reported | 0.666 | 0.661 | 0.665 | schematic, wire 2 |
-| CPU time (min) | 12 (plan) | CPU_MODEL | | | |
+| CPU time (min) | 12 (plan) | 16.1 | 15.2 | 16.8 | CI run |
 
 ### Closed loop (`python3 benches/model.py --loop --corner C`, loop bench)
 
@@ -53,25 +53,26 @@ of the right sign in the transistor runs.
 | figure | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
 | band, trim, icp codes | | 18, 31, 11 | 24, 31, 15 | 16, 31, 9 | logic's cold start |
-| settling run | | locked at 30 cycles | not locked at 50 | locked at 30 cycles | settling run |
-| worst error, last 20 cycles (ps) | ±10 | -4.09 | -17.84 | -5.11 | settling run |
-| locked (row lock_typical at tt, lock_corners at all) | 1 | **1** | 0 | 1 | settling and transistor runs |
-| reference spur at 4 GHz (dBc), row spur | ≤ -35 (stretch -45) | -38.85 | not given | -38.26 | transistor runs, schematic |
+| settling run | | locked at 30 cycles | locked at 30 cycles | locked at 30 cycles | settling run |
+| worst error, last 20 cycles (ps) | ±10 | -3.95 | -5.92 | -4.72 | settling run |
+| locked (row lock_typical at tt, lock_corners at all) | 1 | **1** | 1 | 1 | settling and transistor runs |
+| reference spur at 4 GHz (dBc), row spur | ≤ -35 (stretch -45) | -38.79 | not given | -38.22 | transistor runs, schematic |
 | supply power (mW), row power at tt | ≤ 6 | 0.764 | not given | 0.932 | transistor runs, schematic |
-| step response against the model (%), row agreement | ≤ 20 | 17.0 | 16.3 | 45.4 | transistor runs against the model |
-| CPU time of the whole command (min) | 60 (plan) | CPU_LOOP | | | |
+| step response against the model (%), row agreement | ≤ 20 | 18.1 | 13.1 | 46.5 | transistor runs against the model |
+| CPU time of the whole command (min) | 60 (plan) | 49.3 | 48.0 | 50.4 | CI run |
 
-At ss the pump's trim loop is still moving after the rest run, the settling run does not lock within its 50
-cycles, and both transistor runs drift up, so the spur and the power are not given there (doc/failures.rst, Pump
-trim at ss in the loop bench). At ff the transistor loop takes back 0.21 of the step in its own cycle against the
-model's 0.66, which sets the 45 % there.
+At ss the balance lies just above the higher plain run, where vctrl still moves +0.05 mV a cycle, so the plain
+runs do not bracket it and the spur and the power are not given there (doc/failures.rst, Pump trim at ss in the
+loop bench). At ff the transistor loop takes back 0.19 of the step in its own cycle against the model's β of 0.66,
+which sets the 46.5 % there.
 
 ![lock transient at tt](doc/plots/lock.png)
 
 ### Whole transistor settle (`make settle CORNER=tt`)
 
 Every block on transistors from the settling run's state, with vctrl moved back to the model's balance (0.3435 V)
-and the reference 30 ps ahead of the divider edge, at a largest step of 1 ps. Run once at tt: it locked after 32
+and the reference 30 ps ahead of the divider edge, at a largest step of 1 ps. Run once at tt, with the pump's trim
+capacitor at 5 pF before it was cut to 2 pF: it locked after 32
 cycles, with a worst error of -2.65 ps over the last 20 cycles, a period error of 2.1e-5 and vctrl moving
 -0.046 mV a cycle. The transistor deck took 23.9 CPU minutes and the whole command, block figures and settling run
 included, 50.4 CPU minutes (44.9 minutes wall on two workers). It is a make target and not part of CI, where the
@@ -88,19 +89,20 @@ from the stand-in's state and not how it acquires.
 | low end of band 1 (GHz), row ring_band1_low | ≤ 2.0 | 1.717 | 1.537 | 1.835 |
 | high end of band 30 (GHz), row ring_band30_high | ≥ 4.0 | 5.454 | 4.731 | 5.944 |
 | K_vco of the band found for 4 GHz (GHz/V) | 0.5 to 1.5 | 1.064 | 0.892 | 1.164 |
-| CPU time (min) | 7 (plan) | CPU_RING | | |
+| CPU time (min) | 7 (plan) | 6.0 | 5.8 | 6.2 |
 
 ### Reference path (`python3 benches/refbuf.py --corner C`, refbuf bench)
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
 | skew at N = 16 less skew at N = 8 (ps), row replica_skew_spread | ±2.5 | -0.18 | -0.44 | -0.07 |
-| CPU time (min) | 2 (plan) | CPU_REFBUF | | |
+| CPU time (min) | 2 (plan) | 6.4 | 6.3 | 6.0 |
 
 ### Control logic (`python3 benches/logic.py`, logic bench)
 
 The logic bench runs the logic in Verilator through cocotb against the cycle model with each corner's block
-figures, and the reset test in Icarus. CI_LOGIC
+figures, and the reset test in Icarus. In the CI run it gave logic.failures 0 and logic.reset_unknowns 0 in 37.7 CPU
+seconds, with no process corner.
 
 ### CI
 
