@@ -18,11 +18,12 @@ judges the loop from block figures measured at each corner.
 
 ## Results
 
-Each figure names the run that made it. All come from ngspice on the schematic with the wire load estimate
-(0.15 fF on every local net, wire 1) and mismatch off, or from the loop model evaluated on block figures of the
-same run, as the source column says. The jitter is an estimate from simulated sensitivities and device noise,
-because ngspice devices are silent in a transient. The CI job runs every one of these benches at every corner
-through `signoff run signoff/dectile.toml`.
+The figures below are from one run of `.ci/run` on a clean clone of the final commit, whose
+`signoff run signoff/dectile.toml` runs every bench named here at tt, ss and ff; the whole transistor settle is a
+make target outside it. All come from ngspice on the schematic with the wire load estimate (0.15 fF on every local
+net, wire 1) and mismatch off, or from the loop model evaluated on block figures of the same run, as the source
+column says. The jitter is an estimate from simulated sensitivities and device noise, because ngspice devices are
+silent in a transient. The sign-off ended in SIGNOFF OPEN: every row that is not met is in signoff/pending.
 
 ### Loop model (`python3 benches/model.py --corner C`, model bench)
 
@@ -38,7 +39,7 @@ through `signoff run signoff/dectile.toml`.
 | relock 16 to 8 (μs) | ≤ 1 | 0.60 | 0.62 | 0.58 | logic in Verilator with the cycle model |
 | β, realignment bench, ±5 ps | reported | 0.661 | 0.660 | 0.660 | schematic |
 | β at wire 2 | reported | 0.666 | 0.661 | 0.665 | schematic, wire 2 |
-| CPU time (min) | 12 (plan) | 16.1 | 15.2 | 16.8 | CI run |
+| CPU time (min) | 12 (plan) | 17.3 | 15.8 | 17.8 | CI run |
 
 ### Closed loop (`python3 benches/model.py --loop --corner C`, loop bench)
 
@@ -59,7 +60,7 @@ of the right sign in the transistor runs.
 | reference spur at 4 GHz (dBc), row spur | ≤ -35 (stretch -45) | -38.79 | not given | -38.22 | transistor runs, schematic |
 | supply power (mW), row power at tt | ≤ 6 | 0.764 | not given | 0.932 | transistor runs, schematic |
 | step response against the model (%), row agreement | ≤ 20 | 18.1 | 13.1 | 46.5 | transistor runs against the model |
-| CPU time of the whole command (min) | 60 (plan) | 49.3 | 48.0 | 50.4 | CI run |
+| CPU time of the whole command (min) | 60 (plan) | 59.7 | 56.7 | 60.4 | CI run |
 
 At ss the balance lies just above the higher plain run, where vctrl still moves +0.05 mV a cycle, so the plain
 runs do not bracket it and the spur and the power are not given there (doc/failures.rst, Pump trim at ss in the
@@ -89,24 +90,29 @@ from the stand-in's state and not how it acquires.
 | low end of band 1 (GHz), row ring_band1_low | ≤ 2.0 | 1.717 | 1.537 | 1.835 |
 | high end of band 30 (GHz), row ring_band30_high | ≥ 4.0 | 5.454 | 4.731 | 5.944 |
 | K_vco of the band found for 4 GHz (GHz/V) | 0.5 to 1.5 | 1.064 | 0.892 | 1.164 |
-| CPU time (min) | 7 (plan) | 6.0 | 5.8 | 6.2 |
+| CPU time (min) | 7 (plan) | 6.0 | 5.6 | 6.4 |
 
 ### Reference path (`python3 benches/refbuf.py --corner C`, refbuf bench)
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
 | skew at N = 16 less skew at N = 8 (ps), row replica_skew_spread | ±2.5 | -0.18 | -0.44 | -0.07 |
-| CPU time (min) | 2 (plan) | 6.4 | 6.3 | 6.0 |
+| CPU time (min) | 2 (plan) | 7.7 | 7.8 | 8.5 |
 
 ### Control logic (`python3 benches/logic.py`, logic bench)
 
 The logic bench runs the logic in Verilator through cocotb against the cycle model with each corner's block
-figures, and the reset test in Icarus. In the CI run it gave logic.failures 0 and logic.reset_unknowns 0 in 37.7 CPU
+figures, and the reset test in Icarus. In the CI run it gave logic.failures 0 and logic.reset_unknowns 0 in 43.5 CPU
 seconds, with no process corner.
 
 ### CI
 
-CI_WALL
+`.ci/run` on a clean clone with an empty HOME took 2603 s wall (43.4 minutes) on this machine's 8 cores, against
+the 60 minutes planned, and its benches about 270 CPU minutes (ring 18.0, refbuf 23.9, model 51.0, loop 176.8,
+logic 0.7) against 360. signoff runs every bench and corner at once, so each bench shares the cores with the
+others: the same loop bench took 46.2 to 48.2 CPU minutes a corner with only three loop benches on the machine,
+and the model bench 11.1 to 13.8 when run alone. The CPU times over the plan's budgets (model, refbuf, and the
+loop at ff) are listed in signoff/pending.
 
 The block testbenches and their results at tt, ss and ff are given on the block pages under doc/blocks, the loop
 model in doc/model.rst, the control logic in doc/logic.rst, and the design failures met on the way in
