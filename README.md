@@ -18,7 +18,7 @@ judges the loop from block figures measured at each corner.
 
 ## Results
 
-The figures below are from one run of `.ci/run` on a clean clone of the final commit, whose
+The figures below are from one run of `.ci/run` on a clean clone of this code, whose
 `signoff run signoff/dectile.toml` runs every bench named here at tt, ss and ff; the whole transistor settle is a
 make target outside it. All come from ngspice on the schematic with the wire load estimate (0.15 fF on every local
 net, wire 1) and mismatch off, or from the loop model evaluated on block figures of the same run, as the source
