@@ -72,11 +72,11 @@ which sets the 46.5 % there.
 ### Whole transistor settle (`make settle CORNER=tt`)
 
 Every block on transistors from the settling run's state, with vctrl moved back to the model's balance (0.3435 V)
-and the reference 30 ps ahead of the divider edge, at a largest step of 1 ps. Run once at tt, with the pump's trim
-capacitor at 5 pF before it was cut to 2 pF: it locked after 32
-cycles, with a worst error of -2.65 ps over the last 20 cycles, a period error of 2.1e-5 and vctrl moving
--0.046 mV a cycle. The transistor deck took 23.9 CPU minutes and the whole command, block figures and settling run
-included, 50.4 CPU minutes (44.9 minutes wall on two workers). It is a make target and not part of CI, where the
+and the reference 30 ps ahead of the divider edge, at a largest step of 1 ps. Run once at tt with the code above:
+it locked after 32 cycles, with a worst error of -2.57 ps over the last 20 cycles, a period error of 2.0e-5 and
+vctrl moving -0.039 mV a cycle. The transistor deck took 23.5 CPU minutes and the whole command, block figures and
+settling run included, 48.1 CPU minutes (43.3 minutes wall on two workers).
+It is a make target and not part of CI, where the
 loop bench's two runs take its place. It starts close to lock, so it shows that the transistor loop holds lock
 from the stand-in's state and not how it acquires.
 
