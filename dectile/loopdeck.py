@@ -123,14 +123,10 @@ def reference_edges(setup):
     return edges
 
 
-def starts_high(setup):
-    return setup.first_ref > T_REF / 2 + 2 * EDGE
-
-
 def reference_pwl(setup, vdd):
     """A 50 % clock from first_ref. It starts high with one falling edge ahead when there is
     room for one, so that the pulse generator takes ra_en on that edge, and starts low otherwise."""
-    if starts_high(setup):
+    if setup.first_ref > T_REF / 2 + 2 * EDGE:
         fall = min(1e-9, setup.first_ref - T_REF / 2)
         points = [(0, vdd), (fall, vdd), (fall + EDGE, 0)]
     else:
