@@ -44,6 +44,10 @@ START_LEAD = 0.4e-9
 RELEASE_AFTER_DIV = 20e-12
 # 3 mV keeps the ring within about 5 ps of the reference, the span over which beta was fitted
 BRACKET = 3e-3
+# The later reference of the step makes the ring's edge early at ref_ra. The switch pulls early edges
+# back in proportion to beyond 10 ps but pulls late ones forward by no more than about 4 ps, and the
+# slower plain run brings the edge 5 to 12 ps late, so the step goes on the faster one.
+STEP_BASE = "high"
 FOLLOW = 3e-3
 RING_STOP = 3.0e-9
 RING_SETTLE = 1.5e-9
@@ -533,19 +537,40 @@ def settling_run(setting, blocks, setup, folder, workers, ledger, limit=SETTLE_L
     return {"rest": rest, "fitted": fitted, "check": check, "first_ref": first_ref, **settled}
 
 
-def transistor_runs(setting, blocks, setup, settling, folder, workers, ledger):
-    """Two plain runs about the balance and the twin with the step, from the settling run's state."""
-    data = settling["data"]
-    at = settling["state_at"]
-    check = settling["check"]
+def takeover(setting, settling):
+    """Where a transistor run takes over the settling run's state, in the run's own time: the next
+    refin edge (first), the divider's release just after the next divider edge, the next ref_ra
+    edge, and the bias and pump nodes that the ring-alone runs start from."""
+    data, at, state = settling["data"], settling["state_at"], settling["state"]
     half = setting.vdd / 2
     ref_ra_next = edges(data, EDGE_SIGNALS["ref_ra"], half, at)[0]
     refin_next = edges(data, EDGE_SIGNALS["refin"], half, at)[0]
     div_next = edges(data, EDGE_SIGNALS["div"], half, at)[0]
-    state = settling["state"]
-    vctrl_settle = state["vctrl"]
     bias_state = {node: value for node, value in state.items() if node.startswith(("xbias.", "xcp."))}
     bias_state.update({"ib_cp": state["ib_cp"], "vhold": state["vhold"]})
+    first = refin_next - at
+    return {"first": first, "release": first + (div_next - refin_next) + RELEASE_AFTER_DIV,
+            "ref_ra": ref_ra_next - at, "bias_state": bias_state}
+
+
+def third_point(points, low, high):
+    """A third plain run's vctrl when the first two drift the same way: the balance extrapolated
+    from their drifts, and as far beyond it as the nearer run lies on its own side."""
+    if low["drift"] == high["drift"]:
+        raise BenchError("the plain runs drift alike, so no balance can be extrapolated")
+    balance = points["low"] + (points["high"] - points["low"]) * low["drift"] / (low["drift"] - high["drift"])
+    near = min(points.values(), key=lambda value: abs(value - balance))
+    return balance + math.copysign(max(abs(balance - near), BRACKET / 2), balance - near)
+
+
+def transistor_runs(setting, blocks, setup, settling, folder, workers, ledger):
+    """Two plain runs about the balance and the twin with the step, from the settling run's state,
+    and a third plain run beyond the nearer one when the first two do not bracket the balance."""
+    check = settling["check"]
+    state = settling["state"]
+    vctrl_settle = state["vctrl"]
+    start = takeover(setting, settling)
+    bias_state = start["bias_state"]
 
     # The plain runs are placed about the vctrl at which the transistor ring alone runs at the
     # model's balance frequency. The stand-in loop's own balance is no guide: an early ring edge
@@ -563,17 +588,18 @@ def transistor_runs(setting, blocks, setup, settling, folder, workers, ledger):
             lambda item: ring_alone(setting, setup, item[1], bias_state, folder / f"ring_{item[0]}", ledger),
             points.items())))
 
-    first = refin_next - at
-    release = first + (div_next - refin_next) + RELEASE_AFTER_DIV
-    runs = {}
-    for name, value in points.items():
+    first, release = start["first"], start["release"]
+
+    def plain(value, ring):
         # the ring edge meets the first ref_ra edge, where the stand-in ring may have been held
-        lead = (ref_ra_next - at) % (1 / rings[name]["frequency"])
-        runs[name] = replace(setup, vctrl=value, first_ref=first, release=release,
-                             cycles=TRANSISTOR_CYCLES, stop=first + TRANSISTOR_CYCLES * loopdeck.T_REF + 0.3e-9,
-                             tmax=TRANSISTOR_TMAX, state=shifted_state(state, vctrl_settle, value),
-                             top_state=ring_state(rings[name], lead), pinned=True)
-    runs["step"] = replace(runs["low"], step=STEP, step_edge=SKIPPED + 1)
+        lead = start["ref_ra"] % (1 / ring["frequency"])
+        return replace(setup, vctrl=value, first_ref=first, release=release,
+                       cycles=TRANSISTOR_CYCLES, stop=first + TRANSISTOR_CYCLES * loopdeck.T_REF + 0.3e-9,
+                       tmax=TRANSISTOR_TMAX, state=shifted_state(state, vctrl_settle, value),
+                       top_state=ring_state(ring, lead), pinned=True)
+
+    runs = {name: plain(value, rings[name]) for name, value in points.items()}
+    runs["step"] = replace(runs[STEP_BASE], step=STEP, step_edge=SKIPPED + 1)
 
     def go(item):
         name, run_setup = item
@@ -587,19 +613,32 @@ def transistor_runs(setting, blocks, setup, settling, folder, workers, ledger):
         ledger.add(f"transistor run {name}", cpu)
 
     figures_of = {name: cycle_figures(setting, runs[name], folder / f"transistor_{name}") for name in runs}
+    pair = ("low", "high")
     try:
-        balance = bracket(figures_of["low"], figures_of["high"])
+        bracket(figures_of["low"], figures_of["high"])
+    except BenchError as error:
+        log(f"{error}; a third plain run follows")
+        points["third"] = third_point(points, figures_of["low"], figures_of["high"])
+        ring = ring_alone(setting, setup, points["third"], bias_state, folder / "ring_third", ledger)
+        runs["third"] = plain(points["third"], ring)
+        log(f"third plain run at {points['third']:.4f} V")
+        cpus.update([go(("third", runs["third"]))])
+        ledger.add("transistor run third", cpus["third"])
+        figures_of["third"] = cycle_figures(setting, runs["third"], folder / "transistor_third")
+        pair = (min(("low", "high"), key=lambda name: abs(points[name] - points["third"])), "third")
+    try:
+        balance = bracket(figures_of[pair[0]], figures_of[pair[1]])
         unbracketed = None
     except BenchError as error:
         log(str(error))
         balance = None
-        unbracketed = str(error)
-    model_vctrl = cycle.balance(blocks, RATIO, setup.band, setup.trim, setup.icp).vctrl + points["low"] - centre
-    step = step_figures(blocks, runs["low"], figures_of["low"], figures_of["step"], model_vctrl)
+        unbracketed = f"{error} (runs {pair[0]} and {pair[1]})"
+    model_vctrl = cycle.balance(blocks, RATIO, setup.band, setup.trim, setup.icp).vctrl + points[STEP_BASE] - centre
+    step = step_figures(blocks, runs[STEP_BASE], figures_of[STEP_BASE], figures_of["step"], model_vctrl)
     counts_ok = all(all(c == RATIO for c in f["counts"]) and f["extra_div"] == 0 and
                     len(f["counts"]) == TRANSISTOR_CYCLES - 1 for f in figures_of.values())
     return {"points": points, "centre": centre, "probe_hz": probe["frequency"], "first": first,
-            "release": release, "cpus": cpus, "figures_of": figures_of, "balance": balance,
+            "release": release, "cpus": cpus, "figures_of": figures_of, "balance": balance, "pair": pair,
             "step": step, "counts_ok": counts_ok, "unbracketed": unbracketed}
 
 
@@ -650,6 +689,7 @@ def finish(setting, setup, settling, runs, ledger, folder, began):
                             "spur_dbc": f["spur"].dbc, "kick_ps": f["spur"].kick * 1e12,
                             "power_mw": f["power"] * 1e3, "cpu_s": runs["cpus"][name]}
                      for name, f in runs["figures_of"].items()},
+            "bracket": list(runs["pair"]), "step_base": STEP_BASE,
             "balance": ({"vctrl": balance["vctrl"], "weight": balance["weight"],
                          "kick_ps": balance["kick"] * 1e12} if balance else None),
             "counts_ok": runs["counts_ok"]},
@@ -692,14 +732,15 @@ def print_figures(record, cpu=True, values=True, file=None):
          f"after {settle['cycles']} cycles from {record['balance_model_v']:.4f} V, worst error "
          f"{settle['worst_error_ps']:.2f} ps, period error {settle['period_error']:.1e}, drift "
          f"{settle['drift_mv']:.4f} mV a cycle, vctrl {settle['vctrl']:.4f} V at the end")
-    for name in ("low", "high", "step"):
-        run = runs[name]
-        show(f"  transistor run {name}: from {transistor['points_v'][name if name != 'step' else 'low']:.4f} V, "
+    for name, run in runs.items():
+        start = transistor["points_v"][transistor["step_base"] if name == "step" else name]
+        show(f"  transistor run {name}: from {start:.4f} V, "
              f"mean {run['vctrl']:.4f} V, drift {run['drift_mv']:+.4f} mV a cycle, errors "
              f"{min(run['errors_ps']):+.2f} to {max(run['errors_ps']):+.2f} ps, counts {sorted(set(run['counts']))}, "
              f"spur {run['spur_dbc']:.1f} dBc, power {run['power_mw']:.3f} mW")
     if balance:
-        show(f"  balance {balance['vctrl']:.4f} V (weight {balance['weight']:.2f}), kick {balance['kick_ps']:.2f} ps")
+        show(f"  balance {balance['vctrl']:.4f} V (weight {balance['weight']:.2f} from {transistor['bracket'][0]} "
+             f"to {transistor['bracket'][1]}), kick {balance['kick_ps']:.2f} ps")
     else:
         show("  the plain runs do not bracket the balance, so spur and power fail")
     show(f"  step response of {'the right' if step['right_sign'] else 'the wrong'} sign, counts "

@@ -16,7 +16,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from dectile import loopdeck, measure, spice  # noqa: E402
 
-RUNS = {"low": "plain, low vctrl", "high": "plain, high vctrl", "step": "5 ps step"}
+RUNS = {"low": "plain, low vctrl", "high": "plain, high vctrl", "step": "5 ps step, high vctrl"}
 PNG_LIMIT = 100_000
 
 

@@ -57,19 +57,13 @@ def whole_settle(setting, blocks, *, band, trim, icp, vctrl, folder, limit=LIMIT
     # starts from the stand-in loop's state, as the loop bench's transistor runs do, with vctrl
     # moved back to the preset and the reference edge PHASE_ERROR ahead of the divider edge.
     settling = loop.settling_run(setting, blocks, setup, folder, workers, ledger)
-    data, at, state = settling["data"], settling["state_at"], settling["state"]
-    half = setting.vdd / 2
-    ref_ra_next = loop.edges(data, loop.EDGE_SIGNALS["ref_ra"], half, at)[0]
-    refin_next = loop.edges(data, loop.EDGE_SIGNALS["refin"], half, at)[0]
-    div_next = loop.edges(data, loop.EDGE_SIGNALS["div"], half, at)[0]
-    bias_state = {node: value for node, value in state.items() if node.startswith(("xbias.", "xcp."))}
-    bias_state.update({"ib_cp": state["ib_cp"], "vhold": state["vhold"]})
-    ring = loop.ring_alone(setting, setup, vctrl, bias_state, folder / "ring", ledger)
+    state = settling["state"]
+    start = loop.takeover(setting, settling)
+    ring = loop.ring_alone(setting, setup, vctrl, start["bias_state"], folder / "ring", ledger)
 
-    first = refin_next - at
-    release = first + (div_next - refin_next) + loop.RELEASE_AFTER_DIV
-    lead = (ref_ra_next - at) % (1 / ring["frequency"])
-    first_ref = first - loop.PHASE_ERROR
+    release = start["release"]
+    lead = start["ref_ra"] % (1 / ring["frequency"])
+    first_ref = start["first"] - loop.PHASE_ERROR
     run = replace(setup, first_ref=first_ref, release=release, tmax=TMAX,
                   state=loop.shifted_state(state, state["vctrl"], vctrl),
                   top_state=loop.ring_state(ring, lead), pinned=True)

@@ -57,6 +57,27 @@ def test_bracket_fails_without_a_sign_change(low_drift, high_drift):
         loop.bracket(sawtooth_run(1 * PS, low_drift, 0.300), sawtooth_run(1 * PS, high_drift, 0.306))
 
 
+@pytest.mark.parametrize("low_drift, high_drift, balance, third", [
+    # both rise: the balance lies 2 mV above high, and the third run as far beyond it
+    (0.4e-3, 0.1e-3, 0.308, 0.310),
+    # both fall: the balance lies 2 mV below low
+    (-0.1e-3, -0.4e-3, 0.298, 0.296),
+    # the balance 2/3 mV above high: the third run goes half a bracket beyond it
+    (0.5e-3, 0.05e-3, 0.300 + 0.006 / 0.9, 0.300 + 0.006 / 0.9 + loop.BRACKET / 2),
+])
+def test_third_point_lies_beyond_the_extrapolated_balance(low_drift, high_drift, balance, third):
+    points = {"low": 0.300, "high": 0.306}
+    result = loop.third_point(points, {"drift": low_drift}, {"drift": high_drift})
+    assert result == pytest.approx(third, abs=1e-6)
+    near = min(points.values(), key=lambda value: abs(value - balance))
+    assert (result - balance) * (near - balance) < 0
+
+
+def test_third_point_fails_on_equal_drifts():
+    with pytest.raises(loop.BenchError, match="drift alike"):
+        loop.third_point({"low": 0.300, "high": 0.306}, {"drift": 0.2e-3}, {"drift": 0.2e-3})
+
+
 # step response against the model
 
 def step_case(decay, moved):
@@ -174,7 +195,8 @@ def bench_record(spur):
             "settle": {"locked": True, "cycles": 34, "worst_error_ps": -3.7, "period_error": 3e-5,
                        "drift_mv": 0.02, "vctrl": 0.35},
             "transistor": {"runs": {"low": run, "high": run, "step": run}, "counts_ok": True,
-                           "points_v": {"low": 0.337, "high": 0.343},
+                           "points_v": {"low": 0.337, "high": 0.343}, "bracket": ["low", "high"],
+                           "step_base": "high",
                            "balance": None if spur is None else {"vctrl": 0.34, "weight": 0.5, "kick_ps": 1.0}},
             "step": {"right_sign": True, "response_ps": [0.0] * 4 + [-1.5], "model_ps": [0.0] * 4 + [-1.7],
                      "taken_back": 0.7, "model_taken_back": 0.66},
