@@ -86,15 +86,14 @@ cold start (μs)                ≤ 5                     3.20 / 3.21 / 3.20    
 relock 16 to 8 (μs)            ≤ 1                     0.60 / 0.62 / 0.58                 met (model with the logic)
 lock at tt                     locked                  locked                             met (loop bench)
 lock at every corner           locked                  locked / locked / locked           met (loop bench)
-reference spur at 4 GHz (dBc)  ≤ -35                   -38.79 / not given / -38.22        open at ss (loop bench)
+reference spur at 4 GHz (dBc)  ≤ -35                   -38.79 / -39.23 / -38.22           met (loop bench)
 power at 4 GHz, tt (mW)        ≤ 6                     0.764                              met (loop bench)
-model against transistors (%)  ≤ 20                    18.1 / 13.1 / 46.5                 unmet at ff (loop bench)
+model against transistors (%)  ≤ 20                    13.6 / 16.8 / 8.3                  met (loop bench)
 trim range against skew        covers mean and 3σ      not built                          needs the mismatch bench
 =============================  ======================  =================================  ==============================
 
 The power is the supply current of the whole deck at the balance of the loop bench's transistor runs, including
-the 20 fF clock root, at 0.70 V. At ss the loop bench's transistor runs do not bracket the balance, so the spur
-and the power are not given there (blocks/loop_bench.rst).
+the 20 fF clock root, at 0.70 V.
 "model against transistors" is the largest difference between the transistor loop's and the model's response to
 a 5 ps reference step, in percent of the step. The state of every row that is not met is listed in
 signoff/pending.

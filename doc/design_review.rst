@@ -193,7 +193,8 @@ Review of the first loop and of the revised plan
      - The loop bench as first planned would take 85 to 100 CPU minutes a corner.
      - serious
      - beta from ±5 ps placements only, a settling run at up to 2 ps steps from one 100-cycle rest state, one
-       round of three transistor runs, workers capped.
+       round of three transistor runs, workers capped. A third plain run follows only when the first two do not
+       bracket the balance (at ss, about 9 CPU minutes more).
      - each bench's printed CPU time
    * - R20
      - vwin's low threshold inside the control range left 37.5 mV to vsearch against 15 mV sigma of offset, so a

@@ -60,7 +60,10 @@ the rest:
 
 A ring-alone run at the settling run's final vctrl gives the transistor ring's frequency there. The two plain runs
 are placed 3 mV below and above the vctrl at which the transistor ring runs at the model's balance frequency. A
-twin of the low run carries a reference step of 5 ps on its fourth edge. The runs go two at a time.
+twin of the high run carries a reference step of 5 ps on its fourth edge (see Step response and the model). The
+three runs go side by side. When the two plain runs drift the same way, the balance is extrapolated from their
+drifts and a third plain run is placed beyond it, as far from it as the nearer run lies on its own side and at
+least 1.5 mV away. The balance is then taken between the third run and the nearer one.
 
 For each run the bench takes the divider-less-reference error at the pfd in every cycle, the output edges between
 divider edges, and the mean of vctrl over every reference period. The drift is the least-squares slope of those
@@ -77,9 +80,9 @@ locked            1 when the settling run meets the lock criterion and every tra
                   output cycles between divider edges with one divider edge per reference edge, and the step
                   response has the right sign (the first response is negative and vctrl falls)
 spur_dbc          plain transistor runs: the reference-frequency phasor of the output's time error, interpolated
-                  between the two runs to zero drift of vctrl; fails when the drifts have the same sign
+                  to zero drift of vctrl between the two runs that bracket it; fails when no two runs do
 power_mw          plain transistor runs: supply power interpolated to zero drift in the same way
-step_error_pct    twin less plain run, cycle by cycle after the step, against model.cycle.step_response from the
+step_error_pct    twin less high run, cycle by cycle after the step, against model.cycle.step_response from the
                   model's balance moved by the plain run's offset from the transistor centre and from the plain
                   run's first error; the largest difference in percent of the 5 ps step
 cpu_min           the whole command's CPU, the model part and every ngspice process included
@@ -95,7 +98,8 @@ Results
 -------
 
 Schematic, wire 1, from ``python3 benches/model.py --loop --corner C`` run once at each corner with the
-block figures that the same command measured. Errors are the divider edge less the reference edge at the pfd.
+block figures that the same command measured, the three corners at once on the 8 cores. Errors are the divider
+edge less the reference edge at the pfd.
 
 ==========================================  ============  ============  ============
 figure                                      tt            ss            ff
@@ -108,36 +112,47 @@ worst error, last 20 cycles (ps)            -3.95         -5.92         -4.72
 vctrl drift, last 20 cycles (mV a cycle)    -0.0042       0.0069        0.0011
 vctrl at the end (V)                        0.3504        0.2316        0.3167
 plain runs, start (V)                       0.3372,       0.2244,       0.3030,
-                                            0.3432        0.2304        0.3090
+                                            0.3432        0.2304,       0.3090
+                                                          0.2333
 plain runs, drift (mV a cycle)              +0.249,       +0.278,       +0.498,
-                                            -0.345        +0.053        -0.210
-balance between the plain runs (V)          0.3386        no bracket    0.3063
-realignment kick at the balance (ps)        2.87          no bracket    3.07
+                                            -0.345        +0.053,       -0.210
+                                                          -0.052
+balance (V)                                 0.3386        0.2318        0.3063
+runs that bracket it                        low, high     high, third   low, high
+realignment kick at the balance (ps)        2.87          2.73          3.07
 locked                                      1             1             1
-spur_dbc                                    -38.79        failed        -38.22
-power_mw                                    0.764         failed        0.932
-step_error_pct                              18.1          13.1          46.5
-cpu_min, whole command                      46.2          45.1          48.2
+spur_dbc                                    -38.79        -39.23        -38.22
+power_mw                                    0.764         0.696         0.932
+step_error_pct                              13.6          16.8          8.3
+cpu_min, whole command                      57.8          66.6          61.0
 ==========================================  ============  ============  ============
 
 Every transistor run counted exactly 16 output cycles in every period at every corner. The CPU of the loop part
-at tt was 1.4 minutes for the rest state, 1.1 for the stand-in fit, 7.6 for the settling run, 0.9 for the ring
-alone and 7.5 to 8.0 for each transistor run, and the model part took the rest. The machine carried three such
-runs at once.
+at tt was 1.6 minutes for the rest state, 1.2 for the stand-in fit, 11.3 for the settling run, 1.3 for the ring
+alone and 9.4 to 9.7 for each transistor run, and the model part took the rest. At ss the third plain run took
+8.6 minutes and its ring-alone run about 0.5.
 
-At ss the balance lies just above the high plain run, where vctrl still moves +0.05 mV a cycle, so the runs do not
-bracket it and spur_dbc and power_mw are not given there. At ss the lock point lies near the bottom of the control
-range, where the pump's trim needs longest to settle (Design failures, Pump trim at ss in the loop bench).
+At ss the estimate from the ring alone put the balance 4.4 mV below where the transistor loop balances, outside
+the ±3 mV bracket, because the balance frequency of the transistor loop there lies 3.8 MHz above the model's.
+The third run, 2.9 mV above the high run, brought the bracket.
 
 Step response and the model
 ---------------------------
 
-The transistor step response is the twin run less the plain run at the lower vctrl, and the model's is
+The transistor step response is the twin run less the high plain run, and the model's is
 model.cycle.step_response() from the same offset against its own balance. In the cycle of the step the switch
-takes back part of the step at once, because ref_ra moves with it. The model takes back β (0.66) at every corner.
-The transistor loop took back 0.48 at tt, 0.79 at ss and 0.19 at ff, and that first cycle sets step_error_pct at
-every corner. The later cycles of the transistor response stay within 0.8 ps of the model's at tt, 0.2 ps at ss
-and 1.9 ps at ff. The reason for the spread of the first cycle over the corners has not been found.
+takes back part of the step at once, because ref_ra moves with it, and that first cycle sets step_error_pct at
+every corner. The model takes back β (0.66). The transistor loop took back 0.80 at tt, 0.83 at ss and 0.74 at ff,
+and the later cycles stay within 0.2 ps of the model's.
+
+The switch is not linear over the span that the runs cover. From the ring's edges around each realignment in the
+transistor runs, with the free edge extrapolated from the three periods before it, an edge that would come before
+ref_ra is held back by 0.85 to 1.0 of its lead (leads up to 7 ps were seen), while one that would come after it is
+pulled forward by about half its lag and by no more than 3.6 ps at tt and 3.9 ps at ff. The fit over -5, 0 and
++5 ps averages the two sides to β = 0.66. The step's later reference makes the edge earlier at ref_ra. On the high
+run the stepped edge came 2 to 7 ps early, on the held side. On the low run at ff it came 7 ps late, on the
+saturated side, where the switch took back only 0.19 of the step and the step error was 46.5 % (Design failures,
+Step response on the saturated side of the switch).
 
 Whole transistor settle
 -----------------------

@@ -46,7 +46,8 @@ silent in a transient. The sign-off ended in SIGNOFF OPEN: every row that is not
 The loop bench takes the band, trim and icp codes from the logic's cold start in the model bench's run and
 presets vctrl at the model's balance. A settling run with a behavioural ring and divider fitted at the corner
 settles the loop, and three ten-cycle runs with every block on transistors then start from its state, two placed
-3 mV either side of the balance and one with a 5 ps reference step (doc/blocks/loop_bench.rst). Lock means every
+3 mV either side of the balance and a twin of the higher one with a 5 ps reference step. When the two plain runs
+drift the same way, a third plain run goes beyond the balance extrapolated from them (doc/blocks/loop_bench.rst). Lock means every
 divider edge of the last 20 cycles within ±10 ps of the reference at the PFD, the mean period within 0.1 % and vctrl
 moving less than 0.05 mV a cycle, in the settling run, with exactly 16 output cycles a period and a step response
 of the right sign in the transistor runs.
@@ -57,15 +58,15 @@ of the right sign in the transistor runs.
 | settling run | | locked at 30 cycles | locked at 30 cycles | locked at 30 cycles | settling run |
 | worst error, last 20 cycles (ps) | ±10 | -3.95 | -5.92 | -4.72 | settling run |
 | locked (row lock_typical at tt, lock_corners at all) | 1 | **1** | 1 | 1 | settling and transistor runs |
-| reference spur at 4 GHz (dBc), row spur | ≤ -35 (stretch -45) | -38.79 | not given | -38.22 | transistor runs, schematic |
-| supply power (mW), row power at tt | ≤ 6 | 0.764 | not given | 0.932 | transistor runs, schematic |
-| step response against the model (%), row agreement | ≤ 20 | 18.1 | 13.1 | 46.5 | transistor runs against the model |
+| reference spur at 4 GHz (dBc), row spur | ≤ -35 (stretch -45) | -38.79 | -39.23 | -38.22 | transistor runs, schematic |
+| supply power (mW), row power at tt | ≤ 6 | 0.764 | 0.696 | 0.932 | transistor runs, schematic |
+| step response against the model (%), row agreement | ≤ 20 | 13.6 | 16.8 | 8.3 | transistor runs against the model |
 | CPU time of the whole command (min) | 60 (plan) | 59.7 | 56.7 | 60.4 | CI run |
 
-At ss the balance lies just above the higher plain run, where vctrl still moves +0.05 mV a cycle, so the plain
-runs do not bracket it and the spur and the power are not given there (doc/failures.rst, Pump trim at ss in the
-loop bench). At ff the transistor loop takes back 0.19 of the step in its own cycle against the model's β of 0.66,
-which sets the 46.5 % there.
+At ss the balance lies 1.4 mV above the higher plain run, so a third plain run at 0.2333 V brackets it with the
+higher one (doc/failures.rst, Plain runs at ss beside the balance). In the step's own cycle the transistor loop
+takes back 0.80, 0.83 and 0.74 of the step against the model's β of 0.66, which sets the step error at every
+corner (doc/blocks/loop_bench.rst, Step response and the model).
 
 ![lock transient at tt](doc/plots/lock.png)
 
