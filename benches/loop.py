@@ -44,9 +44,9 @@ START_LEAD = 0.4e-9
 RELEASE_AFTER_DIV = 20e-12
 # 3 mV keeps the ring within about 5 ps of the reference, the span over which beta was fitted
 BRACKET = 3e-3
-# The later reference of the step makes the ring's edge early at ref_ra. The switch pulls early edges
-# back in proportion to beyond 10 ps but pulls late ones forward by no more than about 4 ps, and the
-# slower plain run brings the edge 5 to 12 ps late, so the step goes on the faster one.
+# The later reference of the step makes the ring's edge early at ref_ra. The switch holds an early edge
+# back nearly in full but pulls a late one forward by about half its lag and no more than about 4 ps,
+# and the slower plain run brings the edge 5 to 12 ps late, so the step goes on the faster one.
 STEP_BASE = "high"
 FOLLOW = 3e-3
 RING_STOP = 3.0e-9
