@@ -474,9 +474,13 @@ def cycle_figures(setting, setup, folder):
             "power": power, "ref": ref}
 
 
+def brackets(low, high):
+    return low["drift"] * high["drift"] <= 0 and low["drift"] != high["drift"]
+
+
 def bracket(low, high):
     """Balance of the two plain runs, where the net change of vctrl per cycle is zero."""
-    if low["drift"] * high["drift"] > 0 or low["drift"] == high["drift"]:
+    if not brackets(low, high):
         raise BenchError(f"the plain runs do not bracket the balance: vctrl moves "
                          f"{low['drift'] * 1e3:+.4f} and {high['drift'] * 1e3:+.4f} mV a cycle")
     weight = low["drift"] / (low["drift"] - high["drift"])
@@ -614,15 +618,13 @@ def transistor_runs(setting, blocks, setup, settling, folder, workers, ledger):
 
     figures_of = {name: cycle_figures(setting, runs[name], folder / f"transistor_{name}") for name in runs}
     pair = ("low", "high")
-    try:
-        bracket(figures_of["low"], figures_of["high"])
-    except BenchError as error:
-        log(f"{error}; a third plain run follows")
+    if not brackets(figures_of["low"], figures_of["high"]):
         points["third"] = third_point(points, figures_of["low"], figures_of["high"])
+        log(f"the plain runs drift {figures_of['low']['drift'] * 1e3:+.4f} and "
+            f"{figures_of['high']['drift'] * 1e3:+.4f} mV a cycle, so a third follows at {points['third']:.4f} V")
         ring = ring_alone(setting, setup, points["third"], bias_state, folder / "ring_third", ledger)
         runs["third"] = plain(points["third"], ring)
-        log(f"third plain run at {points['third']:.4f} V")
-        cpus.update([go(("third", runs["third"]))])
+        _, cpus["third"] = go(("third", runs["third"]))
         ledger.add("transistor run third", cpus["third"])
         figures_of["third"] = cycle_figures(setting, runs["third"], folder / "transistor_third")
         pair = (min(("low", "high"), key=lambda name: abs(points[name] - points["third"])), "third")

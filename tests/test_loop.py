@@ -73,6 +73,14 @@ def test_third_point_lies_beyond_the_extrapolated_balance(low_drift, high_drift,
     assert (result - balance) * (near - balance) < 0
 
 
+@pytest.mark.parametrize("first, second, expected", [
+    (0.2e-3, -0.1e-3, True), (-0.1e-3, 0.2e-3, True), (0.2e-3, 0.1e-3, False), (-0.1e-3, -0.3e-3, False),
+    (0.1e-3, 0.1e-3, False),
+])
+def test_brackets_needs_drifts_of_opposite_sign(first, second, expected):
+    assert loop.brackets({"drift": first}, {"drift": second}) is expected
+
+
 def test_third_point_fails_on_equal_drifts():
     with pytest.raises(loop.BenchError, match="drift alike"):
         loop.third_point({"low": 0.300, "high": 0.306}, {"drift": 0.2e-3}, {"drift": 0.2e-3})
