@@ -112,8 +112,8 @@ seconds, with no process corner.
 the 60 minutes planned, and its benches about 270 CPU minutes (ring 16.6, refbuf 22.6, model 46.6, loop 183.8,
 logic 0.6) against 360. signoff runs every bench and corner at once, so each bench shares the cores with the
 others, and its CPU time grows with the load. The loop bench at ss makes a third plain transistor run, which
-takes it over its 60 minutes there. The CPU times over the plan's budgets (model, refbuf, and the loop at ss and
-ff) are listed in signoff/pending.
+takes it over its 60 minutes there. The CPU times over the plan's budgets (model, refbuf, and the loop at ss) are
+listed in signoff/pending.
 
 The block testbenches and their results at tt, ss and ff are given on the block pages under doc/blocks, the loop
 model in doc/model.rst, the control logic in doc/logic.rst, and the design failures met on the way in
