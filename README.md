@@ -39,7 +39,7 @@ silent in a transient. The sign-off ended in SIGNOFF OPEN: every row that is not
 | relock 16 to 8 (μs) | ≤ 1 | 0.60 | 0.62 | 0.58 | logic in Verilator with the cycle model |
 | β, realignment bench, ±5 ps | reported | 0.661 | 0.660 | 0.660 | schematic |
 | β at wire 2 | reported | 0.666 | 0.661 | 0.665 | schematic, wire 2 |
-| CPU time (min) | 12 (plan) | 15.8 | 14.5 | 16.3 | CI run |
+| CPU time (min) | 12 (plan) | 19.1 | 17.8 | 19.5 | CI run |
 
 ### Closed loop (`python3 benches/model.py --loop --corner C`, loop bench)
 
@@ -61,7 +61,7 @@ of the right sign in the transistor runs.
 | reference spur at 4 GHz (dBc), row spur | ≤ -35 (stretch -45) | -38.79 | -39.23 | -38.22 | transistor runs, schematic |
 | supply power (mW), row power at tt | ≤ 6 | 0.764 | 0.696 | 0.932 | transistor runs, schematic |
 | step response against the model (%), row agreement | ≤ 20 | 13.6 | 16.8 | 8.3 | transistor runs against the model |
-| CPU time of the whole command (min) | 60 (plan) | 58.0 | 65.9 | 60.0 | CI run |
+| CPU time of the whole command (min) | 60 (plan) | 58.4 | 62.9 | 57.4 | CI run |
 
 At ss the balance lies 1.4 mV above the higher plain run, so a third plain run at 0.2333 V brackets it with the
 higher one (doc/failures.rst, Plain runs at ss beside the balance). In the step's own cycle the transistor loop
@@ -91,29 +91,30 @@ from the stand-in's state and not how it acquires.
 | low end of band 1 (GHz), row ring_band1_low | ≤ 2.0 | 1.717 | 1.537 | 1.835 |
 | high end of band 30 (GHz), row ring_band30_high | ≥ 4.0 | 5.454 | 4.731 | 5.944 |
 | K_vco of the band found for 4 GHz (GHz/V) | 0.5 to 1.5 | 1.064 | 0.892 | 1.164 |
-| CPU time (min) | 7 (plan) | 5.4 | 5.3 | 5.9 |
+| CPU time (min) | 7 (plan) | 7.2 | 6.9 | 7.7 |
 
 ### Reference path (`python3 benches/refbuf.py --corner C`, refbuf bench)
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
 | skew at N = 16 less skew at N = 8 (ps), row replica_skew_spread | ±2.5 | -0.18 | -0.44 | -0.07 |
-| CPU time (min) | 2 (plan) | 7.6 | 7.4 | 7.6 |
+| CPU time (min) | 2 (plan) | 7.5 | 7.2 | 7.7 |
 
 ### Control logic (`python3 benches/logic.py`, logic bench)
 
 The logic bench runs the logic in Verilator through cocotb against the cycle model with each corner's block
-figures, and the reset test in Icarus. In the CI run it gave logic.failures 0 and logic.reset_unknowns 0 in 38.6 CPU
+figures, and the reset test in Icarus. In the CI run it gave logic.failures 0 and logic.reset_unknowns 0 in 48.2 CPU
 seconds, with no process corner.
 
 ### CI
 
-`.ci/run` on a clean clone with an empty HOME took 2776 s wall (46.3 minutes) on this machine's 8 cores, against
-the 60 minutes planned, and its benches about 270 CPU minutes (ring 16.6, refbuf 22.6, model 46.6, loop 183.8,
-logic 0.6) against 360. signoff runs every bench and corner at once, so each bench shares the cores with the
-others, and its CPU time grows with the load. The loop bench at ss makes a third plain transistor run, which
-takes it over its 60 minutes there. The CPU times over the plan's budgets (model, refbuf, and the loop at ss) are
-listed in signoff/pending.
+`.ci/run` on a clean clone with an empty HOME took 2775 s wall (46.3 minutes) on this machine's 8 cores, against
+the 60 minutes planned, and its benches about 280 CPU minutes (ring 21.8, refbuf 22.3, model 56.4, loop 178.6,
+logic 0.8) against 360. signoff runs every bench and corner at once, so each bench shares the cores with the
+others, and its CPU time grows with the load: the ring bench took 5.3 to 5.9 minutes a corner in the CI run
+before this one and 6.9 to 7.7 in this one. The loop bench at ss makes a third plain transistor run, which takes
+it over its 60 minutes there. The CPU times over the plan's budgets (ring at tt and ff, model, refbuf, and the
+loop at ss) are listed in signoff/pending.
 
 The block testbenches and their results at tt, ss and ff are given on the block pages under doc/blocks, the loop
 model in doc/model.rst, the control logic in doc/logic.rst, and the design failures met on the way in
