@@ -46,17 +46,23 @@ def corners():
     return {c["name"]: c for c in table["corner"]}
 
 
-def corner_header(name, **params):
-    """Header text for a corner, the same lines that signoff writes."""
+def corner_header(name, temp=None, vdd=None, **params):
+    """Header text for a corner, the same lines that signoff writes; temp, vdd and params
+    override the corner's own (a crossing of the ranges, wire = 2, mismatch and its seed)."""
     table = corners()
     if name not in table:
         raise SimulationError(f"unknown corner {name!r}; known: {', '.join(table)}")
     corner = table[name]
     values = dict(corner["params"])
+    unknown = [key for key in params if key not in values and key != "seed"]
+    if unknown:
+        raise SimulationError(f"unknown corner parameter {', '.join(unknown)}; known: {', '.join(values)}, seed")
     values.update(params)
     model = pdk_root() / "asap7" / "models" / "ngspice" / MODEL_FILES[corner["process"]]
+    temp = corner["temp"] if temp is None else temp
+    vdd = corner["vdd"] if vdd is None else vdd
     lines = [f"* {name}", f".include {model}", f".option seed={values.pop('seed', 1)}",
-             f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
+             f".temp {temp}", f".param vdd={vdd}"]
     lines += [f".param {key}={value}" for key, value in values.items()]
     return "\n".join(lines) + "\n"
 
@@ -80,9 +86,12 @@ class Setting:
         return ROOT / "build" / bench / self.corner
 
 
-def setting(corner=None, cells=None):
-    """Signoff's header and netlist when it runs the bench, else the corner's own."""
+def setting(corner=None, cells=None, temp=None, vdd=None, **params):
+    """Signoff's header and netlist when it runs the bench, else the corner's own, with temp,
+    vdd and params overriding the corner's where given."""
     if corner is None and os.environ.get("SIGNOFF_HEADER"):
+        if temp is not None or vdd is not None or params:
+            raise SimulationError("signoff's corner takes no overrides; name a corner to run standalone")
         header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
         netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
         params = {}
@@ -97,11 +106,13 @@ def setting(corner=None, cells=None):
     table = corners()
     if corner not in table:
         raise SimulationError(f"unknown corner {corner!r}; known: {', '.join(table)}")
-    header = corner_header(corner)
-    params = dict(table[corner]["params"])
-    params["vdd"] = table[corner]["vdd"]
-    return Setting(corner, header, cell_netlist(cells), table[corner]["vdd"],
-                   table[corner]["temp"], params)
+    header = corner_header(corner, temp, vdd, **params)
+    temp = table[corner]["temp"] if temp is None else temp
+    vdd = table[corner]["vdd"] if vdd is None else vdd
+    values = dict(table[corner]["params"])
+    values.update(params)
+    values["vdd"] = vdd
+    return Setting(corner, header, cell_netlist(cells), vdd, temp, values)
 
 
 def cell_netlist(cells=None):

@@ -42,3 +42,29 @@ def test_run_folder_standalone_and_under_signoff(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     signed = spice.Setting("ss", "", "", 0.665, 125, under_signoff=True)
     assert signed.run_folder("ring") == tmp_path
+
+
+def test_corner_header_takes_overrides_of_a_crossing():
+    header = spice.corner_header("ff", temp=125, vdd=0.665, rfac=1.2, wire=2, seed=7)
+    lines = header.splitlines()
+    assert ".temp 125" in lines and ".param vdd=0.665" in lines
+    assert ".param rfac=1.2" in lines and ".param wire=2" in lines and ".option seed=7" in lines
+    assert ".param cfac=0.8" in lines and ".temp -40" not in lines
+
+
+def test_corner_header_refuses_an_unknown_parameter():
+    with pytest.raises(spice.SimulationError, match="wires"):
+        spice.corner_header("tt", wires=2)
+
+
+def test_setting_carries_the_overrides(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    chosen = spice.setting("ss", [], temp=-40, mismatch=1)
+    assert chosen.temp == -40 and chosen.vdd == 0.665
+    assert chosen.params["mismatch"] == 1 and ".temp -40" in chosen.header
+
+
+def test_setting_under_signoff_refuses_overrides(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.sp"))
+    with pytest.raises(spice.SimulationError):
+        spice.setting(None, [], wire=2)
