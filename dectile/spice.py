@@ -4,7 +4,7 @@ import os
 import re
 import subprocess
 import tomllib
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -78,6 +78,23 @@ class Setting:
     temp: float
     params: dict = field(default_factory=dict)
     under_signoff: bool = False
+
+    def with_params(self, **params):
+        """The same corner with some .param lines (and the seed) replaced, for mismatch seeds
+        under signoff's header as well as standalone."""
+        lines = self.header.splitlines()
+        for key, value in params.items():
+            if key == "seed":
+                pattern, line = re.compile(r"^\.option\s+seed\s*="), f".option seed={value}"
+            else:
+                pattern, line = re.compile(rf"^\.param\s+{re.escape(key)}\s*="), f".param {key}={value}"
+            found = [k for k, text in enumerate(lines) if pattern.match(text)]
+            if len(found) != 1:
+                raise SimulationError(f"the corner header holds {len(found)} lines for {key}, expected one")
+            lines[found[0]] = line
+        values = dict(self.params)
+        values.update(params)
+        return replace(self, header="\n".join(lines) + "\n", params=values)
 
     def run_folder(self, bench):
         """signoff's folder for this bench and corner, else build/BENCH/CORNER."""

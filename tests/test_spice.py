@@ -68,3 +68,18 @@ def test_setting_under_signoff_refuses_overrides(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.sp"))
     with pytest.raises(spice.SimulationError):
         spice.setting(None, [], wire=2)
+
+
+def test_with_params_replaces_the_mismatch_and_seed_lines():
+    base = spice.Setting("tt", spice.corner_header("tt"), "", 0.7, 25, {"mismatch": 0})
+    drawn = base.with_params(mismatch=1, seed=12)
+    lines = drawn.header.splitlines()
+    assert ".param mismatch=1" in lines and ".option seed=12" in lines
+    assert ".param mismatch=0" not in lines and drawn.params["mismatch"] == 1
+    assert base.params["mismatch"] == 0 and ".param mismatch=0" in base.header
+
+
+def test_with_params_fails_on_a_header_without_the_line():
+    bare = spice.Setting("tt", "* tt\n.temp 25\n", "", 0.7, 25)
+    with pytest.raises(spice.SimulationError, match="mismatch"):
+        bare.with_params(mismatch=1)
