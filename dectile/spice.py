@@ -91,7 +91,7 @@ class Setting:
             found = [k for k, text in enumerate(lines) if pattern.match(text)]
             if len(found) != 1:
                 raise SimulationError(f"the corner header holds {len(found)} lines for {key}, expected one")
-            lines[found[0]] = line
+            lines[found[0]] = re.sub(r"seed\s*=\s*\S+", f"seed={value}", lines[found[0]]) if key == "seed" else line
         values = dict(self.params)
         values.update(params)
         return replace(self, header="\n".join(lines) + "\n", params=values)

@@ -83,3 +83,8 @@ def test_with_params_fails_on_a_header_without_the_line():
     bare = spice.Setting("tt", "* tt\n.temp 25\n", "", 0.7, 25)
     with pytest.raises(spice.SimulationError, match="mismatch"):
         bare.with_params(mismatch=1)
+
+
+def test_with_params_keeps_other_options_on_the_seed_line():
+    base = spice.Setting("tt", ".option seed=1 reltol=1e-4\n.param mismatch=0\n", "", 0.7, 25)
+    assert ".option seed=5 reltol=1e-4" in base.with_params(seed=5).header.splitlines()
