@@ -1,0 +1,239 @@
+Mismatch bench
+==============
+
+Design
+------
+
+The mismatch bench measures the spread that device mismatch adds to the path skew that the trim must cancel, to
+the offsets of the sign detector and the charge pump, to the thresholds of the window comparators and to the
+order of the ring's bands. It is one script, ``python3 benches/mismatch.py``, which is the signoff bench
+``mismatch`` and runs once for each corner. Standalone it takes ``--corner C``, ``--out FOLDER`` (default
+build/mismatch/CORNER) and ``--workers N`` (default 3).
+
+Every device in circuits/ carries a threshold offset delvtrand of mismatch times a gaussian of sigma 30 mV over
+the square root of its fin count. The bench sets mismatch = 1 and replaces the seed of the corner's header
+(spice.Setting.with_params), so the draw of each seed is fixed by ``.option seed``. It loops over the seeds 1 to
+30 itself. Each seed is one job in a pool of worker threads, and a job runs its three decks one after the other in
+its own folder (seedNN/path, seedNN/decide and seedNN/bands), so a worker never holds more than one ngspice
+process.
+
+Before the seeds, the three decks run once with mismatch off. Their results are printed as the nominal figures,
+their operating points give every seed's deck .nodeset lines, and the detector's flip, the pump's offset and the
+comparators' thresholds centre the seeds' brackets. The pfd's nodes are pinned by .ic from the same operating
+point, because its two flip-flops are bistable at DC and a seed's operating point could otherwise hold dn high.
+seeds.json in the run folder keeps every seed's results.
+
+A failed run, a decision that does not turn inside its bracket, a record that cannot be read or a figure that
+cannot be computed ends the bench with a non-zero exit and a message that names the seed. A path or decide run
+that stops with a time step too small under trap is run once more with gear and a maximum step of 1 ps, in a
+folder of its own below the seed's, and gear_reruns counts those runs. At ff most path runs need it, because
+trap stops at the edges of the sources and of ra there.
+
+Decks
+-----
+
+The decks are plain ngspice files under benches/mismatch, which include the cells from circuits/ and are filled in
+by the bench with the corner's header and cells. Every clock comes from a source through 200 Ω, and every block
+is loaded by its next stage.
+
+=========  ==================================================================================================
+deck       contents
+=========  ==================================================================================================
+path.sp    One transient of 1.03 ns. The refbuf is driven by one reference edge with 15 ps edges. ra is driven
+           at 4 GHz by a source with the 40 ps edge of a starved stage through copies of the ring's fixed
+           stages f1 and f2, and carries f3 with the first starved stage's gates, the open raswitch and a copy
+           of the vco's tap buffer. tap drives the outbuf with its 20 fF root and the trim. dclk carries the
+           divider counter's clock gates and a copy of the divider's output gate, whose enable is low over one
+           dclk edge only. ref_pfd and div carry the pfd's input gates, ref_pfd also the sign detector's clock
+           gates. The trim code is 0 from the start, 32 from 0.16 ns and 63 from 0.5 ns, so that every change
+           closes switches and settles within a few picoseconds.
+decide.sp  The pfd, the sign detector and the pump at code 10 (5 μA into ib, its output held at half supply
+           through a current sense), and two vwin copies, one near each threshold. Each run starts from the
+           operating point, with one reference edge and one divider edge, and one falling edge of the
+           comparators' clock, and lasts 0.24 ns. A control loop makes 7 runs: two probes of the pump's charge
+           at the ends of the comparators' brackets, then five steps of bisection of the detector's error and
+           of both comparator levels at once.
+bands.sp   The vco at DC, with its ring held by a 0 V source on node r1, ib_vco from a current source (38,
+           28.5 and 51 μA at tt, ss and ff, from the vco page) and two DC sweeps of the band code, at 16/56
+           and 40/56 of vdd. The stage current is read from a copy of a starving pmos (40 fins) on node pb.
+=========  ==================================================================================================
+
+The tap buffer, the fixed stages and the divider's output gate are copies of the cells' devices, with the same
+types, fins and mismatch, because the ring and the divider's count would take most of a seed's CPU time. The copies
+therefore add the same spread as the cells' own devices. The divider's counter loads dclk with lumped gates, as in
+the trim bench, without mismatch. ref_ra rises between a rising and a falling ra edge at every corner. Where the
+two met across the open switch, the replica moved and ngspice stopped with a time step too small.
+
+Measurements
+------------
+
+**Skew.** The divider path is div less the ra edge ahead of the timed tap edge at code 32, and the replica is
+ref_pfd less ref_ra, both from rising edges at half supply. The skew is the divider path less the replica, as in
+the refbuf bench. skew_mean_ps and skew_sigma_ps are the mean and the sample standard deviation over the seeds.
+
+**Trim range and cover.** Each code is timed from the first tap edge at least 0.14 ns after its change (code 0 on
+the first edge) to the next dclk edge. A seed's low range is the delay at code 32 less that at code 0, and its
+high range the delay at code 63 less that at code 32. trim_range_low_ps and trim_range_high_ps are the smallest of
+each over the seeds. A negative skew (the divider path short) needs codes above 32, so
+
+    trim_cover = min(trim_range_high_ps / (3 σ − mean), trim_range_low_ps / (mean + 3 σ))
+
+with the skew's mean and σ, and a side with nothing to cancel is left out.
+
+**Sign detector.** The error is div less ref_pfd as set at the sources, positive when div is late. At tt the error
+at the pins differs from it by under 0.08 ps. The decision is read from the detector's held node ahead of its
+retiming at the end of the run, high when up rose first. The bisection covers 12 ps either side of the nominal
+flip in five steps, and the two probes add two decisions, which gives the flip to 0.75 ps. A seed whose decisions
+do not turn inside that bracket fails. sign_offset_3sigma_ps is the largest offset at three sigma with the mean
+included, the size of the mean plus 3 σ.
+
+**Pump offset.** Each run integrates the current into the held output over the whole run, which covers the pump's
+pulse and its recovery from rest. The two probes lie 5 ps either side of the nominal offset, and the static offset
+is the error at which the line through their charges crosses zero, extended where it lies outside them. The
+bisection's runs are not used, because near the detector's flip the arbiter's decision kicks up and dn, which moves
+the charge by a few hundredths of a femtocoulomb, as much as half a picosecond of error. A charge that rises by
+less than 30 μA or more than 400 μA against the error fails the seed.
+
+**Window comparators.** Each comparator is decided at the two ends of a bracket 48 mV below to 52 mV above its
+nominal threshold and then bisected in five steps, which gives it to 3.1 mV. The offsets are taken against the
+nominal thresholds. The comparators' result latches rest on their balance point at the operating point without
+mismatch, so each seed's .nodeset lines put them in one of their states, which every decision overrides.
+vlow_clear and vhigh_clear are the distances at three sigma from vsearch (19/56 of vdd) down to the low
+threshold's mean plus 3 σ, and from the high limit of the control range (40/56 of vdd) up to the high
+threshold's mean less 3 σ.
+
+**Band order.** The stage current of each band is the mean of its two control voltages. band_step_min is the
+smallest step between adjacent bands over all seeds, in units of that seed's mean step, so that 1 is a nominal
+step and a negative value a band DAC that is not monotonic, and band_step_min_seed and band_step_min_band give the
+seed and the lower band of the pair. band_overlap_min is the smallest overlap of adjacent bands over the control
+range, as a share of the narrower band, and band_nonmonotonic_seeds and band_overlap_short_seeds count the seeds
+with a negative step and with an overlap under 0.25. The frequency follows the starving current, because the ring's
+stages are copies of that current, so these are estimates in current and not in frequency. The ring's own
+mismatch scales every band of a seed alike and does not change their order.
+
+Results
+-------
+
+Schematic, wire 1, from ``python3 benches/mismatch.py --corner C --out build/mismatch/C`` with 3 workers, run at
+tt, ss and ff in that order, mismatch = 1, seeds 1 to 30.
+
+==========================  ========  ========  ========  ==============================
+figure                      tt        ss        ff        budget
+==========================  ========  ========  ========  ==============================
+skew_mean_ps                -3.00     -4.07     -2.44
+skew_sigma_ps               3.82      4.91      3.20
+trim_range_low_ps           54.21     56.79     55.45
+trim_range_high_ps          52.97     53.52     53.66
+trim_cover                  3.66      2.85      4.46      min 1
+sign_offset_mean_ps         -2.40     -2.89     -2.10
+sign_offset_sigma_ps        1.15      1.87      2.59
+sign_offset_3sigma_ps       5.85      8.50      9.87      under 2
+pump_offset_mean_ps         0.01      -0.95     1.47
+pump_offset_sigma_ps        9.41      7.19      11.88     (under 1, without mismatch)
+vlow_offset_mean_mv         -1.96     -2.38     -1.44
+vlow_offset_3sigma_mv       22.79     28.64     20.54
+vlow_clear_3sigma_mv        41.62     33.06     46.48     above 0
+vhigh_offset_mean_mv        0.54      0.75      0.85
+vhigh_offset_3sigma_mv      31.96     35.79     32.36
+vhigh_clear_3sigma_mv       6.13      0.63      7.92      above 0
+band_step_min               -1.49     -1.15     -1.78     above 0
+band_step_min_seed          5         5         5
+band_step_min_band          15        15        15
+band_overlap_min            -0.52     -0.36     -0.63     0.25
+band_nonmonotonic_seeds     15        10        16
+band_overlap_short_seeds    11        7         12
+gear_reruns                 0         0         24
+cpu_min                     6.76      20.42     7.57      8
+==========================  ========  ========  ========  ==============================
+
+trim_cover is 3.66, 2.85 and 4.46 at tt, ss and ff, so the trim range about mid code covers the mean skew with
+three sigma of mismatch at every corner (the row trim_cover needs 1). The skew's sigma is 3.2 to 4.9 ps.
+
+The sign detector misses its budget of 2 ps at three sigma at every corner. The size of the mean plus 3 σ is
+5.8, 8.5 and 9.9 ps. The mean of -2.1 to -2.9 ps is the skew of the pfd's outputs that the model bench also
+shows without mismatch, and the spread of 1.1 to 2.6 ps (largest at ff) comes on top of it.
+
+The pump's static offset with the pfd spreads by 7 to 12 ps (one sigma) about a mean within 1.5 ps of zero,
+against the 1 ps that the pump's budget allows. Seed 30 gives +37 ps at tt, where the line through its probes is
+extended far past them. In that seed, removing the threshold offset of every pump device (alter of delvtrand)
+brings the crossing to about 0 ps. Removing it from the four devices of the dummy-hold amplifier alone changes
+nothing there, while the up source with the main and trim sinks, the reference mirrors and the code mirror each
+remove part of it. In seeds 1 and 5 the amplifier holds the dummy node 24 and 46 mV above vctrl. The cause was not
+traced further.
+
+The low comparator keeps 33 to 46 mV from vsearch at three sigma. The high comparator keeps 6.1, 0.6 and 7.9 mV
+from the high limit of the control range, so at ss it just meets R20's clearance.
+
+The band DAC is not monotonic under mismatch. 15, 10 and 16 of the 30 seeds have a negative step at tt, ss and
+ff, the worst being -1.5 band steps from band 15 to band 16 in seed 5 at every corner, and 11, 7 and 12 seeds have
+an overlap under 0.25 of a band (down to -0.63, a gap).
+
+Without mismatch
+----------------
+
+The nominal figures of the same runs against the model bench (Model bench, Results) and the block benches:
+
+======================  =======  =======  =======  =======  =======  =======  ============
+figure                  tt       ss       ff       model                      model job
+                                                   tt       ss       ff
+======================  =======  =======  =======  =======  =======  =======  ============
+replica (ps)            133.99   162.44   117.85   134.60   162.80   118.10   path_delay
+divider path (ps)       132.24   159.86   116.30   131.60   159.00   115.60   path_delay
+skew (ps)               -1.75    -2.59    -1.55    -3.00    -3.80    -2.50    path_delay
+trim range low (ps)     56.86    59.87    57.84    56.70    59.90    57.70    path_trim
+trim range high (ps)    54.70    56.64    55.41    54.90    56.80    55.40    path_trim
+detector flip (ps)      -2.58    -3.14    -2.30    -2.90    -3.26    -2.53    detect_edges
+pump offset (ps)        -2.32    -2.80    -2.09    -2.77    -3.05    -2.35    detect_edges
+vlow threshold (V)      0.1750   0.1663   0.1838   0.1752   0.1664   0.1839   detect_vwin
+vhigh threshold (V)     0.5375   0.5107   0.5644   0.5377   0.5108   0.5646   detect_vwin
+======================  =======  =======  =======  =======  =======  =======  ============
+
+The trim ranges agree with the model bench's path_trim within 0.2 ps, and the window thresholds with its
+detect_vwin within 0.2 mV. The replica comes out 0.25 to 0.6 ps shorter and the divider path 0.6 to 0.9 ps longer
+than in path_delay, so the nominal skew is 1.0 to 1.3 ps less negative. The path deck drives ra through copies of
+the fixed stages (ra rises from 20 to 80 % in 6.6 ps at tt, against 7.4 ps with the ring in path_delay), and loads
+dclk, ref_pfd and div with lumped gates. With the real pulse generator, pfd and sign detector in the path deck the
+replica came out a further 0.5 ps shorter at tt, so those loads do not explain the difference, which was not
+traced further. The detector's flip lies within 0.35 ps and the pump's offset within 0.45 ps of the model bench's
+detect_edges, whose sweep moves in steps of 0.7 ps. Here each figure comes from single comparisons from rest,
+there from a sequence at a period of 1.5 ns. The stage current of the bands without mismatch gives an overlap of
+0.64 of a band at tt, as the vco page does.
+
+At tt without mismatch, runs at a maximum step of 1 ps in place of 2 ps moved the skew by 0.03 ps, the trim
+ranges by up to 0.11 ps and the pump's offset by 0.05 ps, and left the detector's flip and both thresholds where
+they were. Those checks were made before the reference edge and the pump's probes took their present places.
+
+Run time
+--------
+
+cpu_min is the bench's own CPU time with its ngspice processes, 6.8, 20.4 and 7.6 minutes at tt, ss and ff
+against the 8 minutes planned for the bench a corner, on a machine that carried a load of 2 to 7 from other runs.
+The mean ngspice analysis time of a seed's decks was:
+
+=========  ========  ========  ========
+deck       tt (s)    ss (s)    ff (s)
+=========  ========  ========  ========
+path.sp    2.6       2.4       2.8
+decide.sp  10.1      36.4      9.1
+bands.sp   0.2       0.2       0.2
+=========  ========  ========  ========
+
+At ff 23 of the 30 path runs stopped under trap and were run again with gear at 1 ps (the path column counts both
+runs), and one decide run as well. At ss most decide runs go into gmin stepping at every operating point, which
+puts the corner over its budget. A seed's own operating point, found once and given to each run, took a decide
+run at ss to 8 s, but in 10 of 30 seeds at tt that operating point failed or left the pfd holding dn, so it was not
+kept.
+
+Not covered
+-----------
+
+The bench does not cover the mismatch of the divider's counter (its dclk load is lumped), of the pulse generator,
+the bias block, the realignment switch's β or the ring's frequency itself, and it runs at wire 1 only and at the
+three corners, not at their crossings. The trim range is taken at codes 0, 32 and 63, so the monotonicity of the
+trim table under mismatch is not checked. The window threshold of the sign detector (win) is not measured. The
+band order is a DC estimate with an ideal ib_vco of the corner's typical value. The offsets are those of single
+comparisons from rest, and their effect on the loop's spur is left to the loop bench, which runs without
+mismatch. At ff a single comparison from rest with div more than about 7 ps late ended up's pulse before dn had
+risen in two of six seeds tried, and the detector then read the wrong sign, which the same comparison 0.75 ns after
+another one did not show. The runs therefore stay within 12 ps of the flip and 5 ps of the pump's offset, and
+whether the pfd does this at the reference period was not checked.
