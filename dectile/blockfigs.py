@@ -50,6 +50,7 @@ LEAD_IN = 10e-12
 SIGN_UP = (-5.5e-12, -3.8e-12, -3.0e-12, -2.3e-12, -1.2e-12, 0.5e-12)
 SIGN_DOWN = (-0.4e-12, -1.9e-12, -2.6e-12, -3.4e-12, -4.6e-12)
 WINDOW = tuple(k * 3e-12 for k in range(3, 13))
+WIDE_WINDOW = tuple(k * 3e-12 for k in range(13, 25))
 DETECT_PERIODS = 36
 DETECT_FIRST = 1.00013e-9
 CHARGE_BEFORE = 0.5e-9
@@ -663,6 +664,20 @@ def detect_job(setting, folder):
     for name, values in (("up", SIGN_UP), ("down", SIGN_DOWN), ("late", WINDOW), ("early", WINDOW)):
         spans[name] = periods[start:start + len(values)]
         start += len(values)
+
+    # A slow detector's window can lie beyond the first sweep (ss at wire 2), so a second run
+    # carries that side on to 72 ps. It runs only then, so the usual job is unchanged.
+    wide = [name for name in ("late", "early") if all(p["win"] == 0 for p in spans[name])]
+    if wide:
+        further = {"late": WIDE_WINDOW, "early": tuple(-value for value in WIDE_WINDOW)}
+        plan = (LEAD_IN,) + sum((further[name] for name in wide), ()) + (LEAD_IN,)
+        more, more_cpu = detector_run(setting, Path(folder) / "wide", plan, DETECT_TMAX, DETECT_PERIOD)
+        cpu += more_cpu
+        start = 1
+        for name in wide:
+            spans[name] = spans[name] + more[start:start + len(WIDE_WINDOW)]
+            start += len(WIDE_WINDOW)
+
     for name, chosen in spans.items():
         if any(p["sign"] is None for p in chosen):
             raise BlockError(f"the {name} sweep ends before its last decision is read")

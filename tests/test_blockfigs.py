@@ -513,3 +513,51 @@ def test_model_run_fails_when_lock_rises_out_of_lock(tmp_path, monkeypatch, whic
     with pytest.raises(RuntimeError, match=f"{which}.*not in lock") as raised:
         model_run(tmp_path, monkeypatch, cold, relock)
     assert type(raised.value).__name__ == "BenchError"
+
+
+# detector window beyond the first sweep
+
+def synthetic_periods(errors, sign_at=-2.5e-12, window=(40.5e-12, 22.5e-12), slope=100e-6):
+    """Detector periods for a plan of errors: sign flips at sign_at, win at window (late, early)."""
+    periods = []
+    for error in errors:
+        late = error > 0 and error > window[0]
+        early = error < 0 and -error > window[1]
+        periods.append({"error": error, "charge": slope * (error - 1e-12), "up": (0.0, 40e-12),
+                        "dn": (1e-12, 41e-12), "sign": int(error > sign_at), "win": int(late or early)})
+    return periods
+
+
+def test_detect_job_carries_a_late_window_on_past_the_first_sweep(monkeypatch, tmp_path):
+    plans = []
+
+    def fake_run(setting, folder, errors, tmax, period=blockfigs.T_REF):
+        plans.append(tuple(errors))
+        return synthetic_periods(errors), 1.0
+
+    monkeypatch.setattr(blockfigs, "detector_run", fake_run)
+    result = blockfigs.detect_job(None, tmp_path)
+    assert len(plans) == 2
+    assert max(plans[1]) == pytest.approx(72e-12) and min(plans[1]) > 0
+    assert result["win_late_s"] == pytest.approx(40.5e-12)
+    assert result["win_early_s"] == pytest.approx(22.5e-12)
+    assert result["cpu_s"] == 2.0
+
+
+def test_detect_job_runs_once_when_the_window_lies_in_the_sweep(monkeypatch, tmp_path):
+    plans = []
+
+    def fake_run(setting, folder, errors, tmax, period=blockfigs.T_REF):
+        plans.append(tuple(errors))
+        return synthetic_periods(errors, window=(22.5e-12, 25.5e-12)), 1.0
+
+    monkeypatch.setattr(blockfigs, "detector_run", fake_run)
+    result = blockfigs.detect_job(None, tmp_path)
+    assert len(plans) == 1 and result["win_late_s"] == pytest.approx(22.5e-12)
+
+
+def test_detect_job_fails_when_win_never_fires(monkeypatch, tmp_path):
+    monkeypatch.setattr(blockfigs, "detector_run",
+                        lambda setting, folder, errors, tmax, period=0: (synthetic_periods(errors, window=(1, 1)), 1.0))
+    with pytest.raises(BlockError, match="stays 0"):
+        blockfigs.detect_job(None, tmp_path)
