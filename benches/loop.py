@@ -710,6 +710,46 @@ def finish(setting, setup, settling, runs, ledger, folder, began):
     return figures, record
 
 
+def settle_only(setting, blocks, *, band, trim, icp, vctrl, folder, workers=2, limit=SETTLE_LIMIT):
+    """The settling run alone, from the model's codes and balance, with no transistor run after it."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    ledger = Ledger()
+    began = time.time()
+    setup = loopdeck.LoopSetup(band=band, trim=trim, icp=icp, vctrl=vctrl, ratio=RATIO)
+    settling = settling_run(setting, blocks, setup, folder, workers, ledger, limit)
+    lock = settling["lock"]
+    usage_self = resource.getrusage(resource.RUSAGE_SELF)
+    usage_children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    record = {"corner": setting.corner, "wire": setting.params.get("wire", 1),
+              "codes": {"band": band, "trim": trim, "icp": icp}, "balance_model_v": vctrl,
+              "standin": {"fitted": settling["fitted"], "check": settling["check"]},
+              "settle": {"locked": bool(lock.locked), "cycles": settling["cycles"],
+                         "worst_error_ps": lock.worst_error * 1e12, "period_error": lock.period_error,
+                         "drift_mv": lock.drift * 1e3, "checks": settling["checks"],
+                         "vctrl": settling["state"]["vctrl"]},
+              "cpu_s": ledger.stages,
+              "bench_cpu_s": usage_self.ru_utime + usage_self.ru_stime + usage_children.ru_utime
+              + usage_children.ru_stime,
+              "wall_s": time.time() - began}
+    (folder / "settle.json").write_text(json.dumps(record, indent=1, default=float))
+    return record
+
+
+def print_settle(record, file=None):
+    file = sys.stdout if file is None else file
+    settle = record["settle"]
+    print(f"loop: settling run at {record['corner']}, wire {record['wire']:g}, band {record['codes']['band']}, "
+          f"trim {record['codes']['trim']}, icp {record['codes']['icp']}, from {record['balance_model_v']:.4f} V",
+          file=sys.stderr)
+    for name, value in (("settle_locked", int(settle["locked"])), ("settle_cycles", settle["cycles"]),
+                        ("settle_worst_error_ps", settle["worst_error_ps"]),
+                        ("settle_period_error", settle["period_error"]), ("settle_drift_mv", settle["drift_mv"]),
+                        ("settle_vctrl_v", settle["vctrl"])):
+        print(f"{name} = {value:.6g}", file=file)
+    print(f"cpu_min = {record['bench_cpu_s'] / 60:.2f}", file=file)
+
+
 def print_figures(record, cpu=True, values=True, file=None):
     """The run table, then each figure as 'name = value' unless values is false; a failed figure
     is left out."""
@@ -775,6 +815,8 @@ def main(argv=None):
     parser.add_argument("--workers", type=int, default=2)
     parser.add_argument("--limit", type=int, default=SETTLE_LIMIT, help="cycle limit of the settling run")
     parser.add_argument("--out", help="run folder")
+    parser.add_argument("--settle-only", action="store_true", help="stop after the settling run")
+    parser.add_argument("--wire", type=int, choices=(1, 2), help="wire factor (default: the corner's)")
     args = parser.parse_args(argv)
 
     try:
@@ -782,12 +824,22 @@ def main(argv=None):
         data.pop("note", None)
         blocks = Blocks.from_dict(data, source=args.blocks)
         setting = spice.setting(args.corner or (None if os.environ.get("SIGNOFF_HEADER") else "tt"))
+        if args.wire:
+            setting = setting.with_params(wire=args.wire)
         if blocks.corner != setting.corner:
             raise BenchError(f"{args.blocks} holds figures of {blocks.corner}, not {setting.corner}")
+        wire = float(setting.params.get("wire", 1))
+        if float(data.get("wire", 1)) != wire:
+            raise BenchError(f"{args.blocks} holds figures at wire {data.get('wire', 1)}, not {wire:g}")
         vctrl = args.vctrl
         if vctrl is None:
             vctrl = cycle.balance(blocks, RATIO, args.band, args.trim, args.icp).vctrl
         folder = Path(args.out or spice.ROOT / "build" / "loopdev" / setting.corner)
+        if args.settle_only:
+            record = settle_only(setting, blocks, band=args.band, trim=args.trim, icp=args.icp, vctrl=vctrl,
+                                 folder=folder, workers=args.workers, limit=args.limit)
+            print_settle(record)
+            return 0
         _, record = run_bench(setting, blocks, band=args.band, trim=args.trim, icp=args.icp, vctrl=vctrl,
                               folder=folder, workers=args.workers, limit=args.limit)
     except (BenchError, ModelError, spice.SimulationError, measure.MeasurementError, OSError,

@@ -261,26 +261,43 @@ def placements(bench, tag, band, vctrl, found, names, shared_off=False):
             "window": window, "own_off": own_off}
 
 
-def measure(bench, target, tag):
+def measure(bench, target, tag, names=tuple(ERRORS), shared_off=False):
     band, vctrl, found = bench.operating_point(target, tag)
-    result = placements(bench, tag, band, vctrl, found, list(ERRORS))
+    result = placements(bench, tag, band, vctrl, found, list(names), shared_off)
     result.update(beta_fit(result["shifts"], result["errors"]))
     result["beta_20"] = secant(result["shifts"], result["errors"])
     return result
+
+
+def placement_names(text):
+    names = [name.strip() for name in text.split(",") if name.strip()]
+    unknown = [name for name in names if name not in ERRORS]
+    if unknown:
+        raise argparse.ArgumentTypeError(f"unknown placement {', '.join(unknown)}; known: {', '.join(ERRORS)}")
+    missing = [name for name in FIT + ("plus20", "minus20") if name not in names]
+    if missing:
+        raise argparse.ArgumentTypeError(f"the fit and the secant need {', '.join(missing)}")
+    return tuple(name for name in ERRORS if name in names)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--corner", help="run standalone at this corner (default: signoff's corner, else tt)")
     parser.add_argument("--workers", type=int, default=2, help=f"ngspice processes at once, at most {MAX_WORKERS}")
+    parser.add_argument("--wire", type=int, choices=(1, 2), default=1, help="wire factor of every deck")
+    parser.add_argument("--placements", type=placement_names, default=tuple(ERRORS),
+                        help="comma-separated placements (default: all)")
+    parser.add_argument("--shared-off", action="store_true",
+                        help="compare with the free run where it serves, as the model bench does")
+    parser.add_argument("--out", help="run folder (default: signoff's, else build/realign/CORNER)")
     args = parser.parse_args(argv)
     if not 1 <= args.workers <= MAX_WORKERS:
         parser.error(f"--workers must be 1 to {MAX_WORKERS}")
 
     try:
         setting = spice.setting(args.corner, deck.cells_of(DECK) + ["bias"])
-        root = setting.run_folder("realign")
-        bench = Bench(setting, root, args.workers, bias=True)
+        root = Path(args.out) if args.out else setting.run_folder("realign")
+        bench = Bench(setting, root, args.workers, bias=True, wire=args.wire)
     except (spice.SimulationError, ringdeck.RingError, BenchError) as error:
         print(f"realign: {error}", file=sys.stderr)
         return 1
@@ -289,12 +306,13 @@ def main(argv=None):
     try:
         # both targets share the bench's ngspice slots, so their serial band searches overlap
         with ThreadPoolExecutor(max_workers=len(TARGETS)) as pool:
-            results = list(pool.map(lambda item: measure(bench, item[1], item[0]), TARGETS.items()))
+            results = list(pool.map(lambda item: measure(bench, item[1], item[0], args.placements, args.shared_off),
+                                    TARGETS.items()))
         for tag, result in zip(TARGETS, results):
             suffix = "" if tag == "4ghz" else f"_{tag}"
             figures[f"ring_{tag}"] = result["ghz"]
             figures[f"band_{tag}"] = result["band"]
-            for name in ERRORS:
+            for name in args.placements:
                 if name != "zero":
                     figures[f"shift_ps_for_{name}{suffix}"] = result["shifts"][name] * 1e12
             figures[f"kick_ps_at_zero{suffix}"] = result["kick"] * 1e12

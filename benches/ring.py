@@ -37,10 +37,16 @@ def figures_of(results):
     high = results[(1, "high")]["frequency"]
     figures["fband1_low_ghz"] = low[1]
     figures["fband30_high_ghz"] = high[30]
-    band = tuning.search_band(low, high, TARGET_GHZ)
-    figures["kvco_ghz_per_v"] = tuning.kvco(low, high, results[(1, "low")]["vctrl"],
-                                            results[(1, "high")]["vctrl"], band)
-    return figures, band
+
+    bands = {}
+    for wire in WIRES:
+        low, high = results[(wire, "low")], results[(wire, "high")]
+        band = tuning.search_band(low["frequency"], high["frequency"], TARGET_GHZ)
+        suffix = "" if wire == 1 else f"_wire{wire}"
+        figures[f"kvco{suffix}_ghz_per_v"] = tuning.kvco(low["frequency"], high["frequency"], low["vctrl"],
+                                                        high["vctrl"], band)
+        bands[wire] = band
+    return figures, bands
 
 
 def write_table(path, corner, results):
@@ -91,16 +97,17 @@ def main(argv=None):
         return 1
 
     try:
-        figures, band = figures_of(results)
+        figures, bands = figures_of(results)
     except MeasurementError as error:
         print(f"ring: {error}", file=sys.stderr)
         return 1
     write_table(root / "tuning.csv", setting.corner, results)
 
     for name in ["fmin_ghz", "fmax_ghz", "overlap", "fmin_wire2_ghz", "fmax_wire2_ghz", "overlap_wire2",
-                 "fband1_low_ghz", "fband30_high_ghz", "kvco_ghz_per_v"]:
+                 "fband1_low_ghz", "fband30_high_ghz", "kvco_ghz_per_v", "kvco_wire2_ghz_per_v"]:
         print(f"{name} = {figures[name]:.4f}")
-    print(f"ring: the search picks band {band} for {TARGET_GHZ} GHz", file=sys.stderr)
+    for wire, band in bands.items():
+        print(f"ring: at wire {wire} the search picks band {band} for {TARGET_GHZ} GHz", file=sys.stderr)
     return 0
 
 

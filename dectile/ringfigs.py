@@ -74,14 +74,22 @@ BIAS_KINDS = ("pb", "nb")
 CHECK_HZ = (1e6, 1e7)
 
 # realignment
-# beta_wire2 takes the slope alone, and with the placements at -5 and +5 ps about the free run's
-# edge the least-squares slope is the same with or without the one at zero
-REALIGN_TARGETS = {"n16": ("4g", 1, ("minus5", "zero", "plus5")), "n8": ("2g", 1, ("minus5", "zero", "plus5")),
+# A wire of None runs at the setting's own wire. beta_wire2 takes the slope alone, and with the
+# placements at -5 and +5 ps about the free run's edge the least-squares slope is the same with
+# or without the one at zero.
+REALIGN_TARGETS = {"n16": ("4g", None, ("minus5", "zero", "plus5")),
+                   "n8": ("2g", None, ("minus5", "zero", "plus5")),
                    "wire2": ("4g", 2, ("minus5", "plus5"))}
 
 
 class FigureError(RuntimeError):
     pass
+
+
+def wire_of(setting):
+    """The wire factor that the setting's header gives every deck."""
+    wire = float(setting.params.get("wire", 1))
+    return int(wire) if wire.is_integer() else wire
 
 
 # jobs
@@ -117,6 +125,7 @@ def ring_jobs(setting, folder):
     jobs.append(Job("isf_noise", noise_job, (setting, folder / "isf_noise"), ("curve_4g", "isf_free")))
     jobs.append(Job("ring_input", input_job, (setting, folder / "ring_input"), ("curve_4g",)))
     for name, (tag, wire, placed) in REALIGN_TARGETS.items():
+        wire = wire_of(setting) if wire is None else wire
         jobs.append(Job(f"realign_{name}", realign_job, (setting, folder / f"realign_{name}", wire, placed),
                         (f"curve_{tag}",)))
     return jobs
@@ -154,7 +163,7 @@ def run_jobs(jobs, workers):
 
 # deck filling
 
-def fixed_deck(setting, params, initial, extra=(), signals=None, title=None, wire=1):
+def fixed_deck(setting, params, initial, extra=(), signals=None, title=None, wire=None):
     """ring_fixed.sp with its parameters, the bias's starting state, extra lines and saved signals."""
     first, body, param_line = _deck(FIXED_DECK)
     values = " ".join(f"{key}={value}" for key, value in params.items())
@@ -165,6 +174,7 @@ def fixed_deck(setting, params, initial, extra=(), signals=None, title=None, wir
         if len(saved) != 1:
             raise FigureError(f"{FIXED_DECK.name} holds {len(saved)} wrdata lines, expected one")
         body[saved[0]] = "wrdata ring.txt " + " ".join(signals)
+    wire = wire_of(setting) if wire is None else wire
     return spice.deck_text(title or first, ringdeck.with_wire(setting, wire), "\n".join(body))
 
 
@@ -191,7 +201,8 @@ def bias_start(setting, folder):
     return ringdeck.initial_lines(nodes, BIAS_SKIP), nodes
 
 
-def run_fixed(setting, folder, params, extra=(), signals=None, wire=1):
+def run_fixed(setting, folder, params, extra=(), signals=None, wire=None):
+    wire = wire_of(setting) if wire is None else wire
     initial, nodes = bias_start(setting, folder)
     text = fixed_deck(setting, params, initial, extra, signals, wire=wire)
     result = spice.run(text, folder, "ring")
@@ -212,7 +223,7 @@ def segments(start, length, count, settle=CURVE_SETTLE):
 # band table and curves
 
 def band_job(setting, folder, end):
-    table = ringdeck.band_table(setting, Path(folder), 1, end)
+    table = ringdeck.band_table(setting, Path(folder), wire_of(setting), end)
     return {"frequency": table["frequency"].tolist(), "vctrl": table["vctrl"], "cpu_s": table["cpu_s"]}
 
 
@@ -254,8 +265,9 @@ def fitted_band_job(setting, folder, end, inputs):
     body = ringdeck.DECK.format(sel1=sel1 * setting.vdd, sel0=sel0 * setting.vdd,
                                bands=band_sources(setting.vdd, windows), initial=initial,
                                stop=f"{windows[-1][1]:.4e}", step=f"{ringdeck.MAX_STEP:.1e}")
-    result = spice.run(spice.deck_text(f"ring bench, wire 1, vctrl {end}", setting, body), folder, "ring")
-    ringdeck.check_wire(result, 1)
+    wire = wire_of(setting)
+    result = spice.run(spice.deck_text(f"ring bench, wire {wire}, vctrl {end}", setting, body), folder, "ring")
+    ringdeck.check_wire(result, wire)
     data = spice.read_wrdata(folder / "tap.txt", ["tap", "vctrl"])
     try:
         frequency = tuning.band_frequencies(data["time"], data["tap"], setting.vdd / 2, windows, ringdeck.SETTLE,
