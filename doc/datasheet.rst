@@ -58,7 +58,7 @@ sign                out    1 when the reference edge came first, retimed on the 
 win                 out    1 when the first edge led by more than the lock window, retimed likewise
 vlow, vhigh         out    vctrl below 0.25 vdd or above 0.77 vdd, sampled on the falling reference edge
 clkout              out    tile clock
-vdd, vss            supply
+vdd, vss            power  supply and ground
 ==================  =====  ===========================================================================
 
 Characteristics
@@ -89,7 +89,7 @@ lock at every corner           locked                  locked / locked / locked 
 reference spur at 4 GHz (dBc)  ≤ -35                   -38.79 / -39.23 / -38.22           met (loop bench)
 power at 4 GHz, tt (mW)        ≤ 6                     0.764                              met (loop bench)
 model against transistors (%)  ≤ 20                    13.6 / 16.8 / 8.3                  met (loop bench)
-trim range against skew        covers mean and 3σ      not built                          needs the mismatch bench
+trim range against skew        covers mean and 3σ      3.66 / 2.85 / 4.46                 met (mismatch bench)
 =============================  ======================  =================================  ==============================
 
 The power is the supply current of the whole deck at the balance of the loop bench's transistor runs, including
@@ -97,6 +97,63 @@ the 20 fF clock root, at 0.70 V.
 "model against transistors" is the largest difference between the transistor loop's and the model's response to
 a 5 ps reference step, in percent of the step. The state of every row that is not met is listed in
 signoff/pending.
+
+Margins
+-------
+
+No analog block is drawn, so the schematic with every wire load doubled (wire = 2) stands in for layout
+parasitics. The ring's wire-2 figures come from the ring bench, which runs both wires in one command, and are
+held by goals in signoff/dectile.toml. The rest come from ``make wire2 CORNER=C``, which runs the model bench, the
+loop bench's settling run, the realignment bench and the pulse generator bench at wire 1 and at wire 2 (doc/blocks/
+wire2.rst gives every figure and its run). Model rows are the loop model on block figures measured at that wire,
+and the jitter is an estimate from simulated sensitivities and device noise.
+
+==================================  ===========  ======================  ======================  ==============
+quantity                            limit        wire 1 (tt / ss / ff)   wire 2 (tt / ss / ff)   least margin
+                                                                                                 at wire 2
+==================================  ===========  ======================  ======================  ==============
+ring range, lowest (GHz)            ≤ 2.0        1.584 / 1.420 / 1.693   1.535 / 1.368 / 1.650   0.350
+ring range, highest (GHz)           ≥ 4.0        5.551 / 4.812 / 6.054   5.361 / 4.610 / 5.892   0.610
+band overlap (bands)                ≥ 0.25       0.640 / 0.643 / 0.637   0.639 / 0.643 / 0.640   0.389
+K_vco of the 4 GHz band (GHz/V)     0.5 to 1.5   1.064 / 0.892 / 1.164   1.001 / 0.823 / 1.114   0.323
+β within ±5 ps, near 4 GHz          0.5 to 0.75  0.663 / 0.661 / 0.658   0.664 / 0.660 / 0.668   0.082
+β within ±5 ps, near 2 GHz          0.5 to 0.75  0.703 / 0.699 / 0.710   0.693 / 0.690 / 0.701   0.049
+shift for +20 / -20 ps, 4 GHz (ps)  reported     13.4 / -6.6 at tt       13.0 / -7.0 at tt
+window around ref_ra (ps)           40 to 60     61.5 / 64.3 / 59.4      65.1 / 68.3 / 62.3      -8.3 (unmet)
+window lead, lag over ref_ra (ps)   > 0          ≥ 29.0, ≥ 30.0          ≥ 28.6, ≥ 33.7          28.6
+ref_ra rise, window shut (ps)       ≤ 15         3.84 / 5.99 / 2.86      4.30 / 6.47 / 3.03      8.53
+loop bandwidth, N = 8 (MHz)         3 to 10      5.84 / 5.55 / 5.37      5.97 / 5.16 / 5.60      2.16
+loop bandwidth, N = 16 (MHz)        3 to 10      5.95 / 5.70 / 5.48      5.12 / 5.18 / 5.41      2.12
+phase margin, N = 8 (°)             ≥ 50         84.2 / 85.2 / 84.1      84.0 / 85.5 / 83.7      33.7
+phase margin, N = 16 (°)            ≥ 50         83.4 / 84.5 / 83.2      84.3 / 85.0 / 83.3      33.3
+jitter at 4 GHz (ps rms)            ≤ 5          2.18 / 2.76 / 2.24      1.97 / 1.99 / 1.91      3.01
+settling run                        locked       locked at every corner  locked at every corner
+==================================  ===========  ======================  ======================  ==============
+
+The window was already wider than its budget at wire 1 at tt and ss, and the doubled load on its closing ramp
+widens it further, while it still encloses the ref_ra edge with over 28 ps on each side (doc/failures.rst, Window
+wider at wire 2). The sign detector's lock window at ss moves from 25.4 ps (late divider) and 31.6 ps (early) at
+wire 1 to 40.4 and 43.6 ps at wire 2. Both are listed in signoff/pending.
+
+**Mismatch.** The mismatch bench (``python3 benches/mismatch.py``, a signoff bench at every corner) draws a
+threshold offset of 30 mV over the square root of the fin count on every device, for the fixed seeds 1 to 30, on
+short decks of the path skew, the detector and pump, the window comparators and the band DAC (doc/blocks/
+mismatch.rst). Schematic at wire 1, one run at each corner:
+
+==================================  ==================  =======================  ==============================
+quantity                            limit               tt / ss / ff             state
+==================================  ==================  =======================  ==============================
+untrimmed skew, mean (ps)           reported            -3.00 / -4.07 / -2.44
+untrimmed skew, one sigma (ps)      reported            3.82 / 4.91 / 3.20
+trim cover                          ≥ 1                 3.66 / 2.85 / 4.46       met
+sign detector offset, 3σ (ps)       < 2 (plan)          5.85 / 8.50 / 9.87       unmet, listed
+pump static offset, one sigma (ps)  reported            9.41 / 7.19 / 11.88      budget 1 ps unmet, listed
+vwin low clearance at 3σ (mV)       > 0                 41.6 / 33.1 / 46.5       met
+vwin high clearance at 3σ (mV)      > 0                 6.1 / 0.6 / 7.9          met
+band DAC, smallest step (bands)     > 0                 -1.49 / -1.15 / -1.78    unmet, listed
+==================================  ==================  =======================  ==============================
+
+CROSSINGS
 
 Blocks
 ------

@@ -45,13 +45,13 @@ First review
      - serious
      - A symmetric arbiter with offset under 2 ps (3 sigma). Each trim decision reads after four blanked pulses.
        The trim code is frozen after the search.
-     - signdet bench and the model bench's detect_edges job (systematic offset); the mismatch bench, not built
-       yet (3 sigma offset); spur row of the loop bench
+     - signdet bench and the model bench's detect_edges job (systematic offset); the mismatch bench (3 sigma
+       offset 5.85 to 9.87 ps, and the pump's spread, both unmet and listed); spur row of the loop bench
    * - R5
      - Five trim bits give too little range once switched loads shrink the step at ff.
      - serious
      - Six trim bits, step at most 2.5 ps at ss, range at least 50 ps each side at ff.
-     - trim bench at every corner; trim_cover row of the mismatch bench, not built yet
+     - trim bench at every corner; trim_cover row of the mismatch bench (2.85 to 4.46)
    * - R6
      - Bandwidth spreads 7 to 12 to 1 over K_vco, beta and the passives, against 3.3 to 1 allowed.
      - serious
@@ -201,7 +201,8 @@ Review of the first loop and of the revised plan
        lock point just above vsearch could relock forever.
      - moderate
      - Thresholds just outside the control range, at least 3 sigma clear of vsearch and the highest lock point.
-     - vwin bench; vwin offset in the mismatch bench, not built yet
+     - vwin bench; vwin offset in the mismatch bench (3 sigma clearance 33 mV or more from vsearch, 0.6 mV or
+       more from the high limit)
    * - R21
      - After a trim failure realignment went off with acq low (damping about 0.21), the released drift fired win,
        and the tile relocked every 2.4 µs.

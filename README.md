@@ -91,6 +91,7 @@ from the stand-in's state and not how it acquires.
 | low end of band 1 (GHz), row ring_band1_low | ≤ 2.0 | 1.717 | 1.537 | 1.835 |
 | high end of band 30 (GHz), row ring_band30_high | ≥ 4.0 | 5.454 | 4.731 | 5.944 |
 | K_vco of the band found for 4 GHz (GHz/V) | 0.5 to 1.5 | 1.064 | 0.892 | 1.164 |
+| the same at wire 2 (GHz/V), schematic with every wire load doubled | 0.5 to 1.5 | 1.001 | 0.823 | 1.114 |
 | CPU time (min) | 7 (plan) | 7.2 | 6.9 | 7.7 |
 
 ### Reference path (`python3 benches/refbuf.py --corner C`, refbuf bench)
@@ -99,6 +100,39 @@ from the stand-in's state and not how it acquires.
 |---|---|---|---|---|
 | skew at N = 16 less skew at N = 8 (ps), row replica_skew_spread | ±2.5 | -0.18 | -0.44 | -0.07 |
 | CPU time (min) | 2 (plan) | 7.5 | 7.2 | 7.7 |
+
+### Mismatch (`python3 benches/mismatch.py --corner C`, mismatch bench)
+
+Every device carries a threshold offset of 30 mV over the square root of its fin count, drawn for the fixed seeds
+1 to 30, on short decks of the path skew and trim, the detector and pump, the window comparators and the band DAC
+(doc/blocks/mismatch.rst). Schematic at wire 1, one standalone run at each corner of this code.
+
+| figure | limit | tt | ss | ff |
+|---|---|---|---|---|
+| untrimmed skew, mean and one sigma (ps) | reported | -3.00, 3.82 | -4.07, 4.91 | -2.44, 3.20 |
+| trim range over mean skew and 3σ, row trim_cover | ≥ 1 | 3.66 | 2.85 | 4.46 |
+| sign detector offset, mean size and 3σ (ps) | < 2 (plan) | 5.85 | 8.50 | 9.87 |
+| pump static offset, one sigma (ps) | reported | 9.41 | 7.19 | 11.88 |
+| band DAC, smallest step between adjacent bands (bands) | > 0 | -1.49 | -1.15 | -1.78 |
+| CPU time (min) | 8 (plan) | 6.76 | 20.42 | 7.57 |
+
+### Wire 2 (`make wire2 CORNER=C`, outside CI)
+
+The schematic with every wire load doubled stands in for layout. `make wire2` runs the model bench, the loop
+bench's settling run, the realignment bench and the pulse generator bench at wire 1 and wire 2 and writes one
+table (doc/blocks/wire2.rst gives every figure, its run and its CPU). Run once at each corner of this code:
+
+| figure | limit | tt | ss | ff | source |
+|---|---|---|---|---|---|
+| bandwidth N = 8 / 16 at wire 2 (MHz) | 3 to 10 | 5.97 / 5.12 | 5.16 / 5.18 | 5.60 / 5.41 | model on wire-2 block figures |
+| phase margin N = 8 / 16 at wire 2 (°) | ≥ 50 | 84.0 / 84.3 | 85.5 / 85.0 | 83.7 / 83.3 | model on wire-2 block figures |
+| jitter at wire 2 (ps rms) | ≤ 5 | 1.97 | 1.99 | 1.91 | model, estimate |
+| settling run at wire 2 | locked | locked at 30 cycles | locked at 30 cycles | locked at 30 cycles | settling run |
+| β near 4 GHz, wire 1 / wire 2 | 0.5 to 0.75 | 0.663 / 0.664 | 0.661 / 0.660 | 0.658 / 0.668 | realignment bench, schematic |
+| window around ref_ra, wire 1 / wire 2 (ps) | 40 to 60 | 61.5 / 65.1 | 64.3 / 68.3 | 59.4 / 62.3 | pulse generator bench, schematic |
+| CPU time of the command (min) | | 85.8 | 91.8 (two commands) | 105.9 | |
+
+CROSSINGS_README
 
 ### Control logic (`python3 benches/logic.py`, logic bench)
 
@@ -137,7 +171,9 @@ On a fresh machine these two commands do all the set-up:
 
 Other targets: `make model CORNER=ss` runs the model bench, `make logic` the logic bench, `make lint` the logic's
 lint, `make ring CORNER=ff` the ring bench, `make bench-pfd CORNER=ff` one block testbench, `make settle CORNER=tt`
-the whole transistor settle, `make signoff` the sign-off, `make plots` redraws the plots from the ring and loop run
+the whole transistor settle, `make mismatch CORNER=tt` the mismatch bench, `make wire2 CORNER=ss` the wire-2
+margins, `make crossings` each block's shortest bench at the crossings of the specification's ranges, `make signoff`
+the sign-off, `make plots` redraws the plots from the ring and loop run
 folders, and `make pending` prints the open items. Run folders are under build/.
 
 ## Layout
