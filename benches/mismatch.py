@@ -21,7 +21,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np  # noqa: E402
 
-from dectile import deck, spice  # noqa: E402
+from dectile import blockfigs, deck, spice  # noqa: E402
 from dectile import mismatch as figures  # noqa: E402
 
 DECKS = Path(__file__).resolve().parent / "mismatch"
@@ -65,25 +65,10 @@ def log(message):
 
 def fill(name, setting, params=None, extra=()):
     """A deck of benches/mismatch with some .param values replaced and extra lines ahead of its options."""
-    path = DECKS / name
-    lines = path.read_text().splitlines()
-    body = [line for line in lines[1:] if not deck.OWN_INCLUDE.match(line)]
-    while body and body[-1].strip().lower() in ("", ".end"):
-        body.pop()
-    remaining = dict(params or {})
-    for index, line in enumerate(body):
-        if line.startswith(".param "):
-            items = line[len(".param "):].split()
-            for position, item in enumerate(items):
-                key = item.split("=", 1)[0]
-                if key in remaining:
-                    items[position] = f"{key}={remaining.pop(key)}"
-            body[index] = ".param " + " ".join(items)
-    if remaining:
-        raise BenchError(f"{name} has no parameter {', '.join(remaining)}")
-    at = next(k for k, line in enumerate(body) if line.startswith((".option", ".control")))
-    body[at:at] = list(extra)
-    return spice.deck_text(lines[0], setting, "\n".join(body))
+    try:
+        return blockfigs.model_deck(name, setting, params, extra, DECKS)
+    except blockfigs.BlockError as error:
+        raise BenchError(str(error)) from None
 
 
 def start_lines(name, setting, folder, pinned=(), fixed=None, params=None):

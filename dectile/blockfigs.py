@@ -92,9 +92,10 @@ class BlockError(ValueError):
 
 # deck filling
 
-def model_deck(name, setting, params=None, extra=()):
-    """A deck of benches/model with some .param values replaced and extra lines ahead of its options."""
-    path = DECKS / name
+def model_deck(name, setting, params=None, extra=(), folder=DECKS):
+    """A deck of benches/model (or another folder) with some .param values replaced and extra lines
+    ahead of its options."""
+    path = Path(folder) / name
     if not path.is_file():
         raise BlockError(f"deck {path} does not exist")
     lines = path.read_text().splitlines()
