@@ -3,7 +3,7 @@ CORNER ?= tt
 BLOCK_BENCHES := $(basename $(notdir $(wildcard benches/*.sp)))
 RTL := rtl/dectile_ctrl.sv rtl/regs.sv rtl/sequencer.sv rtl/bandsearch.sv rtl/trimloop.sv rtl/lockdet.sv
 
-.PHONY: setup loop model logic lint test ring settle benches signoff plots pending clean
+.PHONY: setup loop model logic lint test ring settle mismatch wire2 crossings benches signoff plots pending clean
 
 setup: build/.setup
 
@@ -34,6 +34,9 @@ test: setup
 ring: setup
 	$(PYTHON) benches/ring.py --corner $(CORNER)
 
+mismatch: setup
+	$(PYTHON) benches/mismatch.py --corner $(CORNER)
+
 # whole transistor settle, outside CI
 settle: setup
 	$(PYTHON) benches/settle.py --corner $(CORNER)
@@ -55,3 +58,11 @@ pending:
 
 clean:
 	rm -rf build
+
+# wire 1 against wire 2 at one corner: model, settling run, switch and pulse generator, outside CI
+wire2: setup
+	$(PYTHON) benches/wire2.py --corner $(CORNER)
+
+# each block's shortest bench at the corners and the crossings of the specification's ranges, outside CI
+crossings: setup
+	$(PYTHON) benches/crossings.py

@@ -153,7 +153,24 @@ vwin high clearance at 3σ (mV)      > 0                 6.1 / 0.6 / 7.9        
 band DAC, smallest step (bands)     > 0                 -1.49 / -1.15 / -1.78    unmet, listed
 ==================================  ==================  =======================  ==============================
 
-CROSSINGS
+**Crossings.** ``make crossings`` ran each block's shortest testbench once at the corners and at the crossings of
+the specification's ranges: ss devices at -40 °C, ff devices at 125 °C and 0.665 V, and the passives at +20 % with
+ff devices and at -20 % with ss devices (schematic, wire 1, mismatch off; doc/blocks/crossings.rst). The blocks that
+miss a limit there are listed in signoff/pending with their figures:
+
+===================  ===============================  ============================  ============
+block                figure                           worst crossing                limit
+===================  ===============================  ============================  ============
+pulsegen, raswitch   window lead over ref_ra (ps)     6.8, passives -20 %, ss       25 to 35
+pulsegen, raswitch   β near 4 / 2 GHz                 0.469 / 0.454, same           0.5 to 0.75
+pulsegen             window width (ps)                82.9, passives +20 %, ff      40 to 60
+trim                 smallest / largest step (ps)     -0.44 / 2.65                  0 to 2.5
+cp                   up/down mismatch, code 10 (%)    2.21, passives -20 %, ss      ≤ 2
+vwin                 static current (μA)              5.19, ff at 125 °C, 0.665 V   ≤ 5
+===================  ===============================  ============================  ============
+
+The sign detector's testbench stopped at four of the seven points because its pump starts from zero, which is
+listed as well.
 
 Blocks
 ------

@@ -311,8 +311,10 @@ first ring (10 uA of ib_vco, band 20). Band 20 gave 3.90 GHz with ss devices at 
 (0.665 V, passives at 1.2), 4.22 GHz with ff devices at 125 C and 0.665 V (passives at 0.8),
 4.97 GHz with ss devices and passives at 0.8, and 3.00 GHz with ff devices at -40 C and
 passives at 1.2, against 3.71 to 4.35 GHz at the corners. The passives moved the band by
-about 25 % through ib_vco. Neither the block testbench nor the ring bench has been run at
-the crossings with the present ring.
+about 25 % through ib_vco. With the present ring the block testbench ran at the crossings in
+``make crossings`` (doc/blocks/crossings.rst), where band 18 gave 3.03 GHz with passives at
++20 % against ff devices and 4.40 GHz with passives at -20 % against ss devices, and K_vco
+stayed inside its limits at every point. The ring bench has not been run at the crossings.
 
 Limits
 ------

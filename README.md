@@ -132,7 +132,16 @@ table (doc/blocks/wire2.rst gives every figure, its run and its CPU). Run once a
 | window around ref_ra, wire 1 / wire 2 (ps) | 40 to 60 | 61.5 / 65.1 | 64.3 / 68.3 | 59.4 / 62.3 | pulse generator bench, schematic |
 | CPU time of the command (min) | | 85.8 | 91.8 (two commands) | 105.9 | |
 
-CROSSINGS_README
+### Crossings (`make crossings`, outside CI)
+
+Each block's shortest testbench ran once at tt, ss and ff and at the four crossings of the specification's ranges
+(ss devices at -40 °C; ff devices at 125 °C and 0.665 V; passives at +20 % with ff devices and at -20 % with ss
+devices), on the schematic at wire 1 with mismatch off, in 338 CPU minutes and 171 minutes wall on two ngspice
+processes. Of 89 figures, 17 are outside a limit at one point or more, and the sign detector's testbench did not run
+at four of the seven points (doc/blocks/crossings.rst gives the table). The misses at the crossings are the pulse
+generator's window and β with the passives against the devices, the trim's carry into bit 4, the pump's mismatch
+with passives at -20 % and ss devices, and vwin's static current at ff and 125 °C. Each is listed in
+signoff/pending with its figure, none is mended yet.
 
 ### Control logic (`python3 benches/logic.py`, logic bench)
 
