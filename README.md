@@ -39,7 +39,7 @@ silent in a transient. The sign-off ended in SIGNOFF OPEN: every row that is not
 | relock 16 to 8 (μs) | ≤ 1 | 0.60 | 0.62 | 0.58 | logic in Verilator with the cycle model |
 | β, realignment bench, ±5 ps | reported | 0.661 | 0.660 | 0.660 | schematic |
 | β at wire 2 | reported | 0.666 | 0.661 | 0.665 | schematic, wire 2 |
-| CPU time (min) | 12 (plan) | 19.1 | 17.8 | 19.5 | CI run |
+| CPU time (min) | 12 (plan) | 19.1 | 17.3 | 19.6 | CI run |
 
 ### Closed loop (`python3 benches/model.py --loop --corner C`, loop bench)
 
@@ -61,7 +61,7 @@ of the right sign in the transistor runs.
 | reference spur at 4 GHz (dBc), row spur | ≤ -35 (stretch -45) | -38.79 | -39.23 | -38.22 | transistor runs, schematic |
 | supply power (mW), row power at tt | ≤ 6 | 0.764 | 0.696 | 0.932 | transistor runs, schematic |
 | step response against the model (%), row agreement | ≤ 20 | 13.6 | 16.8 | 8.3 | transistor runs against the model |
-| CPU time of the whole command (min) | 60 (plan) | 58.4 | 62.9 | 57.4 | CI run |
+| CPU time of the whole command (min) | 60 (plan) | 69.7 | 78.0 | 72.7 | CI run |
 
 At ss the balance lies 1.4 mV above the higher plain run, so a third plain run at 0.2333 V brackets it with the
 higher one (doc/failures.rst, Plain runs at ss beside the balance). In the step's own cycle the transistor loop
@@ -92,14 +92,14 @@ from the stand-in's state and not how it acquires.
 | high end of band 30 (GHz), row ring_band30_high | ≥ 4.0 | 5.454 | 4.731 | 5.944 |
 | K_vco of the band found for 4 GHz (GHz/V) | 0.5 to 1.5 | 1.064 | 0.892 | 1.164 |
 | the same at wire 2 (GHz/V), schematic with every wire load doubled | 0.5 to 1.5 | 1.001 | 0.823 | 1.114 |
-| CPU time (min) | 7 (plan) | 7.2 | 6.9 | 7.7 |
+| CPU time (min) | 7 (plan) | 6.5 | 6.4 | 7.1 |
 
 ### Reference path (`python3 benches/refbuf.py --corner C`, refbuf bench)
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
 | skew at N = 16 less skew at N = 8 (ps), row replica_skew_spread | ±2.5 | -0.18 | -0.44 | -0.07 |
-| CPU time (min) | 2 (plan) | 7.5 | 7.2 | 7.7 |
+| CPU time (min) | 2 (plan) | 9.1 | 8.8 | 9.2 |
 
 ### Mismatch (`python3 benches/mismatch.py --corner C`, mismatch bench)
 
@@ -114,7 +114,7 @@ Every device carries a threshold offset of 30 mV over the square root of its fin
 | sign detector offset, mean size and 3σ (ps) | < 2 (plan) | 5.85 | 8.50 | 9.87 |
 | pump static offset, one sigma (ps) | reported | 9.41 | 7.19 | 11.88 |
 | band DAC, smallest step between adjacent bands (bands) | > 0 | -1.49 | -1.15 | -1.78 |
-| CPU time (min) | 8 (plan) | 6.76 | 20.42 | 7.57 |
+| CPU time (min), CI run | 8 (plan) | 6.12 | 19.95 | 7.90 |
 
 ### Wire 2 (`make wire2 CORNER=C`, outside CI)
 
@@ -151,13 +151,16 @@ seconds, with no process corner.
 
 ### CI
 
-`.ci/run` on a clean clone with an empty HOME took 2775 s wall (46.3 minutes) on this machine's 8 cores, against
-the 60 minutes planned, and its benches about 280 CPU minutes (ring 21.8, refbuf 22.3, model 56.4, loop 178.6,
-logic 0.8) against 360. signoff runs every bench and corner at once, so each bench shares the cores with the
-others, and its CPU time grows with the load: the ring bench took 5.3 to 5.9 minutes a corner in the CI run
-before this one and 6.9 to 7.7 in this one. The loop bench at ss makes a third plain transistor run, which takes
-it over its 60 minutes there. The CPU times over the plan's budgets (ring at tt and ff, model, refbuf, and the
-loop at ss) are listed in signoff/pending.
+`.ci/run` on a clean clone of 21a9a25 with an empty HOME took 3487 s wall (58.1 minutes) on this machine's 8
+cores, against the 60 minutes planned, and its benches about 358 CPU minutes (ring 20.0, refbuf 27.1, model 56.1,
+mismatch 34.0, loop 220.4, logic 0.8) against 360. Its tests passed (646) and its spec check passed 21 of 24 items,
+the three flow rows being pending, but the sign-off ended in SIGNOFF FAIL because the three goals on the ring at
+wire 2 named the bench's figures (ring.fmin_wire2_ghz) and not the run's (spec.ring_fmin_wire2). The goals now name
+spec.ring_fmin_wire2, spec.ring_fmax_wire2 and spec.ring_overlap_wire2, whose values in that run were 1.535, 5.361
+and 0.639; no whole run has been made since. signoff runs every bench and corner at once, so each bench shares the
+cores with the others, and its CPU time grows with the load: the loop bench took 69.7 to 78.0 minutes a corner in
+this run against 57.4 to 62.9 in the run before it, which had no mismatch bench. The CPU times over the plan's
+budgets are listed in signoff/pending.
 
 The block testbenches and their results at tt, ss and ff are given on the block pages under doc/blocks, the loop
 model in doc/model.rst, the control logic in doc/logic.rst, and the design failures met on the way in
