@@ -652,14 +652,27 @@ def run_bench(setting, blocks, *, band, trim, icp, vctrl, folder, workers=3, lim
     figures and the run record, and writes loop.json into folder. spur_dbc and power_mw are
     None when the two plain runs do not bracket the balance.
     """
+    began = time.time()
+    folder, ledger, setup, settling = start(setting, blocks, band, trim, icp, vctrl, folder, workers, limit)
+    runs = transistor_runs(setting, blocks, setup, settling, folder, workers, ledger)
+    return finish(setting, setup, settling, runs, ledger, folder, began)
+
+
+def start(setting, blocks, band, trim, icp, vctrl, folder, workers, limit):
+    """The run folder, the CPU ledger, the loop set-up and the settling run, which both the loop
+    bench and its settle-only mode begin with."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     ledger = Ledger()
-    began = time.time()
     setup = loopdeck.LoopSetup(band=band, trim=trim, icp=icp, vctrl=vctrl, ratio=RATIO)
     settling = settling_run(setting, blocks, setup, folder, workers, ledger, limit)
-    runs = transistor_runs(setting, blocks, setup, settling, folder, workers, ledger)
-    return finish(setting, setup, settling, runs, ledger, folder, began)
+    return folder, ledger, setup, settling
+
+
+def bench_cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def finish(setting, setup, settling, runs, ledger, folder, began):
@@ -670,8 +683,6 @@ def finish(setting, setup, settling, runs, ledger, folder, began):
                "spur_dbc": balance["spur_dbc"] if balance else None,
                "power_mw": balance["power"] * 1e3 if balance else None,
                "step_error_pct": step["error_pct"]}
-    usage_self = resource.getrusage(resource.RUSAGE_SELF)
-    usage_children = resource.getrusage(resource.RUSAGE_CHILDREN)
     record = {
         "corner": setting.corner,
         "codes": {"band": setup.band, "trim": setup.trim, "icp": setup.icp},
@@ -703,7 +714,7 @@ def finish(setting, setup, settling, runs, ledger, folder, began):
         "figures": figures,
         "missing": {name: runs["unbracketed"] for name, value in figures.items() if value is None},
         "cpu_s": ledger.stages,
-        "bench_cpu_s": usage_self.ru_utime + usage_self.ru_stime + usage_children.ru_utime + usage_children.ru_stime,
+        "bench_cpu_s": bench_cpu_seconds(),
         "wall_s": time.time() - began,
     }
     (folder / "loop.json").write_text(json.dumps(record, indent=1, default=float))
@@ -712,15 +723,9 @@ def finish(setting, setup, settling, runs, ledger, folder, began):
 
 def settle_only(setting, blocks, *, band, trim, icp, vctrl, folder, workers=2, limit=SETTLE_LIMIT):
     """The settling run alone, from the model's codes and balance, with no transistor run after it."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    ledger = Ledger()
     began = time.time()
-    setup = loopdeck.LoopSetup(band=band, trim=trim, icp=icp, vctrl=vctrl, ratio=RATIO)
-    settling = settling_run(setting, blocks, setup, folder, workers, ledger, limit)
+    folder, ledger, setup, settling = start(setting, blocks, band, trim, icp, vctrl, folder, workers, limit)
     lock = settling["lock"]
-    usage_self = resource.getrusage(resource.RUSAGE_SELF)
-    usage_children = resource.getrusage(resource.RUSAGE_CHILDREN)
     record = {"corner": setting.corner, "wire": setting.params.get("wire", 1),
               "codes": {"band": band, "trim": trim, "icp": icp}, "balance_model_v": vctrl,
               "standin": {"fitted": settling["fitted"], "check": settling["check"]},
@@ -729,8 +734,7 @@ def settle_only(setting, blocks, *, band, trim, icp, vctrl, folder, workers=2, l
                          "drift_mv": lock.drift * 1e3, "checks": settling["checks"],
                          "vctrl": settling["state"]["vctrl"]},
               "cpu_s": ledger.stages,
-              "bench_cpu_s": usage_self.ru_utime + usage_self.ru_stime + usage_children.ru_utime
-              + usage_children.ru_stime,
+              "bench_cpu_s": bench_cpu_seconds(),
               "wall_s": time.time() - began}
     (folder / "settle.json").write_text(json.dumps(record, indent=1, default=float))
     return record
