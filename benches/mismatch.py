@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Mismatch bench: path skew, trim range, detector and pump offsets, window thresholds and band
-order over 30 fixed seeds (1 to 30) at one corner.
+order over 30 fixed seeds (1 to 30) at one corner, then each seed as a die through cold start.
 
 Every device carries a threshold offset of 30 mV over the square root of its fin count, which
 mismatch = 1 switches on; .option seed fixes each seed's draw.
@@ -256,6 +256,19 @@ def summarize(setting, seeds, reference):
     return out
 
 
+def run_dice(setting, folder, data):
+    """Each seed as a die through cold start at every ratio, the logic in Verilator against the cycle model."""
+    from model import cosim, dice
+
+    began = cpu_seconds()
+    try:
+        out = dice.step(data, setting.corner, folder, wire=int(setting.params.get("wire", 1)), log=log)
+    except (cosim.CosimError, dice.DiceError) as error:
+        raise BenchError(f"dice: {error}") from None
+    out["dice_cpu_min"] = (cpu_seconds() - began) / 60
+    return out
+
+
 def cpu_seconds():
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -309,10 +322,18 @@ def main(argv=None):
         print(f"cpu_min = {cpu_seconds() / 60:.2f}")
         return 1
 
+    # The seeds' figures are printed even when the dice cannot run, and the bench still fails.
+    failure = None
+    try:
+        out.update(run_dice(setting, folder / "dice", {"nominal": reference, "seeds": results}))
+    except (BenchError, OSError, ValueError) as error:
+        failure = error
     for name, value in out.items():
         print(f"{name} = {value:.6g}")
+    if failure:
+        print(f"mismatch: {failure}", file=sys.stderr)
     print(f"cpu_min = {cpu_seconds() / 60:.2f}")
-    return 0
+    return 1 if failure else 0
 
 
 if __name__ == "__main__":
