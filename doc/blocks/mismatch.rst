@@ -6,9 +6,10 @@ Design
 
 The mismatch bench measures the spread that device mismatch adds to the path skew that the trim must cancel, to
 the offsets of the sign detector and the charge pump, to the thresholds of the window comparators and to the
-order of the ring's bands. It is one script, ``python3 benches/mismatch.py``, which is the signoff bench
-``mismatch`` and runs once for each corner. Standalone it takes ``--corner C``, ``--out FOLDER`` (default
-build/mismatch/CORNER) and ``--workers N`` (default 3).
+order of the ring's bands, and then takes each seed as a die through cold start in the loop model with the logic.
+It is one script, ``python3 benches/mismatch.py``, which is the signoff bench ``mismatch`` and runs once for each
+corner. Standalone it takes ``--corner C``, ``--out FOLDER`` (default build/mismatch/CORNER) and ``--workers N``
+(default 3).
 
 Every device in circuits/ carries a threshold offset delvtrand of mismatch times a gaussian of sigma 30 mV over
 the square root of its fin count. The bench sets mismatch = 1 and replaces the seed of the corner's header
@@ -203,6 +204,128 @@ At tt without mismatch, runs at a maximum step of 1 ps in place of 2 ps moved th
 ranges by up to 0.11 ps and the pump's offset by 0.05 ps, and left the detector's flip and both thresholds where
 they were. Those checks were made before the reference edge and the pump's probes took their present places.
 
+Dice
+----
+
+A die is not a corner, so after the seeds the bench takes each seed as a die and runs it through cold start in the
+loop model with the logic (model/dice.py, model/dice_cosim.py). A die's block figures are the corner's figures
+from the model bench, moved by what the seed's decks give against the same decks without mismatch:
+
+=================================  ========================================================================
+figure of the die                  taken from
+=================================  ========================================================================
+ring.f_low, ring.f_high            each band's value times that band's stage current over the nominal
+                                   current, at the low and the high end of the control range
+ring.curves                        each point times the band's current ratio, taken straight between the
+                                   two ends of the control range
+path.divider_s, path.replica_s     the seed's divider path and replica less the nominal ones
+path.trim_s                        the seed's trim delay less the nominal one at the codes measured (lowest,
+                                   mid and highest), straight between them
+cp.offset_s                        the seed's pump offset less the nominal one
+signdet.offset_s                   the seed's detector flip less the nominal one
+vwin.low_v, vwin.high_v            the seed's thresholds less the nominal ones
+=================================  ========================================================================
+
+Only differences are carried over, because the decks' nominal figures differ from the model bench's by up to
+1.3 ps (Without mismatch). The ring's frequency follows its stage current because the ring's stages are copies of
+it. Every other figure of the die, the realignment's β and kick among them, is the corner's.
+
+The corner's figures are read from tests/cases/blocks_C.json, which the logic bench reads as well. The model bench
+writes that file with ``python3 benches/model.py --corner C --blocks-only --write-blocks tests/cases/blocks_C.json``,
+names itself in its about line and stores circuits_sha256, the SHA-256 over the names and contents of
+circuits/*.sp taken before its measurement. When that digest differs from the present circuits, or the file is
+missing, names another generator or another corner, the bench fails with that command in its message. The seeds'
+figures are then still printed.
+
+Each die is reset, given its ratio and enabled, as in the model bench's cold start, and runs until lock rises, the
+logic enters fail or 2500 reference cycles pass. The cycle model's seed is the die's seed. All 270 pairs of 30 dice
+and the ratios 8 to 16 run in one simulator process on one Verilator build. A pair calibrates and locks when lock
+rises within 5 μs of the enable with cal_err low, and the loop model is in lock over the 20 cycles that follow, as
+the model bench judges it (every PFD error within ±10 ps and the mean period within 0.1 %).
+
+At N = 16 the kick d is the jump of the ring edge at the balance of the cycle model (cycle.balance) for the band,
+trim and icp codes on which the logic ended, and the spur is 20 log10(f_out d) at f_out = 4 GHz. Every die whose
+trim search ended (lock rose with cal_err low) gives a spur, also when the loop model is out of lock, so that a
+die that fails for another reason does not leave the spur figures. The spur is an estimate from the model: it
+takes the offsets from single comparisons from rest and the kick of a linear switch, and no transistor loop runs
+on a die.
+
+A pair that does not calibrate and lock is logged with the logic's state and cause. Where the die's band table
+cannot give N f_ref over the control range, because every band starts above it, every band ends below it, it lies
+in a hole between bands, or the band found misses it while others reach it, the log names the band DAC with the
+frequencies. A pump offset beyond the detector's window is named as well, because acquisition then settles with
+win high and times out.
+
+=========================  =================================================================================
+figure                     meaning
+=========================  =================================================================================
+dice_pairs                 pairs run, 270
+dice_locked                pairs that calibrate and lock (row dice_locked, 270)
+dice_spur_count            dice with a spur at N = 16
+dice_spur_worst_dbc        highest spur over those dice (row dice_spur, at most -35 dBc)
+dice_spur_median_dbc       median spur
+dice_kick_worst_ps         largest kick size, and dice_kick_median_ps its median
+dice_spur_over_35          dice above -35 dBc
+dice_coldstart_worst_us    longest cold start of the pairs that lock
+dice_cpu_min               CPU time of the step, the Verilator build included
+=========================  =================================================================================
+
+The run folder keeps dice/dice.json (every die's block figures), dice/pairs.json (each pair's outcome and each
+die's band DAC current against the nominal one) and the cocotb run under dice/cosim. The step can be run again on
+a bench run's seeds with ``python3 -m model.dice FOLDER/seeds.json --corner C --out FOLDER2``, and ``--base PATH``
+reads other corner figures with the same checks.
+
+Dice results
+------------
+
+The step was run once at tt on the seeds of ``python3 benches/mismatch.py --corner tt --workers 2`` with the
+circuits, the logic, the cycle model and tests/cases/blocks_tt.json of commit 3536313, which holds neither the
+fixes of the trim, the offsets and the band DAC nor the release block's extra cycle of latency, and whose case file
+carries no digest. It is the model with the logic on the schematic's block figures at wire 1.
+
+========================  ==========
+figure                    tt
+========================  ==========
+dice_locked               187
+dice_spur_count           29
+dice_spur_worst_dbc       -31.40
+dice_spur_median_dbc      -42.01
+dice_kick_worst_ps        6.73
+dice_kick_median_ps       1.98
+dice_spur_over_35         3
+dice_coldstart_worst_us   3.29
+dice_cpu_min              1.08
+========================  ==========
+
+The worst spur is die 4 (kick -6.73 ps at trim code 32), then dice 6 and 8 at -32.6 and -34.8 dBc. The pairs that
+fail are:
+
+=======  ==========  ===================================================================================
+die      ratios      cause
+=======  ==========  ===================================================================================
+1        8           cal_err (range): every band starts above 2.0 GHz, band 0 at 2.035 GHz (DAC current
+                     +24 %)
+26       8           cal_err (range): every band starts above 2.0 GHz, band 0 at 2.097 GHz (DAC current
+                     +19 %)
+20       12          cal_err (range): 3.0 GHz lies in a hole of 139 MHz between band 7 (to 2.866 GHz)
+                     and band 8 (from 3.005 GHz)
+23       10          cal_err (range): band 3 ends at 2.472 GHz and misses 2.5 GHz, which band 4 reaches
+30       8 to 16     cal_err (timeout): pump offset +36.2 ps beyond the detector's window of 22.5 ps
+2        8 to 16     out of lock with a pump offset of +11.7 ps, worst error 11.6 to 11.7 ps
+5        8 to 16     out of lock with a pump offset of -14.7 ps, worst error 16.2 to 16.6 ps
+6        8 to 16     out of lock with a pump offset of -9.2 ps, worst error 12.0 to 12.3 ps
+7        8 to 16     out of lock with a pump offset of -9.0 ps, worst error 11.4 to 11.6 ps
+15       8 to 16     out of lock with a pump offset of -13.5 ps, worst error 15.9 to 16.1 ps
+17       all but 10  out of lock with a pump offset of -8.4 ps, worst error 10.0 to 10.4 ps
+20       all but 12  out of lock with a pump offset of -7.8 ps, worst error 10.3 to 11.1 ps
+28       8 to 16     out of lock with a pump offset of -14.0 ps, worst error 14.0 ps
+=======  ==========  ===================================================================================
+
+In lock the PFD error sits at the pump's static offset, so every die whose offset lies beyond about 8 ps fails the
+±10 ps lock criterion at every ratio even though it calibrated. Die 30 is the seed whose offset the bench reads
+from a line extended far past its probes. The step took 1.08 CPU minutes (0.98 wall) on one core, within the 3
+minutes a corner planned for it. It was not run at ss and ff.
+
 Run time
 --------
 
@@ -232,8 +355,8 @@ the bias block, the realignment switch's β or the ring's frequency itself, and 
 three corners, not at their crossings. The trim range is taken at codes 0, 32 and 63, so the monotonicity of the
 trim table under mismatch is not checked. The window threshold of the sign detector (win) is not measured. The
 band order is a DC estimate with an ideal ib_vco of the corner's typical value. The offsets are those of single
-comparisons from rest, and their effect on the loop's spur is left to the loop bench, which runs without
-mismatch. At ff a single comparison from rest with div more than about 7 ps late ended up's pulse before dn had
+comparisons from rest. Their effect on the spur is estimated by the dice in the model, and the loop bench, which
+runs on transistors, runs without mismatch. At ff a single comparison from rest with div more than about 7 ps late ended up's pulse before dn had
 risen in two of six seeds tried, and the detector then read the wrong sign, which the same comparison 0.75 ns after
 another one did not show. The runs therefore stay within 12 ps of the flip and 5 ps of the pump's offset, and
 whether the pfd does this at the reference period was not checked.
