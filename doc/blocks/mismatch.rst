@@ -233,7 +233,7 @@ it. Every other figure of the die, the realignment's β and kick among them, is 
 The corner's figures are read from tests/cases/blocks_C.json, which the logic bench reads as well. The model bench
 writes that file with ``python3 benches/model.py --corner C --blocks-only --write-blocks tests/cases/blocks_C.json``,
 names itself in its about line and stores circuits_sha256, the SHA-256 over the names and contents of
-circuits/*.sp taken before its measurement. When that digest differs from the present circuits, or the file is
+``circuits/*.sp`` taken before its measurement. When that digest differs from the present circuits, or the file is
 missing, names another generator or another corner, the bench fails with that command in its message. The seeds'
 figures are then still printed.
 
