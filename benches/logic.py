@@ -47,10 +47,32 @@ def count_failures(records):
     return failures, failed_cases
 
 
-def run_cases(work_dir, names):
-    records = cosim.simulate(work_dir / "verilator", CASE_MODULE, [{"name": name} for name in names],
-                             work_dir / "cases", module_dir=BENCHES)
-    return count_failures(records)
+def run_cases(work_dir, names, blocks_dir=None):
+    cases = [{"name": name, **({"blocks_dir": str(blocks_dir)} if blocks_dir else {})} for name in names]
+    records = cosim.simulate(work_dir / "verilator", CASE_MODULE, cases, work_dir / "cases", module_dir=BENCHES)
+    return records
+
+
+def blocks_folder(path):
+    """A folder that holds blocks_tt.json, blocks_ss.json and blocks_ff.json."""
+    folder = Path(path).resolve()
+    missing = [name for name in (f"blocks_{corner}.json" for corner in ("tt", "ss", "ff"))
+               if not (folder / name).is_file()]
+    if missing:
+        raise BenchError(f"{folder} holds no {', '.join(missing)}")
+    return folder
+
+
+def sweep_lines(records):
+    """One line for each case that swept the trim: skews run, worst kick and misses."""
+    lines = []
+    for name, record in records.items():
+        if "worst_kick_ps" not in record:
+            continue
+        worst = record["worst_kick_ps"]
+        text = "no lock" if worst is None else f"worst kick {worst:+.2f} ps at skew {record['worst_skew_ps']:+.2f} ps"
+        lines.append(f"logic: {name}: {record['skews']} skews, {text}, {record['misses']} missed")
+    return lines
 
 
 def parse_reset(text):
@@ -81,6 +103,8 @@ def run_reset(work_dir):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--case", action="append", help="run only this case (repeatable)")
+    parser.add_argument("--blocks", help="folder with the block figures blocks_tt.json, blocks_ss.json and "
+                                         "blocks_ff.json to use in place of tests/cases")
     args = parser.parse_args(argv)
 
     work_dir = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic").resolve()
@@ -93,7 +117,11 @@ def main(argv=None):
             if unknown:
                 raise BenchError(f"no case named {', '.join(unknown)}")
             names = args.case
-        failures, failed_cases = run_cases(work_dir, names)
+        blocks_dir = blocks_folder(args.blocks) if args.blocks else None
+        records = run_cases(work_dir, names, blocks_dir)
+        failures, failed_cases = count_failures(records)
+        for line in sweep_lines(records):
+            print(line, file=sys.stderr)
         for name, failed in failed_cases.items():
             print(f"logic: case {name} missed: {'; '.join(failed)}", file=sys.stderr)
         print(f"failures = {failures}")

@@ -1,19 +1,21 @@
 """Cases of the logic bench: the RTL in Verilator, its loops closed around the cycle model."""
 
 import functools
+import json
 import math
 from pathlib import Path
 
 import cocotb
 import numpy as np
 
-from model import plant
-from model.cosim import (AUTO_BAND, BAND, CTRL, CTRL_RUN, LOCK_CYCLES, RATIO, T_REF, Checks, Tile, cold_start,
+from model import icp, plant
+from model.cosim import (AUTO_BAND, BAND, CTRL, CTRL_RUN, LOCK_CYCLES, RATIO, T_REF, Checks, Tile, case_for, cold_start,
                          failed_checks, load_blocks, ratio_change, save_record, start_clock)
-from model.cycle import Loop
+from model.cycle import Loop, balance
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
+MISMATCH = CASES / "logic_mismatch.json"
 
 # rules of the logic, as the bench checks them
 BIAS_CYCLES = 320
@@ -21,19 +23,32 @@ HOLD_CYCLES = 12
 WINDOWS = (4, 4, 8, 16, 16)
 RECHECK_WINDOW = 16
 READ_DELAY = 3
+RELEASE_DELAY = 1
 RANGE_RUN = 4
+SEARCH_BLANKED = 2
 BLANKED = 4
+FINE_STEPS = 6
+PUMP_HOLD_AFTER = 5
 REALIGN_SETTLE = 16
-TRIM_SETTLE = 48
-TRIM_PERIOD = TRIM_SETTLE + BLANKED + READ_DELAY
-TRIM_BITS = 6
+TRIM_SETTLE = 24
+TRIM_BITS = 7
+TRIM_GROUPS = TRIM_BITS + FINE_STEPS
+TRIM_MID = 1 << (TRIM_BITS - 1)
+TRIM_TOP = (1 << TRIM_BITS) - 1
 FALLBACK_LEAD = 4
 IGNORED_READS = 64
 ACQ_TIMEOUT = 256
 
 COLDSTART_MAX_S = 5e-6
 RELOCK_MAX_S = 1e-6
-TRIM_TOLERANCE = 2
+
+# the spur of a kick d is about 20 log10(f_out d), and the specification's row is -35 dBc at 4 GHz
+SPUR_LIMIT_DBC = -35.0
+SPUR_FREQUENCY_HZ = 4e9
+KICK_LIMIT_S = 10 ** (SPUR_LIMIT_DBC / 20) / SPUR_FREQUENCY_HZ
+SWEEP_STEP_S = 0.25e-12
+SWEEP_SIGMAS = 3
+OFFSET_SPAN_S = 1e-12
 VSEARCH_TOLERANCE_V = 2e-3
 LIMIT = 2500
 BEYOND_RANGE_S = 15e-12
@@ -42,9 +57,13 @@ DRIFT_RATE = 3e-4
 DRIFT_BEYOND = 0.1
 
 
+BLOCKS_DIR = {"path": CASES}
+
+
 def blocks_path(corner):
-    """The corner's block figures, as the model bench wrote them with --write-blocks."""
-    return CASES / f"blocks_{corner}.json"
+    """The corner's block figures, as the model bench wrote them with --write-blocks, or the file
+    of that name in the folder that the bench was given."""
+    return Path(BLOCKS_DIR["path"]) / f"blocks_{corner}.json"
 
 
 def blocks(corner="tt"):
@@ -104,6 +123,7 @@ def case(function):
     async def run(dut):
         start_clock(dut)
         checks = Checks(function.__name__)
+        BLOCKS_DIR["path"] = case_for(function.__name__)[0].get("blocks_dir") or CASES
         try:
             values = await function(dut, checks) or {}
         except Exception as error:
@@ -171,8 +191,8 @@ def skew_beyond(figures, end):
     """A die skew at mid code that the trim misses by BEYOND_RANGE_S at one end of its range."""
     trim = figures.path.trim_s
     if end == "low":
-        return float(trim[32] - trim[0]) + BEYOND_RANGE_S
-    return -float(trim[63] - trim[32]) - BEYOND_RANGE_S
+        return float(trim[TRIM_MID] - trim[0]) + BEYOND_RANGE_S
+    return -float(trim[TRIM_TOP] - trim[TRIM_MID]) - BEYOND_RANGE_S
 
 
 def first_run(history, flag, length, start=0, predicate=lambda cycle: True):
@@ -185,12 +205,10 @@ def first_run(history, flag, length, start=0, predicate=lambda cycle: True):
     return None
 
 
-def best_trim(loop, ratio=16):
-    """The code nearest the end of a good trim search: the skew cp.offset_s - kick/beta, where the
-    balance of the locked loop has no kick left (cycle.balance(...).kick_s == 0)."""
-    figures = loop.blocks
-    aim = figures.cp.offset_s - plant.kick(figures, ratio) / plant.beta(figures, ratio)
-    return int(np.argmin([abs(loop.skew(code) - aim) for code in range(64)]))
+def final_kick(loop, controls):
+    """The kick at the balance of the locked loop with the codes that the search ended on."""
+    return balance(loop.blocks, controls["nsel"], controls["band"], controls["trim"], controls["icp"],
+                   skew_s=loop.skew_s).kick_s
 
 
 # checks of one calibration
@@ -223,12 +241,12 @@ def check_search(checks, history, begin, figures, label="search"):
         if index == 0 and release - begin != HOLD_CYCLES:
             ok_windows = False
             detail.append(f"first release {release - begin} cycles after the search began")
-        if last - release + 1 != window + READ_DELAY:
+        if last - release + 1 != window + RELEASE_DELAY + READ_DELAY:
             ok_windows = False
             detail.append(f"trial {index} released for {last - release + 1} cycles, window {window}")
         if window == RECHECK_WINDOW and abs(history[release].vctrl - plant.vsearch(figures)) > VSEARCH_TOLERANCE_V:
             ok_vsearch = False
-        sign = history[release + window].reads["sign"]
+        sign = history[release + RELEASE_DELAY + window].reads["sign"]
         if band_now != sar:
             ok_decisions = False
             detail.append(f"trial {index} ran band {band_now}, the reads give {sar}")
@@ -247,7 +265,8 @@ def check_search(checks, history, begin, figures, label="search"):
     if found is None:
         found = sar
     final = history[end].controls["band"] if end < len(history) else None
-    checks.check(f"{label}: windows of 4, 4, 8, 16, 16 and a recheck of 16, read {READ_DELAY} cycles late",
+    checks.check(f"{label}: windows of 4, 4, 8, 16, 16 and a recheck of 16 from the release one cycle after "
+                 f"div_rst falls, read {READ_DELAY} cycles late",
                  ok_windows and len(trials) in (len(WINDOWS), len(WINDOWS) + 1), "; ".join(detail))
     checks.check(f"{label}: each decision from the read after the window", ok_decisions, "; ".join(detail))
     checks.check(f"{label}: vctrl at vsearch at the release of every 16-cycle window", ok_vsearch)
@@ -255,31 +274,44 @@ def check_search(checks, history, begin, figures, label="search"):
     return end
 
 
+def trim_groups():
+    """Blanked pulses of each decision of the trim search: the binary search, then the steps."""
+    return [SEARCH_BLANKED] * TRIM_BITS + [BLANKED] * FINE_STEPS
+
+
+def trim_decision(code, index, sign):
+    """The code after decision `index` of the trim search has read sign."""
+    if index < TRIM_BITS:
+        bit = TRIM_BITS - 1 - index
+        decided = code if sign else code & ~(1 << bit)
+        return decided | (1 << (bit - 1)) if bit else decided
+    return min(code + 1, TRIM_TOP) if sign else max(code - 1, 0)
+
+
 def check_trim(checks, history, begin, end):
     """Blanking and decisions of one trim search between cycles begin and end."""
+    lengths = trim_groups()
     groups = runs(history, lambda cycle: cycle.state == "trim" and not cycle.controls["ra_en"], begin, end)
-    checks.check("trim: six groups of four blanked pulses", len(groups) == TRIM_BITS
-                 and all(last - start + 1 == BLANKED for start, last in groups), str(groups))
+    checks.check(f"trim: {TRIM_BITS} groups of {SEARCH_BLANKED} blanked pulses, then {FINE_STEPS} of {BLANKED}",
+                 [last - start + 1 for start, last in groups] == lengths, str(groups))
     starts = [start for start, _ in groups]
-    first_start = begin + REALIGN_SETTLE + TRIM_SETTLE
-    spacing = [later - earlier for earlier, later in zip([first_start - TRIM_PERIOD] + starts, starts)]
-    checks.check(f"trim: {TRIM_SETTLE} cycles of settling before each group", spacing == [TRIM_PERIOD] * len(starts),
-                 str(spacing))
-    held = runs(history, lambda cycle: not cycle.controls["cp_en"], begin, end + 2 * BLANKED)
+    expected = [begin + REALIGN_SETTLE + TRIM_SETTLE]
+    for length in lengths[:-1]:
+        expected.append(expected[-1] + length + READ_DELAY + TRIM_SETTLE)
+    checks.check(f"trim: {TRIM_SETTLE} cycles of settling before each group", starts == expected[:len(starts)],
+                 f"{starts} against {expected}")
+    held = runs(history, lambda cycle: not cycle.controls["cp_en"], begin, end + BLANKED + PUMP_HOLD_AFTER)
     checks.check("trim: pump off from the comparison before the missed kicks to the fourth after them",
-                 held == [(start, start + 2 * BLANKED) for start, _ in groups], str(held))
-    code = 32
+                 held == [(start, last + PUMP_HOLD_AFTER) for start, last in groups], str(held))
+    code = TRIM_MID
     ok = True
     detail = []
-    for index, (start, last) in enumerate(groups[:TRIM_BITS]):
-        bit = TRIM_BITS - 1 - index
+    for index, (start, last) in enumerate(groups[:TRIM_GROUPS]):
         if history[start].controls["trim"] != code:
             ok = False
             detail.append(f"group {index} ran code {history[start].controls['trim']}, the reads give {code}")
-        sign = history[start + BLANKED].reads["sign"]
-        decided = code if sign else code & ~(1 << bit)
-        code = decided | (1 << (bit - 1)) if bit else decided
-        after = start + BLANKED + READ_DELAY
+        code = trim_decision(code, index, history[last + 1].reads["sign"])
+        after = last + 1 + READ_DELAY
         trial = history[start].controls["trim"]
         if history[after - 1].controls["trim"] != trial:
             ok = False
@@ -287,7 +319,7 @@ def check_trim(checks, history, begin, end):
         if after < len(history) and history[after].controls["trim"] != code:
             ok = False
             detail.append(f"code {history[after].controls['trim']} in cycle {after}, the read gives {code}")
-    checks.check("trim: each decision from the read of the fourth blanked pulse", ok, "; ".join(detail))
+    checks.check("trim: each decision from the read of the last blanked pulse", ok, "; ".join(detail))
     return code
 
 
@@ -332,21 +364,23 @@ async def checked_coldstart(tile, checks, figures, ratio=16, label="cold start")
     checks.check(f"{label}: band found", band_ok(figures, band, ratio),
                  f"{band} against {plant.search_band(figures, target(ratio))}")
 
+    table = icp.read()
     acquire = runs(history, lambda cycle: cycle.state == "acquire", start, lock_index)
     span = [history[i] for i in range(acquire[0][0], acquire[0][1] + 1)] if acquire else []
-    checks.check(f"{label}: acquisition with the loop closed, acq high and realignment off",
-                 bool(span) and all(c.controls["cp_en"] and c.controls["acq"] and not c.controls["hold"]
-                                    and not c.controls["ra_en"] and not c.controls["div_rst"] for c in span))
+    checks.check(f"{label}: acquisition with the loop closed, acq high, the acquisition icp code and realignment "
+                 "off", bool(span) and all(c.controls["cp_en"] and c.controls["acq"] and not c.controls["hold"]
+                                           and c.controls["icp"] == table.code(ratio, band, acquisition=True)
+                                           and not c.controls["ra_en"] and not c.controls["div_rst"] for c in span))
     trim_begin = first(history, lambda cycle: cycle.state == "trim", start)
-    acq_icp = span[0].controls["icp"] if span else None
-    checks.check(f"{label}: realignment on and the trim search with acq high and the acquisition icp code",
-                 all(c.controls["acq"] and c.controls["icp"] == acq_icp for c in history[trim_begin:lock_index]))
+    checks.check(f"{label}: realignment on and the trim search with acq low and the locked icp code",
+                 all(not c.controls["acq"] and c.controls["icp"] == table.code(ratio, band)
+                     for c in history[trim_begin:lock_index]))
     code = check_trim(checks, history, trim_begin, lock_index + 1)
     final = history[lock_index].controls["trim"]
     checks.check(f"{label}: trim from the reads", final == code, f"{final} against {code}")
-    best = best_trim(tile.loop, ratio)
-    checks.check(f"{label}: trim within {TRIM_TOLERANCE} codes of the code without a kick",
-                 abs(final - best) <= TRIM_TOLERANCE, f"{final} against {best}")
+    kick = final_kick(tile.loop, history[lock_index].controls)
+    checks.check(f"{label}: kick at the balance within {KICK_LIMIT_S * 1e12:.2f} ps", abs(kick) <= KICK_LIMIT_S,
+                 f"{kick * 1e12:.2f} ps at code {final}")
     locked = history[lock_index:]
     checks.check(f"{label}: locked with realignment on, acq low, trim valid and frozen, no cal_err",
                  all(c.controls["ra_en"] and not c.controls["acq"] and c.trim_valid and not c.cal_err
@@ -533,7 +567,7 @@ async def trim_end_low(dut, checks):
 
 @case
 async def trim_end_high(dut, checks):
-    await trim_failure(dut, checks, "high", 63)
+    await trim_failure(dut, checks, "high", TRIM_TOP)
 
 
 # ratio writes in every state
@@ -602,7 +636,7 @@ async def whole_calibration_after(dut, checks, state, offset):
         return
     restarted, groups = searched_after(tile.history, written, lock_index + 1)
     checks.check("band search restarts at the write", restarted)
-    checks.check("whole trim search after the write", groups == TRIM_BITS, f"{groups} groups")
+    checks.check("whole trim search after the write", groups == TRIM_GROUPS, f"{groups} groups")
     checks.check("trim valid in lock", tile.history[lock_index].trim_valid)
 
 
@@ -903,3 +937,93 @@ async def sign_arrival_sweep(dut, checks):
         same = index == lock_index and all(a.controls == b.controls for a, b in zip(reference.history, tile.history))
         checks.check(f"reads {arrival_ps} ps after the falling edge give the same cycles", same,
                      f"lock in cycle {index} against {lock_index}")
+
+
+# trim over the skews and offsets of the mismatch bench
+
+def mismatch_figures():
+    """Untrimmed skew and worst offsets typed from the mismatch bench's runs."""
+    return json.loads(MISMATCH.read_text())
+
+
+def sweep_skews(mean_s, sigma_s):
+    """Skews from mean - 3 sigma to mean + 3 sigma in SWEEP_STEP_S steps."""
+    count = int(math.floor(2 * SWEEP_SIGMAS * sigma_s / SWEEP_STEP_S + 1e-9)) + 1
+    return [mean_s - SWEEP_SIGMAS * sigma_s + index * SWEEP_STEP_S for index in range(count)]
+
+
+def seed_figures(figures, seed, nominal):
+    """The corner's figures with a seed's pump and detector offsets moved by their change from the
+    mismatch bench's run without mismatch."""
+    return figures.replaced(
+        cp__offset_s=figures.cp.offset_s + (seed["pump_ps"] - nominal["pump_ps"]) * 1e-12,
+        signdet__offset_s=figures.signdet.offset_s + (seed["sign_ps"] - nominal["sign_ps"]) * 1e-12)
+
+
+async def trim_at(dut, checks, figures, skew_s, label):
+    """A cold start with the band register holding the band that the search finds, to the end of the
+    trim search; checks the kick at the balance of the codes it ends on and returns it."""
+    band = plant.search_band(figures, target(16))
+    tile = Tile(dut, loop_for(figures, skew_s=skew_s))
+    await tile.start()
+    await tile.run(2)
+    await tile.settle_write(BAND, band)
+    start = await tile.settle_write(CTRL, CTRL_RUN & ~AUTO_BAND)
+    end = await tile.run_until(lambda cycle: cycle.lock or cycle.state == "fail", LIMIT)
+    if end is None or not tile.history[end].lock:
+        state = tile.history[-1]
+        checks.check(f"{label}: lock rises", False, f"state {state.state}, cause {state.cause}")
+        return None
+    controls = tile.history[end].controls
+    kick = final_kick(tile.loop, controls)
+    checks.check(f"{label}: kick within {KICK_LIMIT_S * 1e12:.2f} ps", abs(kick) <= KICK_LIMIT_S
+                 and tile.history[end].trim_valid, f"code {controls['trim']}, kick {kick * 1e12:.2f} ps, "
+                 f"lock after {(end - start) * T_REF * 1e6:.2f} us")
+    return kick
+
+
+async def skew_sweep(dut, checks, corner):
+    skew = mismatch_figures()["skew"][corner]
+    figures = blocks(corner)
+    kicks = {}
+    for skew_s in sweep_skews(skew["mean_ps"] * 1e-12, skew["sigma_ps"] * 1e-12):
+        kick = await trim_at(dut, checks, figures, skew_s, f"skew {skew_s * 1e12:+.2f} ps")
+        kicks[round(skew_s * 1e12, 2)] = None if kick is None else kick * 1e12
+    found = {key: value for key, value in kicks.items() if value is not None}
+    worst = max(found, key=lambda key: abs(found[key])) if found else None
+    return {"blocks": str(blocks_path(corner)), "skews": len(kicks), "kicks_ps": kicks,
+            "worst_kick_ps": None if worst is None else found[worst], "worst_skew_ps": worst,
+            "misses": len(failed_checks({"checks": checks.items}))}
+
+
+@case
+async def skew_sweep_tt(dut, checks):
+    return await skew_sweep(dut, checks, "tt")
+
+
+@case
+async def skew_sweep_ss(dut, checks):
+    return await skew_sweep(dut, checks, "ss")
+
+
+@case
+async def skew_sweep_ff(dut, checks):
+    return await skew_sweep(dut, checks, "ff")
+
+
+@case
+async def worst_offsets(dut, checks):
+    """The seeds with the largest pump offset less detector offset of either sign, each over its own
+    skew and OFFSET_SPAN_S either side."""
+    offsets = mismatch_figures()["offsets"]
+    figures = blocks(offsets["corner"])
+    steps = int(round(OFFSET_SPAN_S / SWEEP_STEP_S))
+    kicks = {}
+    for seed in offsets["seeds"]:
+        shifted = seed_figures(figures, seed, offsets["nominal"])
+        for index in range(-steps, steps + 1):
+            skew_s = seed["skew_ps"] * 1e-12 + index * SWEEP_STEP_S
+            kick = await trim_at(dut, checks, shifted, skew_s, f"seed {seed['seed']}, skew {skew_s * 1e12:+.2f} ps")
+            kicks[f"{seed['seed']} {skew_s * 1e12:+.2f}"] = None if kick is None else kick * 1e12
+    return {"blocks": str(blocks_path(offsets["corner"])), "kicks_ps": kicks,
+            "misses": len(failed_checks({"checks": checks.items}))}

@@ -12,7 +12,7 @@ module logic_reset_tb;
   logic [7:0] cfg_rdata;
   logic       en, ra_en, hold, acq, cp_en, div_rst, lock, cal_err;
   logic [4:0] band, nsel;
-  logic [5:0] trim;
+  logic [6:0] trim;
   logic [3:0] icp;
   logic [1:0] vsel;
 

@@ -10,7 +10,7 @@ import numpy as np
 CORNER_NAMES = ("tt", "ss", "ff")
 BANDS = 32
 CODES = 16
-TRIM_CODES = 64
+TRIM_CODES = 128
 VSEL_LEVELS = 4
 CURVE_POINTS = 3
 

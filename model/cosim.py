@@ -268,17 +268,20 @@ class Tile:
         self.history = []
         self.writes = []
         self.alter = None
+        self._controls = [(port, getattr(dut, port)) for port in CONTROL_PORTS]
+        self._nets = {"lock": dut.lock, "cal_err": dut.cal_err, "cause": dut.cause, "ratio_err": dut.u_regs.ratio_err,
+                      "state": dut.state, "trim_valid": dut.trim_valid}
+        self._inputs = {name: getattr(dut, name) for name in ("cfg_we", "cfg_addr", "cfg_wdata", "sign", "win",
+                                                               "vlow", "vhigh")}
+        self._driven = {}
 
     async def start(self, reset_cycles=3):
         """Reset the logic; the test must have started the reference clock (start_clock) once."""
         dut = self.dut
         await FallingEdge(dut.clk)
         dut.rst_n.value = 0
-        dut.cfg_we.value = 0
-        dut.cfg_addr.value = STATUS
-        dut.cfg_wdata.value = 0
-        for port in ("sign", "win", "vlow", "vhigh"):
-            getattr(dut, port).value = 0
+        self._driven = {}
+        self.drive(cfg_we=0, cfg_addr=STATUS, cfg_wdata=0, sign=0, win=0, vlow=0, vhigh=0)
         for _ in range(reset_cycles):
             await FallingEdge(dut.clk)
         dut.rst_n.value = 1
@@ -288,28 +291,28 @@ class Tile:
         self.writes.append((address, data))
 
     def read_controls(self):
-        dut = self.dut
         values = {}
-        for port in CONTROL_PORTS:
-            value = getattr(dut, port).value
-            if not value.is_resolvable:
-                raise CosimError(f"output {port} is {value} in cycle {self.index}")
-            values[port] = int(value)
+        for port, handle in self._controls:
+            value = handle.value
+            try:
+                values[port] = int(value)
+            except ValueError:
+                raise CosimError(f"output {port} is {value} in cycle {self.index}") from None
         return values
 
     def status(self):
         """Status fields from the logic's own nets, checked against the status register when it is addressed."""
         dut = self.dut
-        nets = {"lock": dut.lock, "cal_err": dut.cal_err, "cause": dut.cause, "ratio_err": dut.u_regs.ratio_err,
-                "state": dut.state, "trim_valid": dut.trim_valid}
         values = {}
-        for name, net in nets.items():
-            if not net.value.is_resolvable:
-                raise CosimError(f"{name} is {net.value} in cycle {self.index}")
-            values[name] = int(net.value)
+        for name, net in self._nets.items():
+            value = net.value
+            try:
+                values[name] = int(value)
+            except ValueError:
+                raise CosimError(f"{name} is {value} in cycle {self.index}") from None
         word = (values["state"] << 5) | (values["ratio_err"] << 4) | (values["cause"] << 2) \
             | (values["cal_err"] << 1) | values["lock"]
-        if int(dut.cfg_addr.value) == STATUS and dut.cfg_rdata.value != word:
+        if self._driven.get("cfg_addr") == STATUS and dut.cfg_rdata.value != word:
             raise CosimError(f"status register reads {dut.cfg_rdata.value}, the logic holds {word:08b} "
                              f"in cycle {self.index}")
         values["cause"] = CAUSES[values["cause"]]
@@ -336,17 +339,20 @@ class Tile:
         await FallingEdge(dut.clk)
         if self.writes:
             address, data = self.writes.pop(0)
-            dut.cfg_we.value = 1
-            dut.cfg_addr.value = address
-            dut.cfg_wdata.value = data
+            self.drive(cfg_we=1, cfg_addr=address, cfg_wdata=data)
         else:
-            dut.cfg_we.value = 0
-            dut.cfg_addr.value = STATUS
+            self.drive(cfg_we=0, cfg_addr=STATUS)
         if self.arrival_ps:
             await Timer(self.arrival_ps, unit="ps")
-        for name, value in reads.items():
-            getattr(dut, name).value = value
+        self.drive(**reads)
         return self.history[-1]
+
+    def drive(self, **values):
+        """Drive the logic's inputs, leaving alone those that already hold the value."""
+        for name, value in values.items():
+            if self._driven.get(name) != value:
+                self._inputs[name].value = value
+                self._driven[name] = value
 
     async def run(self, cycles):
         for _ in range(cycles):

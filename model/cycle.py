@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from model import plant
-from model.blocks import ModelError
+from model.blocks import TRIM_CODES, ModelError
 
 # vhold reaches vctrl through the hold gate, the bias mux and the ladder, and 10 kohm matches
 # the hold settling of the lpf testbench
@@ -54,13 +54,16 @@ class Balance:
     ring_error_s: float = field(repr=False)
 
 
-LIMITS = {"en": 1, "band": 31, "nsel": 31, "trim": 63, "icp": 15, "vsel": 3, "ra_en": 1,
+LIMITS = {"en": 1, "band": 31, "nsel": 31, "trim": TRIM_CODES - 1, "icp": 15, "vsel": 3, "ra_en": 1,
           "hold": 1, "acq": 1, "cp_en": 1, "div_rst": 1}
 
 
 def _check(controls):
+    values = vars(controls)
     for name, top in LIMITS.items():
-        value = getattr(controls, name)
+        value = values[name]
+        if type(value) is int and 0 <= value <= top:
+            continue
         if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or not 0 <= value <= top:
             raise ModelError(f"control {name} must be a whole number from 0 to {top}, got {value!r}")
 
@@ -117,7 +120,9 @@ class Loop:
 
     skew_s replaces the path skew at mid trim code (path.divider_s - path.replica_s), for a
     die with its own skew; the trim's offset from mid code still adds to it. error_s is NaN
-    in a cycle without a comparison (PFD in reset, or the cycle that releases it).
+    in a cycle without a comparison (PFD in reset, or the cycle that releases it). The release
+    block holds the divider and the PFD in reset through the cycle after the one in which
+    div_rst falls, and releases both just after the reference edge that ends it.
     frequency_scale multiplies the ring's frequency at every band and vctrl from the next
     step on, for a slow drift of the ring (temperature) that the block figures do not hold.
     """
@@ -138,29 +143,48 @@ class Loop:
         self._applied_shift = 0.0
         self._enabled_at = None
         self._remaining = None
+        self._reset = True
         self._armed = False
         self._networks = {}
         self._drive = None
 
+        # figures read every step
+        self._period = float(blocks.t_ref)
+        self._pump_offset = float(blocks.cp.offset_s)
+        self._detector = (float(blocks.signdet.offset_s), float(blocks.signdet.win_s))
+        self._window = (float(blocks.vwin.low_v), float(blocks.vwin.high_v))
+        self._settle_tau = float(blocks.bias.settle_s) / SETTLED
+        self._switch = {}
+        self._skews = {}
+        self._currents = {}
+
     # building blocks
 
     def skew(self, trim):
-        if self.skew_s is None:
-            return plant.skew(self.blocks, trim)
-        return plant.skew(self.blocks, trim) - plant.skew(self.blocks, plant.TRIM_MID) + self.skew_s
+        key = (trim, self.skew_s)
+        if key not in self._skews:
+            value = plant.skew(self.blocks, trim)
+            if self.skew_s is not None:
+                value = value - plant.skew(self.blocks, plant.TRIM_MID) + self.skew_s
+            self._skews[key] = value
+        return self._skews[key]
+
+    def _pump(self, icp):
+        if icp not in self._currents:
+            self._currents[icp] = plant.pump_current(self.blocks, icp)
+        return self._currents[icp]
 
     def _settling(self, time):
         """Bias settling factor of the ring's current and ib_cp at a time, 0 before en."""
         if self._enabled_at is None or time < self._enabled_at:
             return 0.0
-        tau = self.blocks.bias.settle_s / SETTLED
-        return -math.expm1(-(time - self._enabled_at) / tau)
+        return -math.expm1(-(time - self._enabled_at) / self._settle_tau)
 
     def _mean_settling(self, start, stop):
         """Mean of the settling factor over [start, stop]."""
         if self._enabled_at is None:
             return 0.0
-        tau = self.blocks.bias.settle_s / SETTLED
+        tau = self._settle_tau
         begin = max(start, self._enabled_at)
         if stop <= begin:
             return 0.0
@@ -183,8 +207,7 @@ class Loop:
 
     def step(self, controls):
         _check(controls)
-        blocks = self.blocks
-        period = blocks.t_ref
+        period = self._period
         start = self.time_s
 
         if controls.en and self._enabled_at is None:
@@ -202,7 +225,9 @@ class Loop:
 
         pulse = 0.0
         self.error_s = math.nan
-        counting = not controls.div_rst
+        # release block: div_rst sets rst at once, a fall passes on one edge later
+        counting = not controls.div_rst and not self._reset
+        self._reset = bool(controls.div_rst)
         if counting and not 8 <= controls.nsel <= 16:
             raise ModelError(f"the divider counts only ratios 8 to 16, nsel is {controls.nsel}")
         if not counting:
@@ -225,9 +250,9 @@ class Loop:
         charge_time = 0.0
         current = 0.0
         if controls.cp_en and counting and not math.isnan(self.error_s):
-            offset = pulse - blocks.cp.offset_s
+            offset = pulse - self._pump_offset
             charge_time = min(abs(offset), period)
-            current = math.copysign(plant.pump_current(blocks, controls.icp) * settling, offset)
+            current = math.copysign(self._pump(controls.icp) * settling, offset)
         half = period / 2
         state = (self.vctrl, self.v1)
         area = 0.0
@@ -247,9 +272,9 @@ class Loop:
             self._remaining -= cycles
 
         # falling edge: window comparators, retimed reads, ra_en
-        window = blocks.vwin
-        reads.vlow = int(falling < window.low_v)
-        reads.vhigh = int(falling > window.high_v)
+        low, high = self._window
+        reads.vlow = int(falling < low)
+        reads.vhigh = int(falling > high)
         self._armed = bool(controls.ra_en)
 
         self.vctrl, self.v1 = float(state[0]), float(state[1])
@@ -267,12 +292,14 @@ class Loop:
         due = self._remaining / frequency
         nearest = due - ring_period * round(due / ring_period)
         error = min(max(nearest, -SWITCH_RANGE_S), SWITCH_RANGE_S)
-        moved = -plant.beta(self.blocks, ratio) * error + plant.kick(self.blocks, ratio)
-        self._remaining += moved * frequency
+        if ratio not in self._switch:
+            self._switch[ratio] = (plant.beta(self.blocks, ratio), plant.kick(self.blocks, ratio))
+        beta, kick = self._switch[ratio]
+        self._remaining += (kick - beta * error) * frequency
 
     def _compare(self, controls, frequency):
         """Signed PFD pulse of this period; a tri-state PFD saturates and slips past one period."""
-        period = self.blocks.t_ref
+        period = self._period
         skew = self.skew(controls.trim)
         if frequency <= 0:
             self.error_s = period
@@ -293,8 +320,8 @@ class Loop:
         return pulse
 
     def _decide(self, pulse):
-        detector = self.blocks.signdet
-        return Reads(int(pulse > detector.offset_s), int(abs(pulse) > detector.win_s), 0, 0)
+        offset, window = self._detector
+        return Reads(int(pulse > offset), int(abs(pulse) > window), 0, 0)
 
     # starting states
 
@@ -315,6 +342,7 @@ class Loop:
         loop = cls(blocks, seed=seed, skew_s=skew_s, vctrl=point.vctrl if vctrl is None else vctrl,
                    v1=v1 if v1 is not None else (point.vctrl if vctrl is None else vctrl))
         loop._enabled_at = -1.0
+        loop._reset = False
         loop._armed = bool(controls.ra_en)
         frequency = loop._frequency(controls.band, loop.vctrl, 1.0)
         error = point.error_s if error_s is None else error_s

@@ -28,7 +28,10 @@ def realign_factor(frequency, beta, t_ref):
     against X = D / (z - 1) without the switch. Their ratio is
     1 - beta / (1 - (1 - beta) z**-1) = (1 - beta)(1 - z**-1) / (1 - (1 - beta) z**-1).
     """
-    delay = _delay(frequency, t_ref)
+    return _realigned_share(_delay(frequency, t_ref), beta)
+
+
+def _realigned_share(delay, beta):
     return 1 - beta / (1 - (1 - beta) * delay)
 
 
@@ -88,14 +91,45 @@ class Operating:
         (C = C1 + C2, tau2 = R C1 C2 / C). The ring drifts by -(K_vco T / N) times its integral
         over each period, and the PFD sees the sum of the drifts of the periods before.
         """
-        delay = _delay(frequency, self.t_ref)
+        return self.sampled_gain_at(_delay(frequency, self.t_ref))
+
+    def sampled_gain_at(self, delay):
+        """sampled_gain at any delay z**-1, complex or real."""
+        delay = np.asarray(delay)
         total = self.c1 + self.c2
         tau = self.r * self.c1 * self.c2 / total
         pole = math.exp(-self.t_ref / tau)
         integrals = (self.t_ref / total / (1 - delay)
                      + self.c1 * tau / (total * self.c2) * (1 - pole) / (1 - pole * delay))
         ring = self.kvco * self.t_ref / self.ratio * delay / (1 - delay)
-        return self.i_cp * integrals * ring * self.factor(frequency)
+        return self.i_cp * integrals * ring * _realigned_share(delay, self.beta)
+
+    def closed_loop_poles(self):
+        """Poles z of the cycle model's closed loop, the roots of 1 + sampled_gain = 0.
+
+        In w = z**-1 the sampled gain is g w (T (1 - p w) + (C1 tau / C2)(1 - p)(1 - w)) over
+        (1 - w)(1 - p w)(1 - (1 - beta) w), with g = I_cp K_vco T (1 - beta) / (N C) and p the
+        filter pole over one period.
+        """
+        polynomial = np.polynomial.polynomial
+        total = self.c1 + self.c2
+        tau = self.r * self.c1 * self.c2 / total
+        pole = math.exp(-self.t_ref / tau)
+        gain = self.i_cp * self.kvco * self.t_ref * (1 - self.beta) / (self.ratio * total)
+        below = polynomial.polymul(polynomial.polymul([1, -1], [1, -pole]), [1, -(1 - self.beta)])
+        above = polynomial.polymul([0, gain], polynomial.polyadd(
+            polynomial.polymul([self.t_ref], [1, -pole]),
+            polynomial.polymul([self.c1 * tau / self.c2 * (1 - pole)], [1, -1])))
+        roots = polynomial.polyroots(polynomial.polyadd(below, above))
+        return 1 / roots[np.abs(roots) > 0]
+
+    def time_constant(self):
+        """Reference cycles in which the slowest pole of the closed loop decays by e."""
+        slowest = float(np.max(np.abs(self.closed_loop_poles())))
+        if slowest >= 1:
+            raise ModelError(f"the closed loop at N = {self.ratio}, icp code {self.icp} is not stable "
+                             f"(pole of magnitude {slowest:.4f})")
+        return -1 / math.log(slowest)
 
     def phase(self, frequency):
         """Unwrapped phase of the loop gain in degrees, summed from its factors."""
@@ -115,6 +149,16 @@ def operating(blocks, ratio, icp, *, realign=True, acq=False, band=None):
                      beta=plant.beta(blocks, ratio) if realign else 0.0,
                      r=plant.series_resistance(blocks, acq), c1=float(blocks.lpf.c1),
                      c2=float(blocks.lpf.c2), t_ref=float(blocks.t_ref))
+
+
+def locked_time_constant(blocks, ratio, table=None):
+    """Time constant in reference cycles of the locked loop at a ratio: realignment on, acq low
+    and the normal icp code of the band found, from the committed table unless one is given."""
+    from model import icp
+
+    table = icp.read() if table is None else table
+    band = plant.search_band(blocks, ratio / blocks.t_ref)
+    return operating(blocks, ratio, table.code(ratio, band), band=band).time_constant()
 
 
 @dataclass

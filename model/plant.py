@@ -6,7 +6,7 @@ import numpy as np
 
 from model.blocks import BANDS, ModelError
 
-TRIM_MID = 32
+TRIM_MID = 64
 RATIOS = range(8, 17)
 
 

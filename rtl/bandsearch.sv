@@ -14,8 +14,10 @@ module bandsearch #(
 
   typedef enum logic [2:0] {IDLE, RESET, RUN, DONE, CLOSED} phase_t;
 
-  // sign is read two cycles after its own cycle, so each trial runs three cycles past its window
-  localparam int READ_DELAY = 3;
+  // The release block lets the divider and the pfd go one edge after div_rst falls, and sign is
+  // read two cycles after its own cycle, so each trial runs four cycles past its window.
+  localparam int RELEASE_DELAY = 1;
+  localparam int READ_DELAY    = 3;
 
   phase_t     phase;
   logic [2:0] bit_index;
@@ -60,7 +62,7 @@ module bandsearch #(
       done    <= 1'b0;
     end else begin
       case (phase)
-        // divider and pfd in reset, released together on the next edge
+        // divider and pfd in reset
         RESET: begin
           if (count != 0) begin
             count <= count - 5'd1;
@@ -70,7 +72,7 @@ module bandsearch #(
           end else begin
             phase   <= RUN;
             div_rst <= 1'b0;
-            count   <= window(bit_index, recheck) + 5'(READ_DELAY - 1);
+            count   <= window(bit_index, recheck) + 5'(RELEASE_DELAY + READ_DELAY - 1);
           end
         end
 

@@ -14,7 +14,7 @@ module dectile_ctrl (
   output logic       en,
   output logic [4:0] band,
   output logic [4:0] nsel,
-  output logic [5:0] trim,
+  output logic [6:0] trim,
   output logic [3:0] icp,
   output logic [1:0] vsel,
   output logic       ra_en,
@@ -28,7 +28,7 @@ module dectile_ctrl (
 
   logic       enable, realign_allowed, auto_band, auto_trim, auto_icp;
   logic [4:0] ratio, band_force, search_band;
-  logic [5:0] trim_force, trim_code;
+  logic [6:0] trim_force, trim_code;
   logic [3:0] icp_force;
   logic       ratio_changed;
   logic [2:0] state;

@@ -17,11 +17,13 @@ module lockdet #(
   output logic range_fault
 );
 
-  // a read reaches the second synchroniser two cycles after its own cycle
-  localparam int READ_DELAY = 3;
-  localparam int HISTORY    = READ_DELAY + MASK_AFTER;
+  // A read reaches the second synchroniser two cycles after its own cycle, and the first
+  // comparison after div_rst falls comes one cycle later than the fall.
+  localparam int READ_DELAY    = 3;
+  localparam int RELEASE_DELAY = 1;
+  localparam int HISTORY       = READ_DELAY + MASK_AFTER;
 
-  logic [1:0]         stale;
+  logic [2:0]         stale;
   logic [6:0]         ignore;
   logic [4:0]         run;
   logic [2:0]         outside;
@@ -49,8 +51,8 @@ module lockdet #(
     end else begin
       blanked <= {blanked[HISTORY-2:0], blank};
 
-      if (window_clear) stale <= 2'(READ_DELAY);
-      else if (stale != 0) stale <= stale - 2'd1;
+      if (window_clear) stale <= 3'(READ_DELAY + RELEASE_DELAY);
+      else if (stale != 0) stale <= stale - 3'd1;
 
       if (ignore_start) ignore <= 7'(IGNORE_READS + READ_DELAY);
       else if (ignore != 0) ignore <= ignore - 7'd1;

@@ -7,7 +7,7 @@ module regs (
   output logic [7:0] cfg_rdata,
 
   input  logic [4:0] band,
-  input  logic [5:0] trim,
+  input  logic [6:0] trim,
   input  logic       trim_valid,
   input  logic [3:0] icp,
   input  logic       lock,
@@ -23,7 +23,7 @@ module regs (
   output logic [4:0] ratio,
   output logic       ratio_changed,
   output logic [4:0] band_force,
-  output logic [5:0] trim_force,
+  output logic [6:0] trim_force,
   output logic [3:0] icp_force
 );
 
@@ -49,7 +49,7 @@ module regs (
       ratio_changed   <= 1'b0;
       ratio_err       <= 1'b0;
       band_force      <= 5'd16;
-      trim_force      <= 6'd32;
+      trim_force      <= 7'd64;
       icp_force       <= 4'd8;
     end else begin
       ratio_changed <= 1'b0;
@@ -72,7 +72,7 @@ module regs (
             end
           end
           ADDR_BAND: band_force <= cfg_wdata[4:0];
-          ADDR_TRIM: trim_force <= cfg_wdata[5:0];
+          ADDR_TRIM: trim_force <= cfg_wdata[6:0];
           ADDR_ICP:  icp_force  <= cfg_wdata[3:0];
           default: ;
         endcase
@@ -85,7 +85,7 @@ module regs (
       ADDR_CTRL:   cfg_rdata = {3'b000, auto_icp, auto_trim, auto_band, realign_allowed, enable};
       ADDR_RATIO:  cfg_rdata = {3'b000, ratio};
       ADDR_BAND:   cfg_rdata = {3'b000, band};
-      ADDR_TRIM:   cfg_rdata = {trim_valid, 1'b0, trim};
+      ADDR_TRIM:   cfg_rdata = {trim_valid, trim};
       ADDR_ICP:    cfg_rdata = {4'b0000, icp};
       ADDR_STATUS: cfg_rdata = {state, ratio_err, cause, cal_err, lock};
       default:     cfg_rdata = 8'h00;

@@ -78,7 +78,9 @@ module sequencer #(
   assign trim_needed = auto_trim && !trim_valid;
   assign can_realign = realign_allowed && !realign_blocked;
 
-  // win is not used while a trim search moves the kick by up to half the trim range
+  // Win is not used while a trim search moves the kick by up to half the trim range. A loop
+  // that leaves vctrl's range during the search is taken as a failed trim, so that a die far
+  // outside the trim range falls back to realignment off instead of searching again and again.
   assign lost = range_fault || (win_fault && !trim_running);
 
   // next state
@@ -93,7 +95,7 @@ module sequencer #(
         else if (window_held) next = can_realign ? TRIM : LOCKED;
       end
       TRIM: begin
-        if (lost) next = SEARCH;
+        if (lost) next = trim_running ? FALLBACK : SEARCH;
         else if (trim_running && trim_fail) next = FALLBACK;
         else if (trim_running && trim_done) next = LOCKED;
         else if (!trim_running && count_done && !trim_needed) next = LOCKED;
@@ -190,7 +192,7 @@ module sequencer #(
     vsel    = state == FAIL ? VSEL_MIDDLE : VSEL_SEARCH;
     cp_en   = state == ACQUIRE || state == TRIM || state == LOCKED || state == FALLBACK;
     realign = realigning && (state == TRIM || state == LOCKED || state == FALLBACK);
-    acq     = state == ACQUIRE || state == TRIM || state == FALLBACK || (state == LOCKED && !realigning);
+    acq     = state == ACQUIRE || state == FALLBACK || (state == LOCKED && !realigning);
     lock    = state == LOCKED;
   end
 

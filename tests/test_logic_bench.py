@@ -87,3 +87,23 @@ def test_reset_test_fails_on_a_missing_source(tmp_path, monkeypatch):
     monkeypatch.setattr(cosim, "RTL", rtl)
     with pytest.raises(cosim.CosimError, match="lockdet.sv"):
         logic.run_reset(tmp_path)
+
+
+# block figures in another folder, and the sweep summary
+
+def test_blocks_folder_needs_every_corner(tmp_path):
+    for corner in ("tt", "ss"):
+        (tmp_path / f"blocks_{corner}.json").write_text("{}")
+    with pytest.raises(logic.BenchError, match="blocks_ff.json"):
+        logic.blocks_folder(tmp_path)
+    (tmp_path / "blocks_ff.json").write_text("{}")
+    assert logic.blocks_folder(tmp_path) == tmp_path.resolve()
+
+
+def test_sweep_lines_name_the_worst_kick_and_the_misses():
+    records = {"skew_sweep_tt": {"skews": 92, "worst_kick_ps": -1.234, "worst_skew_ps": 4.5, "misses": 2},
+               "skew_sweep_ss": {"skews": 10, "worst_kick_ps": None, "worst_skew_ps": None, "misses": 10},
+               "coldstart_tt": {"lock_us": 3.2}}
+    assert logic.sweep_lines(records) == [
+        "logic: skew_sweep_tt: 92 skews, worst kick -1.23 ps at skew +4.50 ps, 2 missed",
+        "logic: skew_sweep_ss: 10 skews, no lock, 10 missed"]

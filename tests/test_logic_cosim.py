@@ -12,7 +12,7 @@ sys.path.append(str(ROOT / "benches"))
 
 from model import cosim, plant  # noqa: E402
 from model import cycle as loop_model  # noqa: E402
-from model.blocks import ModelError  # noqa: E402
+from model.blocks import Blocks, ModelError  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 T_REF = cosim.T_REF
@@ -176,7 +176,7 @@ def test_skew_beyond_the_trim_range():
     loop = loop_model.Loop(blocks, skew_s=logic_cases.skew_beyond(blocks, "low"))
     assert loop.skew(0) == pytest.approx(logic_cases.BEYOND_RANGE_S)
     loop = loop_model.Loop(blocks, skew_s=logic_cases.skew_beyond(blocks, "high"))
-    assert loop.skew(63) == pytest.approx(-logic_cases.BEYOND_RANGE_S)
+    assert loop.skew(127) == pytest.approx(-logic_cases.BEYOND_RANGE_S)
 
 
 def test_build_of_broken_rtl_fails(tmp_path, monkeypatch):
@@ -189,18 +189,79 @@ def test_build_of_broken_rtl_fails(tmp_path, monkeypatch):
         cosim.build(tmp_path / "build")
 
 
-def test_best_trim_aims_where_the_balance_has_no_kick():
+def test_final_kick_is_the_jump_at_the_balance():
     import logic_cases
-    blocks = cosim.load_blocks(CASES / "blocks_tt.json")
+    blocks = Blocks.load(CASES / "model_blocks_tt.json")
     band = plant.search_band(blocks, 4e9)
-    for offset_s, kick_s in ((-3e-12, 0.4e-12), (2e-12, -0.6e-12), (0.0, 0.0)):
-        shifted = blocks.replaced(cp__offset_s=offset_s, realign__n16__kick_s=kick_s)
-        loop = loop_model.Loop(shifted)
-        code = logic_cases.best_trim(loop)
-        kicks = [abs(loop_model.balance(shifted, 16, band, trim, 8).kick_s) for trim in range(64)]
-        assert kicks[code] == min(kicks)
-        if offset_s or kick_s:
-            assert code != int(np.argmin([abs(loop.skew(trim)) for trim in range(64)]))
+    beta = plant.beta(blocks, 16)
+    kicks = []
+    for skew_s, trim in ((None, 64), (-3e-12, 64), (-3e-12, 70), (2e-12, 50)):
+        loop = loop_model.Loop(blocks, skew_s=skew_s)
+        controls = {"nsel": 16, "band": band, "trim": trim, "icp": 11}
+        after = blocks.cp.offset_s - loop.skew(trim)
+        expected = (plant.kick(blocks, 16) - beta * after) / (1 - beta)
+        kicks.append(logic_cases.final_kick(loop, controls))
+        assert kicks[-1] == pytest.approx(expected, rel=1e-9)
+    # a longer divider path (higher code) moves the kick up, a shorter one down
+    assert kicks[2] > kicks[1]
+
+
+def test_kick_limit_is_the_spur_row_at_4_ghz():
+    import logic_cases
+    assert logic_cases.KICK_LIMIT_S == pytest.approx(4.45e-12, abs=0.01e-12)
+    assert 20 * np.log10(4e9 * logic_cases.KICK_LIMIT_S) == pytest.approx(-35.0)
+
+
+def test_trim_decisions_of_the_search_and_the_steps():
+    import logic_cases
+    decide = logic_cases.trim_decision
+    assert (decide(64, 0, 1), decide(64, 0, 0)) == (96, 32)
+    assert (decide(96, 1, 0), decide(32, 1, 1)) == (80, 48)
+    assert (decide(65, 6, 0), decide(65, 6, 1)) == (64, 65)
+    bits = logic_cases.TRIM_BITS
+    assert (decide(40, bits, 1), decide(40, bits, 0)) == (41, 39)
+    assert (decide(127, bits + 1, 1), decide(0, bits + 1, 0)) == (127, 0)
+    lengths = logic_cases.trim_groups()
+    assert lengths == [logic_cases.SEARCH_BLANKED] * bits + [logic_cases.BLANKED] * logic_cases.FINE_STEPS
+
+
+def test_sweep_covers_three_sigma_in_quarter_picoseconds():
+    import logic_cases
+    skews = logic_cases.sweep_skews(-1e-12, 1e-12)
+    assert len(skews) == 25
+    assert skews[0] == pytest.approx(-4e-12) and skews[-1] == pytest.approx(2e-12)
+    assert np.diff(skews) == pytest.approx(np.full(24, 0.25e-12))
+    assert len(logic_cases.sweep_skews(-3.00e-12, 3.82e-12)) == 92
+
+
+def test_mismatch_case_file_holds_every_corner_and_both_signs():
+    import logic_cases
+    figures = logic_cases.mismatch_figures()
+    for corner in ("tt", "ss", "ff"):
+        skew = figures["skew"][corner]
+        assert skew["sigma_ps"] > 0 and "mismatch.py" in skew["run"]
+    seeds = figures["offsets"]["seeds"]
+    differences = [seed["pump_ps"] - seed["sign_ps"] for seed in seeds]
+    assert len(seeds) == 2 and max(differences) > 0 > min(differences)
+
+
+def test_mismatch_case_file_missing_fails(monkeypatch, tmp_path):
+    import logic_cases
+    monkeypatch.setattr(logic_cases, "MISMATCH", tmp_path / "none.json")
+    with pytest.raises(FileNotFoundError):
+        logic_cases.mismatch_figures()
+
+
+def test_seed_figures_move_the_offsets_by_their_change():
+    import logic_cases
+    blocks = Blocks.load(CASES / "model_blocks_tt.json")
+    nominal = {"pump_ps": 2.0, "sign_ps": 1.0}
+    moved = logic_cases.seed_figures(blocks, {"pump_ps": 5.0, "sign_ps": -1.0}, nominal)
+    assert moved.cp.offset_s == pytest.approx(blocks.cp.offset_s + 3e-12)
+    assert moved.signdet.offset_s == pytest.approx(blocks.signdet.offset_s - 2e-12)
+    swapped = logic_cases.seed_figures(blocks, {"pump_ps": -1.0, "sign_ps": 5.0}, nominal)
+    assert swapped.cp.offset_s == pytest.approx(blocks.cp.offset_s - 3e-12)
+    assert swapped.signdet.offset_s == pytest.approx(blocks.signdet.offset_s + 4e-12)
 
 
 def test_drifting_loop_scales_the_ring_by_its_drift():

@@ -71,8 +71,8 @@ def test_garbled_list_entry_is_named(data):
 
 
 def test_short_list_is_named(data):
-    data["path"]["trim_s"] = data["path"]["trim_s"][:63]
-    with pytest.raises(ModelError, match=r"path[.]trim_s holds 63 values, 64 expected"):
+    data["path"]["trim_s"] = data["path"]["trim_s"][:127]
+    with pytest.raises(ModelError, match=r"path[.]trim_s holds 127 values, 128 expected"):
         Blocks.from_dict(data)
 
 

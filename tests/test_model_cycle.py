@@ -18,12 +18,12 @@ def blocks():
 
 @pytest.fixture
 def locked(blocks):
-    return cycle.Controls(en=1, band=blocks.realign.n16.band, nsel=16, trim=32, icp=11, ra_en=1, cp_en=1,
+    return cycle.Controls(en=1, band=blocks.realign.n16.band, nsel=16, trim=64, icp=11, ra_en=1, cp_en=1,
                           div_rst=0)
 
 
 def test_rests_at_its_balance(blocks, locked):
-    rest = cycle.balance(blocks, 16, locked.band, 32, 11)
+    rest = cycle.balance(blocks, 16, locked.band, 64, 11)
     loop = cycle.Loop.in_lock(blocks, locked)
     for _ in range(60):
         loop.step(locked)
@@ -34,15 +34,15 @@ def test_rests_at_its_balance(blocks, locked):
 
 def test_balance_kick(blocks):
     # x+ = offset - skew; the realignment jump is (kick - beta x+) / (1 - beta)
-    skew = plant.skew(blocks, 32)
+    skew = plant.skew(blocks, 64)
     after = blocks.cp.offset_s - skew
     beta = blocks.realign.n16.beta
     expected = (blocks.realign.n16.kick_s - beta * after) / (1 - beta)
-    rest = cycle.balance(blocks, 16, blocks.realign.n16.band, 32, 11)
+    rest = cycle.balance(blocks, 16, blocks.realign.n16.band, 64, 11)
     assert rest.kick_s == pytest.approx(expected, rel=1e-9)
     # the ring drifts back by the jump each period: N / f - T = -kick
     assert 16 / rest.frequency_hz - T == pytest.approx(-rest.kick_s, rel=1e-9)
-    still = cycle.balance(blocks, 16, blocks.realign.n16.band, 32, 11, ra_en=0)
+    still = cycle.balance(blocks, 16, blocks.realign.n16.band, 64, 11, ra_en=0)
     assert still.kick_s == 0.0 and still.frequency_hz == pytest.approx(4e9)
 
 
@@ -50,7 +50,7 @@ def test_trim_that_cancels_the_kick(blocks):
     # a skew of offset - kick / beta leaves no jump
     beta = blocks.realign.n16.beta
     skew = blocks.cp.offset_s - blocks.realign.n16.kick_s / beta
-    rest = cycle.balance(blocks, 16, blocks.realign.n16.band, 32, 11, skew_s=skew)
+    rest = cycle.balance(blocks, 16, blocks.realign.n16.band, 64, 11, skew_s=skew)
     assert abs(rest.kick_s) < 1e-18
 
 
@@ -59,7 +59,7 @@ def test_free_ring_drifts_by_its_period_error(blocks, locked):
     open_loop = replace(locked, cp_en=0, ra_en=0)
     for offset in (-0.01, 0.01):
         loop = cycle.Loop.in_lock(blocks, open_loop, error_s=0.0)
-        loop.vctrl = loop.v1 = cycle.balance(blocks, 16, locked.band, 32, 11, ra_en=0).vctrl + offset
+        loop.vctrl = loop.v1 = cycle.balance(blocks, 16, locked.band, 64, 11, ra_en=0).vctrl + offset
         frequency = float(plant.ring_frequency(blocks, locked.band, loop.vctrl))
         errors = []
         for _ in range(4):
@@ -72,8 +72,8 @@ def test_free_ring_drifts_by_its_period_error(blocks, locked):
 def test_realignment_takes_beta_of_the_error(blocks, locked):
     # ring at exactly N f_ref, no pump: the ring's error shrinks by (1 - beta) each cycle, plus the kick
     still = replace(locked, cp_en=0)
-    rest = cycle.balance(blocks, 16, locked.band, 32, 11, ra_en=0)
-    skew = plant.skew(blocks, 32)
+    rest = cycle.balance(blocks, 16, locked.band, 64, 11, ra_en=0)
+    skew = plant.skew(blocks, 64)
     loop = cycle.Loop.in_lock(blocks, replace(still, ra_en=0), vctrl=rest.vctrl, error_s=20e-12 + skew)
     loop._armed = True
     ring = []
@@ -90,12 +90,12 @@ def test_realignment_takes_beta_of_the_error(blocks, locked):
 
 def test_ra_en_acts_from_the_next_reference_edge(blocks, locked):
     still = replace(locked, cp_en=0, ra_en=0)
-    rest = cycle.balance(blocks, 16, locked.band, 32, 11, ra_en=0)
+    rest = cycle.balance(blocks, 16, locked.band, 64, 11, ra_en=0)
     loop = cycle.Loop.in_lock(blocks, still, vctrl=rest.vctrl, error_s=10e-12)
     loop.step(replace(still, ra_en=1))
     assert loop.error_s == pytest.approx(10e-12, abs=1e-16)
     loop.step(still)
-    skew = plant.skew(blocks, 32)
+    skew = plant.skew(blocks, 64)
     beta = blocks.realign.n16.beta
     assert loop.error_s == pytest.approx((1 - beta) * (10e-12 - skew) + blocks.realign.n16.kick_s + skew, rel=1e-6)
 
@@ -154,28 +154,52 @@ def test_pump_off_leaves_vctrl_alone(blocks, locked):
     assert loop.vctrl == pytest.approx(before, abs=1e-12)
 
 
+def released(blocks, seed, vctrl, band):
+    """A loop held in reset, then div_rst low: the reads and errors of its first three cycles."""
+    loop = cycle.Loop(blocks, seed=seed, vctrl=vctrl)
+    held = cycle.Controls(en=1, band=band, nsel=16, hold=0, div_rst=1)
+    for _ in range(100):
+        loop.step(held)
+    steps = []
+    for _ in range(3):
+        reads = loop.step(replace(held, div_rst=0))
+        steps.append((reads.sign, reads.win, loop.error_s))
+    return steps
+
+
+def test_release_comes_one_cycle_after_div_rst_falls(blocks):
+    # held through the cycle in which div_rst falls, released on the next edge, compared on the one after
+    band = blocks.realign.n16.band
+    vctrl = cycle.balance(blocks, 16, band, 64, 11, ra_en=0).vctrl
+    steps = released(blocks, 2, vctrl, band)
+    assert math.isnan(steps[0][2]) and steps[0][:2] == (0, 0)
+    assert math.isnan(steps[1][2]) and steps[1][:2] == (0, 0)
+    assert not math.isnan(steps[2][2])
+
+
 def test_release_comes_up_to_one_ring_period_late(blocks):
     band = blocks.realign.n16.band
-    vctrl = cycle.balance(blocks, 16, band, 32, 11, ra_en=0).vctrl
-    firsts = []
-    for seed in range(40):
-        loop = cycle.Loop(blocks, seed=seed, vctrl=vctrl)
-        held = cycle.Controls(en=1, band=band, nsel=16, hold=0, div_rst=1)
-        for _ in range(100):
-            loop.step(held)
-        reads = loop.step(replace(held, div_rst=0))
-        assert math.isnan(loop.error_s) and reads.sign == 0
-        loop.step(replace(held, div_rst=0))
-        firsts.append(loop.error_s - plant.skew(blocks, 32))
+    vctrl = cycle.balance(blocks, 16, band, 64, 11, ra_en=0).vctrl
+    firsts = [released(blocks, seed, vctrl, band)[2][2] - plant.skew(blocks, 64) for seed in range(40)]
     ring_period = 1 / 4e9
     assert min(firsts) >= -1e-15 and max(firsts) < ring_period
     assert max(firsts) - min(firsts) > 0.8 * ring_period
-    again = cycle.Loop(blocks, seed=3, vctrl=vctrl)
-    for _ in range(100):
-        again.step(held)
-    again.step(replace(held, div_rst=0))
-    again.step(replace(held, div_rst=0))
-    assert again.error_s - plant.skew(blocks, 32) == firsts[3]
+    assert released(blocks, 3, vctrl, band)[2][2] - plant.skew(blocks, 64) == firsts[3]
+
+
+def test_div_rst_resets_at_once_and_a_one_cycle_fall_never_releases(blocks):
+    band = blocks.realign.n16.band
+    vctrl = cycle.balance(blocks, 16, band, 64, 11, ra_en=0).vctrl
+    counting = cycle.Controls(en=1, band=band, nsel=16, hold=0, div_rst=0)
+    loop = cycle.Loop.in_lock(blocks, counting, vctrl=vctrl)
+    loop.step(counting)
+    assert not math.isnan(loop.error_s)
+    pattern = [1, 0, 1, 0, 0, 0]
+    errors = []
+    for div_rst in pattern:
+        loop.step(replace(counting, div_rst=div_rst))
+        errors.append(loop.error_s)
+    assert [math.isnan(error) for error in errors] == [True, True, True, True, True, False]
 
 
 def test_search_reads_follow_the_band(blocks):
@@ -209,12 +233,12 @@ def test_tristate_pfd_saturates_and_slips(blocks):
 
 def test_acquisition_settles_to_the_balance(blocks):
     band = blocks.realign.n16.band
-    controls = cycle.Controls(en=1, band=band, nsel=16, trim=32, icp=1, acq=1, cp_en=1, div_rst=0)
+    controls = cycle.Controls(en=1, band=band, nsel=16, trim=64, icp=1, acq=1, cp_en=1, div_rst=0)
     loop = cycle.Loop(blocks, vctrl=plant.vsearch(blocks))
     loop._enabled_at = -1.0
     for _ in range(400):
         loop.step(controls)
-    rest = cycle.balance(blocks, 16, band, 32, 1, ra_en=0)
+    rest = cycle.balance(blocks, 16, band, 64, 1, ra_en=0)
     assert loop.vctrl == pytest.approx(rest.vctrl, abs=1e-4)
     assert loop.error_s == pytest.approx(blocks.cp.offset_s, abs=0.05e-12)
 
@@ -235,19 +259,22 @@ def test_bias_settles_after_en(blocks):
 
 
 def test_step_response(blocks, locked):
-    response = cycle.step_response(blocks, 16, locked.band, 32, 11, cycles=40)
+    response = cycle.step_response(blocks, 16, locked.band, 64, 11, cycles=40)
     assert np.all(response[:3] == 0.0)
     beta = blocks.realign.n16.beta
     assert response[3] == pytest.approx(-(1 - beta) * 5e-12, rel=1e-6)
     assert abs(response[-1]) < 0.05 * abs(response[3])
-    plain = cycle.step_response(blocks, 16, locked.band, 32, 1, ra_en=0, acq=1, cycles=6)
+    plain = cycle.step_response(blocks, 16, locked.band, 64, 1, ra_en=0, acq=1, cycles=6)
     assert plain[3] == pytest.approx(-5e-12, rel=1e-6)
-    later = cycle.step_response(blocks, 16, locked.band, 32, 11, step_s=-5e-12, after=5, cycles=8)
+    later = cycle.step_response(blocks, 16, locked.band, 64, 11, step_s=-5e-12, after=5, cycles=8)
     assert np.all(later[:5] == 0.0) and later[5] == pytest.approx((1 - beta) * 5e-12, rel=1e-6)
 
 
 def test_controls_are_checked(blocks, locked):
     loop = cycle.Loop(blocks)
+    loop.step(locked)
+    with pytest.raises(ModelError, match="control trim must be a whole number from 0 to 127"):
+        loop.step(replace(locked, trim=128))
     with pytest.raises(ModelError, match="control icp must be a whole number from 0 to 15"):
         loop.step(replace(locked, icp=16))
     with pytest.raises(ModelError, match="control ra_en"):

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import Blocks, ModelError, cycle, loop, plant
+from model import Blocks, ModelError, cycle, icp, loop, plant
 
 CASE = Path(__file__).parent / "cases" / "model_blocks_tt.json"
 T = 4e-9
@@ -101,7 +101,7 @@ def at_balance(blocks, point, controls):
 @pytest.mark.parametrize("realign, acq", [(1, 0), (0, 1)])
 def test_sampled_gain_matches_the_cycle_model(blocks, realign, acq):
     band = plant.search_band(blocks, 16 / T)
-    controls = cycle.Controls(en=1, band=band, nsel=16, trim=32, icp=10, ra_en=realign, acq=acq, cp_en=1,
+    controls = cycle.Controls(en=1, band=band, nsel=16, trim=64, icp=10, ra_en=realign, acq=acq, cp_en=1,
                               div_rst=0)
     point = at_balance(blocks, loop.operating(blocks, 16, 10, realign=bool(realign), acq=bool(acq), band=band),
                        controls)
@@ -115,7 +115,7 @@ def test_sampled_gain_matches_the_cycle_model(blocks, realign, acq):
 def test_loop_gain_crossing_matches_the_cycle_model(blocks):
     # the unity-gain frequency of L(s) against the cycle model's own loop gain at that frequency
     band = plant.search_band(blocks, 16 / T)
-    controls = cycle.Controls(en=1, band=band, nsel=16, trim=32, icp=11, ra_en=1, cp_en=1, div_rst=0)
+    controls = cycle.Controls(en=1, band=band, nsel=16, trim=64, icp=11, ra_en=1, cp_en=1, div_rst=0)
     point = at_balance(blocks, loop.operating(blocks, 16, 11, band=band), controls)
     crossing = loop.margins(point).bandwidth_hz
     assert 3e6 < crossing < 10e6
@@ -127,7 +127,7 @@ def test_loop_gain_crossing_matches_the_cycle_model(blocks):
 def test_closed_loop_error_matches_the_cycle_model(blocks):
     # a slow sinusoidal reference phase: the PFD error follows F / (1 + L)
     band = plant.search_band(blocks, 16 / T)
-    controls = cycle.Controls(en=1, band=band, nsel=16, trim=32, icp=11, ra_en=1, cp_en=1, div_rst=0)
+    controls = cycle.Controls(en=1, band=band, nsel=16, trim=64, icp=11, ra_en=1, cp_en=1, div_rst=0)
     point = at_balance(blocks, loop.operating(blocks, 16, 11, band=band), controls)
     frequency = 2e6
     amplitude = 1e-12
@@ -156,3 +156,53 @@ def test_operating_point_takes_the_band_and_ratio(blocks):
     off = loop.operating(blocks, 16, 1, realign=False, acq=True)
     assert off.beta == 0.0
     assert off.r == pytest.approx(blocks.lpf.r + blocks.lpf.r_acq)
+
+
+# time constant of the closed loop
+
+@pytest.mark.parametrize("realign, acq, code", [(True, False, 11), (True, True, 1), (False, True, 1)])
+def test_closed_loop_poles_solve_the_sampled_loop(blocks, realign, acq, code):
+    point = loop.operating(blocks, 16, code, realign=realign, acq=acq)
+    poles = point.closed_loop_poles()
+    assert poles.size == 3
+    for pole in poles:
+        assert abs(1 + complex(point.sampled_gain_at(1 / pole))) < 1e-9 * abs(complex(point.sampled_gain_at(0.5 / pole)))
+    frequency = 3e6
+    assert complex(point.sampled_gain_at(np.exp(-2j * np.pi * frequency * T))) == pytest.approx(
+        complex(point.sampled_gain(frequency)), rel=1e-12)
+
+
+@pytest.mark.parametrize("ratio, code, acq", [(16, 11, 0), (8, 5, 0), (16, 1, 1)])
+def test_time_constant_matches_the_cycle_model_decay(blocks, ratio, code, acq):
+    # the step response's late decay per cycle is the slowest pole
+    band = plant.search_band(blocks, ratio / T)
+    point = loop.operating(blocks, ratio, code, acq=bool(acq), band=band)
+    controls = cycle.Controls(en=1, band=band, nsel=ratio, trim=64, icp=code, ra_en=1, acq=acq, cp_en=1, div_rst=0)
+    point = at_balance(blocks, point, controls)
+    expected = point.time_constant()
+    cycles = int(3 * expected) + 20
+    response = cycle.step_response(blocks, ratio, band, 64, code, acq=acq, cycles=cycles)
+    late = response[cycles - 6:]
+    measured = -1 / np.log(late[1:] / late[:-1])
+    assert measured == pytest.approx(np.full(5, expected), rel=0.01)
+
+
+def test_time_constant_of_the_acquisition_code_is_several_times_longer(blocks):
+    locked = loop.operating(blocks, 16, 11).time_constant()
+    acquiring = loop.operating(blocks, 16, 1, acq=True).time_constant()
+    assert 4 < locked < 10
+    assert acquiring > 4 * locked
+
+
+def test_locked_time_constant_takes_the_table_code(blocks):
+    table = icp.read()
+    for ratio in (8, 16):
+        band = plant.search_band(blocks, ratio / T)
+        expected = loop.operating(blocks, ratio, table.code(ratio, band), band=band).time_constant()
+        assert loop.locked_time_constant(blocks, ratio) == pytest.approx(expected, rel=1e-12)
+
+
+def test_an_unstable_loop_has_no_time_constant(blocks):
+    point = dataclasses.replace(loop.operating(blocks, 16, 15, realign=False), i_cp=50e-3)
+    with pytest.raises(ModelError, match="not stable"):
+        point.time_constant()
