@@ -38,6 +38,11 @@ SETTLE = 0.14e-9
 VWIN_TAPS = {"low": 14 / 56, "high": 43 / 56}
 NOMINAL_ERRORS = (-9e-12, 3e-12)
 PROBES = (-5e-12, 5e-12)
+# The probes move to where the line through the two charges nearest zero crosses it until they
+# bracket the crossing. The divider edge must still follow the start of the run, and the pump must
+# recover before its end.
+PROBE_MOVES = 4
+PROBE_LIMITS = (-45e-12, 90e-12)
 NOMINAL_STEPS = 7
 SEED_ERROR_SPAN = (-12e-12, 12e-12)
 SEED_LEVEL_SPAN = (-0.048, 0.052)
@@ -146,12 +151,39 @@ def run_decide(setting, folder, brackets, steps, extra=()):
             raise BenchError(f"{folder}: the {name} decision turns outside its bracket "
                              f"{brackets[name][0]:.4g} to {brackets[name][1]:.4g}")
     sign, low, high = flips["error"][0], flips["low"][0], flips["high"][0]
-    # The charge is taken from the two probes alone. Near the detector's flip the arbiter's kick on up
+    # The charge is taken from the probes alone. Near the detector's flip the arbiter's kick on up
     # and dn moves it by a few hundredths of a femtocoulomb, as much as a picosecond of error gives.
-    pump, slope = figures.charge_zero(errors[:2], [row["charge_fc"] * 1e-15 for row in rows[:2]])
+    pump, slope, moves = probe_pump(setting, folder, brackets, extra, errors[:2],
+                                    [row["charge_fc"] * 1e-15 for row in rows[:2]])
     if not SLOPE_RANGE[0] <= slope <= SLOPE_RANGE[1]:
         raise BenchError(f"{folder}: the charge rises by {slope * 1e6:.1f} uA against the error")
-    return {"sign_s": sign, "pump_s": pump, "slope_a": slope, "low_v": -low, "high_v": high, "method": method}
+    return {"sign_s": sign, "pump_s": pump, "slope_a": slope, "probe_moves": moves, "low_v": -low, "high_v": high,
+            "method": method}
+
+
+def probe_pump(setting, folder, brackets, extra, errors, charges):
+    """The pump's offset between two probes that bracket it, with the slope there and the number of moves."""
+    errors, charges = list(errors), list(charges)
+    width = brackets["probe"][1] - brackets["probe"][0]
+    for move in range(PROBE_MOVES + 1):
+        pair = figures.next_probes(errors, charges, width)
+        if pair is None:
+            return (*figures.charge_zero(errors, charges), move)
+        if move == PROBE_MOVES:
+            break
+        if pair[0] < PROBE_LIMITS[0] or pair[1] > PROBE_LIMITS[1]:
+            raise BenchError(f"{folder}: the pump's probes would move to {pair[0] * 1e12:.1f} and "
+                             f"{pair[1] * 1e12:.1f} ps, outside the deck's errors")
+        params = {"eprobelow": f"{pair[0] * 1e12:.4f}p", "eprobehigh": f"{pair[1] * 1e12:.4f}p", "steps": 0,
+                  "lowmin": f"{brackets['low'][0]:.6f}", "lowmax": f"{brackets['low'][1]:.6f}",
+                  "highmin": f"{brackets['high'][0]:.6f}", "highmax": f"{brackets['high'][1]:.6f}"}
+        result, _ = run(fill("decide.sp", setting, params, extra), Path(folder) / f"probe{move + 1}", "decide")
+        rows = figures.parse_decisions(result.log, DECISION_FIELDS)
+        if len(rows) != 2:
+            raise BenchError(f"{folder}: {len(rows)} probes, expected 2")
+        errors += [row["error_ps"] * 1e-12 for row in rows]
+        charges += [row["charge_fc"] * 1e-15 for row in rows]
+    raise BenchError(f"{folder}: the pump's charge keeps one sign after {PROBE_MOVES} moves of its probes")
 
 
 def band_params(setting):
@@ -218,6 +250,12 @@ def summarize(setting, seeds, reference):
     out["sign_offset_3sigma_ps"] = figures.offset_3sigma("sign offsets", sign)
     pump = [item["decide"]["pump_s"] * 1e12 for item in seeds]
     out["pump_offset_mean_ps"], out["pump_offset_sigma_ps"] = figures.spread("pump offsets", pump)
+    out["pump_offset_3sigma_ps"] = figures.offset_3sigma("pump offsets", pump)
+    out["pump_probe_moves"] = sum(item["decide"]["probe_moves"] for item in seeds)
+    # the trim search stops where the blanked kicks cancel the pump's offset less the detector's
+    difference = [p - s for p, s in zip(pump, sign)]
+    out["offset_diff_mean_ps"], out["offset_diff_sigma_ps"] = figures.spread("offset differences", difference)
+    out["offset_diff_3sigma_ps"] = figures.offset_3sigma("offset differences", difference)
 
     for name in ("low", "high"):
         levels = [item["decide"][f"{name}_v"] for item in seeds]

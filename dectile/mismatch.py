@@ -99,17 +99,7 @@ def parse_decisions(log, fields):
     return rows
 
 
-def charge_zero(errors, charges, span=2, reach=10.0, ripple=0.02):
-    """Error at which the net charge per period crosses zero, and the slope there.
-
-    The charge must rise with the error, because a late divider edge lengthens up. A
-    least-squares line through up to span points on each side of the sign change gives the
-    crossing, so that the pump's curvature far from it does not bias the result. When every
-    charge has one sign, the line through the two points nearest zero is extended, by at most
-    reach times the span of the errors beyond the last point. The charge may fall by up to
-    ripple times its whole span between neighbouring errors, because the arbiter's decision
-    kicks up and dn by a fraction of a femtocoulomb where it turns.
-    """
+def _charges(errors, charges, ripple):
     errors = _values("errors", errors)
     charges = _values("charges", charges)
     if charges.size != errors.size:
@@ -121,19 +111,52 @@ def charge_zero(errors, charges, span=2, reach=10.0, ripple=0.02):
     if np.any(np.diff(charges) < -ripple * np.ptp(charges)) or charges[-1] <= charges[0]:
         raise MismatchError("the net charge does not rise with the error, so up and dn are swapped "
                             "or the record is garbled")
-    above = np.flatnonzero(charges > 0)
-    if above.size == 0:
-        chosen = slice(errors.size - 2, errors.size)
-    elif above[0] == 0:
-        chosen = slice(0, 2)
-    else:
-        chosen = slice(max(0, above[0] - span), min(errors.size, above[0] + span))
-    slope, intercept = np.polyfit(errors[chosen], charges[chosen], 1)
-    zero = -intercept / slope
-    width = errors[-1] - errors[0]
-    if not errors[0] - reach * width <= zero <= errors[-1] + reach * width:
-        raise MismatchError(f"the net charge crosses zero at {zero:.3g} s, far outside the errors run")
+    return errors, charges
+
+
+def _bracket(charges):
+    """Index of the last charge at or below zero when a positive one follows it, else None."""
+    below = np.flatnonzero(charges <= 0)
+    if below.size == 0 or below[-1] == charges.size - 1:
+        return None
+    return int(below[-1])
+
+
+def charge_zero(errors, charges, ripple=0.02):
+    """Error at which the net charge per period crosses zero, and the slope there.
+
+    The charge must rise with the error, because a late divider edge lengthens up. The crossing
+    is taken on the line through the two errors that bracket it, so it always lies between two
+    measured errors, and a charge that keeps one sign fails. The charge may fall by up to ripple
+    times its whole span between neighbouring errors, because the arbiter's decision kicks up and
+    dn by a fraction of a femtocoulomb where it turns.
+    """
+    errors, charges = _charges(errors, charges, ripple)
+    below = _bracket(charges)
+    if below is None:
+        raise MismatchError(f"the net charge keeps one sign from {errors[0]:.3g} to {errors[-1]:.3g} s")
+    slope = (charges[below + 1] - charges[below]) / (errors[below + 1] - errors[below])
+    zero = errors[below] - charges[below] / slope
     return float(zero), float(slope)
+
+
+def next_probes(errors, charges, width, ripple=0.02):
+    """The pair of errors to run next when the charge has not crossed zero yet, else None.
+
+    The pair is width wide and centred where the line through the two charges nearest zero
+    crosses it.
+    """
+    errors, charges = _charges(errors, charges, ripple)
+    if _bracket(charges) is not None:
+        return None
+    if not (isinstance(width, (int, float)) and math.isfinite(width) and width > 0):
+        raise MismatchError(f"the probes need a positive width, got {width!r}")
+    near = np.argsort(np.abs(charges))[:2]
+    slope, intercept = np.polyfit(errors[near], charges[near], 1)
+    if slope <= 0:
+        raise MismatchError("the net charge does not rise between the probes nearest zero")
+    centre = -intercept / slope
+    return float(centre - width / 2), float(centre + width / 2)
 
 
 def parse_bands(log):

@@ -111,29 +111,57 @@ def test_charge_zero_known_line_in_any_order():
     assert slope == pytest.approx(140e-6)
 
 
-def test_charge_zero_uses_the_points_near_the_crossing():
+def test_charge_zero_interpolates_between_the_bracketing_errors():
     errors = np.linspace(-30, 30, 13) * 1e-12
     charges = 140e-6 * (errors - 4e-12) + 1e6 * (errors - 4e-12) ** 2
-    offset, _ = mm.charge_zero(errors, charges, span=1)
-    assert offset == pytest.approx(4e-12, abs=0.3e-12)
+    offset, _ = mm.charge_zero(errors, charges)
+    assert 0 < offset < 5e-12
+    assert offset == pytest.approx(4e-12, abs=0.1e-12)
 
 
-def test_charge_zero_extends_the_nearest_points():
+@pytest.mark.parametrize("zero", [7e-12, -12e-12])
+def test_charge_zero_fails_outside_its_errors(zero):
     errors = np.array([-9.0, -3.0, 0.0, 3.0]) * 1e-12
-    late, _ = mm.charge_zero(errors, 100e-6 * (errors - 7e-12))
-    early, _ = mm.charge_zero(errors, 100e-6 * (errors + 12e-12))
-    assert late == pytest.approx(7e-12)
-    assert early == pytest.approx(-12e-12)
+    with pytest.raises(mm.MismatchError):
+        mm.charge_zero(errors, 100e-6 * (errors - zero))
 
 
-def test_charge_zero_rejects_swapped_and_unbracketed():
+def test_charge_zero_rejects_swapped_and_garbled():
     errors = np.array([-3.0, 0.0, 3.0]) * 1e-12
     with pytest.raises(mm.MismatchError):
         mm.charge_zero(errors, -140e-6 * errors)
     with pytest.raises(mm.MismatchError):
-        mm.charge_zero(errors, 140e-6 * (errors + 100e-12))
-    with pytest.raises(mm.MismatchError):
         mm.charge_zero(errors, 140e-6 * errors[:2])
+    with pytest.raises(mm.MismatchError):
+        mm.charge_zero([-3e-12, -3e-12, 3e-12], 140e-6 * errors)
+
+
+def test_next_probes_none_once_bracketed():
+    errors = np.array([-7.0, 3.0]) * 1e-12
+    assert mm.next_probes(errors, 140e-6 * (errors + 2e-12), 10e-12) is None
+
+
+@pytest.mark.parametrize("zero", [36e-12, -30e-12])
+def test_next_probes_centre_on_the_line_of_either_side(zero):
+    errors = np.array([3.0, -7.0]) * 1e-12
+    low, high = mm.next_probes(errors, 40e-6 * (errors - zero), 10e-12)
+    assert low == pytest.approx(zero - 5e-12)
+    assert high == pytest.approx(zero + 5e-12)
+
+
+def test_next_probes_takes_the_two_charges_nearest_zero():
+    errors = np.array([-7.0, 3.0, 30.0, 40.0]) * 1e-12
+    charges = np.where(errors < 10e-12, -3e-15 + 10e-6 * errors, 40e-6 * (errors - 55e-12))
+    low, high = mm.next_probes(errors, charges, 10e-12)
+    assert (low + high) / 2 == pytest.approx(55e-12)
+
+
+def test_next_probes_rejects_swapped_charges_and_a_bad_width():
+    errors = np.array([-7.0, 3.0]) * 1e-12
+    with pytest.raises(mm.MismatchError):
+        mm.next_probes(errors, -40e-6 * (errors - 20e-12), 10e-12)
+    with pytest.raises(mm.MismatchError):
+        mm.next_probes(errors, 40e-6 * (errors - 20e-12), 0.0)
 
 
 def band_log(low, high):
