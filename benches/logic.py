@@ -71,6 +71,8 @@ def sweep_lines(records):
             continue
         worst = record["worst_kick_ps"]
         text = "no lock" if worst is None else f"worst kick {worst:+.2f} ps at skew {record['worst_skew_ps']:+.2f} ps"
+        if worst is not None and record.get("worst_seed") is not None:
+            text += f" of seed {record['worst_seed']}"
         lines.append(f"logic: {name}: {record['skews']} skews, {text}, {record['misses']} missed")
     return lines
 

@@ -11,7 +11,7 @@ import numpy as np
 from model import icp, plant
 from model.cosim import (AUTO_BAND, BAND, CTRL, CTRL_RUN, LOCK_CYCLES, RATIO, T_REF, Checks, Tile, case_for, cold_start,
                          failed_checks, load_blocks, ratio_change, save_record, start_clock)
-from model.cycle import Loop, balance
+from model.cycle import SWITCH_RANGE_S, Loop, balance
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -320,6 +320,10 @@ def check_trim(checks, history, begin, end):
             ok = False
             detail.append(f"code {history[after].controls['trim']} in cycle {after}, the read gives {code}")
     checks.check("trim: each decision from the read of the last blanked pulse", ok, "; ".join(detail))
+    piled = [history[last + 1].error_s - history[start].error_s for start, last in groups[TRIM_BITS:TRIM_GROUPS]]
+    checks.check(f"trim: error piled up by the blanking of each step within the switch's "
+                 f"{SWITCH_RANGE_S * 1e12:.0f} ps", all(abs(error) <= SWITCH_RANGE_S for error in piled),
+                 ", ".join(f"{error * 1e12:.2f}" for error in piled))
     return code
 
 
@@ -982,18 +986,29 @@ async def trim_at(dut, checks, figures, skew_s, label):
     return kick
 
 
+def worst(kicks):
+    """The skew and seed of the largest kick of the runs that ended their trim search."""
+    found = {key: value for key, value in kicks.items() if value is not None}
+    if not found:
+        return {"worst_kick_ps": None, "worst_skew_ps": None}
+    seed, skew = max(found, key=lambda key: abs(found[key]))
+    return {"worst_kick_ps": found[(seed, skew)], "worst_skew_ps": skew, "worst_seed": seed}
+
+
+def summary(checks, kicks, corner):
+    table = [{"seed": seed, "skew_ps": skew, "kick_ps": kick} for (seed, skew), kick in kicks.items()]
+    return {"blocks": str(blocks_path(corner)), "skews": len(kicks), "kicks": table, **worst(kicks),
+            "misses": len(failed_checks({"checks": checks.items}))}
+
+
 async def skew_sweep(dut, checks, corner):
     skew = mismatch_figures()["skew"][corner]
     figures = blocks(corner)
     kicks = {}
     for skew_s in sweep_skews(skew["mean_ps"] * 1e-12, skew["sigma_ps"] * 1e-12):
         kick = await trim_at(dut, checks, figures, skew_s, f"skew {skew_s * 1e12:+.2f} ps")
-        kicks[round(skew_s * 1e12, 2)] = None if kick is None else kick * 1e12
-    found = {key: value for key, value in kicks.items() if value is not None}
-    worst = max(found, key=lambda key: abs(found[key])) if found else None
-    return {"blocks": str(blocks_path(corner)), "skews": len(kicks), "kicks_ps": kicks,
-            "worst_kick_ps": None if worst is None else found[worst], "worst_skew_ps": worst,
-            "misses": len(failed_checks({"checks": checks.items}))}
+        kicks[(None, round(skew_s * 1e12, 2))] = None if kick is None else kick * 1e12
+    return summary(checks, kicks, corner)
 
 
 @case
@@ -1024,6 +1039,5 @@ async def worst_offsets(dut, checks):
         for index in range(-steps, steps + 1):
             skew_s = seed["skew_ps"] * 1e-12 + index * SWEEP_STEP_S
             kick = await trim_at(dut, checks, shifted, skew_s, f"seed {seed['seed']}, skew {skew_s * 1e12:+.2f} ps")
-            kicks[f"{seed['seed']} {skew_s * 1e12:+.2f}"] = None if kick is None else kick * 1e12
-    return {"blocks": str(blocks_path(offsets["corner"])), "kicks_ps": kicks,
-            "misses": len(failed_checks({"checks": checks.items}))}
+            kicks[(seed["seed"], round(skew_s * 1e12, 2))] = None if kick is None else kick * 1e12
+    return summary(checks, kicks, offsets["corner"])

@@ -28,14 +28,14 @@ vlow, vhigh         in     1      vctrl below or above the vwin thresholds
 en                  out    1      bias enable
 band                out    5      ring band
 nsel                out    5      divide ratio N in binary (n4 to n0)
-trim                out    6      divider-path trim code
+trim                out    7      divider-path trim code
 icp                 out    4      charge pump current code
 vsel                out    2      vhold level: 1 is vsearch, 2 the middle of the control range
 ra_en               out    1      realignment enable
 hold                out    1      connects vctrl to vhold
 acq                 out    1      acquisition resistor in series with the filter's R
 cp_en               out    1      charge pump enable
-div_rst             out    1      holds the divider and the PFD in reset
+div_rst             out    1      holds the divider and the PFD in reset through the release block
 lock                out    1      locked
 cal_err             out    1      calibration error, cause in the status register
 ==================  =====  =====  ======================================================================
@@ -54,13 +54,13 @@ address  name    bits   reset   contents
 1        ratio   4:0    16      N. A write outside 8 to 16 is refused, the old N is kept and ratio_err set.
                                 A write of a new N in range clears ratio_err.
 2        band    4:0    16      write: code used when automatic band is off. read: the band output.
-3        trim    5:0    32      write: code used when automatic trim is off. read: the trim output.
+3        trim    6:0    64      write: code used when automatic trim is off. read: the trim output.
                  7      0       trim_valid (read only): the trim code is the result of a completed search
 4        icp     3:0    8       write: code used when automatic icp is off. read: the icp output.
 5        status  0      0       lock
                  1      0       cal_err
                  3:2    0       cause: 0 none, 1 acquisition time-out, 2 vctrl past vwin in acquisition,
-                                3 trim at an end of its range
+                                3 trim failure
                  4      0       ratio_err
                  7:5    0       sequencer state (table below)
 =======  ======  =====  ======  =========================================================================
@@ -86,8 +86,8 @@ state  name      controls                                             leaves whe
 3      acquire   hold off, pump on, acq high with the acquisition     16 reads in a row without win (to trim, or to
                  icp code, realignment off, div_rst released on       locked when realignment is not allowed or
                  entry                                                blocked), or failure after 256 cycles
-4      trim      realignment on, acq high with the acquisition icp    16 cycles, then the trim search when automatic
-                 code                                                 trim is on and trim_valid is low
+4      trim      realignment on, acq low with the icp code from       16 cycles, then the trim search when automatic
+                 icp_lookup                                           trim is on and trim_valid is low
 5      locked    lock high. With realignment: acq low and icp from    loss of lock, a ratio write
                  icp_lookup. Without: acq high, acquisition code
 6      fallback  after a trim failure: acq high and the acquisition   64 ignored reads after realignment went off
@@ -101,7 +101,8 @@ values (bias.settle_s, see Timing), because the band search reads the ring's fre
 ring's input, behind its 40 pF filter, sets that time.
 
 Every control is a register output or a decode of registers, and changes just after a rising edge.
-div_rst comes straight from a flip-flop, because it resets the divider and the PFD asynchronously.
+div_rst comes straight from a flip-flop. The release block (circuits/release.sp) passes a rising div_rst to the
+divider and the PFD at once and retimes a falling one onto the ref_pfd edge, whatever the logic's clock-to-output.
 
 A ratio write with a new N in any state other than off and bias starts a new band search at once. The trim code is
 kept when trim_valid is set. trim_valid is cleared when a trim search starts, so a write during a cold start or a
@@ -116,8 +117,10 @@ Cycle k runs from rising reference edge k to edge k+1. The logic's outputs for c
 
 * ra_en of cycle k is sampled by the pulse generator on the falling edge of cycle k, so it enables the pulse at
   edge k+1.
-* div_rst falling at edge r releases the divider and the PFD together. The first comparison pairs reference edge
-  r+1 with the first divider edge, N ring cycles after the release.
+* div_rst driven low in cycle r is sampled by the release block on the falling ref_pfd edge of cycle r, and the
+  divider and the PFD are released together 50 to 100 ps after edge r+1. Cycle r+1 has no comparison, and the
+  first one pairs reference edge r+2 with the first divider edge, N ring cycles after the release. div_rst driven
+  high resets both within its own cycle.
 * cp_en of cycle k enables the pump for the PFD pulse that starts at edge k.
 * The read of cycle k is the comparison at edge k, retimed by signdet on the falling edge of cycle k, with vlow and
   vhigh sampled on the same falling edge. The first flip-flop takes it at edge k+1 and the second at edge k+2. The
@@ -126,10 +129,12 @@ Cycle k runs from rising reference edge k to edge k+1. The logic's outputs for c
 ====================  ====================================  ===============================================
 read                  cycle read                            acted on
 ====================  ====================================  ===============================================
-sign, band trial      r+n, the n-th comparison after the    edge r+n+3, where div_rst rises for the next
-                      release at edge r (n is the window)   trial and the band changes
-sign, trim decision   j+3, the comparison that carries the  edge j+6, where the trim code changes
-                      four kicks missed at edges j to j+3
+sign, band trial      r+n+1, the n-th comparison after      edge r+n+4, where div_rst rises for the next
+                      div_rst fell in cycle r (n is the     trial and the band changes
+                      window)
+sign, trim decision   j+B, the comparison that carries the  edge j+B+3, where the trim code changes
+                      B kicks missed at edges j+1 to j+B
+                      (ra_en low in cycles j to j+B-1)
 win, acquisition      every cycle from the first            16 clean reads in a row end the acquisition
                       comparison after the release
 win, lock             every cycle outside the masked ones   edge k+3 for a read of cycle k
@@ -151,28 +156,30 @@ and band 0 when none does.
 =========  ========  ======  ======
 trial      band bit  window  cycles
 =========  ========  ======  ======
-1          4         4       19
-2          3         4       8
-3          2         8       12
-4          1         16      20
-5          0         16      20
-recheck    found     16      20
+1          4         4       20
+2          3         4       9
+3          2         8       13
+4          1         16      21
+5          0         16      21
+recheck    found     16      21
 =========  ========  ======  ======
 
-A trial takes its reset cycle (12 for the first), its window and the three cycles of the read's delay.
+A trial takes its reset cycle (12 for the first), the cycle that the release block adds, the release cycle, its
+window and the three cycles of the read's delay.
 
 The ring runs free during the release, so the first divider edge can come up to one ring period late. Over a
 window of n cycles this hides a frequency error of up to 1/(nN), so a short window can keep a band that is just
 too fast. The found band is therefore tested again over 16 cycles and the search steps down one band if it reads
 fast. A found band 0 is not tested again. The search ends with div_rst high for one cycle, and the acquisition
-releases the divider, the PFD, the hold switch and the pump on one edge. The search takes 100 cycles (0.40 us).
+opens the hold switch, turns the pump on and drives div_rst low on one edge. The search takes 106 cycles
+(0.42 us).
 
 Acquisition
 -----------
 
-The loop is closed with realignment off, acq high and the icp code from icp_acq_lookup. The first three cycles of
-reads predate the release and are not used. The lock window holds after 16 reads in a row without win, and
-realignment then goes on with the trim state. When realignment is not allowed (ctrl bit 1) or blocked after a
+The loop is closed with realignment off, acq high and the icp code from icp_acq_lookup. The reads of the first four
+cycles predate the first comparison and are not used. The lock window holds after 16 reads in a row without win,
+and realignment then goes on with the trim state. When realignment is not allowed (ctrl bit 1) or blocked after a
 trim failure, the sequencer goes to locked instead and keeps acq high and the acquisition code. An acquisition
 that does not reach the lock window in 256 cycles sets cal_err with cause 1. Four reads in a row of vlow or vhigh
 set cal_err with cause 2. Both go to fail.
@@ -180,20 +187,54 @@ set cal_err with cause 2. Both go to fail.
 Trim search
 -----------
 
-The trim search starts 16 cycles after realignment goes on, with acq high and the acquisition icp code, and is
-binary over the six trim bits from code 32. Each decision waits 48 cycles for the loop to settle on the trial
-code, then blanks four realignment pulses in a row (ra_en low for four cycles, pulses at edges j to j+3 missing).
-The read of cycle j+3 carries the four missed kicks. Sign 1 means the divider path is short of the realignment
-path, and the bit is kept. A decision takes 55 cycles and the search 330 cycles (1.32 us).
+The trim search runs the loop as it runs in lock, with realignment on, acq low and the icp code from icp_lookup.
+It starts 16 cycles after realignment goes on. Its decisions first follow a binary search over the seven trim bits
+from code 64 and then step the code by one, up or down, six times. Each decision waits 24 cycles for the loop to
+settle on the trial code and then blanks B realignment pulses in a row, two in the binary search and four in the
+steps. The read of cycle j+B carries the B missed kicks (Timing of the reads). Sign 1 means the divider path is
+short of the realignment path, so the binary search keeps the bit and a step moves the code up. A decision of the
+binary search takes 29 cycles, a step 31 and the whole search 389 cycles (1.56 us).
 
-The pump is off from the comparison at edge j-1 to the one at edge j+7. The missed kicks then add up at the PFD,
-where the pump would otherwise remove most of them within the four cycles (without realignment the loop is
-several times faster), and the return of the ring's phase after the blanked pulses leaves vctrl alone. Offsets of
-the pump and the detector reach the kick divided by four. acq is high during the search because a trial code far
-from the right one drives the switch beyond its linear range, where the loop has the dynamics of realignment off.
+=============================  =====  ==============================================================
+trimloop parameter             value  set by
+=============================  =====  ==============================================================
+SETTLE_CYCLES                  24     at least three time constants of the locked loop
+SEARCH_BLANK_PULSES            2      the ring's drift during blanking far from the right code
+BLANK_PULSES                   4      the offsets' share of the kick
+FINE_STEPS                     6      the share that the binary search leaves, plus one code
+=============================  =====  ==============================================================
 
-The code is frozen when the search ends, trim_valid is set and the sequencer goes to locked with acq low and the
-icp code from icp_lookup. A result of 0 or 63 is a trim failure.
+The wait covers at least three time constants of the locked loop at its slowest corner and ratio, so that a read
+keeps little of the previous trial's kick. model.loop.locked_time_constant gives that time constant from the slowest
+pole of the closed cycle model, at the band found and the code of icp_lookup. On the model bench's block figures of
+the schematic at wire 1 it lies between 5.8 and 6.7 cycles over N = 8 to 16 at tt, ss and ff, so 24 cycles are at
+least 3.6 of them. tests/test_logic_timing.py holds SETTLE_CYCLES to three times the largest.
+
+Far from the right code the ring's error at the switch exceeds its range, and each pull is β times 20 ps, about
+13 ps. The ring then drifts that much a cycle against the pulls. With acq low the loop gets no damping from a
+saturated switch and rings, because at the locked codes it has only 4 to 10 degrees of phase margin without
+realignment (sampled loop). Each blanked pulse adds the drift to the error, and a ring edge pushed past half a ring
+period (125 ps at 4 GHz) is pulled toward its neighbour, after which the loop slips and runs away. In the cycle
+model two pulses keep a die 15 ps beyond either end of the trim range clear of that and four do not, so the binary
+search reads two.
+
+The search settles where B times the kick equals the pump's static offset less the detector's offset, so the
+offsets reach the kick divided by B. Four pulses keep that share under 2 ps while the difference stays under 8 ps
+at three sigma of the mismatch bench. The binary search leaves the difference over two, and the steps move the
+code to where it is divided by four. The extra quarter of 8 ps is 2 ps of kick, four codes at 0.5 ps of kick a
+code, and the last steps alternate between the two codes either side of the balance, so six steps are needed. The
+steps also undo a binary decision that a read near its threshold got wrong. Near the right code four pulses pile
+up an error of a few ps, well inside the switch's 20 ps.
+
+The pump is off from the comparison at edge j to the one at edge j+B+4, one comparison before the first missed
+kick to the fourth after the last. The missed kicks then add up at the PFD, where the pump would otherwise remove
+part of them within the blanked cycles, and the return of the ring's phase after the blanked pulses leaves vctrl
+alone.
+
+The code is frozen when the search ends, trim_valid is set and the sequencer goes to locked with the controls of
+the search. A result of 0 or 127 is a trim failure. So is vctrl past a vwin threshold for four reads in a row while
+the search runs, because a die whose skew lies well outside the trim range can drive the loop that far, and a new
+search would fail in the same way.
 
 Lock and loss of lock
 ---------------------
@@ -202,7 +243,8 @@ lock is high in the locked state. Lock is lost on a win read that is not masked,
 or vhigh. Reads whose own pulse or one of the four pulses before it was blanked are masked, and win is not used
 while a trim search runs, because each trial code moves the kick by up to half the trim range. win is also
 ignored for the 64 reads after realignment goes on, and from a trim failure until 64 reads after realignment goes
-off. vlow and vhigh are used in the trim, locked and fallback states alike. Runs of one-sided sign reads never end
+off. vlow and vhigh are used in the trim, locked and fallback states alike, and during a trim search they end it
+as a trim failure (Trim search). Runs of one-sided sign reads never end
 lock: with the trim frozen, a healthy loop keeps a small residual kick of one sign. A loop that drifts out of its
 band with realignment on shows only a small static error at the PFD, and vwin detects it. Loss of lock starts a
 new band search and keeps a valid trim.
@@ -216,7 +258,9 @@ cause  meaning                              cleared
 1      acquisition time-out (256 cycles)    by the next acquisition that reaches the lock window, or by enable 0
 2      four reads of vlow or vhigh in a     likewise
        row during acquisition
-3      trim search ended at code 0 or 63    only by reset. It also blocks realignment until reset.
+3      trim search ended at code 0 or 127,  only by reset. It also blocks realignment until reset.
+       or vctrl left vwin's window
+       during it
 =====  ===================================  =======================================================================
 
 In fail the loop is opened and vctrl is held at the middle of its range, so the ring runs at a defined frequency
@@ -226,10 +270,12 @@ and does not set cal_err.
 Trim failure
 ------------
 
-When the trim search ends at either end of its range, cal_err is set with cause 3 and the fallback state keeps
+When the trim search ends at either end of its range or vctrl leaves vwin's window during it, cal_err is set with
+cause 3 and the fallback state keeps
 acq high and the acquisition icp code for four cycles with realignment still on, then turns realignment off. Without
 realignment the loop needs that damping. win is ignored from the failure until 64 reads after realignment went off,
-while the released drift settles, and lock then rises. The trim code stays at the end code. Realignment stays off
+while the released drift settles, and lock then rises. The trim code stays where the search stopped. A range fault
+that persists sends the fallback to a new band search, which then locks with realignment off. Realignment stays off
 on every later relock until reset, so a tile whose skew is beyond the trim range keeps its clock and never cycles
 through failing trim searches.
 
@@ -240,18 +286,19 @@ Timing
 step                         cycles         us             budget (us)
 ===========================  =============  =============  ================================================
 bias                         320            1.28           1.25 times bias.settle_s (1.26 at ss)
-band search and recheck      100            0.40           0.4
-acquisition                  27 to 38       0.11 to 0.15   0.5 (time-out at 256 cycles)
-realignment on, trim search  16 + 1 + 330   1.39           1.5
-cold start                   799 to 802     3.20 to 3.21   5 (the specification's limit)
-relock 16 to 8               144 to 155     0.58 to 0.62   1 (the specification's limit)
+band search and recheck      106            0.42           0.4
+acquisition                  28 to 39       0.11 to 0.16   0.5 (time-out at 256 cycles)
+realignment on, trim search  16 + 1 + 389   1.62           1.5
+cold start                   865 to 868     3.46 to 3.47   5 (the specification's limit)
+relock 16 to 8               151 to 162     0.60 to 0.65   1 (the specification's limit)
 ===========================  =============  =============  ================================================
 
 bias.settle_s is 0.685, 1.010 and 0.414 us at tt, ss and ff (the model bench's block figures, schematic, wire 1),
 set by the ring's input. The acquisition, cold start and relock figures are from the cycle model with the logic in
-the loop, run by ``python3 benches/logic.py`` on the same block figures: 3.200, 3.208 and 3.196 us cold start and
-0.600, 0.620 and 0.576 us relock at tt, ss and ff, with the icp table fitted to the same runs. The model bench
-gives model.coldstart_us and model.relock_us from the block figures of its own run through model/cosim.py.
+the loop, run by ``python3 benches/logic.py --blocks`` on interim block figures (Verification): 3.464, 3.472 and
+3.460 us cold start and 0.628, 0.648 and 0.604 us relock at tt, ss and ff. The trim search exceeds its share of the
+plan's budget by 0.12 us, spent on the steps and on settling at the locked code. The model bench gives
+model.coldstart_us and model.relock_us from the block figures of its own run through model/cosim.py.
 
 Verification
 ------------
@@ -275,29 +322,39 @@ every output bit and every register read for x or z in reset, after release and 
 reset_unknowns.
 
 The logic runs against model.cycle.Loop as it is, whose switch acts on at most 20 ps of error (SWITCH_RANGE_S).
-With a linear switch, four blanked pulses at a trial code 16 codes from the right one let the ring drift past
-half a ring period, the switch then pulls the wrong edge and the loop loses lock in every trim search. The drift
-cases scale the ring's frequency through Loop.frequency_scale before every step.
+The drift cases scale the ring's frequency through Loop.frequency_scale before every step.
 
 The block figures of every case come from the model bench's case files tests/cases/blocks_tt.json,
 blocks_ss.json and blocks_ff.json, written by ``python3 benches/model.py --corner C --write-blocks
 tests/cases/blocks_C.json`` on the schematic at wire 1 and read through model.cosim.load_blocks. Each file names
-that command in its "about" field. A case whose file is missing fails. Cases without a corner in their name use
-tt.
+that command in its "about" field. ``--blocks DIR`` reads the three files of those names from DIR instead. A case
+whose file is missing fails. Cases without a corner in their name use tt.
 
-The trim check compares the code that the search reaches with the code whose skew lies nearest
-cp.offset_s - kick/β, where the balance of the locked loop has no kick left (model.cycle.balance gives
-kick_s = 0 there), and allows 2 codes. The search aims there and not at zero skew, because in lock the PFD rests
-at the pump's offset and the switch adds its own kick, so the skew that leaves no kick is offset - kick/β.
+Every trim search that ends is judged by its kick, the jump of the ring edge at each realignment at the balance of
+the locked loop with the codes that the search ended on (model.cycle.balance). The reference spur is about
+20 log10(f_out d) for a kick d, so the specification's -35 dBc at 4 GHz bounds the kick to 4.45 ps. The cases
+skew_sweep_tt, _ss and _ff give the die a skew at mid code from the mean less three sigma to the mean plus three
+sigma of the mismatch bench's untrimmed skew, in steps of 0.25 ps, and run a cold start with the band register
+holding the band that the search finds. Each skew whose kick exceeds the bound, or whose search does not end in
+lock with trim_valid, is one failed check named by its skew. worst_offsets moves the pump's and the detector's
+offsets by those of the two seeds with the largest pump offset less detector offset of either sign, against the
+mismatch bench's run without mismatch, and runs the same check at each seed's own skew and 1 ps either side.
+tests/cases/logic_mismatch.json holds the mean, sigma and offsets with the runs they come from.
 
-Results of one run of ``python3 benches/logic.py`` on the model bench's block figures (cycle model, no corner of its
-own): failures = 0, reset_unknowns = 0, 42 s of CPU time with the Verilator build.
+The case files in tests/cases still hold the trim delays of 64 codes and fail to load (path.trim_s holds 64
+values, 128 expected) until the model bench writes them again on the seven-bit trim. The run below therefore used
+interim files made from them, which are not measurements: every trim step split in two, and the delays' distance
+from code 64 scaled by 0.45, which gives a range of 25 to 27 ps either side of code 64 and steps of at most
+0.54 ps, near the seven-bit trim's targets. Results of ``python3 benches/logic.py --blocks`` on those files (cycle
+model, no corner of its own): failures = 9, reset_unknowns = 0, 55.4 s of CPU time with the Verilator build.
 
 ======================  =========================================================================  ======
 case                    what it checks                                                             result
 ======================  =========================================================================  ======
 coldstart_tt, _ss, _ff  cold start at the corner's block figures, every rule of the sequence, a    pass
-                        bias wait of at least 1.25 times bias.settle_s
+                        bias wait of at least 1.25 times bias.settle_s, the trim search at acq
+                        low and the code of icp_lookup, each decision, the error piled up by each
+                        step's blanking within 20 ps, the kick within 4.45 ps
 band_top_third          target in the top third of a band                                          pass
 band_end_low            target halfway between bands 0 and 1 at vsearch, at N = 8                  pass
 band_end_high           target only band 31 reaches                                                pass
@@ -324,6 +381,18 @@ one_sided_sign          400 reads of sign 1, then of sign 0, in lock: lock held 
 acquisition_timeout     win held high: time-out after 256 cycles, fail held, no retry              pass
 acquisition_range       forced band 5 at N = 16: vhigh during acquisition sets cause 2             pass
 sign_arrival_sweep      reads driven 0, 250, 1000, 1750 and 1990 ps after the falling edge         pass
+skew_sweep_tt           92 skews from -14.46 to +8.29 ps: worst kick +0.99 ps                      pass
+skew_sweep_ss           118 skews from -18.80 to +10.45 ps: worst kick +1.00 ps                    pass
+skew_sweep_ff           77 skews from -12.04 to +6.96 ps: worst kick +1.05 ps                      pass
+worst_offsets           seed 5 (pump less detector -11.25 ps): worst kick -3.45 ps. Seed 30        9
+                        (+39.61 ps): the acquisition settles beyond the lock window and times out  missed
+                        at each of its 9 skews
 ======================  =========================================================================  ======
+
+Seed 30's pump offset of +36.65 ps is the figure that the mismatch bench reads from a line extended far past its
+probes, and it stays in the case as typed until a run of the mismatch bench gives another. On the interim files
+with every trim step split in two and no scaling (a range of 56 ps either side, steps of up to 1.2 ps), the skew
+sweeps pass with a worst kick of 2.27 ps, while the skews of trim_end_low and _high, 72 ps from code 64, drive
+vctrl out of vwin's window during the search and end in the fallback through that rule, not at the end code.
 
 Not run: the kit's OpenROAD flow for this logic.

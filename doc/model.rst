@@ -11,7 +11,7 @@ module                  contents
 ======================  ==========================================================================================
 model/blocks.py         Blocks, the block figures of one corner, and ModelError
 model/plant.py          ring frequency by band and vctrl, band search, β and kick by ratio, path skew
-model/loop.py           realignment factor, H_ref and H_vco, loop gain, bandwidth and phase margin
+model/loop.py           realignment factor, H_ref and H_vco, loop gain, bandwidth and phase margin, time constant
 model/cycle.py          the cycle model (Controls, Reads, Loop), balance(), step_response(), open_loop_gain()
 model/noise.py          the noise budget by source and the integrated jitter
 model/icp.py            the fit of the icp table and the generator of rtl/icp_table.svh
@@ -37,7 +37,7 @@ realign    n16.beta, n16.kick_s, n16.band, n8.(same), beta_wire2       realignme
 cp         i_cp[16], offset_s, noise_white, noise_flicker              pump with the bias, with the pfd, .noise
 pfd        reset_s                                                     pfd
 lpf        r, r_acq, c1, c2                                            filter small-signal bench
-path       replica_s, divider_s, trim_s[64]                            reference replica, divider and trim
+path       replica_s, divider_s, trim_s[128]                           reference replica, divider and trim
 signdet    offset_s, win_s                                             sign detector
 vwin       low_v, high_v                                               window comparators
 vhold      levels[4]                                                   bias ladder
@@ -88,6 +88,16 @@ before, times F(z). The two gains agree within 0.5 % at the bandwidth with reali
 the acquisition codes, where the loop crosses at 10 to 25 MHz, the sampled gain has 0.7 to 4.7° less phase margin,
 and the fit of the acquisition codes uses it.
 
+The sampled gain is rational in w = z^-1, so the closed loop's poles are the roots of a cubic::
+
+    (1 - w)(1 - p w)(1 - (1 - β) w) + g w (T (1 - p w) + (C1 τ2 / C2)(1 - p)(1 - w)) = 0
+
+with p = exp(-T/τ2) and g = I_cp K_vco T (1 - β) / (N C). Operating.closed_loop_poles returns them and
+Operating.time_constant gives -1/ln|z| of the slowest, the reference cycles in which an error decays by e.
+locked_time_constant(blocks, ratio) takes the locked loop (realignment on, acq low, the band found and its code
+from icp_lookup), whose time constant sets the trim search's wait. With realignment on the slowest pole is real,
+and the cycle model's step response decays by exactly that pole once the faster ones have died out.
+
 H_ref and H_vco
 ---------------
 
@@ -120,7 +130,7 @@ order    step
 1        Reference edge. If ra_en was high at the previous falling edge, the switch pulls the ring edge nearest
          the reference by β of its error, at most SWITCH_RANGE_S (20 ps), and adds realign.*.kick_s.
 2        PFD. The divider edge, counted after the switch has moved it, is compared with the reference. The
-         error is the ring's error plus the path skew, path.divider_s + (path.trim_s[trim] - path.trim_s[32])
+         error is the ring's error plus the path skew, path.divider_s + (path.trim_s[trim] - path.trim_s[64])
          - path.replica_s. The pump's current (bias settling included) flows for the magnitude of error - cp.offset_s at the
          start of the period, upward when the error exceeds cp.offset_s.
 3        Filter. C2 on vctrl, R or R + R_acq to C1, and vhold through 10 kΩ while hold is high, solved exactly
@@ -138,11 +148,13 @@ The ring's phase is kept as the ring cycles that remain until the divider's next
 effect at the next count boundary. The PFD is tri-state: when the divider edge comes after the next reference edge,
 up stays high for the whole period and the next reference edge pairs with that divider edge. A divider that runs
 ahead by more than a period keeps dn high and its extra edges pass. The PFD therefore reads the sign of a large
-frequency error, as the band search needs. While div_rst is high the divider and the PFD are held in reset and
-reads are 0. The cycle in which div_rst is first low releases both on its reference edge. The ring's phase at that
-edge is uniformly random from a generator seeded by Loop's seed, so the first counted edge comes up to one ring
-period late. That cycle has no comparison and error_s is NaN. cp_en low stops the pump and leaves the network to
-itself.
+frequency error, as the band search needs. The release block holds the divider and the PFD in reset while
+div_rst is high and through the cycle in which it first goes low, and releases both just after the reference edge
+that ends that cycle. A div_rst that rises resets both in its own cycle, and a div_rst low for a single cycle
+releases nothing. Reads are 0 while the reset holds. The ring's phase at the release is uniformly random from a
+generator seeded by Loop's seed, so the first counted edge comes up to one ring period late. The release cycle has
+no comparison and error_s is NaN, so the first comparison comes two edges after the edge at which div_rst fell.
+cp_en low stops the pump and leaves the network to itself.
 
 ========================================  ==========================================================================
 interface                                 meaning
@@ -296,10 +308,13 @@ test_model_blocks.py        every figure required; missing, garbled, non-finite,
 test_model_loop.py          H_ref and H_vco against the paper's printed equations; F at its limits; a
                             hand-solved bandwidth and phase margin; the sampled gain against the cycle model's
                             open loop within 1 % and 0.5°; the unity-gain frequency of L(s) against the cycle
-                            model; the closed-loop error against a sinusoidal reference phase in the cycle model
+                            model; the closed-loop error against a sinusoidal reference phase in the cycle model;
+                            the closed-loop poles as roots of the sampled gain; the time constant against the
+                            cycle model's decay within 1 % at N = 8 and 16 and with acq high
 test_model_cycle.py         balance, drift, realignment by β and its 20 ps range, the ra_en timing, the pump
-                            charge, reads, hold, release phase, band-search reads, tri-state slipping, bias
-                            settling, step response, the frequency scale
+                            charge, reads, hold, the release one cycle after div_rst falls and its phase,
+                            reset at once, band-search reads, tri-state slipping, bias settling, step
+                            response, the frequency scale
 test_model_noise.py         the budget at β = 0 against a textbook loop; known jitter integrals; log-log
                             reading of a spectrum; the jitter of a flat bias spectrum; a spectrum short of
                             the band fails by name; evaluate()

@@ -107,3 +107,10 @@ def test_sweep_lines_name_the_worst_kick_and_the_misses():
     assert logic.sweep_lines(records) == [
         "logic: skew_sweep_tt: 92 skews, worst kick -1.23 ps at skew +4.50 ps, 2 missed",
         "logic: skew_sweep_ss: 10 skews, no lock, 10 missed"]
+
+
+def test_sweep_lines_name_the_seed_of_the_worst_kick():
+    records = {"worst_offsets": {"skews": 18, "worst_kick_ps": -3.5, "worst_skew_ps": 0.38, "worst_seed": 5,
+                                 "misses": 9}}
+    assert logic.sweep_lines(records) == ["logic: worst_offsets: 18 skews, worst kick -3.50 ps at skew +0.38 ps "
+                                          "of seed 5, 9 missed"]

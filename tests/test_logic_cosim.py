@@ -300,3 +300,11 @@ def test_band_end_low_target_leaves_only_band_zero_slow():
     assert plant.search_band(placed, 2e9) == 0
     assert float(plant.ring_frequency(placed, 1, search)) > 2e9 > float(plant.ring_frequency(placed, 0, search))
     assert plant.vctrl_for(placed, 0, 2e9) < blocks.ring.vctrl_high
+
+
+def test_worst_kick_of_either_sign_and_runs_without_lock():
+    import logic_cases
+    for sign in (1, -1):
+        kicks = {(None, -1.0): 0.5 * sign, (None, 0.0): -2.0 * sign, (None, 1.0): None, (None, 2.0): 1.5 * sign}
+        assert logic_cases.worst(kicks) == {"worst_kick_ps": -2.0 * sign, "worst_skew_ps": 0.0, "worst_seed": None}
+    assert logic_cases.worst({(5, 1.0): None}) == {"worst_kick_ps": None, "worst_skew_ps": None}
