@@ -1,5 +1,7 @@
 module trimloop #(
   parameter int SETTLE_CYCLES       = 24,
+  // Far from the right code each blanked pulse lets the ring drift by a whole saturated pull, so
+  // the binary search blanks fewer pulses than the steps that set the final code.
   parameter int SEARCH_BLANK_PULSES = 2,
   parameter int BLANK_PULSES        = 4,
   parameter int FINE_STEPS          = 6
@@ -23,9 +25,10 @@ module trimloop #(
   // the read of the last blanked cycle is in the second synchroniser two cycles later
   localparam int READ_DELAY  = 3;
   localparam int HOLD_AFTER  = 5;
-  localparam int LONGEST     = SETTLE_CYCLES > BLANK_PULSES ? SETTLE_CYCLES : BLANK_PULSES;
+  localparam int BLANK_MOST  = BLANK_PULSES > SEARCH_BLANK_PULSES ? BLANK_PULSES : SEARCH_BLANK_PULSES;
+  localparam int LONGEST     = SETTLE_CYCLES > BLANK_MOST ? SETTLE_CYCLES : BLANK_MOST;
   localparam int COUNT_WIDTH = $clog2(LONGEST > READ_DELAY ? LONGEST : READ_DELAY);
-  localparam int STEP_WIDTH  = $clog2(FINE_STEPS + 1);
+  localparam int STEP_WIDTH  = FINE_STEPS > 0 ? $clog2(FINE_STEPS + 1) : 1;
 
   phase_t                 phase;
   logic [2:0]             bit_index;
