@@ -7,10 +7,12 @@ from pathlib import Path
 
 import cocotb
 import numpy as np
+from cocotb.triggers import Timer
 
 from model import icp, plant
-from model.cosim import (AUTO_BAND, BAND, CTRL, CTRL_RUN, LOCK_CYCLES, RATIO, T_REF, Checks, Tile, case_for, cold_start,
-                         failed_checks, load_blocks, ratio_change, save_record, start_clock)
+from model.cosim import (AUTO_BAND, AUTO_TRIM, BAND, CTRL, CTRL_RUN, LOCK_CYCLES, RATIO, STATUS, T_REF, TRIM, Checks,
+                         Tile, case_for, cold_start, failed_checks, load_blocks, ratio_change, save_record,
+                         start_clock)
 from model.cycle import SWITCH_RANGE_S, Loop, balance
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -941,6 +943,41 @@ async def sign_arrival_sweep(dut, checks):
         same = index == lock_index and all(a.controls == b.controls for a, b in zip(reference.history, tile.history))
         checks.check(f"reads {arrival_ps} ps after the falling edge give the same cycles", same,
                      f"lock in cycle {index} against {lock_index}")
+
+
+async def read_register(tile, address):
+    """The register's read data, taken after the falling edge of the cycle that has just run."""
+    tile.drive(cfg_addr=address)
+    await Timer(1, unit="ps")
+    value = int(tile.dut.cfg_rdata.value)
+    tile.drive(cfg_addr=STATUS)
+    return value
+
+
+@case
+async def trim_register(dut, checks):
+    """Address 3 reads trim_valid and the seven-bit trim; the forced code resets to 64."""
+    figures = blocks()
+    tile = Tile(dut, loop_for(figures))
+    await tile.start()
+    await tile.run(2)
+    checks.check("trim reads 64 and not valid after reset", await read_register(tile, TRIM) == TRIM_MID)
+    await tile.settle_write(CTRL, CTRL_RUN & ~AUTO_TRIM & ~1)
+    await tile.run(1)
+    checks.check("forced trim 64 after reset", tile.history[-1].controls["trim"] == TRIM_MID)
+    for written, code in ((100, 100), (0x80 | 27, 27), (TRIM_TOP, TRIM_TOP)):
+        await tile.settle_write(TRIM, written)
+        await tile.run(1)
+        value = await read_register(tile, TRIM)
+        checks.check(f"forced trim {code} from a write of {written}", tile.history[-1].controls["trim"] == code
+                     and value == code, f"output {tile.history[-1].controls['trim']}, read {value}")
+    start = await tile.settle_write(CTRL, CTRL_RUN)
+    lock_index = await tile.run_until(lambda cycle: cycle.lock, LIMIT)
+    if not checks.check("cold start locks", lock_index is not None):
+        return
+    code = tile.history[-1].controls["trim"]
+    value = await read_register(tile, TRIM)
+    checks.check("trim_valid and the found code after lock", value == 0x80 | code, f"read {value:#04x}, code {code}")
 
 
 # trim over the skews and offsets of the mismatch bench

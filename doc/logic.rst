@@ -381,6 +381,8 @@ one_sided_sign          400 reads of sign 1, then of sign 0, in lock: lock held 
 acquisition_timeout     win held high: time-out after 256 cycles, fail held, no retry              pass
 acquisition_range       forced band 5 at N = 16: vhigh during acquisition sets cause 2             pass
 sign_arrival_sweep      reads driven 0, 250, 1000, 1750 and 1990 ps after the falling edge         pass
+trim_register           address 3 reads 64 after reset, the forced codes written (bit 7 ignored),  pass
+                        then trim_valid and the code found after a cold start
 skew_sweep_tt           92 skews from -14.46 to +8.29 ps: worst kick +0.99 ps                      pass
 skew_sweep_ss           118 skews from -18.80 to +10.45 ps: worst kick +1.00 ps                    pass
 skew_sweep_ff           77 skews from -12.04 to +6.96 ps: worst kick +1.05 ps                      pass
