@@ -177,7 +177,8 @@ def dac_current_pct(nominal, seed, where="seed"):
 
 def read_seeds(data):
     """The nominal record and the seed records of a seeds.json, each seed with a whole number."""
-    if not isinstance(data, dict) or not isinstance(data.get("nominal"), dict) or not isinstance(data.get("seeds"), list):
+    if not isinstance(data, dict) or not isinstance(data.get("nominal"), dict) \
+            or not isinstance(data.get("seeds"), list):
         raise DiceError("the seeds file needs a nominal record and a list of seeds")
     seeds = data["seeds"]
     numbers = [item.get("seed") if isinstance(item, dict) else None for item in seeds]
@@ -237,7 +238,7 @@ def band_fault(blocks, target_hz, band):
 
 
 def offset_fault(blocks):
-    """The pump's offset when it lies outside the detector's window, where acquisition settles and never holds win low."""
+    """The pump's offset when it lies outside the detector's window, where acquisition settles with win high."""
     offset, window = blocks.cp.offset_s, blocks.signdet.win_s
     if abs(offset) <= window:
         return None
@@ -331,8 +332,8 @@ def summarize(pairs, dice_count, ratios=RATIOS):
 
 def failures(pairs):
     """One line for each pair that did not calibrate and lock, die by die."""
-    return [f"seed {pair.seed} N = {pair.ratio}: {pair.cause}" for pair in sorted(pairs, key=lambda p: (p.seed, p.ratio))
-            if not pair.locked]
+    ordered = sorted(pairs, key=lambda pair: (pair.seed, pair.ratio))
+    return [f"seed {pair.seed} N = {pair.ratio}: {pair.cause}" for pair in ordered if not pair.locked]
 
 
 # the whole step
