@@ -346,7 +346,7 @@ values, 128 expected) until the model bench writes them again on the seven-bit t
 interim files made from them, which are not measurements: every trim step split in two, and the delays' distance
 from code 64 scaled by 0.45, which gives a range of 25 to 27 ps either side of code 64 and steps of at most
 0.54 ps, near the seven-bit trim's targets. Results of ``python3 benches/logic.py --blocks`` on those files (cycle
-model, no corner of its own): failures = 9, reset_unknowns = 0, 55.4 s of CPU time with the Verilator build.
+model, no corner of its own): failures = 9, reset_unknowns = 0, 56.4 s of CPU time with the Verilator build.
 
 ======================  =========================================================================  ======
 case                    what it checks                                                             result
