@@ -12,7 +12,7 @@ LIMITS = ROOT / "signoff" / "dectile.limits.toml"
 CIRCUITS = ROOT / "circuits"
 
 CELLS = ["refbuf", "pulsegen", "raswitch", "vco", "outbuf", "trim",
-         "divider", "pfd", "signdet", "cp", "lpf", "vwin", "bias"]
+         "divider", "release", "pfd", "signdet", "cp", "lpf", "vwin", "bias"]
 
 MODEL_FILES = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
 
