@@ -1,9 +1,10 @@
 PYTHON ?= python3
 CORNER ?= tt
-BLOCK_BENCHES := $(basename $(notdir $(wildcard benches/*.sp)))
+# the release bench's decks are filled in by benches/release.py
+BLOCK_BENCHES := $(filter-out release release_latency,$(basename $(notdir $(wildcard benches/*.sp))))
 RTL := rtl/dectile_ctrl.sv rtl/regs.sv rtl/sequencer.sv rtl/bandsearch.sv rtl/trimloop.sv rtl/lockdet.sv
 
-.PHONY: setup loop model logic lint test ring settle mismatch wire2 crossings benches signoff plots pending clean
+.PHONY: setup loop model logic lint test ring settle mismatch wire2 crossings release release-sweep benches signoff plots pending clean
 
 setup: build/.setup
 
@@ -36,6 +37,14 @@ ring: setup
 
 mismatch: setup
 	$(PYTHON) benches/mismatch.py --corner $(CORNER)
+
+release: setup
+	$(PYTHON) benches/release.py --corner $(CORNER)
+
+# the release bench's whole sweep of div_rst, both rings, at every corner, outside CI
+release-sweep: setup
+	@for corner in tt ss ff; do \
+	    $(PYTHON) benches/release.py --sweep --corner $$corner --out build/release/sweep_$$corner || exit 1; done
 
 # whole transistor settle, outside CI
 settle: setup

@@ -41,6 +41,7 @@ RELEASE = 0.5e-9
 TRANSISTOR_CYCLES = 10
 TRANSISTOR_TMAX = 1e-12
 START_LEAD = 0.4e-9
+# divider edges count from just after the ref_pfd edge that the armed release block follows
 RELEASE_AFTER_DIV = 20e-12
 # 3 mV keeps the ring within about 5 ps of the reference, the span over which beta was fitted
 BRACKET = 3e-3
@@ -68,7 +69,7 @@ MIN_DELAY = 2e-12
 LATER_EDGES = (2, 3, 4)
 
 STATE_CELLS = ("pulsegen", "cp", "lpf", "bias")
-STATE_NETS = ("vctrl", "vhold", "ib_cp", "ref_pfd", "ref_pg", "ref_ra", "pulse", "pulse_b",
+STATE_NETS = ("vctrl", "vhold", "ib_cp", "ref_pfd", "refck", "ref_ra", "pulse", "pulse_b",
               "up", "up_b", "dn", "dn_b")
 RING_INSTANCES = (("xvco", "vco"), ("xtrim", "trim"), ("xoutbuf", "outbuf"))
 RING_NETS = ("ra", "tap", "dclk")
@@ -334,7 +335,7 @@ def settle(setting, setup, folder, ledger, limit=SETTLE_LIMIT, state_names=()):
     The run stops every CHECK_EVERY cycles past FIRST_CHECK to test lock. At the end the
     named state is read START_LEAD before the last reference edge inside the run.
     """
-    saved = list(loopdeck.SAVED) + [f"v(xdut.{name})" for name in state_names]
+    saved = list(loopdeck.SAVED) + [f"v({loopdeck.probe(name)})" for name in state_names]
     setup = replace(setup, cycles=limit)
     deck = loopdeck.fill("loop_settle.sp", setting, circuit=loopdeck.circuit(setup, setting),
                          tran=loopdeck.analysis(setup), saved=" ".join(saved))
@@ -364,7 +365,8 @@ def settle(setting, setup, folder, ledger, limit=SETTLE_LIMIT, state_names=()):
         references = edges(data, "v(refin)", setting.vdd / 2, setup.first_ref - 0.1e-9)
         at = references[references < data["time"][-1] - 0.05e-9][-1] - START_LEAD
         if state_names:
-            lines = [f"meas tran s{k} find v(xdut.{name}) at={at:.9e}" for k, name in enumerate(state_names)]
+            lines = [f"meas tran s{k} find v({loopdeck.probe(name)}) at={at:.9e}"
+                     for k, name in enumerate(state_names)]
             figures = spice.parse_figures(session.send("\n".join(lines)))
             missing = [name for k, name in enumerate(state_names) if f"s{k}" not in figures]
             if missing:
@@ -543,8 +545,9 @@ def settling_run(setting, blocks, setup, folder, workers, ledger, limit=SETTLE_L
 
 def takeover(setting, settling):
     """Where a transistor run takes over the settling run's state, in the run's own time: the next
-    refin edge (first), the divider's release just after the next divider edge, the next ref_ra
-    edge, and the bias and pump nodes that the ring-alone runs start from."""
+    refin edge (first), the time from which divider edges count (just after the divider edge that
+    lies next to the ref_pfd edge that releases the divider), the next ref_ra edge, and the bias
+    and pump nodes that the ring-alone runs start from."""
     data, at, state = settling["data"], settling["state_at"], settling["state"]
     half = setting.vdd / 2
     ref_ra_next = edges(data, EDGE_SIGNALS["ref_ra"], half, at)[0]
@@ -597,7 +600,7 @@ def transistor_runs(setting, blocks, setup, settling, folder, workers, ledger):
     def plain(value, ring):
         # the ring edge meets the first ref_ra edge, where the stand-in ring may have been held
         lead = start["ref_ra"] % (1 / ring["frequency"])
-        return replace(setup, vctrl=value, first_ref=first, release=release,
+        return replace(setup, vctrl=value, first_ref=first, release=release, armed=True,
                        cycles=TRANSISTOR_CYCLES, stop=first + TRANSISTOR_CYCLES * loopdeck.T_REF + 0.3e-9,
                        tmax=TRANSISTOR_TMAX, state=shifted_state(state, vctrl_settle, value),
                        top_state=ring_state(ring, lead), pinned=True)

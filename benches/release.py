@@ -4,10 +4,12 @@
 with the ring 5 % fast and 5 % slow."""
 
 import argparse
+import json
 import re
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import asdict
 from pathlib import Path
 
 import numpy as np
@@ -194,11 +196,15 @@ def main(argv=None):
         print(f"release: {error}", file=sys.stderr)
         return 1
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_min = {(own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60:.2f}")
+    cpu = (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
+    record = {"corner": setting.corner, "temp": setting.temp, "vdd": setting.vdd, "params": setting.params,
+              "figures": figures, "cpu_min": cpu, "runs": {name: asdict(result) for name, result in results.items()}}
+    (folder / "release.json").write_text(json.dumps(record, indent=1, default=float))
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    print(f"cpu_min = {cpu:.2f}")
     return 0
 
 

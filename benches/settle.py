@@ -64,7 +64,7 @@ def whole_settle(setting, blocks, *, band, trim, icp, vctrl, folder, limit=LIMIT
     release = start["release"]
     lead = start["ref_ra"] % (1 / ring["frequency"])
     first_ref = start["first"] - loop.PHASE_ERROR
-    run = replace(setup, first_ref=first_ref, release=release, tmax=TMAX,
+    run = replace(setup, first_ref=first_ref, release=release, armed=True, tmax=TMAX,
                   state=loop.shifted_state(state, state["vctrl"], vctrl),
                   top_state=loop.ring_state(ring, lead), pinned=True)
     settled = loop.settle(setting, run, folder / "whole", ledger, limit)

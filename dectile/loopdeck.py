@@ -18,6 +18,13 @@ SOURCE_OHMS = 200
 CONTROL_OHMS = 1000
 CLOCK_LOAD = 20e-15
 STATUS_LOAD = 0.5e-15
+# the logic's clock pin on refck: a clock buffer's input (0.54 fF for the kit's BUFx4) and its wire
+LOGIC_CLOCK_LOAD = 1e-15
+
+# the release block after div_rst was low at a falling ref_pfd edge, with rst still high, so that
+# rst falls after the next rising ref_pfd edge (a start while ref_pfd is low)
+ARMED = {"s_master": 1, "s_master_b": 0, "s_slave": 0, "armed": 1, "t_master": 1, "t_master_b": 0,
+         "t_slave": 1, "run": 0, "run_d": 1, "run_dd": 0}
 
 SAVED = ["v(refin)", "v(xdut.ref_pfd)", "v(xdut.ref_ra)", "v(xdut.div)", "v(xdut.ra)",
          "v(clkout)", "v(xdut.vctrl)", "v(xdut.up)", "v(xdut.dn)", "v(sign)", "v(win)",
@@ -32,7 +39,11 @@ class LoopSetup:
     vctrl: float
     ratio: int = 16
     first_ref: float = 6e-9
+    # div_rst falls at release. armed: div_rst is low from the start and the release block starts
+    # armed, so rst falls after the first rising ref_pfd edge; release then only marks the time
+    # from which divider edges count.
     release: float = 0.5e-9
+    armed: bool = False
     cycles: int = 40
     ra_en: int = 1
     acq: int = 0
@@ -152,12 +163,14 @@ def circuit(setup, setting):
     """Cells, the top level, its sources and loads, and the initial conditions."""
     if not 8 <= setup.ratio <= 16:
         raise ValueError(f"ratio {setup.ratio} is outside 8 to 16")
+    if setup.armed and setup.first_ref > T_REF / 2 + 2 * EDGE:
+        raise ValueError("an armed release needs a reference that starts low")
     vdd = setting.vdd
     levels = levels_of(setup)
 
     ports = ("refin en ra_en hold acq cp_en div_rst vsel1 vsel0 band4 band3 band2 band1 band0 "
              "trim5 trim4 trim3 trim2 trim1 trim0 n4 n3 n2 n1 n0 icp3 icp2 icp1 icp0 "
-             "sign win vlow vhigh clkout vdd 0").split()
+             "sign win vlow vhigh clkout refck vdd 0").split()
     lines = ["* closed loop", cells(setting, setup.behavioural, setup.fitted), "",
              "xdut " + " ".join(ports) + " dectile", "",
              "* supply and reference",
@@ -169,10 +182,13 @@ def circuit(setup, setting):
         lines.append(f"v{name} {name}_src 0 {{{'vdd' if level else 0}}}")
         lines.append(f"r{name} {name}_src {name} {CONTROL_OHMS}")
     release = setup.release
-    lines.append(f"vdiv_rst div_rst_src 0 pwl(0 {{vdd}} {release:.6e} {{vdd}} "
-                 f"{release + EDGE:.6e} 0)")
+    if setup.armed:
+        lines.append("vdiv_rst div_rst_src 0 0")
+    else:
+        lines.append(f"vdiv_rst div_rst_src 0 pwl(0 {{vdd}} {release:.6e} {{vdd}} "
+                     f"{release + EDGE:.6e} 0)")
     lines.append(f"rdiv_rst div_rst_src div_rst {CONTROL_OHMS}")
-    lines += ["", "* loads", f"cclk clkout 0 {CLOCK_LOAD}",
+    lines += ["", "* loads", f"cclk clkout 0 {CLOCK_LOAD}", f"crefck refck 0 {LOGIC_CLOCK_LOAD}",
               f"csign sign 0 {STATUS_LOAD}", f"cwin win 0 {STATUS_LOAD}",
               f"cvlow vlow 0 {STATUS_LOAD}", f"cvhigh vhigh 0 {STATUS_LOAD}", ""]
 
@@ -180,11 +196,14 @@ def circuit(setup, setting):
     if not setup.pinned:
         # Under uic a capacitor starts at the difference of its nodes' initial values, so the
         # supply and every source node are set as well as the preset state.
-        conditions = {"vdd": vdd, "refsrc": vdd, "refin": vdd, "div_rst_src": vdd,
-                      "div_rst": vdd}
+        held = 0.0 if setup.armed else vdd
+        conditions = {"vdd": vdd, "refsrc": vdd, "refin": vdd, "div_rst_src": held, "div_rst": held}
         for name, level in levels.items():
             conditions[f"{name}_src"] = conditions[name] = vdd if level else 0.0
-    conditions.update({f"xdut.{node}": value for node, value in setup.state.items()})
+    if setup.armed:
+        conditions.update({f"xdut.xrelease.{node}": vdd * level for node, level in ARMED.items()})
+        conditions["xdut.rst"] = vdd
+    conditions.update({probe(node): value for node, value in setup.state.items()})
     conditions.update(setup.top_state)
     if not setup.pinned or "xdut.vctrl" not in conditions:
         conditions["xdut.vctrl"] = setup.vctrl
@@ -253,6 +272,25 @@ def local_nodes(subckt_text):
             if node not in ports and node != "0" and node not in nodes:
                 nodes.append(node)
     return nodes
+
+
+def top_ports(top_text=None):
+    """The port names of the top level, in order."""
+    text = (top_text or TOP.read_text()).splitlines()
+    start = next((k for k, line in enumerate(text) if line.lower().startswith(".subckt")), None)
+    if start is None:
+        raise spice.SimulationError(f"{TOP} holds no subcircuit")
+    words = text[start].split()[2:]
+    for line in text[start + 1:]:
+        if not line.startswith("+"):
+            break
+        words += line[1:].split()
+    return [word.lower() for word in words]
+
+
+def probe(node):
+    """The deck's name for a node of the top level: a port by its own name, else below xdut."""
+    return node if node.lower() in top_ports() else f"xdut.{node}"
 
 
 def instances(top_text=None):
