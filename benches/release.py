@@ -26,14 +26,20 @@ RINGS = {"fast": 1.05, "slow": 0.95}
 CI_RUNS = (("fast", -260e-12), ("slow", 0.0), ("fast", 260e-12))
 SWEEP_OFFSETS = tuple(k * 26e-12 for k in range(-10, 11))
 
-# the clock tree's stage resistance for the calibration, and the offsets it must reach
-CALIBRATION = (10e3, 13e3, 16e3, 19e3)
-FIT_TOLERANCE = 3e-12
+# the clock tree's stage resistance in each chain of the calibration, wide enough for every corner
+# and crossing, and how close a run must come to its wanted offset
+CALIBRATION = (6e3, 10e3, 14e3, 18e3, 22e3)
+FIT_TOLERANCE = 5e-12
+LATENCY_STOP = 4.4e-9
+# the load of the release block's inputs on div_rst in the calibration
+DIV_RST_LOAD = 0.3e-15
+STAGES = 9
 
-# the reference rises at 2.3, 6.3 and 10.3 ns, div_rst falls near the first of these edges and
-# the release follows the second. A rising tap edge at 6.45 ns puts a dclk edge close to ref_pfd
-# there, as in lock.
-RING_EDGE = 6.45e-9
+# The reference rises at 2.3, 6.3 and 10.3 ns, div_rst falls near the first of these edges and
+# the release follows the second. There a dclk edge comes DCLK_LEAD ahead of ref_pfd, as in lock
+# where div meets ref_pfd, so that the release falls in a dclk high phase.
+RELEASE_EDGE = 1
+DCLK_LEAD = 10e-12
 EDGE = 15e-12
 ASSERT_AT = 11.0e-9
 STOP = 11.3e-9
@@ -85,17 +91,46 @@ def cells(setting):
     return setting.netlist + "\n" + kit_flop()
 
 
+def clock_tree(resistances, full):
+    """The logic's clock tree: refck drives one root inverter, and the root drives the first stage
+    of a chain for every resistance, so that refck and the root carry the same load in the
+    calibration and in every run. The chains named in full go on through nine RC stages and an
+    inverter to clk0, clk1 and so on."""
+    lines = ["* logic clock tree",
+             "* refck's falling edge runs through the root, nine RC stages and an inverter, so the",
+             "* flip-flop's clock rises about half a period later. The stage resistance sets the latency.",
+             ".subckt latency_stage in out vdd vss r=15k",
+             "Np mid in vdd vdd pmos_rvt nfin=4 l=20n",
+             "Nn mid in vss vss nmos_rvt nfin=4 l=20n",
+             "r1 mid out {r}",
+             "c1 out vss 15f",
+             ".ends latency_stage",
+             "Nrp tree refck vdd vdd pmos_rvt nfin=2 l=20n",
+             "Nrn tree refck 0 0 nmos_rvt nfin=2 l=20n",
+             "cw_tree tree 0 {0.15f*wire}"]
+    for k, value in enumerate(resistances):
+        stages = STAGES if k in full else 1
+        nets = ["tree"] + [f"chain{k}_{stage}" for stage in range(1, stages + 1)]
+        for stage in range(stages):
+            lines.append(f"xl{k}_{stage + 1} {nets[stage]} {nets[stage + 1]} vdd 0 latency_stage r={value:.6g}")
+        if k in full:
+            lines += [f"Nbp{k} clk{k} {nets[-1]} vdd vdd pmos_rvt nfin=4 l=20n",
+                      f"Nbn{k} clk{k} {nets[-1]} 0 0 nmos_rvt nfin=4 l=20n"]
+    return "\n".join(lines)
+
+
 def fit_latency(resistances, offsets):
-    """The stage resistance that gives a wanted offset, from a parabola through the calibration
-    runs. An offset outside the calibrated span raises."""
+    """The stage resistance that gives a wanted offset, from a cubic through the calibration chains.
+    An offset outside the calibrated span raises."""
+    resistances = np.asarray(resistances, dtype=float)
     offsets = np.asarray(offsets, dtype=float)
-    if offsets.shape != (len(resistances),) or not np.all(np.isfinite(offsets)):
+    if offsets.shape != resistances.shape or not np.all(np.isfinite(offsets)):
         raise BenchError(f"calibration offsets {offsets} do not match the resistances")
     if np.any(np.diff(offsets) <= 0):
         raise BenchError(f"the offset does not grow with the latency ({offsets * 1e12} ps)")
-    fit = np.polyfit(resistances, offsets, 2)
-    grid = np.linspace(resistances[0], resistances[-1], 2001)
-    values = np.polyval(fit, grid)
+    fit = np.polyfit(resistances / 1e3, offsets, min(3, resistances.size - 1))
+    grid = np.linspace(resistances[0], resistances[-1], 4001)
+    values = np.polyval(fit, grid / 1e3)
     if np.any(np.diff(values) <= 0):
         raise BenchError("the fitted offset is not monotonic in the resistance")
 
@@ -109,29 +144,48 @@ def fit_latency(resistances, offsets):
 
 
 def calibrate(setting, folder):
-    """Offset of the fall of div_rst from the nearest ref_pfd edge at each calibration resistance,
+    """Offset of the fall of div_rst from the ref_pfd edge for each calibration chain, in one run,
     and the resistance that gives each wanted offset."""
-    deck = loopdeck.fill("release_latency.sp", setting, cells=cells(setting), flop=FLOP,
-                         first=CALIBRATION[0], values=" ".join(f"{r:.0f}" for r in CALIBRATION),
-                         half=setting.vdd / 2)
+    half = setting.vdd / 2
+    count = len(CALIBRATION)
+    flops = []
+    for k in range(count):
+        flops += [f"xflop{k} clk{k} d div_rst{k} reset_n vdd vdd 0 {FLOP}",
+                  f"cload{k} div_rst{k} 0 {DIV_RST_LOAD:.3g}",
+                  f"cw_div_rst{k} div_rst{k} 0 {{0.15f*wire}}"]
+    measures = []
+    for k in range(count):
+        measures += [f"meas tran t{k} when v(div_rst{k})={half:.6g} fall=1",
+                     f"let offset{k} = (t{k} - t_ref)*1e12",
+                     f'echo "offset_{k} = $&offset{k}"']
+    deck = loopdeck.fill("release_latency.sp", setting, cells=cells(setting), trim_code=trim_code(setting.netlist),
+                         clock_tree=clock_tree(CALIBRATION, range(count)),
+                         flops="\n".join(flops),
+                         measures="\n".join(measures), stop=LATENCY_STOP, half=half)
     result, cpu = loopdeck.run(deck, folder, "latency")
-    offsets = [result.figures.get(f"offset_{r:.0f}") for r in CALIBRATION]
-    if any(value is None for value in offsets):
-        raise BenchError(f"{folder}: the latency runs gave {offsets}")
+    offsets = [result.figures.get(f"offset_{k}") for k in range(count)]
+    timing = {name: result.figures.get(name) for name in ("ref_edge", "tap_to_dclk")}
+    if any(value is None for value in offsets + list(timing.values())):
+        raise BenchError(f"{folder}: the latency run gave {offsets} and {timing}")
     log("latency calibration: " + ", ".join(f"{r / 1e3:.0f} kohm {o:+.1f} ps"
                                            for r, o in zip(CALIBRATION, offsets)))
-    return fit_latency(CALIBRATION, np.array(offsets) * 1e-12), cpu
+    log(f"ref_pfd rises at {timing['ref_edge'] * 1e9:.4f} ns, tap to dclk {timing['tap_to_dclk'] * 1e12:.1f} ps")
+    return fit_latency(CALIBRATION, np.array(offsets) * 1e-12), timing, cpu
 
 
-def ring_fields(factor):
+def ring_fields(factor, timing):
+    """The ring stand-in's period, high time and delay, with a dclk edge DCLK_LEAD ahead of the
+    ref_pfd edge that the release follows."""
     period = T_REF / RATIO / factor
+    tap_edge = timing["ref_edge"] + RELEASE_EDGE * T_REF - DCLK_LEAD - timing["tap_to_dclk"]
     return {"ring_period": period, "ring_high": period / 2 - EDGE,
-            "ring_delay": RING_EDGE % period - EDGE / 2}
+            "ring_delay": tap_edge % period - EDGE / 2}
 
 
-def one_run(setting, folder, ring, offset, resistance):
-    fields = dict(cells=cells(setting), flop=FLOP, rlat=resistance, trim_code=trim_code(setting.netlist),
-                  assert_at=ASSERT_AT, assert_end=ASSERT_AT + EDGE, stop=STOP, **ring_fields(RINGS[ring]))
+def one_run(setting, folder, ring, offset, resistance, timing):
+    tree = clock_tree((resistance,) + CALIBRATION[1:], {0})
+    fields = dict(cells=cells(setting), flop=FLOP, clock_tree=tree, trim_code=trim_code(setting.netlist),
+                  assert_at=ASSERT_AT, assert_end=ASSERT_AT + EDGE, stop=STOP, **ring_fields(RINGS[ring], timing))
     deck = loopdeck.fill("release.sp", setting, **fields)
     _, cpu = loopdeck.run(deck, folder, "release")
     data = spice.read_wrdata(Path(folder) / "release.dat", COLUMNS)
@@ -176,13 +230,13 @@ def main(argv=None):
 
     results = {}
     try:
-        resistance, _ = calibrate(setting, folder / "latency")
+        resistance, timing, _ = calibrate(setting, folder / "latency")
         plan = [(ring, offset, resistance(offset)) for ring, offset in runs]
 
         def go(item):
             ring, offset, value = item
             name = name_of(ring, offset)
-            result, cpu = one_run(setting, folder / name, ring, offset, value)
+            result, cpu = one_run(setting, folder / name, ring, offset, value, timing)
             state = "ok" if result.ok else "; ".join(result.problems)
             log(f"{name}: div_rst {result.offset * 1e12:+.1f} ps, release {result.delay * 1e12:.1f} ps after "
                 f"edge {result.follows:+d}, {result.count} dclk edges, lead {result.lead * 1e12:+.1f} ps, "

@@ -11,28 +11,7 @@ rref ref_src refin 200
 xrefbuf refin ref_pfd refck ref_ra vdd 0 refbuf
 cswitch ref_ra 0 1f
 
-* logic clock tree
-* refck's falling edge runs through nine RC stages and a buffer, so the flip-flop's rising clock
-* edge comes about half a period later. rlat sets the latency.
-.subckt latency_stage in out vdd vss r=17k
-Np mid in vdd vdd pmos_rvt nfin=4 l=20n
-Nn mid in vss vss nmos_rvt nfin=4 l=20n
-r1 mid out {{r}}
-c1 out vss 15f
-.ends latency_stage
-xl1 refck lat1 vdd 0 latency_stage r={rlat:.6g}
-xl2 lat1 lat2 vdd 0 latency_stage r={rlat:.6g}
-xl3 lat2 lat3 vdd 0 latency_stage r={rlat:.6g}
-xl4 lat3 lat4 vdd 0 latency_stage r={rlat:.6g}
-xl5 lat4 lat5 vdd 0 latency_stage r={rlat:.6g}
-xl6 lat5 lat6 vdd 0 latency_stage r={rlat:.6g}
-xl7 lat6 lat7 vdd 0 latency_stage r={rlat:.6g}
-xl8 lat7 lat8 vdd 0 latency_stage r={rlat:.6g}
-xl9 lat8 lat9 vdd 0 latency_stage r={rlat:.6g}
-Nbp1 clk_b lat9 vdd vdd pmos_rvt nfin=2 l=20n
-Nbn1 clk_b lat9 0 0 nmos_rvt nfin=2 l=20n
-Nbp2 clk clk_b vdd vdd pmos_rvt nfin=4 l=20n
-Nbn2 clk clk_b 0 0 nmos_rvt nfin=4 l=20n
+{clock_tree}
 
 * the logic's div_rst flip-flop
 * reset_n holds div_rst high from the start, d takes it low at the next clock edge, and a fall
@@ -41,7 +20,7 @@ vreset reset_src 0 pwl(0 0 0.2n 0 0.215n {{vdd}} {assert_at:.6e} {{vdd}} {assert
 rreset reset_src reset_n 200
 vd d_src 0 {{vdd}}
 rd d_src d 200
-xflop clk d div_rst reset_n vdd vdd 0 {flop}
+xflop clk0 d div_rst reset_n vdd vdd 0 {flop}
 
 * release of the divider and the pfd
 xrelease div_rst ref_pfd rst vdd 0 release
@@ -80,10 +59,10 @@ cw_win win 0 {{0.15f*wire}}
 * 10 Gohm from every node to ground gives the dynamic nodes of the divider, the pfd and the
 * sign detector a DC path, without which the operating point has no solution.
 .options method=trap rshunt=1e10
-.tran 1p {stop:.6e} 0 2p
-.save v(refin) v(ref_pfd) v(refck) v(clk) v(div_rst) v(rst) v(dclk) v(div) v(up) v(dn)
+.tran 1p {stop:.6e} 0 3p
+.save v(refin) v(ref_pfd) v(refck) v(clk0) v(div_rst) v(rst) v(dclk) v(div) v(up) v(dn)
 .control
 run
-wrdata release.dat v(ref_pfd) v(refck) v(clk) v(div_rst) v(rst) v(dclk) v(div) v(up) v(dn)
+wrdata release.dat v(ref_pfd) v(refck) v(clk0) v(div_rst) v(rst) v(dclk) v(div) v(up) v(dn)
 .endc
 .end

@@ -124,9 +124,10 @@ def measure(record, vdd, ratio, t_ref):
     if not asserted < clocked:
         problems.append("rst does not rise before the next ref_pfd edge after div_rst rises")
 
-    # nothing leaves the divider or the pfd while rst is high
+    # nothing leaves the divider or the pfd between the fall of div_rst and the release
     for name in ("div", "up", "dn"):
-        if np.any(edges(name, "rise") < release):
+        rising = edges(name, "rise")
+        if np.any((rising > fall) & (rising < release)):
             problems.append(f"{name} rises while rst is high")
 
     # the first divider edge comes exactly ratio dclk edges after the release

@@ -213,13 +213,28 @@ def test_trim_code_needs_the_trim():
         bench.trim_code(".subckt divider dclk n4 n3 n2 n1 n0 div_rst div vdd vss\n")
 
 
-def test_ring_stand_in_is_five_percent_off():
-    fast, slow = bench.ring_fields(bench.RINGS["fast"]), bench.ring_fields(bench.RINGS["slow"])
+def test_ring_stand_in_is_five_percent_off_with_dclk_ahead_of_ref_pfd():
+    timing = {"ref_edge": 2.52e-9, "tap_to_dclk": 95e-12}
+    fast = bench.ring_fields(bench.RINGS["fast"], timing)
+    slow = bench.ring_fields(bench.RINGS["slow"], timing)
     assert 1 / fast["ring_period"] == pytest.approx(16 * 250e6 * 1.05)
     assert 1 / slow["ring_period"] == pytest.approx(16 * 250e6 * 0.95)
+    dclk_wanted = 2.52e-9 + T_REF - 10 * PS
     for ring in (fast, slow):
-        edges = ring["ring_delay"] + bench.EDGE / 2 + ring["ring_period"] * np.arange(60)
-        assert np.min(np.abs(edges - bench.RING_EDGE)) < 1e-15
+        dclk = ring["ring_delay"] + bench.EDGE / 2 + ring["ring_period"] * np.arange(60) + 95e-12
+        assert np.min(np.abs(dclk - dclk_wanted)) < 1e-15
+
+
+@pytest.mark.parametrize("full", [set(), {0}, {0, 1, 2}])
+def test_clock_tree_loads_the_root_alike_in_every_deck(full):
+    text = bench.clock_tree((15e3, 17e3, 19e3), full)
+    instances = [line.split() for line in text.splitlines() if line.startswith("xl")]
+    assert sum(words[1] == "tree" for words in instances) == 3
+    for k in range(3):
+        stages = [words for words in instances if words[0].startswith(f"xl{k}_")]
+        assert len(stages) == (bench.STAGES if k in full else 1)
+        assert (f"clk{k}" in text) == (k in full)
+    assert "Nrp tree refck vdd vdd pmos_rvt nfin=2 l=20n" in text.splitlines()
 
 
 def test_kit_flop_is_renamed():
