@@ -22,8 +22,9 @@ F_ZERO = 1.5e9
 F_STEP = 0.14e9
 K_VCO = 0.7e9
 V_LOW = 0.2
-TRIM_STEP = 1.8e-12
-TRIM_MID = 32
+TRIM_STEP = 0.36e-12
+TRIM_MID = 64
+TRIM_TOP = 127
 
 BETA_DECK = """* realignment of the stand-in ring
 xvco vctrl ib b4 b3 b2 b1 b0 ra tap vdd 0 vco
@@ -233,7 +234,7 @@ def close_loop(args):
     log(f"ring {first['ring_hz'] / 1e9:.4f} GHz at the preset, vctrl now {vctrl:.4f} V")
     if args.trim == "auto":
         skew = first["ra_to_div"] - first["ref_ra_to_ref_pfd"]
-        code = min(63, max(0, TRIM_MID - round(skew / (args.trim_step * 1e-12))))
+        code = min(TRIM_TOP, max(0, TRIM_MID - round(skew / (args.trim_step * 1e-12))))
         setup = replace(setup, trim=code)
         log(f"skew {skew * 1e12:.2f} ps at code {TRIM_MID}, trim code {code}")
 
@@ -316,7 +317,7 @@ def timing_check(args):
 
     # reference path, pulse, pfd reset and divider path
     delays = {}
-    for code in (0, 32, 63):
+    for code in (0, TRIM_MID, TRIM_TOP):
         setup = loopdeck.LoopSetup(band=args.band, trim=code, icp=args.icp, vctrl=0.43, cp_en=0,
                                    first_ref=6e-9, stop=6.6e-9, tmax=0.5e-12,
                                    behavioural=set(spice.CELLS),
@@ -327,7 +328,7 @@ def timing_check(args):
         dclk = edge_time(data, "v(xdut.dclk)", vdd / 2, "rise", 5e-9)
         tap = measure.crossings(data["time"], data["v(xdut.tap)"], vdd / 2, "rise")
         delays[code] = dclk - tap[tap < dclk][-1]
-        if code != 32:
+        if code != TRIM_MID:
             continue
         ref_ra = edge_time(data, "v(xdut.ref_ra)", vdd / 2, "rise", 5.9e-9)
         opening = edge_time(data, "v(xdut.pulse)", vdd / 2, "rise", 5.9e-9)
@@ -358,9 +359,9 @@ def timing_check(args):
             "ra_to_div_ps": (div - counted) * 1e12,
         })
     figures["trim0_ps"] = delays[0] * 1e12
-    figures["trim32_ps"] = delays[32] * 1e12
-    figures["trim63_ps"] = delays[63] * 1e12
-    figures["trim_step_ps"] = (delays[63] - delays[0]) / 63 * 1e12
+    figures["trim64_ps"] = delays[TRIM_MID] * 1e12
+    figures["trim127_ps"] = delays[TRIM_TOP] * 1e12
+    figures["trim_step_ps"] = (delays[TRIM_TOP] - delays[0]) / TRIM_TOP * 1e12
 
     # sign and window against the lead of the reference
     netlist = "\n".join((loopdeck.BEHAVIOURAL / f"{cell}.sp").read_text()

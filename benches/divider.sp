@@ -17,15 +17,16 @@ Ntapn tap tb 0 0 nmos_slvt nfin=4 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(
 xoutbuf tap clkout vdd 0 outbuf
 cclkout clkout 0 20f
 
-* trim held at code 32
-vt5 t5src 0 {vdd}
-rt5 t5src trim5 1k
+* trim held at code 64
+vt6 t6src 0 {vdd}
+rt6 t6src trim6 1k
+rt5 trim5 0 1k
 rt4 trim4 0 1k
 rt3 trim3 0 1k
 rt2 trim2 0 1k
 rt1 trim1 0 1k
 rt0 trim0 0 1k
-xtrim tap trim5 trim4 trim3 trim2 trim1 trim0 dclk vdd 0 trim
+xtrim tap trim6 trim5 trim4 trim3 trim2 trim1 trim0 dclk vdd 0 trim
 
 * ratio code, changed between the runs
 .param c4=1 c3=0 c2=0 c1=0 c0=0

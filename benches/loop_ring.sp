@@ -4,7 +4,7 @@ loop ring alone: the vco at one control voltage with its bias, its loads and the
 xvco vctrl ib_vco band4 band3 band2 band1 band0 ra tap vdd 0 vco
 xbias ref_pg en vsel1 vsel0 ib_vco ib_cp vhold vdd 0 bias
 xcp up up_b dn dn_b icp3 icp2 icp1 icp0 cp_en ib_cp vctrl vdd 0 cp
-xtrim tap trim5 trim4 trim3 trim2 trim1 trim0 dclk vdd 0 trim
+xtrim tap trim6 trim5 trim4 trim3 trim2 trim1 trim0 dclk vdd 0 trim
 xdivider dclk n4 n3 n2 n1 n0 div_rst div vdd 0 divider
 xoutbuf tap clkout vdd 0 outbuf
 xraswitch ref_ra ra pulse pulse_b vdd 0 raswitch

@@ -9,7 +9,7 @@ xraswitch ref_ra ra pulse pulse_b vdd 0 raswitch
 * stand-in ring and divider around the transistor trim, output buffer and pfd
 xvco vctrl ib_vco band4 band3 band2 band1 band0 ra tap vdd 0 vco
 xoutbuf tap clkout vdd 0 outbuf
-xtrim tap trim5 trim4 trim3 trim2 trim1 trim0 dclk vdd 0 trim
+xtrim tap trim6 trim5 trim4 trim3 trim2 trim1 trim0 dclk vdd 0 trim
 xdivider dclk n4 n3 n2 n1 n0 div_rst div vdd 0 divider
 xpfd ref_pfd div div_rst up up_b dn dn_b vdd 0 pfd
 cclk clkout 0 20f

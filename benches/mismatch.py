@@ -30,8 +30,8 @@ PATH_SIGNALS = ["ra", "tap", "dclk", "div", "ref_ra", "ref_pfd"]
 DECISION_FIELDS = ["error_ps", "held", "charge_fc", "low_level", "low", "high_level", "high"]
 
 # path deck
-CODE32 = 0.16e-9
-CODE63 = 0.5e-9
+CODE64 = 0.16e-9
+CODE127 = 0.5e-9
 SETTLE = 0.14e-9
 
 # decide deck: brackets about the taps for the run without mismatch, about its results for the seeds
@@ -125,7 +125,7 @@ def run(text, folder, name):
 def run_path(setting, folder, extra=()):
     result, method = run(fill("path.sp", setting, extra=extra), folder, "path")
     data = spice.read_wrdata(result.folder / "path.txt", PATH_SIGNALS)
-    return dict(figures.path_figures(data, setting.vdd / 2, CODE32, CODE63, SETTLE), method=method)
+    return dict(figures.path_figures(data, setting.vdd / 2, CODE64, CODE127, SETTLE), method=method)
 
 
 def run_decide(setting, folder, brackets, steps, extra=()):

@@ -11,8 +11,8 @@ Nsn1 mid in 0 0 nmos_slvt nfin=2 l=20n
 Nsp2 tap mid vdd vdd pmos_slvt nfin=4 l=20n
 Nsn2 tap mid 0 0 nmos_slvt nfin=4 l=20n
 
-* trim at code 32 on the same tap, its output loaded as by the divider clock input
-xtrim tap vdd 0 0 0 0 0 dclk vdd 0 trim
+* trim at code 64 on the same tap, its output loaded as by the divider clock input
+xtrim tap vdd 0 0 0 0 0 0 dclk vdd 0 trim
 Ndp dload dclk vdd vdd pmos_rvt nfin=9 l=20n
 Ndn dload dclk 0 0 nmos_rvt nfin=10 l=20n
 

@@ -14,7 +14,7 @@ xraswitch ref_ra ra pulse pulse_b vdd 0 raswitch
 xvco vctrl ib_vco band4 band3 band2 band1 band0 ra tap vdd 0 vco
 
 * next stages on tap, dclk, ref_pfd and ref_pg
-xtrim tap vdd 0 0 0 0 0 dclk vdd 0 trim
+xtrim tap vdd 0 0 0 0 0 0 dclk vdd 0 trim
 xout tap clkout vdd 0 outbuf
 croot clkout 0 20f
 cdclk dclk 0 1f

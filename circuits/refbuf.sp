@@ -28,43 +28,77 @@ Nrt2n copy_tap copy_tb vss vss nmos_slvt nfin=4 l=20n delvtrand={mismatch*agauss
 Nrop1 copy_s1 copy_tap vdd vdd pmos_rvt nfin=2 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(2),1)} $ same as outbuf Nop1
 Nron1 copy_s1 copy_tap vss vss nmos_rvt nfin=2 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(2),1)} $ same as outbuf Non1
 
-* replica of the trim at code 32
+* replica of the trim at code 64
 Nri1p copy_x1 copy_tap vdd vdd pmos_slvt nfin=3 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(3),1)} $ same as trim Ni1p
 Nri1n copy_x1 copy_tap vss vss nmos_slvt nfin=2 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(2),1)} $ same as trim Ni1n
-Nri2p copy_x2 copy_x1 vdd vdd pmos_slvt nfin=3 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(3),1)} $ same as trim Ni2p
-Nri2n copy_x2 copy_x1 vss vss nmos_slvt nfin=2 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(2),1)} $ same as trim Ni2n
-Nri3p copy_x3 copy_x2 vdd vdd pmos_slvt nfin=3 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(3),1)} $ same as trim Ni3p
-Nri3n copy_x3 copy_x2 vss vss nmos_slvt nfin=2 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(2),1)} $ same as trim Ni3n
-Nri4p copy_x4 copy_x3 vdd vdd pmos_slvt nfin=3 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(3),1)} $ same as trim Ni4p
-Nri4n copy_x4 copy_x3 vss vss nmos_slvt nfin=2 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(2),1)} $ same as trim Ni4n
-Nri5p copy_x5 copy_x4 vdd vdd pmos_slvt nfin=3 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(3),1)} $ same as trim Ni5p
-Nri5n copy_x5 copy_x4 vss vss nmos_slvt nfin=2 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(2),1)} $ same as trim Ni5n
+Nri2p copy_x2 copy_x1 vdd vdd pmos_slvt nfin=8 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(8),1)} $ same as trim Ni2p
+Nri2n copy_x2 copy_x1 vss vss nmos_slvt nfin=7 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(7),1)} $ same as trim Ni2n
+Nri3p copy_x3 copy_x2 vdd vdd pmos_slvt nfin=8 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(8),1)} $ same as trim Ni3p
+Nri3n copy_x3 copy_x2 vss vss nmos_slvt nfin=7 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(7),1)} $ same as trim Ni3n
+Nri4p copy_x4 copy_x3 vdd vdd pmos_slvt nfin=8 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(8),1)} $ same as trim Ni4p
+Nri4n copy_x4 copy_x3 vss vss nmos_slvt nfin=7 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(7),1)} $ same as trim Ni4n
+Nri5p copy_x5 copy_x4 vdd vdd pmos_slvt nfin=8 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(8),1)} $ same as trim Ni5p
+Nri5n copy_x5 copy_x4 vss vss nmos_slvt nfin=7 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(7),1)} $ same as trim Ni5n
 Nri6p copy_dclk copy_x5 vdd vdd pmos_slvt nfin=4 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(4),1)} $ same as trim Ni6p
 Nri6n copy_dclk copy_x5 vss vss nmos_slvt nfin=4 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(4),1)} $ same as trim Ni6n
-Nrs5 copy_y5 vdd vss vss nmos_rvt nfin=90 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(90),1)} $ same as trim Ns5
-Nrc5a copy_y5 copy_x1 copy_y5 vss nmos_slvt nfin=36 l=40n delvtrand={mismatch*agauss(0,0.030/sqrt(36),1)} $ same as trim Nc5a
-Nrc5b copy_y5 copy_x2 copy_y5 vss nmos_slvt nfin=36 l=40n delvtrand={mismatch*agauss(0,0.030/sqrt(36),1)} $ same as trim Nc5b
-Nrc5c copy_y5 copy_x3 copy_y5 vss nmos_slvt nfin=48 l=40n delvtrand={mismatch*agauss(0,0.030/sqrt(48),1)} $ same as trim Nc5c
-Nrc5d copy_y5 copy_x4 copy_y5 vss nmos_slvt nfin=36 l=40n delvtrand={mismatch*agauss(0,0.030/sqrt(36),1)} $ same as trim Nc5d
-Nrc5e copy_y5 copy_x5 copy_y5 vss nmos_slvt nfin=24 l=40n delvtrand={mismatch*agauss(0,0.030/sqrt(24),1)} $ same as trim Nc5e
-Nrs4 copy_y4 vss vss vss nmos_rvt nfin=48 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(48),1)} $ same as trim Ns4
-Nrc4a copy_y4 copy_x4 copy_y4 vss nmos_slvt nfin=48 l=40n delvtrand={mismatch*agauss(0,0.030/sqrt(48),1)} $ same as trim Nc4a
-Nrc4b copy_y4 copy_x5 copy_y4 vss nmos_slvt nfin=48 l=40n delvtrand={mismatch*agauss(0,0.030/sqrt(48),1)} $ same as trim Nc4b
-Nrs3 copy_y3 vss vss vss nmos_rvt nfin=24 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(24),1)} $ same as trim Ns3
-Nrc3a copy_y3 copy_x1 copy_y3 vss nmos_slvt nfin=24 l=40n delvtrand={mismatch*agauss(0,0.030/sqrt(24),1)} $ same as trim Nc3a
-Nrc3b copy_y3 copy_x2 copy_y3 vss nmos_slvt nfin=24 l=40n delvtrand={mismatch*agauss(0,0.030/sqrt(24),1)} $ same as trim Nc3b
-Nrs2 copy_y2 vss vss vss nmos_rvt nfin=9 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(9),1)} $ same as trim Ns2
-Nrc2 copy_y2 copy_x1 copy_y2 vss nmos_slvt nfin=18 l=40n delvtrand={mismatch*agauss(0,0.030/sqrt(18),1)} $ same as trim Nc2
-Nrs1 copy_y1 vss vss vss nmos_rvt nfin=5 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(5),1)} $ same as trim Ns1
-Nrc1 copy_y1 copy_x1 copy_y1 vss nmos_slvt nfin=10 l=40n delvtrand={mismatch*agauss(0,0.030/sqrt(10),1)} $ same as trim Nc1
-Nrs0 copy_y0 vss vss vss nmos_rvt nfin=3 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(3),1)} $ same as trim Ns0
-Nrc0 copy_y0 copy_x1 copy_y0 vss nmos_slvt nfin=6 l=40n delvtrand={mismatch*agauss(0,0.030/sqrt(6),1)} $ same as trim Nc0
-rr_y5 copy_y5 vdd {40k*rfac}
-rr_y4 copy_y4 vdd {40k*rfac}
-rr_y3 copy_y3 vdd {40k*rfac}
-rr_y2 copy_y2 vdd {40k*rfac}
-rr_y1 copy_y1 vdd {40k*rfac}
-rr_y0 copy_y0 vdd {40k*rfac}
+Nrb0n copy_y0 vss vss vss nmos_slvt nfin=1 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(1),1)} $ same as trim Nb0n
+Nrb0p copy_y0 vss vdd vdd pmos_slvt nfin=1 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(1),1)} $ same as trim Nb0p
+Nrb02 copy_y0 copy_x2 copy_y0 vss nmos_slvt nfin=1 l=40n delvtrand={mismatch*agauss(0,0.030/sqrt(1),1)} $ same as trim Nb02
+Nrb03 copy_y0 copy_x3 copy_y0 vss nmos_slvt nfin=1 l=40n delvtrand={mismatch*agauss(0,0.030/sqrt(1),1)} $ same as trim Nb03
+Nrb04 copy_y0 copy_x4 copy_y0 vss nmos_slvt nfin=1 l=40n delvtrand={mismatch*agauss(0,0.030/sqrt(1),1)} $ same as trim Nb04
+Nrb05 copy_y0 copy_x5 copy_y0 vss nmos_slvt nfin=1 l=40n delvtrand={mismatch*agauss(0,0.030/sqrt(1),1)} $ same as trim Nb05
+Nrb1n copy_y1 vss vss vss nmos_slvt nfin=2 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(2),1)} $ same as trim Nb1n
+Nrb1p copy_y1 vss vdd vdd pmos_slvt nfin=1 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(1),1)} $ same as trim Nb1p
+Nrb12 copy_y1 copy_x2 copy_y1 vss nmos_slvt nfin=2 l=40n delvtrand={mismatch*agauss(0,0.030/sqrt(2),1)} $ same as trim Nb12
+Nrb13 copy_y1 copy_x3 copy_y1 vss nmos_slvt nfin=2 l=40n delvtrand={mismatch*agauss(0,0.030/sqrt(2),1)} $ same as trim Nb13
+Nrb14 copy_y1 copy_x4 copy_y1 vss nmos_slvt nfin=2 l=40n delvtrand={mismatch*agauss(0,0.030/sqrt(2),1)} $ same as trim Nb14
+Nrb15 copy_y1 copy_x5 copy_y1 vss nmos_slvt nfin=2 l=40n delvtrand={mismatch*agauss(0,0.030/sqrt(2),1)} $ same as trim Nb15
+Nrb2n copy_y2 vss vss vss nmos_slvt nfin=4 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(4),1)} $ same as trim Nb2n
+Nrb2p copy_y2 vss vdd vdd pmos_slvt nfin=2 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(2),1)} $ same as trim Nb2p
+Nrb22 copy_y2 copy_x2 copy_y2 vss nmos_slvt nfin=4 l=40n delvtrand={mismatch*agauss(0,0.030/sqrt(4),1)} $ same as trim Nb22
+Nrb23 copy_y2 copy_x3 copy_y2 vss nmos_slvt nfin=4 l=40n delvtrand={mismatch*agauss(0,0.030/sqrt(4),1)} $ same as trim Nb23
+Nrb24 copy_y2 copy_x4 copy_y2 vss nmos_slvt nfin=4 l=40n delvtrand={mismatch*agauss(0,0.030/sqrt(4),1)} $ same as trim Nb24
+Nrb25 copy_y2 copy_x5 copy_y2 vss nmos_slvt nfin=4 l=40n delvtrand={mismatch*agauss(0,0.030/sqrt(4),1)} $ same as trim Nb25
+Nrb3n copy_y3 vss vss vss nmos_slvt nfin=8 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(8),1)} $ same as trim Nb3n
+Nrb3p copy_y3 vss vdd vdd pmos_slvt nfin=4 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(4),1)} $ same as trim Nb3p
+Nrb32 copy_y3 copy_x2 copy_y3 vss nmos_slvt nfin=8 l=40n delvtrand={mismatch*agauss(0,0.030/sqrt(8),1)} $ same as trim Nb32
+Nrb33 copy_y3 copy_x3 copy_y3 vss nmos_slvt nfin=8 l=40n delvtrand={mismatch*agauss(0,0.030/sqrt(8),1)} $ same as trim Nb33
+Nrb34 copy_y3 copy_x4 copy_y3 vss nmos_slvt nfin=8 l=40n delvtrand={mismatch*agauss(0,0.030/sqrt(8),1)} $ same as trim Nb34
+Nrb35 copy_y3 copy_x5 copy_y3 vss nmos_slvt nfin=8 l=40n delvtrand={mismatch*agauss(0,0.030/sqrt(8),1)} $ same as trim Nb35
+Nrb4n copy_y4 vss vss vss nmos_slvt nfin=16 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(16),1)} $ same as trim Nb4n
+Nrb4p copy_y4 vss vdd vdd pmos_slvt nfin=8 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(8),1)} $ same as trim Nb4p
+Nrb42 copy_y4 copy_x2 copy_y4 vss nmos_slvt nfin=16 l=40n delvtrand={mismatch*agauss(0,0.030/sqrt(16),1)} $ same as trim Nb42
+Nrb43 copy_y4 copy_x3 copy_y4 vss nmos_slvt nfin=16 l=40n delvtrand={mismatch*agauss(0,0.030/sqrt(16),1)} $ same as trim Nb43
+Nrb44 copy_y4 copy_x4 copy_y4 vss nmos_slvt nfin=16 l=40n delvtrand={mismatch*agauss(0,0.030/sqrt(16),1)} $ same as trim Nb44
+Nrb45 copy_y4 copy_x5 copy_y4 vss nmos_slvt nfin=16 l=40n delvtrand={mismatch*agauss(0,0.030/sqrt(16),1)} $ same as trim Nb45
+Nrd5p copy_t5b vss vdd vdd pmos_slvt nfin=1 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(1),1)} $ same as trim Nd5p
+Nrd5n copy_t5b vss vss vss nmos_slvt nfin=1 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(1),1)} $ same as trim Nd5n
+Nrd1a copy_t1 copy_yu2 vdd vdd pmos_slvt nfin=2 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(2),1)} $ same as trim Nd1a
+Nrd1b copy_t1 copy_t5b vdd vdd pmos_slvt nfin=2 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(2),1)} $ same as trim Nd1b
+Nrd1c copy_t1 copy_yu2 copy_d1 vss nmos_slvt nfin=2 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(2),1)} $ same as trim Nd1c
+Nrd1d copy_d1 copy_t5b vss vss nmos_slvt nfin=2 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(2),1)} $ same as trim Nd1d
+Nrd3a copy_d3 copy_yu2 vdd vdd pmos_slvt nfin=2 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(2),1)} $ same as trim Nd3a
+Nrd3b copy_t3 copy_t5b copy_d3 vdd pmos_slvt nfin=2 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(2),1)} $ same as trim Nd3b
+Nrd3c copy_t3 copy_yu2 vss vss nmos_slvt nfin=2 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(2),1)} $ same as trim Nd3c
+Nrd3d copy_t3 copy_t5b vss vss nmos_slvt nfin=2 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(2),1)} $ same as trim Nd3d
+Nru1n copy_yu1 copy_t1 vss vss nmos_slvt nfin=32 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(32),1)} $ same as trim Nu1n
+Nru1p copy_yu1 copy_t1 vdd vdd pmos_slvt nfin=16 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(16),1)} $ same as trim Nu1p
+Nru12 copy_yu1 copy_x2 copy_yu1 vss nmos_slvt nfin=32 l=40n delvtrand={mismatch*agauss(0,0.030/sqrt(32),1)} $ same as trim Nu12
+Nru13 copy_yu1 copy_x3 copy_yu1 vss nmos_slvt nfin=32 l=40n delvtrand={mismatch*agauss(0,0.030/sqrt(32),1)} $ same as trim Nu13
+Nru14 copy_yu1 copy_x4 copy_yu1 vss nmos_slvt nfin=32 l=40n delvtrand={mismatch*agauss(0,0.030/sqrt(32),1)} $ same as trim Nu14
+Nru15 copy_yu1 copy_x5 copy_yu1 vss nmos_slvt nfin=31 l=40n delvtrand={mismatch*agauss(0,0.030/sqrt(31),1)} $ same as trim Nu15
+Nru2n copy_yu2 vdd vss vss nmos_slvt nfin=32 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(32),1)} $ same as trim Nu2n
+Nru2p copy_yu2 vdd vdd vdd pmos_slvt nfin=16 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(16),1)} $ same as trim Nu2p
+Nru22 copy_yu2 copy_x2 copy_yu2 vss nmos_slvt nfin=32 l=40n delvtrand={mismatch*agauss(0,0.030/sqrt(32),1)} $ same as trim Nu22
+Nru23 copy_yu2 copy_x3 copy_yu2 vss nmos_slvt nfin=32 l=40n delvtrand={mismatch*agauss(0,0.030/sqrt(32),1)} $ same as trim Nu23
+Nru24 copy_yu2 copy_x4 copy_yu2 vss nmos_slvt nfin=32 l=40n delvtrand={mismatch*agauss(0,0.030/sqrt(32),1)} $ same as trim Nu24
+Nru25 copy_yu2 copy_x5 copy_yu2 vss nmos_slvt nfin=31 l=40n delvtrand={mismatch*agauss(0,0.030/sqrt(31),1)} $ same as trim Nu25
+Nru3n copy_yu3 copy_t3 vss vss nmos_slvt nfin=32 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(32),1)} $ same as trim Nu3n
+Nru3p copy_yu3 copy_t3 vdd vdd pmos_slvt nfin=16 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(16),1)} $ same as trim Nu3p
+Nru32 copy_yu3 copy_x2 copy_yu3 vss nmos_slvt nfin=32 l=40n delvtrand={mismatch*agauss(0,0.030/sqrt(32),1)} $ same as trim Nu32
+Nru33 copy_yu3 copy_x3 copy_yu3 vss nmos_slvt nfin=32 l=40n delvtrand={mismatch*agauss(0,0.030/sqrt(32),1)} $ same as trim Nu33
+Nru34 copy_yu3 copy_x4 copy_yu3 vss nmos_slvt nfin=32 l=40n delvtrand={mismatch*agauss(0,0.030/sqrt(32),1)} $ same as trim Nu34
+Nru35 copy_yu3 copy_x5 copy_yu3 vss nmos_slvt nfin=31 l=40n delvtrand={mismatch*agauss(0,0.030/sqrt(31),1)} $ same as trim Nu35
 
 * divider clock load
 Nrlp copy_dload copy_dclk vdd vdd pmos_rvt nfin=7 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(7),1)} $ 7 fins: pmos gates on dclk in the divider counter
@@ -90,12 +124,19 @@ cw_copy_x2 copy_x2 vss {0.15f*wire}
 cw_copy_x3 copy_x3 vss {0.15f*wire}
 cw_copy_x4 copy_x4 vss {0.15f*wire}
 cw_copy_x5 copy_x5 vss {0.15f*wire}
-cw_copy_y5 copy_y5 vss {0.15f*wire}
-cw_copy_y4 copy_y4 vss {0.15f*wire}
-cw_copy_y3 copy_y3 vss {0.15f*wire}
-cw_copy_y2 copy_y2 vss {0.15f*wire}
-cw_copy_y1 copy_y1 vss {0.15f*wire}
 cw_copy_y0 copy_y0 vss {0.15f*wire}
+cw_copy_y1 copy_y1 vss {0.15f*wire}
+cw_copy_y2 copy_y2 vss {0.15f*wire}
+cw_copy_y3 copy_y3 vss {0.15f*wire}
+cw_copy_y4 copy_y4 vss {0.15f*wire}
+cw_copy_t5b copy_t5b vss {0.15f*wire}
+cw_copy_t1 copy_t1 vss {0.15f*wire}
+cw_copy_d1 copy_d1 vss {0.15f*wire}
+cw_copy_d3 copy_d3 vss {0.15f*wire}
+cw_copy_t3 copy_t3 vss {0.15f*wire}
+cw_copy_yu1 copy_yu1 vss {0.15f*wire}
+cw_copy_yu2 copy_yu2 vss {0.15f*wire}
+cw_copy_yu3 copy_yu3 vss {0.15f*wire}
 cw_copy_dclk copy_dclk vss {0.15f*wire}
 cw_copy_dload copy_dload vss {0.15f*wire}
 cw_copy_dclkb copy_dclkb vss {0.15f*wire}

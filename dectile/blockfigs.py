@@ -73,11 +73,12 @@ PATH_RATIO = 8
 PATH_STOP = 5.6e-9
 PATH_SETTLE = 1.5e-9
 PATH_SPREAD = 0.5e-12
-TRIM_HOLD = 1e-9
-TRIM_FIRST = 1.1e-9
-TRIM_TIMED = 0.62e-9
-TRIM_STOP = 65.4e-9
-TRIM_TMAX = 2e-12
+TRIM_CODES = 128
+TRIM_HOLD = 0.25e-9
+TRIM_FIRST = 1.13e-9
+TRIM_TIMED = 0.13e-9
+TRIM_STOP = 33.2e-9
+TRIM_TMAX = 1e-12
 
 # reference buffer edge
 REF_EDGE = 0.5e-9
@@ -457,15 +458,42 @@ def white_flicker(frequency, psd, band):
     return {"white": float(white), "flicker": float(flicker), "misfit": misfit}
 
 
-def trim_delays(time, tap, dclk, level, first=TRIM_FIRST, hold=TRIM_HOLD, timed=TRIM_TIMED, codes=64):
-    """Delay from the rising tap edge to the next rising dclk edge, one code a hold time."""
-    time, tap = _pair("time", time, "tap", tap, 2)
-    _, dclk = _pair("time", time, "dclk", dclk, 2)
+def fine_crossings(time, value, level, edge):
+    """Times at which value passes level, each from a cubic through the two samples either side.
+
+    A straight line between samples 1 ps apart misplaces the trim's edges by up to 0.03 ps, a
+    tenth of a trim step, and by a different amount at every code. Crossings within two samples
+    of either end of the record keep the straight line.
+    """
     try:
-        taps = crossings(time, tap, level, "rise")
-        clocks = crossings(time, dclk, level, "rise")
+        coarse = crossings(time, value, level, edge)
     except MeasurementError as error:
         raise BlockError(str(error)) from None
+    high = value >= level
+    index = np.flatnonzero(~high[:-1] & high[1:] if edge == "rise" else high[:-1] & ~high[1:])
+    fine = coarse.copy()
+    for position, first in enumerate(index):
+        if first < 1 or first + 2 >= value.size:
+            continue
+        window = slice(first - 1, first + 3)
+        levels = value[window] - level
+        if not (np.all(np.diff(levels) > 0) if edge == "rise" else np.all(np.diff(levels) < 0)):
+            raise BlockError(f"the {edge} at {coarse[position] * 1e9:.4f} ns is not monotonic over four samples")
+        span = time[first + 1] - time[first]
+        roots = np.roots(np.polyfit((time[window] - time[first]) / span, levels, 3))
+        roots = roots[(np.abs(roots.imag) < 1e-9) & (roots.real >= 0) & (roots.real <= 1)].real
+        if roots.size:
+            linear = (coarse[position] - time[first]) / span
+            fine[position] = time[first] + span * roots[np.argmin(np.abs(roots - linear))]
+    return fine
+
+
+def trim_delays(time, tap, dclk, level, first=TRIM_FIRST, hold=TRIM_HOLD, timed=TRIM_TIMED, codes=TRIM_CODES):
+    """Delay from the rising tap edge to the next rising dclk edge, one code a hold time."""
+    time, tap = _pair("time", time, "tap", tap, 4)
+    _, dclk = _pair("time", time, "dclk", dclk, 4)
+    taps = fine_crossings(time, tap, level, "rise")
+    clocks = fine_crossings(time, dclk, level, "rise")
     delays = []
     for code in range(codes):
         start = first + code * hold + timed
@@ -477,6 +505,19 @@ def trim_delays(time, tap, dclk, level, first=TRIM_FIRST, hold=TRIM_HOLD, timed=
             raise BlockError(f"no dclk edge after the tap edge of code {code} before the next code")
         delays.append(float(after[0] - edge[0]))
     return delays
+
+
+def trim_steps(delays, codes=TRIM_CODES):
+    """Largest and smallest step between adjacent codes, the range on each side of mid code and
+    whether every step is above zero, from the delays of every code in order."""
+    delays = _array("trim delays", delays, 2)
+    if delays.size != codes:
+        raise BlockError(f"the trim table holds {delays.size} delays, expected {codes}")
+    steps = np.diff(delays)
+    mid = codes // 2
+    return {"step_max_s": float(steps.max()), "step_min_s": float(steps.min()),
+            "range_low_s": float(delays[mid] - delays[0]), "range_high_s": float(delays[-1] - delays[mid]),
+            "monotonic": bool(np.all(steps > 0))}
 
 
 def previous(edges, times, name):
@@ -776,7 +817,7 @@ def trim_table(setting, folder):
 
 def trim_job(setting, folder):
     delays, cpu = trim_table(setting, folder)
-    return {"trim_s": delays, "cpu_s": cpu}
+    return dict(trim_steps(delays), trim_s=delays, cpu_s=cpu)
 
 
 def ref_job(setting, folder):
@@ -827,7 +868,7 @@ def block_figures(results):
     i_cp = _value(results, "bias_start", "i_cp")
     trim = _value(results, "path_trim", "trim_s")
     levels = _value(results, "bias_start", "vhold")
-    for name, values, count in (("cp.i_cp", i_cp, CODES), ("path.trim_s", trim, 64), ("vhold.levels", levels, 4)):
+    for name, values, count in (("cp.i_cp", i_cp, CODES), ("path.trim_s", trim, TRIM_CODES), ("vhold.levels", levels, 4)):
         if not isinstance(values, list) or len(values) != count:
             raise BlockError(f"{name} must hold {count} values")
     return {
@@ -855,7 +896,8 @@ def block_details(results):
              "bias_start": ("ib_vco", "ib_cp", "ring", "settle_vco_s", "settle_ring_s", "settle_cp_s"),
              "pump_noise": ("misfit", "i_net"),
              "detect_edges": ("slope_a", "hysteresis_s", "win_late_s", "win_early_s"),
-             "detect_vwin": ("resolution_v",), "path_delay": ("ring_hz",), "ref_noise": ("edge_rms_s",)}
+             "detect_vwin": ("resolution_v",), "path_delay": ("ring_hz",), "ref_noise": ("edge_rms_s",),
+             "path_trim": ("step_max_s", "step_min_s", "range_low_s", "range_high_s", "monotonic")}
     for job, keys in pairs.items():
         for key in keys:
             if job in results and key in results[job]:

@@ -102,11 +102,12 @@ def _figures():
     add("outbuf", "outbuf", "delay_ps")
 
     add("trim", "trim", "delay_mid_ps")
-    add("trim", "trim", "step_max_ps", Limit(high=2.5))
+    add("trim", "trim", "step_max_ps", Limit(high=0.43), "trim doc")
     add("trim", "trim", "step_min_ps", Limit(low=0), "trim doc")
-    add("trim", "trim", "range_low_ps", Limit(low=50))
-    add("trim", "trim", "range_high_ps", Limit(low=50))
-    add("trim", "trim", "dclk_high_63_ps")
+    add("trim", "trim", "range_low_ps", Limit(low=22), "trim doc")
+    add("trim", "trim", "range_high_ps", Limit(low=22), "trim doc")
+    add("trim", "trim", "dclk_high_127_ps")
+    add("trim", "trim", "div_count_errors", Limit(0, 0), "trim doc")
 
     # counts are edge times over the dclk period, so a whole count of N lies within half a period
     whole = "architecture, Blocks (a whole count)"

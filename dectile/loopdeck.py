@@ -153,7 +153,7 @@ def levels_of(setup):
               "cp_en": setup.cp_en}
     levels.update(bits(setup.vsel, 2, "vsel"))
     levels.update(bits(setup.band, 5, "band"))
-    levels.update(bits(setup.trim, 6, "trim"))
+    levels.update(bits(setup.trim, 7, "trim"))
     levels.update(bits(setup.ratio, 5, "n"))
     levels.update(bits(setup.icp, 4, "icp"))
     return levels
@@ -169,7 +169,7 @@ def circuit(setup, setting):
     levels = levels_of(setup)
 
     ports = ("refin en ra_en hold acq cp_en div_rst vsel1 vsel0 band4 band3 band2 band1 band0 "
-             "trim5 trim4 trim3 trim2 trim1 trim0 n4 n3 n2 n1 n0 icp3 icp2 icp1 icp0 "
+             "trim6 trim5 trim4 trim3 trim2 trim1 trim0 n4 n3 n2 n1 n0 icp3 icp2 icp1 icp0 "
              "sign win vlow vhigh clkout refck vdd 0").split()
     lines = ["* closed loop", cells(setting, setup.behavioural, setup.fitted), "",
              "xdut " + " ".join(ports) + " dectile", "",

@@ -215,12 +215,12 @@ def next_edge(edges, after, name):
     return float(later[0])
 
 
-def path_figures(data, level, code32, code63, settle):
-    """Trim delays at codes 0, 32 and 63 and the paths at code 32, from one stepped record.
+def path_figures(data, level, code64, code127, settle):
+    """Trim delays at codes 0, 64 and 127 and the paths at code 64, from one stepped record.
 
     Each code is timed on the first tap edge that comes settle after its change (code 0 on the
     first edge), from that tap edge to the next dclk edge. The divider path runs from the ra
-    edge ahead of that tap edge at code 32 to the one div edge, the replica from ref_ra to
+    edge ahead of that tap edge at code 64 to the one div edge, the replica from ref_ra to
     ref_pfd.
     """
     edges = {}
@@ -231,8 +231,8 @@ def path_figures(data, level, code32, code63, settle):
             edges[name] = crossings(data["time"], data[name], level, "rise")
         except MeasurementError as error:
             raise MismatchError(f"{name}: {error}") from None
-    starts = {0: 0.0, 32: code32 + settle, 63: code63 + settle}
-    ends = {0: code32, 32: code63, 63: data["time"][-1]}
+    starts = {0: 0.0, 64: code64 + settle, 127: code127 + settle}
+    ends = {0: code64, 64: code127, 127: data["time"][-1]}
     trim, taps = {}, {}
     for code, start in starts.items():
         tap = next_edge(edges["tap"], start, "tap")
@@ -243,11 +243,11 @@ def path_figures(data, level, code32, code63, settle):
     if edges["div"].size != 1 or edges["ref_pfd"].size != 1 or edges["ref_ra"].size != 1:
         raise MismatchError(f"{edges['div'].size} div, {edges['ref_ra'].size} ref_ra and "
                             f"{edges['ref_pfd'].size} ref_pfd edges, expected one each")
-    ra = edges["ra"][edges["ra"] < taps[32]]
-    if ra.size == 0 or not taps[32] < edges["div"][0] < ends[32]:
-        raise MismatchError("the div edge does not follow the tap edge timed at code 32")
+    ra = edges["ra"][edges["ra"] < taps[64]]
+    if ra.size == 0 or not taps[64] < edges["div"][0] < ends[64]:
+        raise MismatchError("the div edge does not follow the tap edge timed at code 64")
     divider = float(edges["div"][0] - ra[-1])
     replica = float(edges["ref_pfd"][0] - edges["ref_ra"][0])
     return {"divider_s": divider, "replica_s": replica, "skew_s": divider - replica,
-            "trim0_s": trim[0], "trim32_s": trim[32], "trim63_s": trim[63],
-            "range_low_s": trim[32] - trim[0], "range_high_s": trim[63] - trim[32]}
+            "trim0_s": trim[0], "trim64_s": trim[64], "trim127_s": trim[127],
+            "range_low_s": trim[64] - trim[0], "range_high_s": trim[127] - trim[64]}

@@ -42,7 +42,7 @@ print all
 DECK = """* vco with its bias, loaded by trim, outbuf and the open realignment switch
 xvco vctrl ib_vco band4 band3 band2 band1 band0 ra tap vdd 0 vco
 xbias refck vdd vsel1 vsel0 ib_vco ib_cp vctrl vdd 0 bias
-xtrim tap vdd 0 0 0 0 0 dclk vdd 0 trim
+xtrim tap vdd 0 0 0 0 0 0 dclk vdd 0 trim
 xout tap clkout vdd 0 outbuf
 xswitch 0 ra 0 vdd vdd 0 raswitch
 

@@ -7,6 +7,7 @@ import pytest
 
 from dectile import blockfigs, spice
 from dectile.blockfigs import BlockError
+from dectile.measure import crossings
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -318,22 +319,95 @@ def square(time, edges, width, level=0.7, rise=5e-12):
     return value
 
 
-def test_trim_delays_from_stepped_codes():
-    time = np.arange(0, 65.4e-9, 0.5e-12)
-    taps = np.arange(0, 65.4e-9, 250e-12) + 10e-12
-    codes = np.clip(((taps - 1.1e-9) // 1e-9).astype(int), 0, 63)
-    delays = 60e-12 + 1.7e-12 * codes
-    data_tap = square(time, taps, 120e-12)
-    data_dclk = square(time, taps + delays, 120e-12)
-    found = blockfigs.trim_delays(time, data_tap, data_dclk, 0.35)
-    assert found == pytest.approx([60e-12 + 1.7e-12 * k for k in range(64)], abs=0.01e-12)
+def smooth_square(time, edges, width, level=0.7, tau=4e-12):
+    """Pulses with tanh edges, the shape that a straight line between samples misplaces."""
+    value = np.zeros_like(time)
+    for edge in edges:
+        near = (time > edge - 100e-12) & (time < edge + width + 100e-12)
+        value[near] += level * (0.5 + 0.5 * np.tanh((time[near] - edge) / tau)) \
+            * (0.5 + 0.5 * np.tanh((edge + width - time[near]) / tau))
+    return value
 
 
-def test_trim_delays_fail_without_dclk():
-    time = np.arange(0, 65.4e-9, 0.5e-12)
-    taps = np.arange(0, 65.4e-9, 250e-12) + 10e-12
+def stepped_record(step=0.4e-12, stop=33.2e-9, sample=2e-12, swap=None):
+    """tap and dclk with the codes of the path_trim deck, one code a tap period from 1.13 ns."""
+    time = np.arange(0, stop, sample) + 0.37e-12
+    taps = np.arange(0.02e-9, stop - 0.1e-9, 250e-12)
+    codes = np.clip(np.floor((taps - 1.13e-9) / 0.25e-9).astype(int), 0, 127)
+    if swap is not None:
+        codes = np.where(codes == swap, -1, codes)
+        codes = np.where(codes == swap + 1, swap, codes)
+        codes = np.where(codes == -1, swap + 1, codes)
+    delays = 38e-12 + step * codes
+    return time, smooth_square(time, taps, 120e-12), smooth_square(time, taps + delays, 120e-12)
+
+
+def test_trim_delays_read_back_a_known_step():
+    time, tap, dclk = stepped_record()
+    found = blockfigs.trim_delays(time, tap, dclk, 0.35)
+    assert found == pytest.approx([38e-12 + 0.4e-12 * k for k in range(128)], abs=0.01e-12)
+    figures = blockfigs.trim_steps(found)
+    assert figures["step_max_s"] == pytest.approx(0.4e-12, abs=0.02e-12)
+    assert figures["step_min_s"] == pytest.approx(0.4e-12, abs=0.02e-12)
+    assert figures["range_low_s"] == pytest.approx(64 * 0.4e-12, abs=0.02e-12)
+    assert figures["range_high_s"] == pytest.approx(63 * 0.4e-12, abs=0.02e-12)
+    assert figures["monotonic"]
+
+
+def test_fine_crossings_beat_a_straight_line_on_smooth_edges():
+    time = np.arange(0, 2.1e-9, 2e-12)
+    edges = 0.1e-9 + np.arange(10) * 0.2e-9 + np.arange(10) * 0.2e-12
+    value = smooth_square(time, edges, 80e-12)
+    fine = blockfigs.fine_crossings(time, value, 0.35, "rise")
+    assert fine == pytest.approx(edges, abs=0.006e-12)
+    assert np.max(np.abs(crossings(time, value, 0.35, "rise") - edges)) > 0.012e-12
+    assert blockfigs.fine_crossings(time, value, 0.35, "fall") == pytest.approx(edges + 80e-12, abs=0.006e-12)
+
+
+def test_fine_crossings_fail_on_a_glitch_at_the_edge():
+    time = np.arange(0, 100e-12, 2e-12)
+    value = np.clip((time - 40e-12) / 10e-12, 0, 1) * 0.7
+    value[22] = value[21] - 0.01
+    with pytest.raises(BlockError, match="not monotonic"):
+        blockfigs.fine_crossings(time, value, 0.35, "rise")
+
+
+def test_trim_delays_fail_on_a_missing_code_or_dclk():
+    time, tap, dclk = stepped_record(stop=32.9e-9)
+    with pytest.raises(BlockError, match="code 127"):
+        blockfigs.trim_delays(time, tap, dclk, 0.35)
+    time, tap, dclk = stepped_record()
     with pytest.raises(BlockError):
-        blockfigs.trim_delays(time, square(time, taps, 120e-12), np.zeros_like(time), 0.35)
+        blockfigs.trim_delays(time, tap, np.zeros_like(time), 0.35)
+
+
+def test_trim_steps_fail_monotonicity_on_a_swapped_pair():
+    time, tap, dclk = stepped_record(swap=70)
+    figures = blockfigs.trim_steps(blockfigs.trim_delays(time, tap, dclk, 0.35))
+    assert not figures["monotonic"]
+    assert figures["step_min_s"] == pytest.approx(-0.4e-12, abs=0.02e-12)
+    assert figures["step_max_s"] == pytest.approx(0.8e-12, abs=0.02e-12)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_trim_steps_pick_the_largest_and_smallest_step_in_either_order(order):
+    steps = np.full(127, 0.36e-12)
+    steps[[10, 100][::order]] = [0.43e-12, 0.2e-12]
+    delays = 40e-12 + np.concatenate([[0.0], np.cumsum(steps)])
+    figures = blockfigs.trim_steps(delays)
+    assert figures["step_max_s"] == pytest.approx(0.43e-12)
+    assert figures["step_min_s"] == pytest.approx(0.2e-12)
+    assert figures["range_low_s"] == pytest.approx(delays[64] - delays[0])
+    assert figures["range_high_s"] == pytest.approx(delays[127] - delays[64])
+
+
+def test_trim_steps_fail_on_a_missing_or_garbled_code():
+    delays = [40e-12 + 0.36e-12 * k for k in range(128)]
+    with pytest.raises(BlockError, match="127 delays"):
+        blockfigs.trim_steps(delays[:127])
+    delays[5] = float("nan")
+    with pytest.raises(BlockError, match="not a number"):
+        blockfigs.trim_steps(delays)
 
 
 def test_path_delays_from_edges():
@@ -382,7 +456,7 @@ def results():
                          "win_s": 22.5e-12, "cpu_s": 1.0},
         "detect_vwin": {"low_v": 0.1746, "high_v": 0.5177, "cpu_s": 1.0},
         "path_delay": {"divider_s": 131.4e-12, "replica_s": 134.6e-12, "cpu_s": 1.0},
-        "path_trim": {"trim_s": [57e-12 + 1.75e-12 * k for k in range(64)], "cpu_s": 1.0},
+        "path_trim": {"trim_s": [38e-12 + 0.36e-12 * k for k in range(128)], "cpu_s": 1.0},
         "ref_noise": {"jitter_white": 1.6e-33, "cpu_s": 1.0},
     }
 
@@ -392,7 +466,7 @@ def test_block_figures_assemble_every_figure():
     assert figures["cp"]["offset_s"] == -2.8e-12
     assert figures["signdet"]["offset_s"] == -3.1e-12
     assert figures["lpf"]["r_acq"] == 79910.0
-    assert len(figures["path"]["trim_s"]) == 64
+    assert len(figures["path"]["trim_s"]) == 128
 
 
 @pytest.mark.parametrize("job", ["path_trim", "detect_vwin", "ref_noise"])

@@ -221,7 +221,7 @@ def edge_record(edges, stop=1.1e-9, width=60e-12, rise=10e-12):
 def path_data(skew=-3e-12):
     ring = [50e-12 + k * 250e-12 for k in range(4)]
     tap = [t + 8e-12 for t in ring]
-    trims = [56e-12, 113e-12, 113e-12, 168e-12]
+    trims = [37.6e-12, 60.8e-12, 60.8e-12, 83.6e-12]
     dclk = [t + d for t, d in zip(tap, trims)]
     div = [dclk[1] + 11e-12]
     ref_ra = [0.3e-9]
@@ -236,9 +236,12 @@ def path_data(skew=-3e-12):
 def test_path_figures_known_delays():
     result = mm.path_figures(path_data(), 0.35, 0.16e-9, 0.5e-9, 0.14e-9)
     assert result["skew_s"] == pytest.approx(-3e-12, abs=0.01e-12)
-    assert result["divider_s"] == pytest.approx(132e-12, abs=0.01e-12)
-    assert result["range_low_s"] == pytest.approx(57e-12, abs=0.01e-12)
-    assert result["range_high_s"] == pytest.approx(55e-12, abs=0.01e-12)
+    assert result["divider_s"] == pytest.approx(79.8e-12, abs=0.01e-12)
+    assert result["trim0_s"] == pytest.approx(37.6e-12, abs=0.01e-12)
+    assert result["trim64_s"] == pytest.approx(60.8e-12, abs=0.01e-12)
+    assert result["trim127_s"] == pytest.approx(83.6e-12, abs=0.01e-12)
+    assert result["range_low_s"] == pytest.approx(23.2e-12, abs=0.01e-12)
+    assert result["range_high_s"] == pytest.approx(22.8e-12, abs=0.01e-12)
     late = mm.path_figures(path_data(4e-12), 0.35, 0.16e-9, 0.5e-9, 0.14e-9)
     assert late["skew_s"] == pytest.approx(4e-12, abs=0.01e-12)
 

@@ -3,7 +3,7 @@ path skew and trim range: ref_ra to ref_pfd through the replica, ra to div throu
 .include ../../circuits/raswitch.sp
 .include ../../circuits/trim.sp
 .include ../../circuits/outbuf.sp
-.param tref=0.275n tcode32=0.16n tcode63=0.5n tgate=0.32n stop=1.03n tmax=2p
+.param tref=0.275n tcode64=0.16n tcode127=0.5n tgate=0.32n stop=1.03n tmax=2p
 .csparam stop={stop}
 .csparam tmax={tmax}
 
@@ -45,22 +45,21 @@ Nt2p tap tb vdd vdd pmos_slvt nfin=4 l=20n delvtrand={mismatch*agauss(0,0.030/sq
 Nt2n tap tb 0 0 nmos_slvt nfin=4 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(4),1)} $ as vco Nt2n
 xout tap clkout vdd 0 outbuf
 croot clkout 0 20f
-xtrim tap trim5 trim4 trim3 trim2 trim1 trim0 dclk vdd 0 trim
+xtrim tap trim6 trim5 trim4 trim3 trim2 trim1 trim0 dclk vdd 0 trim
 
-* trim code 0 from the start, 32 from tcode32 and 63 from tcode63
-* Every change only closes switches, which pull their loads in within a few picoseconds. An
-* opening switch would leave its node to the 40 kohm pull-up for most of a nanosecond.
-vt5 t5src 0 pwl(0 0 {tcode32} 0 {tcode32+20p} {vdd})
-vt40 t40src 0 pwl(0 0 {tcode63} 0 {tcode63+20p} {vdd})
-rt5 t5src trim5 1k
-rt4 t40src trim4 1k
-rt3 t40src trim3 1k
-rt2 t40src trim2 1k
-rt1 t40src trim1 1k
-rt0 t40src trim0 1k
+* trim code 0 from the start, 64 from tcode64 and 127 from tcode127
+vt6 t6src 0 pwl(0 0 {tcode64} 0 {tcode64+20p} {vdd})
+vt50 t50src 0 pwl(0 0 {tcode127} 0 {tcode127+20p} {vdd})
+rt6 t6src trim6 1k
+rt5 t50src trim5 1k
+rt4 t50src trim4 1k
+rt3 t50src trim3 1k
+rt2 t50src trim2 1k
+rt1 t50src trim1 1k
+rt0 t50src trim0 1k
 
 * divider on dclk: the counter's clock gates and its output gate, device for device
-* The counter's enable xb comes from a source, low over the one dclk edge at code 32 that is
+* The counter's enable xb comes from a source, low over the one dclk edge at code 64 that is
 * timed, so that div rises there alone.
 Ndlp dload dclk vdd vdd pmos_rvt nfin=7 l=20n
 Ndln dload dclk 0 0 nmos_rvt nfin=8 l=20n

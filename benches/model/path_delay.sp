@@ -1,4 +1,4 @@
-path delays: ref_ra to ref_pfd through the replica, ra to div through the trim at code 32
+path delays: ref_ra to ref_pfd through the replica, ra to div through the trim at code 64
 .include ../../circuits/refbuf.sp
 .include ../../circuits/pulsegen.sp
 .include ../../circuits/raswitch.sp
@@ -16,11 +16,11 @@ xrefbuf refin ref_pfd ref_pg ref_ra vdd 0 refbuf
 xpulsegen ref_pg ra_en pulse pulse_b vdd 0 pulsegen
 xraswitch ref_ra ra pulse pulse_b vdd 0 raswitch
 
-* divider path at trim code 32
+* divider path at trim code 64
 xvco vctrl ib_vco band4 band3 band2 band1 band0 ra tap vdd 0 vco
 xout tap clkout vdd 0 outbuf
 croot clkout 0 20f
-xtrim tap vdd 0 0 0 0 0 dclk vdd 0 trim
+xtrim tap vdd 0 0 0 0 0 0 dclk vdd 0 trim
 xdivider dclk nsel4 nsel3 0 0 0 div_rst div vdd 0 divider
 
 * both paths end at the pfd, ref_pfd also at the sign detector

@@ -10,7 +10,7 @@ ring at one band, vctrl from a source through the filter resistor
 xvco vctrl ib_vco band4 band3 band2 band1 band0 ra tap vdd 0 vco
 xbias refck vdd 0 0 ib_bias ib_cp vhold vdd 0 bias
 vsense_ib ib_bias ib_vco 0
-xtrim tap vdd 0 0 0 0 0 dclk vdd 0 trim
+xtrim tap vdd 0 0 0 0 0 0 dclk vdd 0 trim
 xout tap clkout vdd 0 outbuf
 xswitch 0 ra 0 vdd vdd 0 raswitch
 
