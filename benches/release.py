@@ -43,6 +43,8 @@ DCLK_LEAD = 10e-12
 EDGE = 15e-12
 ASSERT_AT = 11.0e-9
 STOP = 11.3e-9
+# the supply's ramp and the first settling of the reference path are left out of the record
+SETTLED = 0.25e-9
 
 FLOP = "DFFASRHQNx1_ASAP7_75t_R"
 LIBRARY = Path("asap7") / "netlist" / "asap7sc7p5t_28_R.cdl"
@@ -108,14 +110,22 @@ def clock_tree(resistances, full):
              "Nrp tree refck vdd vdd pmos_rvt nfin=2 l=20n",
              "Nrn tree refck 0 0 nmos_rvt nfin=2 l=20n",
              "cw_tree tree 0 {0.15f*wire}"]
+    start = {"refck": 1, "tree": 0}
     for k, value in enumerate(resistances):
         stages = STAGES if k in full else 1
         nets = ["tree"] + [f"chain{k}_{stage}" for stage in range(1, stages + 1)]
         for stage in range(stages):
             lines.append(f"xl{k}_{stage + 1} {nets[stage]} {nets[stage + 1]} vdd 0 latency_stage r={value:.6g}")
+            start[nets[stage + 1]] = start[f"xl{k}_{stage + 1}.mid"] = 1 - start[nets[stage]]
         if k in full:
             lines += [f"Nbp{k} clk{k} {nets[-1]} vdd vdd pmos_rvt nfin=4 l=20n",
                       f"Nbn{k} clk{k} {nets[-1]} 0 0 nmos_rvt nfin=4 l=20n"]
+            start[f"clk{k}"] = 1 - start[nets[-1]]
+
+    # the transient starts from these levels (uic), the chains' state with refck high
+    items = list(start.items())
+    for first in range(0, len(items), 8):
+        lines.append(".ic " + " ".join(f"v({node})={'{vdd}' if level else 0}" for node, level in items[first:first + 8]))
     return "\n".join(lines)
 
 
@@ -189,7 +199,8 @@ def one_run(setting, folder, ring, offset, resistance, timing):
     deck = loopdeck.fill("release.sp", setting, **fields)
     _, cpu = loopdeck.run(deck, folder, "release")
     data = spice.read_wrdata(Path(folder) / "release.dat", COLUMNS)
-    result = release.measure(data, setting.vdd, RATIO, T_REF)
+    kept = data["time"] >= SETTLED
+    result = release.measure({name: values[kept] for name, values in data.items()}, setting.vdd, RATIO, T_REF)
     if abs(result.offset - offset) > FIT_TOLERANCE:
         result.problems.append(f"div_rst falls {result.offset * 1e12:+.1f} ps from ref_pfd, "
                                f"{offset * 1e12:+.0f} ps wanted")

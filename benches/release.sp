@@ -3,12 +3,15 @@ release bench: div_rst from a flip-flop on refck, retimed onto ref_pfd, releases
 
 * supply and reference
 * The reference starts high and falls at 0.3 ns, so its first rising edge is the one near which
-* div_rst falls, and the operating point holds the flip-flop, the release, the divider and the pfd
-* in reset.
-vsupply vdd 0 {{vdd}}
+* div_rst falls. The supply ramps up from zero and the transient starts there (uic), with the clock
+* tree's nodes set, because the operating point fails at ff and -40 C (a singular matrix at the
+* trim's gate loads and their copies in the replica). reset_n holds the flip-flop, and div_rst the
+* release, the divider and the pfd, from the start.
+vsupply vdd 0 pwl(0 0 100p {{vdd}})
 vref ref_src 0 pulse({{vdd}} 0 0.3n 15p 15p 1.985n 4n)
 rref ref_src refin 200
 xrefbuf refin ref_pfd refck ref_ra vdd 0 refbuf
+.ic v(refin)={{vdd}} v(xrefbuf.refin_b)=0
 cswitch ref_ra 0 1f
 
 {clock_tree}
@@ -56,10 +59,8 @@ cw_dn_b dn_b 0 {{0.15f*wire}}
 cw_sign sign 0 {{0.15f*wire}}
 cw_win win 0 {{0.15f*wire}}
 
-* 10 Gohm from every node to ground gives the dynamic nodes of the divider, the pfd and the
-* sign detector a DC path, without which the operating point has no solution.
-.options method=trap rshunt=1e10
-.tran 1p {stop:.6e} 0 3p
+.options method=trap
+.tran 1p {stop:.6e} 0 3p uic
 .save v(refin) v(ref_pfd) v(refck) v(clk0) v(div_rst) v(rst) v(dclk) v(div) v(up) v(dn)
 .control
 run

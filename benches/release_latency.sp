@@ -2,10 +2,11 @@ release bench latency: div_rst against ref_pfd for every stage resistance of the
 {cells}
 
 * reference as in the release bench
-vsupply vdd 0 {{vdd}}
+vsupply vdd 0 pwl(0 0 100p {{vdd}})
 vref ref_src 0 pulse({{vdd}} 0 0.3n 15p 15p 1.985n 4n)
 rref ref_src refin 200
 xrefbuf refin ref_pfd refck ref_ra vdd 0 refbuf
+.ic v(refin)={{vdd}} v(xrefbuf.refin_b)=0
 cswitch ref_ra 0 1f
 
 {clock_tree}
@@ -42,11 +43,11 @@ cw_ref_pfd ref_pfd 0 {{0.15f*wire}}
 cw_refck refck 0 {{0.15f*wire}}
 cw_ref_ra ref_ra 0 {{0.15f*wire}}
 
-.options method=trap rshunt=1e10
-.tran 1p {stop:.6e} 0 3p
+.options method=trap
+.tran 1p {stop:.6e} 0 3p uic
 .control
 run
-meas tran t_ref when v(ref_pfd)={half:.6g} rise=1
+meas tran t_ref when v(ref_pfd)={half:.6g} rise=1 td=1n
 echo "ref_edge = $&t_ref"
 meas tran t_tap when v(tap)={half:.6g} rise=1 td=2n
 meas tran t_dclk when v(dclk)={half:.6g} rise=1 td=$&t_tap
