@@ -1,10 +1,8 @@
 .subckt trim tap trim6 trim5 trim4 trim3 trim2 trim1 trim0 dclk vdd vss
 
 * delay chain
-* the code cells load x2 to x5 alike. spread over four nodes, the largest code adds about 12 ps to
-* each node, so the nodes still settle between edges at 4 GHz and the step falls by only 1 % from
-* the lowest codes to the highest. a first version with the loads on two nodes lost 10 % of the
-* step at the highest codes.
+* the code cells load x2 to x5 alike. on two nodes the loads of the highest codes slowed them so
+* much that they no longer settled between edges at 4 GHz, and the step fell by 9 %.
 Ni1p x1 tap vdd vdd pmos_slvt nfin=3 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(3),1)} $ 3 fins: light load on tap, which the ring's tap buffer drives
 Ni1n x1 tap vss vss nmos_slvt nfin=2 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(2),1)} $ 2 fins: light load on tap
 Ni2p x2 x1 vdd vdd pmos_slvt nfin=8 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(8),1)} $ 8 fins: with Ni2n sets the step against the loads on x2
@@ -19,11 +17,10 @@ Ni6p dclk x5 vdd vdd pmos_slvt nfin=4 l=20n delvtrand={mismatch*agauss(0,0.030/s
 Ni6n dclk x5 vss vss nmos_slvt nfin=4 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(4),1)} $ 4 fins: sharp falling dclk for the falling-edge stages
 
 * code cells
-* the loads are slvt gates whose source and drain form the cell's node y. mos gates are used because
-* their charge falls at ss and rises at ff, which cancels most of the drive spread. each cell's inverter
-* pulls y to vss, which turns its loads on, when the cell's bit is high. its nmos has as many fins as
-* each load device, because the share of the load lost through the driver grows steeply with the load
-* per fin of driver, and every cell must lose the same share for the weights to follow the fin counts.
+* mos gates are used as loads because their charge falls at ss and rises at ff, which cancels most
+* of the drive spread. each cell's inverter has as many nmos fins as each of its load devices,
+* because the share of a load lost through its driver grows steeply as the driver shrinks, and the
+* weights follow the fin counts only if every cell loses the same share.
 Nb0n y0 trim0 vss vss nmos_slvt nfin=1 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(1),1)} $ 1 fin: as many as each load of the cell
 Nb0p y0 trim0 vdd vdd pmos_slvt nfin=1 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(1),1)} $ 1 fin: holds y0 at vdd while the cell is off
 Nb02 y0 x2 y0 vss nmos_slvt nfin=1 l=40n delvtrand={mismatch*agauss(0,0.030/sqrt(1),1)} $ 1 fin: a quarter of one step

@@ -22,13 +22,13 @@ edge at ref_ra meet when div and ref_pfd meet at the PFD. The replica copies the
 the same loads:
 
 * the vco tap buffer (ra to tap), loaded by a copy of the outbuf input inverter and by the trim copy,
-* the trim with its code held at 32 (trim5 high, the other bits low),
+* the trim with its code held at 64 (trim6 high, the other bits low), its decode gates included,
 * the clock gates of the divider counter, lumped into one inverter of the same fins (7 pmos and 8 nmos, rvt),
 * the divider output gate (clock inverter and nor) with its enable held on (xb low).
 
 The replica makes the skew between the two paths independent of the ratio N, because neither path contains a stage
-whose delay depends on the ring period. It costs 44 of the block's 54 devices, which is over the budget of 40 for
-the block. The remaining skew (a few ps) is removed by the trim.
+whose delay depends on the ring period. It costs 84 of the block's 94 devices, 70 of them in the trim copy, which
+is over the budget of 40 for the block. The remaining skew (a few ps) is removed by the trim.
 
 Ports
 -----
