@@ -78,7 +78,7 @@ TRIM_HOLD = 0.25e-9
 TRIM_FIRST = 1.13e-9
 TRIM_TIMED = 0.13e-9
 TRIM_STOP = 33.2e-9
-TRIM_TMAX = 1e-12
+TRIM_TMAX = 1.5e-12
 
 # reference buffer edge
 REF_EDGE = 0.5e-9
@@ -459,11 +459,13 @@ def white_flicker(frequency, psd, band):
 
 
 def fine_crossings(time, value, level, edge):
-    """Times at which value passes level, each from a cubic through the two samples either side.
+    """Times at which value passes level, each from a cubic in the value through the two samples on
+    either side.
 
-    A straight line between samples 1 ps apart misplaces the trim's edges by up to 0.03 ps, a
-    tenth of a trim step, and by a different amount at every code. Crossings within two samples
-    of either end of the record keep the straight line.
+    A straight line between samples 1.5 ps apart moves single trim steps by up to 0.07 ps at ff, a
+    fifth of a step, and by a different amount at every code. The edges rise fast and settle slowly,
+    so time is fitted as a function of the value, which keeps the error near 0.02 ps. Crossings
+    within two samples of either end of the record keep the straight line.
     """
     try:
         coarse = crossings(time, value, level, edge)
@@ -479,12 +481,9 @@ def fine_crossings(time, value, level, edge):
         levels = value[window] - level
         if not (np.all(np.diff(levels) > 0) if edge == "rise" else np.all(np.diff(levels) < 0)):
             raise BlockError(f"the {edge} at {coarse[position] * 1e9:.4f} ns is not monotonic over four samples")
-        span = time[first + 1] - time[first]
-        roots = np.roots(np.polyfit((time[window] - time[first]) / span, levels, 3))
-        roots = roots[(np.abs(roots.imag) < 1e-9) & (roots.real >= 0) & (roots.real <= 1)].real
-        if roots.size:
-            linear = (coarse[position] - time[first]) / span
-            fine[position] = time[first] + span * roots[np.argmin(np.abs(roots - linear))]
+        scale = abs(levels[2] - levels[1])
+        offsets = time[window] - time[first]
+        fine[position] = time[first] + np.polyval(np.polyfit(levels / scale, offsets, 3), 0.0)
     return fine
 
 

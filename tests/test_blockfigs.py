@@ -319,13 +319,17 @@ def square(time, edges, width, level=0.7, rise=5e-12):
     return value
 
 
-def smooth_square(time, edges, width, level=0.7, tau=4e-12):
-    """Pulses with tanh edges, the shape that a straight line between samples misplaces."""
+def rc_square(time, edges, width, level=0.7, tau=6e-12):
+    """Pulses whose edges settle as an RC does, crossing half of level at each edge and at each
+    edge plus width. A straight line between samples misplaces such edges."""
     value = np.zeros_like(time)
+    settled = level * (1 - np.exp(-(width + tau * np.log(2)) / tau))
     for edge in edges:
-        near = (time > edge - 100e-12) & (time < edge + width + 100e-12)
-        value[near] += level * (0.5 + 0.5 * np.tanh((time[near] - edge) / tau)) \
-            * (0.5 + 0.5 * np.tanh((edge + width - time[near]) / tau))
+        start, stop = edge - tau * np.log(2), edge + width - tau * np.log(2 * settled / level)
+        rising = (time >= start) & (time < stop)
+        value[rising] = level * (1 - np.exp(-(time[rising] - start) / tau))
+        falling = (time >= stop) & (time < stop + 20 * tau)
+        value[falling] = level * (1 - np.exp(-(stop - start) / tau)) * np.exp(-(time[falling] - stop) / tau)
     return value
 
 
@@ -339,29 +343,29 @@ def stepped_record(step=0.4e-12, stop=33.2e-9, sample=2e-12, swap=None):
         codes = np.where(codes == swap + 1, swap, codes)
         codes = np.where(codes == -1, swap + 1, codes)
     delays = 38e-12 + step * codes
-    return time, smooth_square(time, taps, 120e-12), smooth_square(time, taps + delays, 120e-12)
+    return time, rc_square(time, taps, 120e-12), rc_square(time, taps + delays, 120e-12)
 
 
 def test_trim_delays_read_back_a_known_step():
     time, tap, dclk = stepped_record()
     found = blockfigs.trim_delays(time, tap, dclk, 0.35)
-    assert found == pytest.approx([38e-12 + 0.4e-12 * k for k in range(128)], abs=0.01e-12)
+    assert found == pytest.approx([38e-12 + 0.4e-12 * k for k in range(128)], abs=0.025e-12)
     figures = blockfigs.trim_steps(found)
-    assert figures["step_max_s"] == pytest.approx(0.4e-12, abs=0.02e-12)
-    assert figures["step_min_s"] == pytest.approx(0.4e-12, abs=0.02e-12)
-    assert figures["range_low_s"] == pytest.approx(64 * 0.4e-12, abs=0.02e-12)
-    assert figures["range_high_s"] == pytest.approx(63 * 0.4e-12, abs=0.02e-12)
+    assert figures["step_max_s"] == pytest.approx(0.4e-12, abs=0.05e-12)
+    assert figures["step_min_s"] == pytest.approx(0.4e-12, abs=0.05e-12)
+    assert figures["range_low_s"] == pytest.approx(64 * 0.4e-12, abs=0.05e-12)
+    assert figures["range_high_s"] == pytest.approx(63 * 0.4e-12, abs=0.05e-12)
     assert figures["monotonic"]
 
 
 def test_fine_crossings_beat_a_straight_line_on_smooth_edges():
     time = np.arange(0, 2.1e-9, 2e-12)
     edges = 0.1e-9 + np.arange(10) * 0.2e-9 + np.arange(10) * 0.2e-12
-    value = smooth_square(time, edges, 80e-12)
+    value = rc_square(time, edges, 80e-12)
     fine = blockfigs.fine_crossings(time, value, 0.35, "rise")
-    assert fine == pytest.approx(edges, abs=0.006e-12)
-    assert np.max(np.abs(crossings(time, value, 0.35, "rise") - edges)) > 0.012e-12
-    assert blockfigs.fine_crossings(time, value, 0.35, "fall") == pytest.approx(edges + 80e-12, abs=0.006e-12)
+    assert fine == pytest.approx(edges, abs=0.012e-12)
+    assert np.max(np.abs(crossings(time, value, 0.35, "rise") - edges)) > 0.05e-12
+    assert blockfigs.fine_crossings(time, value, 0.35, "fall") == pytest.approx(edges + 80e-12, abs=0.012e-12)
 
 
 def test_fine_crossings_fail_on_a_glitch_at_the_edge():
@@ -385,8 +389,8 @@ def test_trim_steps_fail_monotonicity_on_a_swapped_pair():
     time, tap, dclk = stepped_record(swap=70)
     figures = blockfigs.trim_steps(blockfigs.trim_delays(time, tap, dclk, 0.35))
     assert not figures["monotonic"]
-    assert figures["step_min_s"] == pytest.approx(-0.4e-12, abs=0.02e-12)
-    assert figures["step_max_s"] == pytest.approx(0.8e-12, abs=0.02e-12)
+    assert figures["step_min_s"] == pytest.approx(-0.4e-12, abs=0.05e-12)
+    assert figures["step_max_s"] == pytest.approx(0.8e-12, abs=0.05e-12)
 
 
 @pytest.mark.parametrize("order", [1, -1])

@@ -1,7 +1,7 @@
 trim delay from tap to dclk at every code, one code a period at 4 GHz
 .include ../../circuits/trim.sp
 .include ../../circuits/outbuf.sp
-.param stop=33.2n tmax=1p
+.param stop=33.2n tmax=1.5p
 
 * supply and the tap edge
 * the source drives a copy of the vco tap inverter, so tap has the edge of the ring's own buffer.

@@ -111,10 +111,22 @@ spread over all five points without widening it over the three corners (lvt driv
 points and 1.11 over the corners).
 
 The model bench takes the delay of every code from benches/model/path_trim.sp, one code a tap period with the
-divider's gates lumped on dclk, in 0.7 CPU minutes at tt. Each crossing there is refined by a cubic through the two
-samples on either side (blockfigs.fine_crossings), because a straight line between the samples moves single steps
-by up to 0.03 ps. ``python3 -m dectile.blockfigs --corner tt --only path_trim`` gave a largest step of 0.373 ps, a
-smallest of 0.250 ps and ranges of 23.19 and 22.87 ps.
+divider's gates lumped on dclk, at a largest step of 1.5 ps. Each crossing there is refined by a cubic through the
+two samples on either side (blockfigs.fine_crossings), because a straight line between the samples moves single
+steps by up to 0.07 ps. ``python3 -m dectile.blockfigs --corner C --only path_trim`` gave these figures.
+
+======================  ======  ======  ======
+figure                  tt      ss      ff
+======================  ======  ======  ======
+largest step (ps)       0.373   0.399   0.380
+smallest step (ps)      0.247   0.272   0.249
+range low (ps)          23.12   25.02   23.17
+range high (ps)         22.85   24.61   22.96
+CPU time (s)            44      46      38
+======================  ======  ======  ======
+
+A run at a largest step of 0.25 ps at ff differs from the one above by at most 0.02 ps in any step. The six-bit job
+took 33 s at tt on the same machine.
 
 Mismatch
 --------
