@@ -85,7 +85,7 @@ write rest.raw
 .endc
 """
 
-TIMING_SAVED = loopdeck.SAVED + ["v(xdut.ref_pg)", "v(xdut.pulse)", "v(xdut.pulse_b)",
+TIMING_SAVED = loopdeck.SAVED + ["v(refck)", "v(xdut.pulse)", "v(xdut.pulse_b)",
                                  "v(xdut.tap)", "v(xdut.dclk)"]
 
 
