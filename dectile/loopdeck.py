@@ -14,6 +14,7 @@ TOP = spice.CIRCUITS / "dectile.sp"
 
 T_REF = 4e-9
 EDGE = 15e-12
+TRIM_BITS = 7
 SOURCE_OHMS = 200
 CONTROL_OHMS = 1000
 CLOCK_LOAD = 20e-15
@@ -149,11 +150,13 @@ def reference_pwl(setup, vdd):
 
 
 def levels_of(setup):
+    if not 0 <= setup.trim < 2 ** TRIM_BITS:
+        raise ValueError(f"trim code {setup.trim} is outside 0 to {2 ** TRIM_BITS - 1}")
     levels = {"en": 1, "ra_en": setup.ra_en, "hold": setup.hold, "acq": setup.acq,
               "cp_en": setup.cp_en}
     levels.update(bits(setup.vsel, 2, "vsel"))
     levels.update(bits(setup.band, 5, "band"))
-    levels.update(bits(setup.trim, 7, "trim"))
+    levels.update(bits(setup.trim, TRIM_BITS, "trim"))
     levels.update(bits(setup.ratio, 5, "n"))
     levels.update(bits(setup.icp, 4, "icp"))
     return levels
