@@ -104,7 +104,7 @@ div_count_errors   0        0
 =================  =======  ===========
 
 The step grows with temperature and as the supply falls. The mean step of the upper half spreads by 1.18 to 1 over
-the five points against 1.07 to 1 over the three corners, so no scaling of the step meets both crossings. The
+the five points against 1.08 to 1 over the three corners, so no scaling of the step meets both crossings. The
 crossings with the passives moved give the figures of ss and ff, because neither the block nor its bench holds a
 resistor or capacitor scaled by rfac or cfac. Driver and load variants checked on a shorter deck did not narrow the
 spread over all five points without widening it over the three corners (lvt drivers gave 1.16 over the five
