@@ -45,6 +45,9 @@ ASSERT_AT = 11.0e-9
 STOP = 11.3e-9
 # the supply's ramp and the first settling of the reference path are left out of the record
 SETTLED = 0.25e-9
+# largest time step, and the one for a second try when the refbuf's nodes stall a run at ff
+TMAX = 3e-12
+TMAX_RETRY = 2e-12
 
 FLOP = "DFFASRHQNx1_ASAP7_75t_R"
 LIBRARY = Path("asap7") / "netlist" / "asap7sc7p5t_28_R.cdl"
@@ -168,11 +171,17 @@ def calibrate(setting, folder):
         measures += [f"meas tran t{k} when v(div_rst{k})={half:.6g} fall=1",
                      f"let offset{k} = (t{k} - t_ref)*1e12",
                      f'echo "offset_{k} = $&offset{k}"']
-    deck = loopdeck.fill("release_latency.sp", setting, cells=cells(setting), trim_code=trim_code(setting.netlist),
-                         clock_tree=clock_tree(CALIBRATION, range(count)),
-                         flops="\n".join(flops),
-                         measures="\n".join(measures), stop=LATENCY_STOP, half=half)
-    result, cpu = loopdeck.run(deck, folder, "latency")
+    fields = dict(cells=cells(setting), trim_code=trim_code(setting.netlist),
+                  clock_tree=clock_tree(CALIBRATION, range(count)), flops="\n".join(flops),
+                  measures="\n".join(measures), stop=LATENCY_STOP, half=half)
+    try:
+        result, cpu = loopdeck.run(loopdeck.fill("release_latency.sp", setting, tmax=TMAX, **fields), folder, "latency")
+    except spice.SimulationError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        log(f"the calibration stalled at a {TMAX * 1e12:.0f} ps step, again at {TMAX_RETRY * 1e12:.0f} ps")
+        result, cpu = loopdeck.run(loopdeck.fill("release_latency.sp", setting, tmax=TMAX_RETRY, **fields),
+                                   folder, "latency")
     offsets = [result.figures.get(f"offset_{k}") for k in range(count)]
     timing = {name: result.figures.get(name) for name in ("ref_edge", "tap_to_dclk")}
     if any(value is None for value in offsets + list(timing.values())):
@@ -196,8 +205,13 @@ def one_run(setting, folder, ring, offset, resistance, timing):
     tree = clock_tree((resistance,) + CALIBRATION[1:], {0})
     fields = dict(cells=cells(setting), flop=FLOP, clock_tree=tree, trim_code=trim_code(setting.netlist),
                   assert_at=ASSERT_AT, assert_end=ASSERT_AT + EDGE, stop=STOP, **ring_fields(RINGS[ring], timing))
-    deck = loopdeck.fill("release.sp", setting, **fields)
-    _, cpu = loopdeck.run(deck, folder, "release")
+    try:
+        _, cpu = loopdeck.run(loopdeck.fill("release.sp", setting, tmax=TMAX, **fields), folder, "release")
+    except spice.SimulationError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        log(f"{Path(folder).name}: the run stalled at a {TMAX * 1e12:.0f} ps step, again at {TMAX_RETRY * 1e12:.0f} ps")
+        _, cpu = loopdeck.run(loopdeck.fill("release.sp", setting, tmax=TMAX_RETRY, **fields), folder, "release")
     data = spice.read_wrdata(Path(folder) / "release.dat", COLUMNS)
     kept = data["time"] >= SETTLED
     result = release.measure({name: values[kept] for name, values in data.items()}, setting.vdd, RATIO, T_REF)

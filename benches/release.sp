@@ -60,7 +60,7 @@ cw_sign sign 0 {{0.15f*wire}}
 cw_win win 0 {{0.15f*wire}}
 
 .options method=trap
-.tran 1p {stop:.6e} 0 3p uic
+.tran 1p {stop:.6e} 0 {tmax:.3g} uic
 .save v(refin) v(ref_pfd) v(refck) v(clk0) v(div_rst) v(rst) v(dclk) v(div) v(up) v(dn)
 .control
 run

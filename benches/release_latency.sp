@@ -44,7 +44,7 @@ cw_refck refck 0 {{0.15f*wire}}
 cw_ref_ra ref_ra 0 {{0.15f*wire}}
 
 .options method=trap
-.tran 1p {stop:.6e} 0 3p uic
+.tran 1p {stop:.6e} 0 {tmax:.3g} uic
 .control
 run
 meas tran t_ref when v(ref_pfd)={half:.6g} rise=1 td=1n
