@@ -3,10 +3,10 @@
 * clocks and clear
 Nkp1 ckb ref_pfd vdd vdd pmos_slvt nfin=1 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(1),1)} $ 1 fin: the only gate on ref_pfd, which the replica path times
 Nkn1 ckb ref_pfd vss vss nmos_slvt nfin=1 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(1),1)} $ 1 fin: the only gate on ref_pfd, which the replica path times
-Nkp2 ck ckb vdd vdd pmos_slvt nfin=2 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(2),1)} $ 2 fins: drives eight clock gates
-Nkn2 ck ckb vss vss nmos_slvt nfin=2 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(2),1)} $ 2 fins: drives eight clock gates
-Ncp1 clear_b div_rst vdd vdd pmos_slvt nfin=1 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(1),1)} $ 1 fin: static control, three gates
-Ncn1 clear_b div_rst vss vss nmos_slvt nfin=1 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(1),1)} $ 1 fin: static control, three gates
+Nkp2 ck ckb vdd vdd pmos_slvt nfin=2 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(2),1)} $ 2 fins: drives eight fins of clock gates
+Nkn2 ck ckb vss vss nmos_slvt nfin=2 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(2),1)} $ 2 fins: drives eight fins of clock gates
+Ncp1 clear_b div_rst vdd vdd pmos_slvt nfin=1 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(1),1)} $ 1 fin: static control into three nands
+Ncn1 clear_b div_rst vss vss nmos_slvt nfin=1 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(1),1)} $ 1 fin: static control into three nands
 
 * sampler, falling ref_pfd
 * its data input is high, so the master is a pull-up that is open while ref_pfd is high and the
