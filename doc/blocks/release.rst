@@ -135,7 +135,26 @@ The block holds no resistor or capacitor of its own, so the passives move its de
 ref_pfd edge. The release delay spreads from 58.7 ps at ff to 88.7 ps at ss over the seven points, 8.7 ps inside
 the lower limit and 11.3 ps inside the upper one.
 
-SWEEP_TEXT
+The whole sweep (``make release-sweep``, which runs ``python3 benches/release.py --sweep --corner CORNER`` at tt,
+ss and ff) places the fall of div_rst every 26 ps from 260 ps before to 260 ps after the ref_pfd edge, with both
+rings, 42 runs a corner on two ngspice processes. It ran once, and every run passed.
+
+=================================  ===============  ===============  ===============
+figure                             tt               ss               ff
+=================================  ===============  ===============  ===============
+runs passed                        42 of 42         42 of 42         42 of 42
+div_rst against edge k (ps)        -259.9 to +260.4 -260.1 to +260.2 -259.7 to +260.6
+largest gap between runs (ps)      26.2             26.2             26.4
+delay_ps, release after edge r     70.58 to 70.65   88.63 to 88.66   58.89 to 58.97
+assert_ps                          16.4             21.4             13.4
+lead_ps, fast / slow ring          -191.2 / +210.0  -187.9 / +213.2  -193.7 / +207.1
+CPU time (min)                     36.1             37.0             39.2
+=================================  ===============  ===============  ===============
+
+The release delay moves by under 0.1 ps over the whole sweep at each corner, and the ring moves it by 0.06 ps, so
+the timing of div_rst within 260 ps of a rising ref_pfd edge does not reach rst. The ff part ran as the same command
+from an export of the same commit, so that all three corners used the same circuits. Each corner took about 20
+minutes wall.
 
 In the loop decks
 -----------------
