@@ -29,13 +29,14 @@ The delay of 50 to 100 ps places the release after the ref_pfd edge has passed t
 high phase of the dclk edge that lines up with ref_pfd. The divider then counts from the next dclk edge, a ring
 period later, and its first edge comes N dclk edges after the release. Most of the delay comes from two gate loads
 of 24 fins on the delay stages, an nmos on the falling node and a pmos on the rising one, driven by 1-fin
-inverters. Each load starts its edge in inversion. Measured stage by stage, such a stage spreads by about 1.4 to
-1.5 from ff to ss against 1.6 to 1.9 for plain gate delays. Every device is slvt, because the same cell in rvt
-spread by 1.9 from ff to ss (43 to 81 ps before the gate loads were added).
+inverters. Each load starts its edge in inversion. Measured stage by stage on a shorter deck (the refbuf, this
+block, the divider, the pfd and the signdet, with div_rst from a source), such a stage spread by about 1.4 to 1.5
+from ff to ss against 1.6 to 1.9 for plain gate delays. Every device is slvt, because a first version in rvt
+without the gate loads spread by 1.9 on that deck (43 ps at ff to 81 ps at ss).
 
 The only gate on ref_pfd is the 1-fin clock inverter, which delays ref_pfd by 0.61 ps at tt and 0.50 ps at ff
-(refbuf with the pfd and signdet on ref_pfd, with and without the release block). The block holds its state
-statically and draws no static current. It has 55 devices and no resistor or capacitor besides its wire loads.
+(refbuf with the pfd and signdet on ref_pfd, with and without the release block). The block is static CMOS, so
+it holds its state for any time. It has 55 devices and no resistor or capacitor besides its wire loads.
 
 Ports
 -----
@@ -74,7 +75,7 @@ div_rst, which must lie within 5 ps of the wanted one.
 The supply ramps up from zero in 100 ps and the transient starts there (uic), with the clock tree's nodes set,
 because the operating point fails at ff and -40 °C with a singular matrix at the gate loads of the trim and of its
 copy in the refbuf replica. The largest step is 3 ps. At ff that moved the release delay by +0.24 ps, the fall of
-div_rst by -0.6 ps and the first lead by -0.7 ps against a step of 2 ps, which is within the bench's resolution.
+div_rst by -0.6 ps and the first lead by -0.7 ps in one run against a step of 2 ps.
 The record before 0.25 ns is left out, because the divider gives one div pulse while its nodes settle from zero
 under reset.
 
@@ -96,18 +97,18 @@ The bench in signoff runs three cases a corner: div_rst 260 ps before the ref_pf
 edge with the slow ring, and 260 ps after it with the fast ring. Each column is one run of
 ``python3 benches/release.py --corner CORNER`` on two ngspice processes, schematic at wire 1, mismatch off.
 
-=================================  ===============  ===============  ===============  =============
-figure                             tt               ss               ff               limit
-=================================  ===============  ===============  ===============  =============
-delay_ps, release after edge r     70.6             88.7             58.9             50 to 100
-assert_ps                          16.4             21.4             13.4
-div_rst against edge k (ps)        -259.9 to +260.0 -260.0 to +260.2 -259.7 to +260.6 -250 to +250
-runs passed                        3 of 3           3 of 3           3 of 3           all
-lead_ps, fast / slow ring          -191.2 / +210.0  -187.9 / +213.2  -193.7 / +207.1
-first up after edge r+1 (ps)       29.9 to 30.1     38.6 to 38.7     23.5 to 23.8
-first dn after the first div (ps)  26.5 to 27.3     34.5 to 35.3     20.6 to 21.3
-CPU time (min)                     4.43             3.67             3.70             5
-=================================  ===============  ===============  ===============  =============
+=================================  ================  ================  ================  ============
+figure                             tt                ss                ff                limit
+=================================  ================  ================  ================  ============
+delay_ps, release after edge r     70.6              88.7              58.9              50 to 100
+assert_ps                          16.4              21.4              13.4
+div_rst against edge k (ps)        -259.9 to +260.0  -260.0 to +260.2  -259.7 to +260.6  past ±250
+runs passed                        3 of 3            3 of 3            3 of 3            all
+lead_ps, fast / slow ring          -191.2 / +210.0   -187.9 / +213.2   -193.7 / +207.1
+first up after edge r+1 (ps)       29.9 to 30.1      38.6 to 38.7      23.5 to 23.8
+first dn after the first div (ps)  26.5 to 27.3      34.5 to 35.3      20.6 to 21.3
+CPU time (min)                     4.43              3.67              3.70              5
+=================================  ================  ================  ================  ============
 
 delay_ps is the time from ref_pfd edge r to the fall of rst, assert_ps the time from the rise of div_rst to the
 rise of rst, and lead_ps the first div edge less ref_pfd edge r+1 (negative for the fast ring). In every run the
@@ -139,17 +140,17 @@ The whole sweep (``make release-sweep``, which runs ``python3 benches/release.py
 ss and ff) places the fall of div_rst every 26 ps from 260 ps before to 260 ps after the ref_pfd edge, with both
 rings, 42 runs a corner on two ngspice processes. It ran once, and every run passed.
 
-=================================  ===============  ===============  ===============
-figure                             tt               ss               ff
-=================================  ===============  ===============  ===============
-runs passed                        42 of 42         42 of 42         42 of 42
-div_rst against edge k (ps)        -259.9 to +260.4 -260.1 to +260.2 -259.7 to +260.6
-largest gap between runs (ps)      26.2             26.2             26.4
-delay_ps, release after edge r     70.58 to 70.65   88.63 to 88.66   58.89 to 58.97
-assert_ps                          16.4             21.4             13.4
-lead_ps, fast / slow ring          -191.2 / +210.0  -187.9 / +213.2  -193.7 / +207.1
-CPU time (min)                     36.1             37.0             39.2
-=================================  ===============  ===============  ===============
+==============================  ================  ================  ================
+figure                          tt                ss                ff
+==============================  ================  ================  ================
+runs passed                     42 of 42          42 of 42          42 of 42
+div_rst against edge k (ps)     -259.9 to +260.4  -260.1 to +260.2  -259.7 to +260.6
+largest gap between runs (ps)   26.2              26.2              26.4
+delay_ps, release after edge r  70.58 to 70.65    88.63 to 88.66    58.89 to 58.97
+assert_ps                       16.4              21.4              13.4
+lead_ps, fast / slow ring       -191.2 / +210.0   -187.9 / +213.2   -193.7 / +207.1
+CPU time (min)                  36.1              37.0              39.2
+==============================  ================  ================  ================
 
 The release delay moves by under 0.1 ps over the whole sweep at each corner, and the ring moves it by 0.06 ps, so
 the timing of div_rst within 260 ps of a rising ref_pfd edge does not reach rst. The ff part ran as the same command
