@@ -49,6 +49,8 @@ SEED_LEVEL_SPAN = (-0.048, 0.052)
 SEED_STEPS = 5
 SLOPE_RANGE = (30e-6, 400e-6)
 PFD_STATE = ("xpfd.", "up", "up_b", "dn", "dn_b")
+# The pfd's flip-flop outputs float high between a reset and the next edge.
+PFD_REST = {"xpfd.yr": 1, "xpfd.yd": 1}
 # The window comparators' result latches rest on their balance point without mismatch, which a
 # seed's operating point then often fails to leave. Pinned by .ic instead, they stop some seeds at ss.
 LATCH_STATE = {f"{copy}.{node}": share for copy in ("xlow", "xhigh")
@@ -76,12 +78,22 @@ def fill(name, setting, params=None, extra=()):
         raise BenchError(str(error)) from None
 
 
-def start_lines(name, setting, folder, pinned=(), fixed=None, params=None):
+def start_lines(name, setting, folder, pinned=(), fixed=None, params=None, rest=None):
     """.nodeset lines from the deck's operating point without mismatch, so that each seed starts
     from a near guess, with the fixed nodes at the given shares of vdd in place of that point, and
-    .ic lines that pin the nodes that hold state at it."""
+    .ic lines that pin the nodes that hold state at it.
+
+    Nodes that hold their level only dynamically can be given in rest, as shares of vdd. The point
+    is then the start of a transient of 1 ps with those nodes held by .ic, in place of the
+    operating point, which has no unique solution for them.
+    """
     text = fill(name, setting, params)
-    text = text[:text.index(".control")] + ".control\nop\nset filetype=ascii\nwrite op.raw\n.endc\n.end\n"
+    analysis = "op"
+    if rest:
+        items = [f"v({node})={share * setting.vdd:.6f}" for node, share in rest.items()]
+        text = text[:text.index(".control")] + ".ic " + " ".join(items) + "\n" + text[text.index(".control"):]
+        analysis = "tran 0.5p 1p 0 0.5p"
+    text = text[:text.index(".control")] + f".control\n{analysis}\nset filetype=ascii\nwrite op.raw\n.endc\n.end\n"
     spice.run(text, folder, "op")
     voltages = spice.final_voltages(Path(folder) / "op.raw")
     fixed = {node: share * setting.vdd for node, share in (fixed or {}).items()}
@@ -128,8 +140,27 @@ def run_path(setting, folder, extra=()):
     return dict(figures.path_figures(data, setting.vdd / 2, CODE64, CODE127, SETTLE), method=method)
 
 
+def own_start(setting, folder, extra):
+    """The deck's start lines with .nodeset lines from this seed's own state in place of those from the
+    run without mismatch, and the same .ic lines.
+
+    The state is the end of a transient of 1 ps. Found once, it spares each run of the seed most of
+    its operating point, which at ss otherwise goes through gmin and source stepping every time.
+    """
+    text = fill("decide.sp", setting, None, extra)
+    text = text[:text.index(".control")] + ".control\ntran 0.5p 1p 0 0.5p\nset filetype=ascii\nwrite start.raw\n.endc\n.end\n"
+    spice.run(text, folder, "start")
+    voltages = spice.final_voltages(Path(folder) / "start.raw")
+    pinned = [line for line in extra if line.startswith(".ic")]
+    held = {item.split("=")[0] for line in pinned for item in line.split()[1:]}
+    items = [f"v({node})={value:.6f}" for node, value in sorted(voltages.items())
+             if "#" not in node and f"v({node})" not in held]
+    return [".nodeset " + " ".join(items[k:k + 8]) for k in range(0, len(items), 8)] + pinned
+
+
 def run_decide(setting, folder, brackets, steps, extra=()):
     """Bisected sign flip, pump offset and both window thresholds, in volts and seconds."""
+    extra = own_start(setting, Path(folder) / "start", extra)
     params = {"elow": f"{brackets['error'][0] * 1e12:.4f}p", "ehigh": f"{brackets['error'][1] * 1e12:.4f}p",
               "eprobelow": f"{brackets['probe'][0] * 1e12:.4f}p", "eprobehigh": f"{brackets['probe'][1] * 1e12:.4f}p",
               "lowmin": f"{brackets['low'][0]:.6f}", "lowmax": f"{brackets['low'][1]:.6f}",
@@ -211,7 +242,7 @@ def nominal(setting, folder, workers):
         return lines, run_path(setting, folder / "path", lines)
 
     def decide():
-        lines = start_lines("decide.sp", setting, folder / "decide_op", PFD_STATE, LATCH_STATE)
+        lines = start_lines("decide.sp", setting, folder / "decide_op", PFD_STATE, LATCH_STATE, rest=PFD_REST)
         return lines, run_decide(setting, folder / "decide", brackets, NOMINAL_STEPS, lines)
 
     def bands():

@@ -5,10 +5,7 @@ signdet bench: arbiter offset, window threshold and falling-edge retiming throug
 
 .param tref=4n tfirst=1n edge=15p
 
-* supply ramp
-* The pfd and the signdet hold state on dynamic nodes, which leaves the operating point
-* undefined. The supply ramps up from zero instead and the transient starts there (uic).
-vsupply vdd 0 pwl(0 0 200p {vdd})
+vsupply vdd 0 {vdd}
 
 * reference, 250 MHz through 200 ohm
 vref ref_src 0 pulse(0 {vdd} {tfirst-edge/2} {edge} {edge} {tref/2-edge} {tref})
@@ -107,10 +104,17 @@ cw_win win 0 {0.15f*wire}
 cw_sign_in sign_in 0 {0.15f*wire}
 cw_win_in win_in 0 {0.15f*wire}
 
+* start at rest
+* The pfd's flip-flop outputs float high between a reset and the next edge, so they are set there
+* and the operating point solves the rest. The pump's trim then starts settled. From a supply ramp
+* it took over 100 ns to settle, and the loads it puts on up and dn moved the early decisions.
+.ic v(xpfd.yr)={vdd} v(xpfd.yd)={vdd}
+.option rshunt=1e10
+
 .control
 option method=trap
 * The stop time sits off the 0.5 ps grid of the source corners, so the last step is never a sliver.
-tran 0.5p 223.40037n 0 1p uic
+tran 0.5p 223.40037n 0 1p
 meas tran vfinal find v(vdd) at=2n
 let vh = 0.5*vfinal
 let vlow = 0.1*vfinal

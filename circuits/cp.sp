@@ -15,20 +15,23 @@ Ns1 pb icp1 x1 vss nmos_rvt nfin=1 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt
 Ns0 pb icp0 x0 vss nmos_rvt nfin=1 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(1),1)} $ 1 fin: small drop at 1 uA
 
 * source and sink references
+* The down sink mirrors the reference through Npm and Nnref. Their offsets spread its share of the
+* up current by 18 % at code 10 and up to 49 % at code 0 and ff, one sigma, so the fixed sink takes
+* only a quarter and the trim the rest.
 Npref pb pb vdd vdd pmos_rvt nfin=8 l=40n delvtrand={mismatch*agauss(0,0.030/sqrt(8),1)} $ 8 fins long: one thirteenth of the up source
-Npm nb pb vdd vdd pmos_rvt nfin=8 l=40n delvtrand={mismatch*agauss(0,0.030/sqrt(8),1)} $ 8 fins long: copy of the reference diode
-Nnref nb nb vss vss nmos_rvt nfin=8 l=40n delvtrand={mismatch*agauss(0,0.030/sqrt(8),1)} $ 8 fins long: sets the down sink at 62/8 of the reference
+Npm nb pb vdd vdd pmos_rvt nfin=32 l=40n delvtrand={mismatch*agauss(0,0.030/sqrt(32),1)} $ 32 fins long: four times the reference diode, for matching with the up source
+Nnref nb nb vss vss nmos_rvt nfin=32 l=40n delvtrand={mismatch*agauss(0,0.030/sqrt(32),1)} $ 32 fins long: sets the down sink at 26/32 of the copy, for matching
 
 * up source and down sink
 Nup sp pb vdd vdd pmos_rvt nfin=104 l=40n delvtrand={mismatch*agauss(0,0.030/sqrt(104),1)} $ 104 fins long: 13 uA a unit, about 200 uA at code 15, in saturation down to 0.12 V
-Ndn sn nb vss vss nmos_rvt nfin=62 l=40n delvtrand={mismatch*agauss(0,0.030/sqrt(62),1)} $ 62 fins long: short of the up source at every vctrl, the trim makes up the rest
-Ntr sn tg vss vss nmos_rvt nfin=12 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(12),1)} $ 12 fins: up to 100 uA of trim at low vctrl
+Ndn sn nb vss vss nmos_rvt nfin=26 l=40n delvtrand={mismatch*agauss(0,0.030/sqrt(26),1)} $ 26 fins long: a quarter of the up source, so it stays short of it at 3.5 sigma at code 0
+Ntr sn tg vss vss nmos_rvt nfin=64 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(64),1)} $ 64 fins: the other three quarters, up to 0.9 of the up current at every code and corner
 
 * trim mirror
 * The amplifier sets the trim through a pmos and a diode, so its output stays near 0.4 V, where its input pair keeps gain at the top of the vctrl range.
-Ntc tg oc vdd vdd pmos_lvt nfin=8 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(8),1)} $ 8 fins lvt: weak inversion with the gate near 0.45 V, so a small swing of the amplifier covers the trim range
-Ntg tg tg vss vss nmos_rvt nfin=1 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(1),1)} $ 1 fin: one twelfth of the trim sink
-Ntoff tg cp_en_b vss vss nmos_rvt nfin=1 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(1),1)} $ 1 fin: overrides the control pmos
+Ntc tg oc vdd vdd pmos_lvt nfin=32 l=40n delvtrand={mismatch*agauss(0,0.030/sqrt(32),1)} $ 32 fins lvt long: weak inversion with the gate near 0.45 V, long for less leakage at 125 C
+Ntg tg tg vss vss nmos_rvt nfin=8 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(8),1)} $ 8 fins: one eighth of the trim sink, a low impedance on tg
+Ntoff tg cp_en_b vss vss nmos_rvt nfin=4 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(4),1)} $ 4 fins: overrides the control pmos
 
 * steering pairs
 Nsu1 vctrl up_b sp vdd pmos_slvt nfin=32 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(32),1)} $ 32 fins slvt: 40 mV drop at the top of the range leaves the up source saturated at ss
@@ -39,12 +42,14 @@ cdmy dmy vss {0.2p*cfac}
 rdmy dmy vctrl {10meg*rfac}
 
 * dummy hold amplifier
-* The amplifier holds the dummy node at vctrl through the trim sink, so the dummy branch doubles as the replica that matches up and down at the actual vctrl.
-Noa1 oa vctrl ot vss nmos_slvt nfin=2 l=40n delvtrand={mismatch*agauss(0,0.030/sqrt(2),1)} $ 2 fins slvt long: works down to vctrl 0.19 V with gain
-Noa2 oc dmy ot vss nmos_slvt nfin=2 l=40n delvtrand={mismatch*agauss(0,0.030/sqrt(2),1)} $ 2 fins slvt long: works down to vctrl 0.19 V with gain
-Nol1 oa oa vdd vdd pmos_slvt nfin=1 l=40n delvtrand={mismatch*agauss(0,0.030/sqrt(1),1)} $ 1 fin slvt long: balances near the 0.45 V the control pmos needs
-Nol2 oc oa vdd vdd pmos_slvt nfin=1 l=40n delvtrand={mismatch*agauss(0,0.030/sqrt(1),1)} $ 1 fin slvt long: same as its diode
-rtail ot oy {75k*rfac}
+* The amplifier holds the dummy node at vctrl through the trim sink, so the dummy branch doubles as
+* the replica that matches up and down at the actual vctrl. Its offset is the dummy node's distance
+* from vctrl and costs about 0.09 ps of static offset a millivolt, so the pair and its load are large.
+Noa1 oa vctrl ot vss nmos_slvt nfin=48 l=80n delvtrand={mismatch*agauss(0,0.030/sqrt(48),1)} $ 48 fins slvt long: 6 mV offset at 1 sigma, works down to vctrl 0.19 V
+Noa2 oc dmy ot vss nmos_slvt nfin=48 l=80n delvtrand={mismatch*agauss(0,0.030/sqrt(48),1)} $ 48 fins slvt long: same as Noa1
+Nol1 oa oa vdd vdd pmos_rvt nfin=48 l=80n delvtrand={mismatch*agauss(0,0.030/sqrt(48),1)} $ 48 fins rvt long: matched like the input pair, balances near the 0.45 V the control pmos needs
+Nol2 oc oa vdd vdd pmos_rvt nfin=48 l=80n delvtrand={mismatch*agauss(0,0.030/sqrt(48),1)} $ 48 fins rvt long: same as its diode
+rtail ot oy {40k*rfac} $ 40 kohm: about 5 uA, well above the leakage of the large pair at 125 C
 Nots oy cp_en vss vss nmos_rvt nfin=2 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(2),1)} $ 2 fins: freezes the trim while disabled
 ctrim oc vdd {2p*cfac} $ 2 pF: still the dominant pole, and the trim follows vctrl at ss within the loop settling
 

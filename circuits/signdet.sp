@@ -1,14 +1,14 @@
 .subckt signdet up dn ref_pfd sign win vdd vss
 
 * arbiter
-Nau1 grant_up_b up vdd vdd pmos_slvt nfin=2 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(2),1)} $ 2 fins slvt: arbiter gain at mid-rail decides within the reset pulse
-Nau2 grant_up_b grant_dn_b vdd vdd pmos_slvt nfin=2 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(2),1)} $ 2 fins slvt: cross-coupled, mirrors Nad2
-Nau3 grant_up_b up au1 vss nmos_slvt nfin=2 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(2),1)} $ 2 fins slvt: arbiter gain at mid-rail decides within the reset pulse
-Nau4 au1 grant_dn_b vss vss nmos_slvt nfin=2 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(2),1)} $ 2 fins slvt: cross-coupled, mirrors Nad4
-Nad1 grant_dn_b dn vdd vdd pmos_slvt nfin=2 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(2),1)} $ 2 fins slvt: arbiter gain at mid-rail decides within the reset pulse
-Nad2 grant_dn_b grant_up_b vdd vdd pmos_slvt nfin=2 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(2),1)} $ 2 fins slvt: cross-coupled, mirrors Nau2
-Nad3 grant_dn_b dn ad1 vss nmos_slvt nfin=2 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(2),1)} $ 2 fins slvt: arbiter gain at mid-rail decides within the reset pulse
-Nad4 ad1 grant_up_b vss vss nmos_slvt nfin=2 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(2),1)} $ 2 fins slvt: cross-coupled, mirrors Nau4
+Nau1 grant_up_b up vdd vdd pmos_slvt nfin=4 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(4),1)} $ 4 fins slvt: 15 mV offset at 1 sigma, decides within the reset pulse
+Nau2 grant_up_b grant_dn_b vdd vdd pmos_slvt nfin=4 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(4),1)} $ 4 fins slvt: cross-coupled, mirrors Nad2
+Nau3 grant_up_b up au1 vss nmos_slvt nfin=4 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(4),1)} $ 4 fins slvt: 15 mV offset at 1 sigma, decides within the reset pulse
+Nau4 au1 grant_dn_b vss vss nmos_slvt nfin=4 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(4),1)} $ 4 fins slvt: cross-coupled, mirrors Nad4
+Nad1 grant_dn_b dn vdd vdd pmos_slvt nfin=4 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(4),1)} $ 4 fins slvt: 15 mV offset at 1 sigma, decides within the reset pulse
+Nad2 grant_dn_b grant_up_b vdd vdd pmos_slvt nfin=4 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(4),1)} $ 4 fins slvt: cross-coupled, mirrors Nau2
+Nad3 grant_dn_b dn ad1 vss nmos_slvt nfin=4 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(4),1)} $ 4 fins slvt: 15 mV offset at 1 sigma, decides within the reset pulse
+Nad4 ad1 grant_up_b vss vss nmos_slvt nfin=4 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(4),1)} $ 4 fins slvt: cross-coupled, mirrors Nau4
 
 * metastability filter
 * Each grant passes only once its own arbiter node sits a threshold below the other. The filter
