@@ -44,7 +44,7 @@ rdmy dmy vctrl {10meg*rfac}
 * dummy hold amplifier
 * The amplifier holds the dummy node at vctrl through the trim sink, so the dummy branch doubles as
 * the replica that matches up and down at the actual vctrl. Its offset is the dummy node's distance
-* from vctrl and costs about 0.09 ps of static offset a millivolt, so the pair and its load are large.
+* from vctrl and costs about 0.08 ps of static offset a millivolt, so the pair and its load are large.
 Noa1 oa vctrl ot vss nmos_slvt nfin=48 l=80n delvtrand={mismatch*agauss(0,0.030/sqrt(48),1)} $ 48 fins slvt long: 6 mV offset at 1 sigma, works down to vctrl 0.19 V
 Noa2 oc dmy ot vss nmos_slvt nfin=48 l=80n delvtrand={mismatch*agauss(0,0.030/sqrt(48),1)} $ 48 fins slvt long: same as Noa1
 Nol1 oa oa vdd vdd pmos_rvt nfin=48 l=80n delvtrand={mismatch*agauss(0,0.030/sqrt(48),1)} $ 48 fins rvt long: matched like the input pair, balances near the 0.45 V the control pmos needs

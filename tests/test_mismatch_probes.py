@@ -118,3 +118,38 @@ def test_swapped_up_and_dn_fail(deck, tmp_path):
     deck(swapped)
     with pytest.raises(mismatch.figures.MismatchError):
         mismatch.probe_pump(None, tmp_path, BRACKETS, (), *first(swapped))
+
+
+def fake_state(monkeypatch, voltages):
+    """Stand-ins for ngspice and its raw file that record the deck and return the given state."""
+    decks = []
+
+    def run(text, folder, name):
+        decks.append(text)
+        return SimpleNamespace(log="")
+
+    monkeypatch.setattr(mismatch, "fill", lambda name, setting, params=None, extra=(): (
+        "title\n" + "\n".join(extra) + "\n.control\ntran 1p 1n\n.endc\n.end\n"))
+    monkeypatch.setattr(mismatch.spice, "run", run)
+    monkeypatch.setattr(mismatch.spice, "final_voltages", lambda path: dict(voltages))
+    return decks
+
+
+def test_own_start_guesses_every_free_node_and_keeps_the_pins(monkeypatch, tmp_path):
+    state = {"xcp.oc": 0.452, "xpfd.yr": 0.69, "n.xcp.nup#di": 0.4, "dmy": 0.351}
+    extra = [".nodeset v(xcp.oc)=0.44 v(dmy)=0.35", ".ic v(xpfd.yr)=0.700000"]
+    decks = fake_state(monkeypatch, state)
+    lines = mismatch.own_start(None, tmp_path, extra)
+    assert lines == [".nodeset v(dmy)=0.351000 v(xcp.oc)=0.452000", ".ic v(xpfd.yr)=0.700000"]
+    assert "tran 0.5p 1p" in decks[0] and ".ic v(xpfd.yr)=0.700000" in decks[0]
+
+
+def test_start_lines_hold_the_rest_nodes_through_a_short_transient(monkeypatch, tmp_path):
+    decks = fake_state(monkeypatch, {"xpfd.yr": 0.7, "xpfd.clr": 0.0, "up": 0.0})
+    setting = SimpleNamespace(vdd=0.7)
+    lines = mismatch.start_lines("decide.sp", setting, tmp_path, ("xpfd.",), rest={"xpfd.yr": 1})
+    assert ".ic v(xpfd.yr)=0.700000" in decks[0] and "tran 0.5p 1p" in decks[0]
+    assert lines == [".nodeset v(up)=0.000000", ".ic v(xpfd.clr)=0.000000 v(xpfd.yr)=0.700000"]
+    plain = mismatch.start_lines("decide.sp", setting, tmp_path, ("xpfd.",))
+    assert "\nop\n" in decks[1] and ".ic" not in decks[1]
+    assert plain == lines

@@ -11,21 +11,40 @@ current on or off, and the source nodes stay put when up and dn change.
 The bias current ib (5 μA from the bias block) enters a diode of 10 fins. A code mirror of 1 + code units of two
 fins each, the code bits switched in series, gives 1 μA per unit into the pmos reference diode, so the pump current
 follows I_cp = (1 + code) × I_unit with I_unit near 13 μA. The up source is 13 times the reference diode. A copy of
-the reference feeds the nmos reference, and the main down sink is 7.75 times that, which leaves it short of the up
-current at every vctrl and corner. A trim sink in parallel makes up the difference.
+the reference, four times its size, feeds the nmos reference, and the main down sink is 26/32 of that, about a
+quarter of the up current. A trim sink in parallel makes up the other three quarters.
+
+The main sink takes only a quarter because the two mirrors between the reference and the sink match poorly at the
+low current density of the pump's references. Under mismatch the main sink's share of the up current spreads by
+about 21 % of itself at code 10 and tt and by about 50 % at code 0 and ff (one sigma), even with 32-fin copies.
+These spreads come from operating points of the pump alone over seeds 1 to 30 at codes 0, 10 and 15 and at both
+ends of vctrl, a design run outside the benches. With a share near 0.6, as in the earlier design, the main sink
+alone exceeded the up current on some dice, the trim ran out of range and the pump's static offset reached +55 ps
+(seed 30 of the mismatch bench at tt). With a quarter, the share stays under 0.92 at 3.5 sigma at every code and
+corner. The 64-fin trim sink supplied up to 0.9 of the up current at code 15, ss and the low end of vctrl, where
+the amplifier's output came down to 0.15 V on the worst seed, the least margin in that run.
 
 The code spans 16 to 1 because one table serves two loops. With realignment on, the PFD sees only (1 - β) of the
 ring's error, so that loop needs 3 to 14 times the current that damps the same filter best without realignment.
 The normal codes of the icp table lie between 4 and 15 and the acquisition codes between 0 and 2 (doc/model.rst). The unit
 is two fins, not one, so that the fixed unit at the bottom of the range matches as well as the code legs.
 
-The trim is set by a small amplifier that compares the dummy node with vctrl. The up source and the down sink both
+The trim is set by an amplifier that compares the dummy node with vctrl. The up source and the down sink both
 flow into the dummy node whenever up and dn are low, so the dummy settles where the two currents are equal. The
 amplifier moves the trim until that point is vctrl itself, which matches up and down at the actual control voltage
-over the whole range, with no separate replica. The amplifier drives the trim through a pmos and a diode so that
-its output sits near 0.45 V, where its slvt input pair keeps gain at the top of the vctrl range. The dummy node
-carries 0.2 pF, and 2 pF on the amplifier output makes its pole dominant. With 5 pF the trim took over 1.6 μs
-to follow vctrl at ss, and the loop did not settle there (Design failures, Pump trim at ss in the loop bench).
+over the whole range, with no separate replica. The amplifier drives the trim through a 32-fin lvt pmos and an
+8-fin diode so that its output sits near 0.45 V, where its slvt input pair keeps gain at the top of the vctrl range.
+The pmos is 40 nm long, because at 125 C the leakage of a short one, mirrored into the trim sink, was more than the
+trim that code 0 needs. The dummy node carries 0.2 pF, and 2 pF on the amplifier output makes its pole dominant.
+With 5 pF the trim took over 1.6 μs to follow vctrl at ss, and the loop did not settle there (Design failures,
+Pump trim at ss in the loop bench).
+
+The amplifier's offset is the distance of the dummy node from vctrl, and every millivolt of it cost about 0.08 ps
+of static offset in the earlier design, measured with a threshold shift of ±30 mV on one input device. Its input pair
+and its mirror load therefore have 48 fins each, 80 nm long, which gives 6.5 mV at one sigma against about 35 mV
+with the earlier 2-fin pair and 1-fin load. The load is rvt, so that its diode sits near the 0.45 V that the
+control pmos needs and the amplifier has no systematic offset at code 10, and 40 kohm in the tail gives it a few
+microamperes, well above the leakage of the large devices at 125 C.
 
 Note that the amplifier balances the average current into the dummy node. A phase error that lasts makes one
 steering pair send its current to vctrl for longer than the other, and the trim then shifts by about that share of
@@ -86,16 +105,16 @@ Schematic, wire 1, run with ``python3 -m dectile.deck benches/cp.sp --corner C``
 ==============================  ==========  ==========  ==========
 Figure                          tt          ss          ff
 ==============================  ==========  ==========  ==========
-icp_code0_ua                    13.22       13.61       13.10
-icp_code10_ua                   137.6       134.7       139.6
-icp_code15_ua                   196.4       186.9       201.2
-icp_span                        14.86       13.74       15.36
-mismatch_pct (code 10)          0.28        1.42        0.43
-mismatch_all_codes_pct          0.51        5.24        0.62
-reset_overlap_ps (pfd)          41.8        51.2        33.4
-static_phase_offset_ps (pfd)    -3.23       -3.23       -2.72
-static_phase_offset_sources_ps  -0.08       -0.79       -0.06
-CPU time (s)                    222         241         233
+icp_code0_ua                    13.28       13.63       13.27
+icp_code10_ua                   137.9       134.7       140.6
+icp_code15_ua                   196.7       187.0       202.2
+icp_span                        14.82       13.72       15.24
+mismatch_pct (code 10)          0.60        0.69        0.77
+mismatch_all_codes_pct          1.12        1.01        2.43
+reset_overlap_ps (pfd)          39.6        50.1        32.9
+static_phase_offset_ps (pfd)    -0.41       0.94        -0.55
+static_phase_offset_sources_ps  0.48        0.31        0.59
+CPU time (s)                    303         294         299
 ==============================  ==========  ==========  ==========
 
 The currents are taken at vctrl = vdd/2 with an ideal 5 μA for ib. With the real bias the pump follows ib_cp, which
@@ -106,14 +125,62 @@ icp table.
 The current per unit falls from 13.2 μA at code 0 to 12.3 μA at code 15 at tt. The icp table is fitted to the
 measured currents, so this needs no correction.
 
-The mismatch meets 2 % at code 10 at every corner, and the dummy-node amplifier holds the balance at code 0 as
-well (0.62 % at most). At ss the worst case over codes is 5.2 % at code 15 with vctrl at the low limit, where the
-trim sink runs out of headroom (the sink node is near 0.1 V). At the top of the range at ss the code 15 up current
-falls to 146 μA, because the up source leaves saturation. The icp table uses code 15 only at ss near 4 GHz, where
-vctrl locks in the lower half of the range.
+The mismatch meets 2 % at code 10 at every corner. The largest difference is at the top of the vctrl range, where
+the output conductance of the source and the sink moves the balance: 1.0 % at code 0 at ss and 2.4 % at code 0 at
+ff, and 1.3 % at code 15 at ff. The earlier design gave 5.2 % at ss, code 15 and the low end of vctrl, where its
+12-fin trim sink ran out of headroom. At the top of the range at ss the code 15 up current falls to 144 μA, because
+the up source leaves saturation. The icp table uses code 15 only at ss near 4 GHz, where vctrl locks in the lower
+half of the range.
 
-The pump's own offset with 40 ps overlaps from sources is under 1 ps at every corner. With the pfd the offset is
-2.7 to 3.2 ps, because the pfd's complementary outputs reach the steering pairs with unequal skew. The pump with its
-former code mirror (4 + code units of 10.7 μA) gives -3.22 ps at tt in the same testbench and ngspice, so the new
-mirror does not move the offset. The 1 ps target is missed with the present pfd, and the remedy lies in
-matching the skews of its output stage.
+The static phase offset with the pfd is -0.41, 0.94 and -0.55 ps at tt, ss and ff, under the 1 ps of the pump's
+budget, after the last inverter of up_b in the pfd was made stronger on its rising edge (Phase-frequency
+detector, Design). With equal inverters it was -2.3 ps at tt and -2.1 ps at ss, because the pmos pair switches low
+on the swing of up_b and the nmos pair high on that of dn. The pump's own offset with 40 ps overlaps from sources
+is 0.3 to 0.6 ps. It depends on the trim mirror: with a 2-fin diode and the same trim sink it was -0.8 ps at tt,
+with the 8-fin diode +0.5 ps, which suggests that the steering transients couple into the trim sink's gate.
+
+Under mismatch
+--------------
+
+The mismatch bench takes the pump's static offset, the sign detector's flip and their difference over seeds 1 to
+30 from single comparisons from rest (Mismatch bench, Measurements). The trim search stops where the blanked kicks
+cancel the pump's offset less the detector's, so the difference is the figure that sets the kick. Schematic,
+wire 1, ``python3 benches/mismatch.py --corner C --workers 3``:
+
+=========================  ========  ========  ========  ===============
+figure                     tt        ss        ff        budget
+=========================  ========  ========  ========  ===============
+pump_offset_mean_ps        0.85      2.38      0.29
+pump_offset_sigma_ps       1.26      1.68      1.16
+pump_offset_3sigma_ps      4.63      7.43      3.76
+sign_offset_mean_ps        0.02      0.23      -0.11
+sign_offset_sigma_ps       1.01      1.35      0.72
+sign_offset_3sigma_ps      3.03      4.27      2.27      under 2
+offset_diff_mean_ps        0.83      2.15      0.40
+offset_diff_sigma_ps       1.23      1.53      1.12
+offset_diff_3sigma_ps      4.53      6.76      3.77      at most 8
+nominal_pump_offset_ps     -0.20     1.44      0.06
+nominal_sign_offset_ps     -0.23     -0.05     -0.23
+pump_probe_moves           0         0         0
+cpu_min                    5.25      6.14      5.72      8
+=========================  ========  ========  ========  ===============
+
+The columns are one run at each corner of the present design, in the order tt, ss, ff. In these runs the dice
+at the end of the bench did not run, because the model bench's case files were not yet written from the present
+circuits, so cpu_min covers the seeds' decks alone. With four blanked pulses the difference leaves 1.1, 1.7 and
+0.9 ps of kick at three sigma, under the 2 ps that the trim search allows. The earlier design gave a difference of
+39.5 ps at tt (mean 3.1, sigma 12.1, with seed 30 measured between bracketing probes), a detector offset of 5.85,
+8.50 and 9.87 ps and a pump spread of 9.41, 7.19 and 11.88 ps (one sigma) at tt, ss and ff.
+
+The pump's mean under mismatch lies 1 ps above its nominal offset at tt and ss. Its nominal offset in these single
+comparisons from rest is 1.44 ps at ss, against 0.94 ps in this testbench, where the pump runs at the reference
+period. The detector's offset meets its 2 ps only at ff, and its spread now comes mostly from the pfd's set paths
+and output stages, which it shares with the pump, so that it cancels in the difference.
+
+Seed 30 put the earlier pump at +36.65 ps at tt, read from a line through two probes 5 ps either side of the
+nominal offset. Measured between probes that bracket it, its offset was +54.9 ps. It was real: the main sink of
+that seed alone exceeded the up source, the amplifier's output sat at the supply and the trim was off. Over the 30
+seeds the earlier pump spread by 9.4 ps (one sigma, tt). Runs with the threshold offsets of one group of devices
+at a time traced 3.5 ps of the spread of the difference to the amplifier (its 2-fin pair and 1-fin load), 4.4 ps to
+the pfd's two reset devices, 1.1 ps to the pfd's output stages and about 0.5 ps each to the steering pairs, the
+sign detector and the current sources, and the rest to the trim running out of range on seed 30.

@@ -12,9 +12,17 @@ decision in a fixed cycle. It has 50 transistors.
 The decision is made by a mutual-exclusion element: two cross-coupled nands whose inputs
 are up and dn. The first input to rise pulls its own node low and holds the other node
 high. The element is symmetric, and up and dn see the same gates in every part of the
-detector, so its offset is set by device matching. The arbiter devices are 2-fin slvt,
-because their gain near mid-rail sets how quickly a close call resolves. A close call
-must resolve within the reset pulse of the pfd, since both requests fall with it.
+detector, so its offset is set by device matching. The arbiter devices are 4-fin slvt,
+because their gain near mid-rail sets how quickly a close call resolves and their
+threshold offset (15 mV at one sigma) sets the detector's own share of its offset. A close
+call must resolve within the reset pulse of the pfd, since both requests fall with it.
+
+Under mismatch most of the detector's offset comes from the pfd and not from the arbiter,
+because the detector compares up and dn after the pfd's set paths and output stages. With
+only the detector's devices mismatched its flip spread by 0.65 ps at tt (one sigma,
+mismatch bench, with 2-fin arbiter devices and the bench's resolution of 0.75 ps), against
+1.0 ps from the pfd's set path and 0.95 ps from its output stages. The pfd's devices on
+those paths were doubled for that reason (Phase-frequency detector, Design).
 
 A metastability filter passes a grant only once its arbiter node sits a threshold below
 the other node. The grants set or clear a weak latch (held), which keeps the decision
@@ -40,8 +48,10 @@ of each output stage sits next to the output, and the clock device of each secon
 sits on the supply side, so no charge is shared into a held node.
 
 The retiming flip-flops and the sampler hold their state on dynamic nodes, so the
-circuit has no unique operating point. Benches ramp the supply from zero and start the
-transient there (uic).
+circuit has no unique operating point. Its testbench sets the pfd's flip-flop outputs high
+with .ic, as after a reset, and lets the operating point solve the rest, so that the
+charge pump on up and dn starts with its trim settled. The detector's dynamic nodes take
+their state in the first period, which is not measured.
 
 Ports
 -----
@@ -72,15 +82,16 @@ ends), and from 12 to 32 ps of either sign in steps of 2 ps.
 =================== ======= ======= =======
 figure              tt      ss      ff
 =================== ======= ======= =======
-offset_ps           0.08    -0.42   0.32
-sign_hysteresis_ps  -0.05   -0.04   -0.06
+offset_ps           -0.42   -0.17   -0.48
+sign_hysteresis_ps  -0.04   -0.04   0.05
 win_threshold_up_ps 23      29      17
-win_threshold_dn_ps 21      29      19
+win_threshold_dn_ps 21      27      17
 sign_valid_ps       23.2    31.9    17.6
-win_valid_ps        22.8    31.8    17.2
+win_valid_ps        22.8    31.8    17.1
 decision_errors     0       0       0
 sign_hold_errors    0       0       0
 win_hold_errors     0       0       0
+CPU time (s)        364     436     358
 =================== ======= ======= =======
 
 offset_ps is the mean of the flip points of the rising and the falling sweep, each taken
@@ -94,6 +105,19 @@ error is a wrong win on one of the first ten periods, or a wrong sign where the 
 reaches the 2 ps offset limit. The 3-sigma offset under mismatch is left to the mismatch
 bench.
 
-The window threshold meets the 20 to 25 ps lock window at tt only. It is 29 ps at ss and
-17 to 19 ps at ff, because most of the delay is still set by gates, which spread by about
+The window threshold meets the 20 to 25 ps lock window at tt only. It is 27 to 29 ps at ss
+and 17 ps at ff, because most of the delay is still set by gates, which spread by about
 1.7 to 1 between these corners. The window would need a spread under 1.25 to 1.
+
+Under mismatch the mismatch bench gives a flip of 0.02, 0.23 and -0.11 ps mean and 1.01,
+1.35 and 0.72 ps one sigma at tt, ss and ff, so 3.03, 4.27 and 2.27 ps at |mean| + 3 sigma
+against the 2 ps budget (Charge pump, Under mismatch). The earlier design gave 5.85, 8.50
+and 9.87 ps, of which -2.1 to -2.9 ps was the mean, from up reaching the detector ahead of
+dn with the pump at rest. The pfd's dummy gate on dn now balances them there.
+
+The figures are from one run at each corner of the present design, started with the pump
+settled. From the earlier supply ramp the pump's trim took over 100 ns to settle, and the
+loads it put on up and dn moved up about 2.7 ps ahead of dn in the first periods. That
+testbench aborted at tt and ff (no flip inside the falling sweep), and with the present
+design it read no win at +30 ps at ss among the first ten periods, against a threshold of
+29 ps in the sweep.
