@@ -174,8 +174,9 @@ circuits, so cpu_min covers the seeds' decks alone. With four blanked pulses the
 
 The pump's mean under mismatch lies 1 ps above its nominal offset at tt and ss. Its nominal offset in these single
 comparisons from rest is 1.44 ps at ss, against 0.94 ps in this testbench, where the pump runs at the reference
-period. The detector's offset meets its 2 ps only at ff, and its spread now comes mostly from the pfd's set paths
-and output stages, which it shares with the pump, so that it cancels in the difference.
+period. The detector's offset misses its 2 ps at every corner, by 0.27 ps at ff. Its spread now comes mostly from
+the pfd's set paths and output stages, and the share of the set paths, which the pump sees as well, cancels in the
+difference.
 
 Seed 30 put the earlier pump at +36.65 ps at tt, read from a line through two probes 5 ps either side of the
 nominal offset. Measured between probes that bracket it, its offset was +54.9 ps. It was real: the main sink of
@@ -183,4 +184,5 @@ that seed alone exceeded the up source, the amplifier's output sat at the supply
 seeds the earlier pump spread by 9.4 ps (one sigma, tt). Runs with the threshold offsets of one group of devices
 at a time traced 3.5 ps of the spread of the difference to the amplifier (its 2-fin pair and 1-fin load), 4.4 ps to
 the pfd's two reset devices, 1.1 ps to the pfd's output stages and about 0.5 ps each to the steering pairs, the
-sign detector and the current sources, and the rest to the trim running out of range on seed 30.
+sign detector and the current sources, and the rest to the trim running out of range on seed 30. These were design
+runs of the decide deck at tt, outside the bench.
