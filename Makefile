@@ -4,7 +4,7 @@ CORNER ?= tt
 BLOCK_BENCHES := $(filter-out release release_latency,$(basename $(notdir $(wildcard benches/*.sp))))
 RTL := rtl/dectile_ctrl.sv rtl/regs.sv rtl/sequencer.sv rtl/bandsearch.sv rtl/trimloop.sv rtl/lockdet.sv
 
-.PHONY: setup loop model logic lint test ring settle mismatch wire2 crossings release release-sweep benches signoff plots pending clean
+.PHONY: setup loop model logic lint test ring settle die mismatch wire2 crossings release release-sweep benches signoff plots pending clean
 
 setup: build/.setup
 
@@ -49,6 +49,11 @@ release-sweep: setup
 # whole transistor settle, outside CI
 settle: setup
 	$(PYTHON) benches/settle.py --corner $(CORNER)
+
+# one mismatch seed on transistors from its own calibrated codes, outside CI
+die: setup
+	@test -n "$(SEED)" || { echo "name the die's seed: make die SEED=k CORNER=tt"; exit 1; }
+	$(PYTHON) benches/die.py --seed $(SEED) --corner $(CORNER)
 
 bench-%: setup
 	$(PYTHON) -m dectile.deck benches/$*.sp --corner $(CORNER)

@@ -570,9 +570,14 @@ def third_point(points, low, high):
     return balance + math.copysign(max(abs(balance - near), BRACKET / 2), balance - near)
 
 
-def transistor_runs(setting, blocks, setup, settling, folder, workers, ledger):
+def transistor_runs(setting, blocks, setup, settling, folder, workers, ledger, probe=None):
     """Two plain runs about the balance and the twin with the step, from the settling run's state,
-    and a third plain run beyond the nearer one when the first two do not bracket the balance."""
+    and a third plain run beyond the nearer one when the first two do not bracket the balance.
+
+    probe, when given, holds the ring's frequency, vctrl and gain ("frequency", "vctrl", "gain")
+    as measured in the transistor runs' own deck, in place of the ring-alone run at the settling
+    run's vctrl. With mismatch on, the ring-alone deck draws another ring than that deck.
+    """
     check = settling["check"]
     state = settling["state"]
     vctrl_settle = state["vctrl"]
@@ -582,12 +587,13 @@ def transistor_runs(setting, blocks, setup, settling, folder, workers, ledger):
     # The plain runs are placed about the vctrl at which the transistor ring alone runs at the
     # model's balance frequency. The stand-in loop's own balance is no guide: an early ring edge
     # is held at ref_ra and hidden from the pfd, so that loop can settle with the ring far off.
-    probe = ring_alone(setting, setup, vctrl_settle, bias_state, folder / "ring_settle", ledger)
-    gain = check["kvco"]
+    if probe is None:
+        ring = ring_alone(setting, setup, vctrl_settle, bias_state, folder / "ring_settle", ledger)
+        probe = {"frequency": ring["frequency"], "vctrl": vctrl_settle, "gain": check["kvco"]}
     balance_hz = cycle.balance(blocks, RATIO, setup.band, setup.trim, setup.icp).frequency_hz
-    centre = vctrl_settle + (balance_hz - probe["frequency"]) / gain
+    centre = probe["vctrl"] + (balance_hz - probe["frequency"]) / probe["gain"]
     points = {"low": centre - BRACKET, "high": centre + BRACKET}
-    log(f"transistor ring {probe['frequency'] / 1e9:.5f} GHz at {vctrl_settle:.4f} V against the model's "
+    log(f"transistor ring {probe['frequency'] / 1e9:.5f} GHz at {probe['vctrl']:.4f} V against the model's "
         f"balance at {balance_hz / 1e9:.5f} GHz, plain runs at {points['low']:.4f} and {points['high']:.4f} V")
 
     with ThreadPoolExecutor(max_workers=min(2, workers)) as pool:
