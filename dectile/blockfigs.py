@@ -47,8 +47,8 @@ FILTER_ROUNDS = 4
 
 # phase detector and sign detector
 LEAD_IN = 10e-12
-SIGN_UP = (-5.5e-12, -3.8e-12, -3.0e-12, -2.3e-12, -1.2e-12, 0.5e-12)
-SIGN_DOWN = (-0.4e-12, -1.9e-12, -2.6e-12, -3.4e-12, -4.6e-12)
+SIGN_UP = (-2.6e-12, -0.9e-12, -0.1e-12, 0.6e-12, 1.7e-12, 3.4e-12)
+SIGN_DOWN = (2.5e-12, 1.0e-12, 0.3e-12, -0.5e-12, -1.7e-12)
 WINDOW = tuple(k * 3e-12 for k in range(3, 13))
 WIDE_WINDOW = tuple(k * 3e-12 for k in range(13, 25))
 DETECT_PERIODS = 36

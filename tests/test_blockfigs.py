@@ -595,7 +595,7 @@ def test_model_run_fails_when_lock_rises_out_of_lock(tmp_path, monkeypatch, whic
 
 # detector window beyond the first sweep
 
-def synthetic_periods(errors, sign_at=-2.5e-12, window=(40.5e-12, 22.5e-12), slope=100e-6):
+def synthetic_periods(errors, sign_at=0.2e-12, window=(40.5e-12, 22.5e-12), slope=100e-6):
     """Detector periods for a plan of errors: sign flips at sign_at, win at window (late, early)."""
     periods = []
     for error in errors:
