@@ -118,7 +118,12 @@ def path_skew(data, level, ratio, after, t_ref=loopdeck.T_REF):
 
 
 def ring_figures(data, level, after):
-    """Mean frequency of the ra edges after `after`, and the mean and span of vctrl over them."""
+    """Mean frequency of the ra edges after `after`, the mean of vctrl over them, and how far that mean
+    moves from the first half of their span to the second.
+
+    The pump is off, but each pfd pulse still kicks vctrl by tens of millivolts for a moment, so vctrl
+    is judged by its means.
+    """
     ra = rising(data, COLUMNS["ra"], level)
     ra = ra[ra > after]
     if ra.size < 3:
@@ -126,12 +131,12 @@ def ring_figures(data, level, after):
     if VCTRL not in data:
         raise DieError(f"the record has no {VCTRL}")
     time_, vctrl = data["time"], data[VCTRL]
-    inside = (time_ >= ra[0]) & (time_ <= ra[-1])
-    if np.count_nonzero(inside) < 2:
+    if np.count_nonzero((time_ >= ra[0]) & (time_ <= ra[-1])) < 2:
         raise DieError("too few vctrl samples over the ring's edges")
-    mean = float(np.diff(measure._integral(time_, vctrl, np.array([ra[0], ra[-1]])))[0] / (ra[-1] - ra[0]))
-    return {"frequency_hz": float((ra.size - 1) / (ra[-1] - ra[0])), "vctrl_v": mean,
-            "vctrl_span_v": float(np.ptp(vctrl[inside])), "ring_edges": int(ra.size)}
+    bounds = np.array([ra[0], (ra[0] + ra[-1]) / 2, ra[-1]])
+    first, second = np.diff(measure._integral(time_, vctrl, bounds)) / np.diff(bounds)
+    return {"frequency_hz": float((ra.size - 1) / (ra[-1] - ra[0])), "vctrl_v": float((first + second) / 2),
+            "vctrl_moved_v": float(second - first), "ring_edges": int(ra.size)}
 
 
 # the die in the model

@@ -126,7 +126,9 @@ def test_ring_figures_of_a_known_record():
     edges = edges[(edges > FIRST + die.RING_FROM) & (edges + RAMP < data["time"][-1])]
     middle = (edges[0] + edges[-1]) / 2
     assert found["vctrl_v"] == pytest.approx(0.340 + 0.002 * middle / data["time"][-1], abs=VCTRL_TOLERANCE)
-    assert found["vctrl_span_v"] < 2.1e-3
+    # the two halves' means lie half the span apart, for a rise of 2 mV over the whole record
+    assert found["vctrl_moved_v"] == pytest.approx(0.002 * (edges[-1] - edges[0]) / 2 / data["time"][-1],
+                                                   abs=VCTRL_TOLERANCE)
 
 
 def test_ring_figures_need_vctrl_and_edges():
