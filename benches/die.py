@@ -240,6 +240,19 @@ def balance_error(runs):
     return errors[0] + runs["balance"]["weight"] * (errors[1] - errors[0])
 
 
+def transistor_figures(figures, runs):
+    """The transistor loop's figures of the die, in ps and dBc, with None where no two runs bracket the balance."""
+    error = balance_error(runs)
+    out = {"spur_dbc": figures["spur_dbc"], "kick_ps": None, "error_ps": None, "balance_v": None,
+           "locked": figures["locked"], "step_error_pct": figures["step_error_pct"], "counts_ok": runs["counts_ok"],
+           "right_sign": runs["step"]["right_sign"],
+           "worst_error_ps": max(abs(value) for item in runs["figures_of"].values()
+                                 for value in item["errors"][loop.SKIPPED:]) * 1e12}
+    if error is not None:
+        out.update(kick_ps=runs["balance"]["kick"] * 1e12, error_ps=error * 1e12, balance_v=runs["balance"]["vctrl"])
+    return out
+
+
 def model_point(blocks, band, trim, icp):
     point = cycle.balance(blocks, RATIO, band, trim, icp)
     return {"vctrl_v": point.vctrl, "error_ps": point.error_s * 1e12, "kick_ps": point.kick_s * 1e12,
@@ -329,17 +342,10 @@ def run_die(setting, base, seed, folder, workers=MAX_WORKERS, limit=None, probe_
         figures, loop_record = loop.finish(setting, final_setup, settling, runs, ledger, folder, began)
         record["loop"] = {key: loop_record[key] for key in ("figures", "missing", "transistor", "step")}
 
-        error = balance_error(runs)
-        transistor = {"spur_dbc": figures["spur_dbc"], "kick_ps": None, "error_ps": None,
-                      "balance_v": None, "locked": figures["locked"], "step_error_pct": figures["step_error_pct"],
-                      "counts_ok": runs["counts_ok"], "right_sign": runs["step"]["right_sign"],
-                      "worst_error_ps": max(abs(value) for f in runs["figures_of"].values()
-                                            for value in f["errors"][loop.SKIPPED:]) * 1e12}
+        record["transistor"] = transistor_figures(figures, runs)
+        error = record["transistor"]["error_ps"]
         if error is not None:
-            transistor.update(kick_ps=runs["balance"]["kick"] * 1e12, error_ps=error * 1e12,
-                              balance_v=runs["balance"]["vctrl"])
-            record["model_at_error"] = model_point(with_offset(die, error), pair.band, pair.trim, pair.icp)
-        record["transistor"] = transistor
+            record["model_at_error"] = model_point(with_offset(die, error * 1e-12), pair.band, pair.trim, pair.icp)
     except (DieError, ModelError, loop.BenchError, spice.SimulationError, measure.MeasurementError, OSError,
             RuntimeError) as error:
         record["failure"] = f"{type(error).__name__}: {error}"

@@ -207,6 +207,21 @@ def test_balance_error_without_a_bracket_is_none():
     assert die.balance_error(runs) is None
 
 
+def test_transistor_figures_of_bracketed_and_unbracketed_runs():
+    runs = runs_with({"low": [2 * PS, -4 * PS], "high": [-1 * PS, -3 * PS]}, ("low", "high"), 0.5)
+    runs.update(counts_ok=True, step={"right_sign": True})
+    runs["balance"].update(kick=2.5 * PS, vctrl=0.3412)
+    figures = {"spur_dbc": -40.0, "locked": 1, "step_error_pct": 12.0}
+    found = die.transistor_figures(figures, runs)
+    assert found["kick_ps"] == pytest.approx(2.5)
+    assert found["error_ps"] == pytest.approx(-1.5)
+    assert found["worst_error_ps"] == pytest.approx(9.0 if die.loop.SKIPPED == 0 else 4.0)
+    assert found["balance_v"] == pytest.approx(0.3412)
+    runs["balance"] = None
+    found = die.transistor_figures({**figures, "spur_dbc": None}, runs)
+    assert found["kick_ps"] is None and found["error_ps"] is None and found["spur_dbc"] is None
+
+
 # the report
 
 def test_a_failed_record_prints_what_it_reached(capsys):
@@ -222,3 +237,29 @@ def test_a_failed_record_prints_what_it_reached(capsys):
     assert figures["skew_ps"] == pytest.approx(-3.0)
     assert figures["cpu_min"] == pytest.approx(10.0)
     assert "transistor_spur_dbc" not in figures and "band" not in figures
+
+
+def test_a_whole_record_prints_both_kicks(capsys):
+    probe = {"band": 18, "trim": 64, "icp": 11, "divider_s": 131e-12, "replica_s": 134e-12, "skew_s": -3e-12,
+             "divider_spread_s": 0.1e-12, "replica_spread_s": 0.1e-12, "frequency_hz": 3.9e9, "vctrl_v": 0.345,
+             "ring_scale": 0.97}
+    final = {**probe, "band": 20, "trim": 70, "icp": 12, "skew_s": 0.2e-12, "model_skew_s": 0.1e-12,
+             "ring_scale": 0.96}
+    pair = {"seed": 7, "ratio": 16, "locked": True, "cause": "", "band": 20, "trim": 70, "icp": 12, "cal_err": 0,
+            "lock_cause": "none", "time_us": 3.4, "kick_ps": -1.2, "spur_dbc": -46.4}
+    run = {"drift_mv": 0.1, "errors_ps": [1.0, -2.0], "counts": [16, 16], "spur_dbc": -41.0}
+    record = {"corner": "tt", "seed": 7, "wire": 1, "probes": [probe, final], "rounds": [pair, pair],
+              "model_die": pair, "model": {"kick_ps": -1.2, "spur_dbc": -46.4}, "centre_v": 0.351,
+              "loop": {"transistor": {"runs": {"low": run, "high": run, "step": run},
+                                      "points_v": {"low": 0.348, "high": 0.354}, "step_base": "high"}},
+              "transistor": {"spur_dbc": -42.0, "kick_ps": 2.0, "error_ps": -3.0, "locked": 1,
+                             "step_error_pct": 10.0, "worst_error_ps": 4.0},
+              "model_at_error": {"kick_ps": 1.8, "spur_dbc": -42.9}, "cpu_s": {"probe runs": 300.0},
+              "bench_cpu_s": 4800.0}
+    die.print_record(record)
+    out = capsys.readouterr().out
+    assert "transistors 2.00, model -1.20, model at the transistor loop's pfd error +1.80" in out
+    figures = die.flat_figures(record)
+    assert figures["final_skew_ps"] == pytest.approx(0.2) and figures["ring_scale"] == pytest.approx(0.96)
+    assert figures["transistor_kick_ps"] == pytest.approx(2.0) and figures["rounds"] == 2
+    assert figures["model_at_error_kick_ps"] == pytest.approx(1.8) and figures["cpu_min"] == pytest.approx(80.0)
