@@ -36,10 +36,12 @@ Ntoff tg cp_en_b vss vss nmos_rvt nfin=4 l=20n delvtrand={mismatch*agauss(0,0.03
 * steering pairs
 Nsu1 vctrl up_b sp vdd pmos_slvt nfin=32 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(32),1)} $ 32 fins slvt: 40 mV drop at the top of the range leaves the up source saturated at ss
 Nsu2 dmy up sp vdd pmos_slvt nfin=32 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(32),1)} $ 32 fins slvt: same as the output side
-Nsd1 vctrl dn sn vss nmos_slvt nfin=16 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(16),1)} $ 16 fins slvt: 200 uA with 0.3 V of gate drive at vctrl 0.5 V
-Nsd2 dmy dn_b sn vss nmos_slvt nfin=16 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(16),1)} $ 16 fins slvt: same as the output side
-cdmy dmy vss {0.2p*cfac}
-rdmy dmy vctrl {10meg*rfac}
+* The down pair is lvt because its off side leaks from vctrl into sn. At 125 C slvt devices sank 4 nA at the
+* bottom of the range and up to 60 nA below it, where the trim runs to its end and pulls sn to ground.
+Nsd1 vctrl dn sn vss nmos_lvt nfin=16 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(16),1)} $ 16 fins lvt: 200 uA at vctrl 0.5 V, a quarter of the slvt leakage at 125 C
+Nsd2 dmy dn_b sn vss nmos_lvt nfin=16 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(16),1)} $ 16 fins lvt: same as the output side
+cdmy dmy vss {4p*cfac} $ 4 pF: sets the trim loop's crossover near 70 MHz at code 10 and tt, and holds the switching kicks small
+rdmy dmy vctrl {100meg*rfac} $ 100 Mohm: above the trim loop's crossover the dummy node stands still, and 10 Mohm showed on vctrl as 0.1 uS
 
 * dummy hold amplifier
 * The amplifier holds the dummy node at vctrl through the trim sink, so the dummy branch doubles as
@@ -50,8 +52,12 @@ Noa2 oc dmy ot vss nmos_slvt nfin=48 l=80n delvtrand={mismatch*agauss(0,0.030/sq
 Nol1 oa oa vdd vdd pmos_rvt nfin=48 l=80n delvtrand={mismatch*agauss(0,0.030/sqrt(48),1)} $ 48 fins rvt long: matched like the input pair, balances near the 0.45 V the control pmos needs
 Nol2 oc oa vdd vdd pmos_rvt nfin=48 l=80n delvtrand={mismatch*agauss(0,0.030/sqrt(48),1)} $ 48 fins rvt long: same as its diode
 rtail ot oy {40k*rfac} $ 40 kohm: about 5 uA, well above the leakage of the large pair at 125 C
+ctail ot vss {3p*cfac} $ 3 pF: holds the tail still above 10 MHz, so the gate of Noa1 on vctrl no longer follows the dummy side's lag
 Nots oy cp_en vss vss nmos_rvt nfin=2 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(2),1)} $ 2 fins: freezes the trim while disabled
-ctrim oc vdd {2p*cfac} $ 2 pF: still the dominant pole, and the trim follows vctrl at ss within the loop settling
+* The amplifier output and the dummy node each integrate, so rzero puts a zero under the trim loop's
+* crossover. Without it the loop crossed at 105 MHz at tt with 29 degrees of margin and 4 at code 0 and ff.
+ctrim oz vdd {2p*cfac} $ 2 pF: the trim follows vctrl at ss within the loop settling
+rzero oc oz {8k*rfac} $ 8 kohm: over 40 degrees of margin at code 0 and over 80 at code 10
 
 * enable
 Nenp cp_en_b cp_en vdd vdd pmos_rvt nfin=1 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(1),1)} $ 1 fin: static control
@@ -69,6 +75,7 @@ cw_x0 x0 vss {0.15f*wire}
 cw_sp sp vss {0.15f*wire}
 cw_sn sn vss {0.15f*wire}
 cw_oc oc vss {0.15f*wire}
+cw_oz oz vss {0.15f*wire}
 cw_tg tg vss {0.15f*wire}
 cw_dmy dmy vss {0.15f*wire}
 cw_oa oa vss {0.15f*wire}
