@@ -8,6 +8,7 @@ refbuf bench: replica delay against the divider path at one trim code
 .include ../circuits/divider.sp
 .include ../circuits/pfd.sp
 .include ../circuits/signdet.sp
+.include ../circuits/release.sp
 .include ../circuits/bias.sp
 .param b4=1 b3=0 b2=1 b1=1 b0=1 vc=0.5 n4=1 n3=0 stop=14n
 
@@ -27,6 +28,11 @@ xdivider dclk nsel4 nsel3 0 0 0 div_rst div vdd 0 divider
 xpfd ref_pfd div div_rst up up_b dn dn_b vdd 0 pfd
 xsigndet up dn ref_pfd sign win vdd 0 signdet
 
+* the release block on ref_pfd, its rst loaded by the reset gates of the divider and the pfd
+xrelease div_rst ref_pfd rst vdd 0 release
+Nrlp rst_in rst vdd vdd pmos_rvt nfin=5 l=20n
+Nrln rst_in rst 0 0 nmos_rvt nfin=9 l=20n
+
 * top-level wire loads
 cw_ref_pfd ref_pfd 0 {0.15f*wire}
 cw_ref_pg ref_pg 0 {0.15f*wire}
@@ -37,6 +43,8 @@ cw_ra ra 0 {0.15f*wire}
 cw_tap tap 0 {0.15f*wire}
 cw_dclk dclk 0 {0.15f*wire}
 cw_div div 0 {0.15f*wire}
+cw_rst rst 0 {0.15f*wire}
+cw_rst_in rst_in 0 {0.15f*wire}
 cw_up up 0 {0.15f*wire}
 cw_up_b up_b 0 {0.15f*wire}
 cw_dn dn 0 {0.15f*wire}
@@ -83,7 +91,7 @@ rrst rstsrc div_rst 1k
 
 * the transient starts from zero without an operating point, because the operating point
 * of the ring falls back to gmin stepping, which warns of a singular matrix on the devices'
-* thermal nodes. ra starts high so that the ring leaves its balance point at once.
+* internal nodes. ra starts high so that the ring leaves its balance point at once.
 .ic v(ra)={vdd}
 .option method=trap
 .tran 0.5p {stop} 0 1p uic

@@ -101,6 +101,9 @@ Nru34 copy_yu3 copy_x4 copy_yu3 vss nmos_slvt nfin=32 l=40n delvtrand={mismatch*
 Nru35 copy_yu3 copy_x5 copy_yu3 vss nmos_slvt nfin=31 l=40n delvtrand={mismatch*agauss(0,0.030/sqrt(31),1)} $ same as trim Nu35
 
 * divider clock load
+* copy_dload stands for the nine nets that these gates drive in the counter and carries their wire
+* loads. with the load of one net it fell so fast at ff that the charge coupled in from copy_dclk
+* through the gates stopped the transient with a time step too small.
 Nrlp copy_dload copy_dclk vdd vdd pmos_rvt nfin=7 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(7),1)} $ 7 fins: pmos gates on dclk in the divider counter
 Nrln copy_dload copy_dclk vss vss nmos_rvt nfin=8 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(8),1)} $ 8 fins: nmos gates on dclk in the divider counter
 
@@ -138,7 +141,7 @@ cw_copy_yu1 copy_yu1 vss {0.15f*wire}
 cw_copy_yu2 copy_yu2 vss {0.15f*wire}
 cw_copy_yu3 copy_yu3 vss {0.15f*wire}
 cw_copy_dclk copy_dclk vss {0.15f*wire}
-cw_copy_dload copy_dload vss {0.15f*wire}
+cw_copy_dload copy_dload vss {1.35f*wire}
 cw_copy_dclkb copy_dclkb vss {0.15f*wire}
 cw_copy_ogu1 copy_ogu1 vss {0.15f*wire}
 .ends refbuf

@@ -61,6 +61,7 @@ rt0 t50src trim0 1k
 * divider on dclk: the counter's clock gates and its output gate, device for device
 * The counter's enable xb comes from a source, low over the one dclk edge at code 64 that is
 * timed, so that div rises there alone.
+* dload carries the wire loads of the nine nets that the clock gates drive, as in the replica.
 Ndlp dload dclk vdd vdd pmos_rvt nfin=7 l=20n
 Ndln dload dclk 0 0 nmos_rvt nfin=8 l=20n
 Noga dclkb dclk vdd vdd pmos_rvt nfin=2 l=20n delvtrand={mismatch*agauss(0,0.030/sqrt(2),1)} $ as divider Noga
@@ -78,6 +79,12 @@ Nrpn rpin ref_pfd 0 0 nmos_rvt nfin=6 l=20n
 Ndvp dvin div vdd vdd pmos_rvt nfin=1 l=20n
 Ndvn dvin div 0 0 nmos_rvt nfin=3 l=20n
 
+* the release block's clock input on ref_pfd and the inverter behind it
+Nrkp rkin ref_pfd vdd vdd pmos_slvt nfin=1 l=20n
+Nrkn rkin ref_pfd 0 0 nmos_slvt nfin=1 l=20n
+Nrcp rck rkin vdd vdd pmos_slvt nfin=2 l=20n
+Nrcn rck rkin 0 0 nmos_slvt nfin=2 l=20n
+
 * wire loads
 cw_refin refin 0 {0.15f*wire}
 cw_ref_pfd ref_pfd 0 {0.15f*wire}
@@ -89,10 +96,11 @@ cw_r7 r7 0 {0.15f*wire}
 cw_tb tb 0 {0.15f*wire}
 cw_tap tap 0 {0.15f*wire}
 cw_dclk dclk 0 {0.15f*wire}
-cw_dload dload 0 {0.15f*wire}
+cw_dload dload 0 {1.35f*wire}
 cw_dclkb dclkb 0 {0.15f*wire}
 cw_ogu1 ogu1 0 {0.15f*wire}
 cw_div div 0 {0.15f*wire}
+cw_rkin rkin 0 {0.15f*wire}
 
 * The bench runs a seed again with gear where trap stops with a time step too small. rshunt,
 * because without it the operating point at ff fails every stepping method.

@@ -8,8 +8,9 @@ path delays: ref_ra to ref_pfd through the replica, ra to div through the trim a
 .include ../../circuits/divider.sp
 .include ../../circuits/pfd.sp
 .include ../../circuits/signdet.sp
+.include ../../circuits/release.sp
 .include ../../circuits/bias.sp
-.param b4=1 b3=0 b2=1 b1=0 b0=0 vc=0.5 n4=0 n3=1 stop=5.6n tmax=2.5p
+.param b4=1 b3=0 b2=1 b1=0 b0=0 vc=0.5 n4=0 n3=1 stop=5.6n tmax=1p
 
 * reference path, realignment off
 xrefbuf refin ref_pfd ref_pg ref_ra vdd 0 refbuf
@@ -27,6 +28,11 @@ xdivider dclk nsel4 nsel3 0 0 0 div_rst div vdd 0 divider
 xpfd ref_pfd div div_rst up up_b dn dn_b vdd 0 pfd
 xsigndet up dn ref_pfd sign win vdd 0 signdet
 
+* the release block on ref_pfd, its rst loaded by the reset gates of the divider and the pfd
+xrelease div_rst ref_pfd rst vdd 0 release
+Nrlp rst_in rst vdd vdd pmos_rvt nfin=5 l=20n
+Nrln rst_in rst 0 0 nmos_rvt nfin=9 l=20n
+
 * bias switch gates on ref_pg
 Nbp biasck ref_pg vdd vdd pmos_slvt nfin=6 l=20n
 Nbn biasck ref_pg 0 0 nmos_rvt nfin=2 l=20n
@@ -41,6 +47,8 @@ cw_ra ra 0 {0.15f*wire}
 cw_tap tap 0 {0.15f*wire}
 cw_dclk dclk 0 {0.15f*wire}
 cw_div div 0 {0.15f*wire}
+cw_rst rst 0 {0.15f*wire}
+cw_rst_in rst_in 0 {0.15f*wire}
 cw_up up 0 {0.15f*wire}
 cw_up_b up_b 0 {0.15f*wire}
 cw_dn dn 0 {0.15f*wire}
@@ -87,8 +95,9 @@ rrst rstsrc div_rst 1k
 
 * the transient starts from zero without an operating point, because the operating point
 * of the ring falls back to gmin stepping, which warns of a singular matrix on the devices'
-* thermal nodes. ra starts high so that the ring leaves its balance point at once.
-* gear, because trap stops with a time step too small at this maximum step
+* internal nodes. ra starts high so that the ring leaves its balance point at once.
+* gear at a largest step of 1 ps, because at 2.5 ps trap and gear both stopped at ff with a time
+* step too small on the fastest edges of the replica and the pfd
 .ic v(ra)={vdd}
 .option method=gear
 .tran 0.5p {stop} 0 {tmax} uic
