@@ -163,3 +163,81 @@ stand-ins, as the transistor runs do, with vctrl moved back to the model's balan
 ahead of the divider edge, and it tests lock as the settling run does. With no --blocks it measures the block
 figures itself in build/settle/CORNER/model and takes the codes from the logic's cold start, as the loop bench
 does. Its run at tt is recorded in the README.
+
+One die on transistors
+----------------------
+
+``python3 benches/die.py --seed K --corner C`` (``make die SEED=K CORNER=C``) runs the loop bench with mismatch
+on (mismatch = 1 and ``.option seed`` K) from the band, trim and icp codes that the logic's cold start reaches in
+the model for the same die, and sets the model's kick and spur for that die beside the transistor loop's. The run
+folder is build/die/C_seedK, and die.json in it keeps every figure below.
+
+ngspice draws the threshold offsets of a seed one device after the other in the order of the deck's instances, so
+the same seed gives another die in a deck with other instances. The die is therefore the draw of the transistor
+runs' deck (benches/loop_transistor.sp around circuits/dectile.sp), and every run that measures it is a run of that
+deck with only its source levels changed. Seed K of this deck is another die than seed K of the mismatch bench's
+decks. The rest state, the stand-in fit, the settling run and the ring-alone runs draw dice of their own, and they
+only set the state that the die's runs start from.
+
+The bench runs in this order:
+
+1. The corner's block figures (tests/cases/blocks_C.json, refused when their digest does not match
+   ``circuits/*.sp``) go through the logic's cold start at N = 16 in Verilator against the cycle model, as the
+   mismatch bench's dice do. Its band and icp codes, with the trim at mid code 64, set the loop bench's rest state,
+   stand-in fit and settling run.
+2. A probe run of the die's deck starts from the settling run's state as a plain run does, with ra_en and cp_en
+   low, for four reference cycles at a largest step of 1 ps. The pulse generator still realigns the first edge,
+   after which the switch stays open and the filter holds vctrl. The divider path is each divider edge less the ra
+   edge ahead of it, the replica each ref_pfd edge less the ref_ra edge ahead of it, as in the mismatch bench, each
+   the median over the run, and the skew is their difference at the run's trim code. The ring's frequency is the
+   mean over the ra edges from 1 ns after the first reference edge, at the mean vctrl over the same span.
+3. The die's figures in the model are the corner's with path.divider_s set to path.replica_s plus the die's skew
+   at mid code, and with the ring's frequencies scaled by the die's frequency over the model's at the probe. The
+   logic's cold start with them gives the codes. The band DAC's mismatch moves the bands apart, so the band that
+   the logic chooses is probed in the same way, at the chosen trim and the model's balance for it, and the die is
+   calibrated again with that band's own scale. This repeats, up to three calibrations, until the logic ends in a
+   band that has been probed.
+4. The transistor runs are the loop bench's at the final codes, with the two plain runs 3 mV either side of the
+   vctrl at which the probe of the final band puts the die's ring at the model's balance frequency. The ring-alone
+   runs only give the ring's starting phase, because their ring is another draw.
+5. The model's estimate is model.cycle.balance at the final codes with the die's figures, as the kick and as
+   20 log10(f_out · kick), as the mismatch bench gives them. It is given again with the pump's offset replaced by
+   the transistor loop's pfd error at its balance (the mean error over the cycles after the first three,
+   interpolated to zero drift as the spur is), so that the realignment model meets the transistor loop on the same
+   skew and the same static error.
+
+The ring's current reference in the bias (its amplifier, gvcf and the copy that gives ib_vco) is left out of the
+state that the die's runs pin, so that the operating point solves it for the die's own offsets. Pinned from the
+settling run's draw, it relaxed through its 4 pF and the ring's 40 pF input filter, and the ring's period crept by
+1.2 % over one probe run of seed 3 at tt (schematic, wire 1). With the reference free, the period held within
+0.06 % over the same run.
+
+The comparison is therefore the model's kick against the transistor loop's on one die, each with the die's own
+measured skew. It does not repeat the mismatch bench's estimate for its die K, which has other offsets, and the
+model does not know the die's pump and detector offsets, which the transistor loop carries and which move its
+balance and the trim search's end.
+
+The bench prints the run table on stdout, then each figure as ``name = value``. A figure that a failed stage did
+not reach is left out, and the failure is printed with it. The exit status is 1 unless the transistor runs give a
+spur.
+
+=======================  ===================================================================================
+figure                   source
+=======================  ===================================================================================
+skew_ps                  probe at mid code: divider path less replica, with divider_ps and replica_ps
+band, trim, icp          the logic's last cold start in the model with the die's figures, after ``rounds``
+                         calibrations
+ring_scale               the die's ring over the model's, from the probe of the final band
+final_skew_ps            the probe of the final band at the final trim, beside final_model_skew_ps, the model's
+                         skew there (the die's skew at mid code plus the trim table's offset)
+model_kick_ps            model.cycle.balance at the final codes with the die's figures, and model_spur_dbc
+transistor_spur_dbc      the loop bench's spur_dbc of the die's transistor runs, with transistor_kick_ps
+transistor_error_ps      the transistor loop's mean pfd error at its balance
+model_at_error_kick_ps   the model's kick at the final codes with that pfd error as the pump's offset, and
+                         model_at_error_spur_dbc
+transistor_locked        the loop bench's locked figure, whose settling run is another draw, with
+                         transistor_step_error_pct and transistor_worst_error_ps, the largest pfd error of the
+                         transistor runs after their first three cycles
+model_locked             1 when the model's last cold start locks, with model_coldstart_us
+cpu_min                  the whole command's CPU, the model's cold starts included
+=======================  ===================================================================================
