@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Path skew bench: replica delay in the reference buffer against the divider path, at N = 16
-near 4 GHz and N = 8 near 2 GHz, with the trim at code 32."""
+near 4 GHz and N = 8 near 2 GHz, with the trim at mid code 64."""
 
 import argparse
 import resource

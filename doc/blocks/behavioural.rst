@@ -26,7 +26,9 @@ Blocks
 ------
 
 The figures below were measured at tt with ``python3 benches/behavioural_loop.py --timing``, which runs the top
-level open loop at trim codes 0, 32 and 63 and drives the PFD and the sign detector from sources.
+level open loop at the lowest, mid and highest trim codes and drives the PFD and the sign detector from sources.
+They were measured with the earlier six-bit trim stand-in, at codes 0, 32 and 63, and the script now runs codes 0,
+64 and 127.
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +38,7 @@ level open loop at trim codes 0, 32 and 63 and drives the PFD and the sign detec
      - measured at tt
    * - refbuf
      - ref_pg and ref_ra from timers on refin; ref_pfd from ref_ra through copies of the stand-in tap buffer,
-       trim at code 32 and divider output gate, with the same wire loads
+       trim at mid code (61.6 ps) and divider output gate, with the same wire loads
      - ref_pg leads ref_ra by 77.3 ps; ref_ra edge 11.0 ps (10 to 90 %); ref_ra to ref_pfd 89.39 ps
    * - pulsegen
      - ra_en taken on the falling edge of ref_pg; a window timed from the rising edge; pulse_b is the
@@ -53,8 +55,10 @@ level open loop at trim codes 0, 32 and 63 and drives the PFD and the sign detec
      - timed copy of tap behind 200 ohm
      - tap to clkout 16.86 ps; edge 14.2 ps into 20 fF
    * - trim
-     - timed copy of tap, delay 4 ps + code x 1.8 ps in the timer
-     - tap to dclk 7.49, 64.98 and 119.66 ps at codes 0, 32 and 63
+     - timed copy of tap, delay 38.56 ps + code x 0.36 ps in the timer, 61.6 ps at code 64 as in the refbuf
+       stand-in's replica
+     - tap to dclk 7.49, 64.98 and 119.66 ps at codes 0, 32 and 63 of the six-bit stand-in (4 ps + code x
+       1.8 ps)
    * - divider
      - counter held as a voltage (1 V a count) in a master and slave pair, loaded while dclk is low and
        wrapping from N to 1; div is dclk gated by the latched terminal count, through a timer
@@ -85,8 +89,9 @@ lead of ref_pg over ref_ra follows from it. With a 39 ps lead the transistor pul
 
 The ib inputs of the vco and cp stand-ins are resistors to vss (30 kohm and 60 kohm), so that both sit near
 0.3 V as a diode-connected device would. Note that the stand-in trim holds its delay only while it stays under
-half the clock period, because each edge has its own timer. At 4 GHz the step is 1.80 ps up to code 32 and
-1.76 ps above it, where the delay comes within a few picoseconds of half the period.
+half the clock period, because each edge has its own timer. At 4 GHz the six-bit stand-in's step was 1.80 ps up
+to code 32 and 1.76 ps above it, where its delay came within a few picoseconds of half the period. The seven-bit
+stand-in's delay is about 84 ps at code 127, against the 125 ps of half the period.
 
 Ring and realignment
 --------------------
@@ -130,7 +135,7 @@ Closed loop
 
 ``python3 benches/behavioural_loop.py`` builds the loop deck from circuits/dectile.sp with the stand-ins in
 place of the cells. By default all twelve blocks are stand-ins, and ``--transistor cp,pfd`` keeps the named
-cells from circuits/. The run is at N = 16 (4 GHz), band 17, trim code 32, icp code 10, realignment on, with a
+cells from circuits/. The run is at N = 16 (4 GHz), band 17, trim code 64, icp code 10, realignment on, with a
 largest time step of 1 ps. div_rst falls at 0.5 ns.
 
 The loop deck starts without an operating point. The inner nodes of the charge pump, filter and bias are taken
@@ -140,7 +145,7 @@ passes of the loop deck follow, with the reference held high until after the fir
 measures the free-running ring and moves the vctrl preset by the frequency error over K_vco. The second finds the
 first divider edge and the delay from refin to ref_pfd. The reference's first rising edge is then placed so that
 ref_pfd leads that divider edge by 30 ps, and the loop runs 40 reference cycles. With ``--trim auto`` the trim
-code is chosen from the skew of the first pass and a step of 1.8 ps.
+code is chosen from the skew of the first pass and a step of 0.36 ps.
 
 Lock means that every divider edge of the last 20 reference cycles is within 10 ps of the reference at the PFD
 and the mean output period is T_ref / 16 within 0.1 %. The spur is taken from the clkout edge times, and the
@@ -150,7 +155,8 @@ the script exit with an error.
 The results at tt are given below, one run each, with the transistor cells as they stood when the runs were
 made and with tap still following ra. CPU is the time of the loop run alone, and the last column is the number of time points it wrote. The vco
 run used band 19, a vctrl guess of 0.41 V with K_vco = 0.98 GHz/V for the preset, and ``--trim auto``, which
-chose code 36 for a skew of -7.3 ps at code 32.
+chose code 36 for a skew of -7.3 ps at code 32. These runs used the earlier six-bit trim and its stand-in, with
+a step of 1.8 ps and mid code 32.
 
 .. list-table::
    :header-rows: 1

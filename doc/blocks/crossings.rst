@@ -56,11 +56,12 @@ vwin        vwin.sp             The only deck of the block.
 ==========  ==================  ==========================================================================
 
 A limit comes from the Blocks table of the architecture where it gives a number, otherwise from the block's own
-page: the lead and lag of 25 to 35 ps and the four pulses of the pulse generator, a positive smallest trim step,
-the pump's 2 % mismatch at code 10, the bypass gate under 100 Ω, no decision or hold error in the sign detector,
-and vwin's clearances of 31 and 29 mV (3σ of the ten seeds on its page). A limit that the Blocks table gives at
-one corner (the trim step at ss, its range at ff) is applied at every point. The divider's counts are edge times
-over the dclk period, so any value within half a period of N is a whole count of N.
+page: the lead and lag of 25 to 35 ps and the four pulses of the pulse generator, the trim's largest step of
+0.43 ps, its smallest step above zero, its ranges of at least 22 ps and no miscount of the divider behind it, the
+pump's 2 % mismatch at code 10, the bypass gate under 100 Ω, no decision or hold error in the sign detector, and
+vwin's clearances of 31 and 29 mV (3σ of the ten seeds on its page). A limit that the Blocks table gives at one
+corner is applied at every point. The divider's counts are edge times over the dclk period, so any value within
+half a period of N is a whole count of N.
 
 Results
 -------
@@ -167,6 +168,12 @@ vwin      hold_droop_mv                   0.4984 to 0.802      0.54       0.6429
 signdet.sp stopped at tt, ff, ff_hot_low and ss_rc_low with "sweep 1 has no flip inside its range", so
 it gave no figures there. The table of every printed figure is in build/crossings/table.json.
 
+The run was made with the earlier six-bit trim (codes 0 to 63, mid code 32), so the trim rows are its figures,
+judged against its limits then: a step of at most 2.5 ps (the Blocks table's, given at ss), a smallest step
+above zero and ranges of at least 50 ps (given at ff). dclk_high_63_ps is its dclk high time at code 63. The
+seven-bit trim's bench ran at ss_cold and ff_hot_low on its own (Trim delay, Results), and ``make crossings`` has
+not been run with it.
+
 CPU
 ---
 
@@ -202,15 +209,15 @@ ramp as ref_ra, by letting the pulse generator's nor sense the refbuf ramp (or a
 its own 3 kΩ, 4 fF ramp, so that the lead is a fraction of one RC delay. That needs a port between the two
 blocks and new runs of pulsegen.sp and the realignment bench at every corner and crossing.
 
-**Trim carry of bit 4.** The step from code 47 to 48 is -0.44 ps at ff_rc_high, so the trim is not monotonic
-there, and the step from code 15 to 16 is 2.65 ps at ss_rc_low, over 2.5 ps. Both are the carry into bit 4,
-which runs from -0.44 to 2.65 ps over the seven points. Between ff and ff_rc_high, and between ss and ss_rc_low,
-only the pull-ups (40 kΩ × rfac) differ in this deck, and they move the carry by 0.5 to 0.7 ps. A larger
-pull-up most likely restores the large y node of an open bit 4 more slowly, so that its loads still count at
-codes 15 and 47. No
-change of bit 4's weight alone fits both limits. The smallest fix proposed is a pmos pull-up driven by the code
-bit in place of the resistor for bits 4 and 5, which restores an open bit within a few picoseconds and draws no
-current while the bit is closed, followed by a new balance of bit 4 from trim.sp at all seven points.
+**Trim carry of bit 4.** In the earlier six-bit trim, the step from code 47 to 48 is -0.44 ps at ff_rc_high, so the
+trim is not monotonic there, and the step from code 15 to 16 is 2.65 ps at ss_rc_low, over 2.5 ps. Both are the
+carry into bit 4, which runs from -0.44 to 2.65 ps over the seven points. Between ff and ff_rc_high, and between ss
+and ss_rc_low, only the pull-ups (40 kΩ × rfac) differ in this deck, and they move the carry by 0.5 to 0.7 ps. A
+larger pull-up most likely restores the large y node of an open bit 4 more slowly, so that its loads still count at
+codes 15 and 47. No change of bit 4's weight alone fits both limits. The smallest fix proposed is a pmos pull-up
+driven by the code bit in place of the resistor for bits 4 and 5, which restores an open bit within a few
+picoseconds and draws no current while the bit is closed, followed by a new balance of bit 4 from trim.sp at all
+seven points. The seven-bit trim drives every cell's loads from an inverter on its code line and holds no resistor.
 
 **Sign detector sweeps.** At tt the detector reads sign 1 down to an error of -1.5 ps in the falling sweep (89 to
 133 ns) after it flipped near 0 ps in the rising sweep (45 to 85 ns). This was seen in one more run at tt of a

@@ -71,7 +71,7 @@ Results
 -------
 
 The testbench benches/divider.sp drives a copy of the vco tap inverter (4 fins slvt) from a 4 GHz source with 15 ps
-edges through 200 ohm. Its output is loaded by the outbuf and drives the trim at code 32, whose dclk clocks the
+edges through 200 ohm. Its output is loaded by the outbuf and drives the trim at code 64, whose dclk clocks the
 divider. div is loaded by the pfd. div_rst falls through 200 ohm on the reference edge at 1 ns (15 ps ramp). dclk
 runs at 4 GHz for every ratio. Ratios 16, 8, 9, 11, 13 and 15 are run in turn, and one more run at N = 15 moves the
 release to 0.92 ns, inside the dclk high phase ahead of the first counted edge.
@@ -111,7 +111,8 @@ current_ua             7.77    7.14    8.74
 
 The divider draws 7.8 uA at tt from its own supply at 4 GHz, 7.1 uA at ss and 8.7 uA at ff. Every ratio counts
 right and gives its first edge after exactly N rising edges at all three corners, also with the release inside a
-dclk high phase.
+dclk high phase. These runs were made with the earlier six-bit trim at its mid code 32. With the seven-bit trim at
+code 64 the bench counts right at ss and ff (Trim delay, Results).
 
 Before the code bits were moved next to the output nodes, N = 9 counted 9 and 7 in turn at ss. In the second cell
 the middle node of the m1 and n1 stack kept its charge while n1 was low, and the rising m1 lifted t1x1 to about

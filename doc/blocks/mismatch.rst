@@ -46,8 +46,8 @@ path.sp    One transient of 1.03 ns. The refbuf is driven by one reference edge 
            of the vco's tap buffer. tap drives the outbuf with its 20 fF root and the trim. dclk carries the
            divider counter's clock gates and a copy of the divider's output gate, whose enable is low over one
            dclk edge only. ref_pfd and div carry the pfd's input gates, ref_pfd also the sign detector's clock
-           gates. The trim code is 0 from the start, 32 from 0.16 ns and 63 from 0.5 ns, so that every change
-           closes switches and settles within a few picoseconds.
+           gates. The trim code is 0 from the start, 64 from 0.16 ns and 127 from 0.5 ns, so that every change
+           turns loads on and settles within a few picoseconds.
 decide.sp  The pfd, the sign detector and the pump at code 10 (5 μA into ib, its output held at half supply
            through a current sense), and two vwin copies, one near each threshold. Each run starts from the
            operating point, with one reference edge and one divider edge, and one falling edge of the
@@ -68,14 +68,14 @@ two met across the open switch, the replica moved and ngspice stopped with a tim
 Measurements
 ------------
 
-**Skew.** The divider path is div less the ra edge ahead of the timed tap edge at code 32, and the replica is
+**Skew.** The divider path is div less the ra edge ahead of the timed tap edge at code 64, and the replica is
 ref_pfd less ref_ra, both from rising edges at half supply. The skew is the divider path less the replica, as in
 the refbuf bench. skew_mean_ps and skew_sigma_ps are the mean and the sample standard deviation over the seeds.
 
 **Trim range and cover.** Each code is timed from the first tap edge at least 0.14 ns after its change (code 0 on
-the first edge) to the next dclk edge. A seed's low range is the delay at code 32 less that at code 0, and its
-high range the delay at code 63 less that at code 32. trim_range_low_ps and trim_range_high_ps are the smallest of
-each over the seeds. A negative skew (the divider path short) needs codes above 32, so
+the first edge) to the next dclk edge. A seed's low range is the delay at code 64 less that at code 0, and its
+high range the delay at code 127 less that at code 64. trim_range_low_ps and trim_range_high_ps are the smallest
+of each over the seeds. A negative skew (the divider path short) needs codes above 64, so
 
     trim_cover = min(trim_range_high_ps / (3 σ − mean), trim_range_low_ps / (mean + 3 σ))
 
@@ -148,7 +148,9 @@ cpu_min                     6.76      20.42     7.57      8
 ==========================  ========  ========  ========  ==============================
 
 trim_cover is 3.66, 2.85 and 4.46 at tt, ss and ff, so the trim range about mid code covers the mean skew with
-three sigma of mismatch at every corner (the row trim_cover needs 1). The skew's sigma is 3.2 to 4.9 ps.
+three sigma of mismatch at every corner (the row trim_cover needs 1). The skew's sigma is 3.2 to 4.9 ps. These
+runs were made with the earlier six-bit trim, so the skew was taken at its mid code 32 and the ranges at codes 0,
+32 and 63. The path deck's figures with the seven-bit trim are on its page (Trim delay, Mismatch).
 
 The sign detector misses its budget of 2 ps at three sigma at every corner. The size of the mean plus 3 σ is
 5.8, 8.5 and 9.9 ps. The mean of -2.1 to -2.9 ps is the skew of the pfd's outputs that the model bench also
@@ -189,16 +191,16 @@ vlow threshold (V)      0.1750   0.1663   0.1838   0.1752   0.1664   0.1839   de
 vhigh threshold (V)     0.5375   0.5107   0.5644   0.5377   0.5108   0.5646   detect_vwin
 ======================  =======  =======  =======  =======  =======  =======  ============
 
-The trim ranges agree with the model bench's path_trim within 0.2 ps, and the window thresholds with its
-detect_vwin within 0.2 mV. The replica comes out 0.25 to 0.6 ps shorter and the divider path 0.6 to 0.9 ps longer
-than in path_delay, so the nominal skew is 1.0 to 1.3 ps less negative. The path deck drives ra through copies of
-the fixed stages (ra rises from 20 to 80 % in 6.6 ps at tt, against 7.4 ps with the ring in path_delay), and loads
-dclk, ref_pfd and div with lumped gates. With the real pulse generator, pfd and sign detector in the path deck the
-replica came out a further 0.5 ps shorter at tt, so those loads do not explain the difference, which was not
-traced further. The detector's flip lies within 0.35 ps and the pump's offset within 0.45 ps of the model bench's
-detect_edges, whose sweep moves in steps of 0.7 ps. Here each figure comes from single comparisons from rest,
-there from a sequence at a period of 1.5 ns. The stage current of the bands without mismatch gives an overlap of
-0.64 of a band at tt, as the vco page does.
+The trim ranges, from the earlier six-bit trim in both benches, agree with the model bench's path_trim within
+0.2 ps, and the window thresholds with its detect_vwin within 0.2 mV. The replica comes out 0.25 to 0.6 ps shorter
+and the divider path 0.6 to 0.9 ps longer than in path_delay, so the nominal skew is 1.0 to 1.3 ps less negative.
+The path deck drives ra through copies of the fixed stages (ra rises from 20 to 80 % in 6.6 ps at tt, against
+7.4 ps with the ring in path_delay), and loads dclk, ref_pfd and div with lumped gates. With the real pulse
+generator, pfd and sign detector in the path deck the replica came out a further 0.5 ps shorter at tt, so those
+loads do not explain the difference, which was not traced further. The detector's flip lies within 0.35 ps and the
+pump's offset within 0.45 ps of the model bench's detect_edges, whose sweep moves in steps of 0.7 ps. Here each
+figure comes from single comparisons from rest, there from a sequence at a period of 1.5 ns. The stage current of
+the bands without mismatch gives an overlap of 0.64 of a band at tt, as the vco page does.
 
 At tt without mismatch, runs at a maximum step of 1 ps in place of 2 ps moved the skew by 0.03 ps, the trim
 ranges by up to 0.11 ps and the pump's offset by 0.05 ps, and left the detector's flip and both thresholds where
@@ -297,8 +299,8 @@ dice_coldstart_worst_us   3.29
 dice_cpu_min              1.08
 ========================  ==========
 
-The worst spur is die 4 (kick -6.73 ps at trim code 32), then dice 6 and 8 at -32.6 and -34.8 dBc. The pairs that
-fail are:
+The worst spur is die 4 (kick -6.73 ps at code 32 of the six-bit trim), then dice 6 and 8 at -32.6 and
+-34.8 dBc. The pairs that fail are:
 
 =======  ==========  ===================================================================================
 die      ratios      cause
@@ -352,7 +354,7 @@ Not covered
 
 The bench does not cover the mismatch of the divider's counter (its dclk load is lumped), of the pulse generator,
 the bias block, the realignment switch's β or the ring's frequency itself, and it runs at wire 1 only and at the
-three corners, not at their crossings. The trim range is taken at codes 0, 32 and 63, so the monotonicity of the
+three corners, not at their crossings. The trim range is taken at codes 0, 64 and 127, so the monotonicity of the
 trim table under mismatch is not checked. The window threshold of the sign detector (win) is not measured. The
 band order is a DC estimate with an ideal ib_vco of the corner's typical value. The offsets are those of single
 comparisons from rest. Their effect on the spur is estimated by the dice in the model, and the loop bench, which

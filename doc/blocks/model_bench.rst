@@ -66,9 +66,9 @@ detect_edges    detect_edges.sp    pfd, pump at code 10 and sign detector with 3
                 pump_rest.sp       a 1.5 ns period, from the pump's own rest state
 detect_vwin     detect_vwin.sp     one decision of each window comparator at a fixed vctrl, 9 runs
 path_delay      path_delay.sp      reference buffer and switch (realignment off), ring at band 20 and
-                                   vctrl = vdd/2 with ib_vco from the bias block, trim at code 32,
+                                   vctrl = vdd/2 with ib_vco from the bias block, trim at code 64,
                                    divider at N = 8, pfd and detector
-path_trim       path_trim.sp       tap to dclk at every trim code, one code a nanosecond at 4 GHz
+path_trim       path_trim.sp       tap to dclk at every trim code, one code a tap period at 4 GHz
 ref_noise       ref_noise.sp       slope of each reference buffer node on the rising ref_ra edge, then
                                    .noise of each node with refin high
 ==============  =================  ====================================================================
@@ -124,9 +124,9 @@ node has. The fit must hold within 1 %, and C1, C2 and the branch with acq high 
 
 **Paths.** path.replica_s is ref_pfd less ref_ra, and path.divider_s is div less the ra edge that started its
 count through tap and dclk, both at half supply and averaged over the edges after 1.5 ns. The divider path must
-agree within 0.5 ps from edge to edge. path.trim_s is the delay from each rising tap edge, 0.62 ns after its code
-change, to the next rising dclk edge. dclk is loaded by the gates that the divider puts on it, as in the reference
-buffer's replica.
+agree within 0.5 ps from edge to edge. path.trim_s is the delay from the first rising tap edge 0.13 ns or more
+after each code change to the next rising dclk edge, for each of the 128 codes. dclk is loaded by the gates that
+the divider puts on it, as in the reference buffer's replica.
 
 **Pump noise.** The noise of every element is read from the noise analysis, and the elements must add up to the
 whole output within 2 %. The trim amplifier and its input resistor are left out, because with up and dn held on
@@ -231,6 +231,10 @@ ring.h3, stages (rad² Hz²)    isf_*          1.08e+09        1.53e+09        1
 slope against ib (GHz/V)      ring_input     42.6            34.4            49.3
 ============================  =============  ==============  ==============  ==============
 
+These runs were made with the earlier six-bit trim (codes 0 to 63, mid code 32), so path_delay held the trim at
+code 32 and path_trim timed 64 codes, one every nanosecond. The seven-bit trim's table from path_trim is given on
+its page (Trim delay, Results).
+
 The sign detector's offset referred to the pins is -2.5 to -3.3 ps, against 0.1 ps at tt in the detector's own
 testbench, whose pump starts from zero. With the pump at rest its steering gates load up and dn unequally, and up
 reaches the arbiter about 2.7 ps ahead of dn at zero error. This is the same skew that sets the pump's static
@@ -313,3 +317,6 @@ isf_noise       24.7      18.2      20.4
 realign_n8      157.1     79.3      150.0
 all jobs        792       630       732
 ==============  ========  ========  ========
+
+The path_trim times are those of the six-bit job. The seven-bit job took 44, 46 and 38 s at tt, ss and ff in
+``python3 -m dectile.blockfigs --corner C --only path_trim`` (Trim delay, Results).

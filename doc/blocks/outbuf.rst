@@ -24,9 +24,10 @@ Results
 -------
 
 The testbench (benches/outbuf.sp) drives tap with 4 GHz edges of 15 ps through 200 ohm and a copy of the vco tap
-buffer, loads tap with the trim at code 32 (its dclk carrying a copy of the divider clock load) and loads clkout
+buffer, loads tap with the trim at code 64 (its dclk carrying a copy of the divider clock load) and loads clkout
 with 20 fF. Each row is one run of
-``python3 -m dectile.deck benches/outbuf.sp --corner CORNER`` on the schematic with wire loads as estimated.
+``python3 -m dectile.deck benches/outbuf.sp --corner CORNER`` on the schematic with wire loads as estimated. The
+runs were made with the earlier six-bit trim at its mid code 32 on tap.
 
 ===========  ============  ============  =============  ===========================
 run          rise_ps       fall_ps       delay_ps       supply_ua (outbuf alone)

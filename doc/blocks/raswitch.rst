@@ -45,7 +45,7 @@ Testbench
 
 The testbench (benches/realign.py with the deck benches/realign.sp) runs the real vco with refbuf, pulsegen, the
 switch and the bias block. The bias starts from its own operating point and takes ref_pg as its clock. vctrl comes
-from a source through 4 kΩ × rfac. tap carries the trim at code 32 and the outbuf with its 20 fF root. For each
+from a source through 4 kΩ × rfac. tap carries the trim at code 64 and the outbuf with its 20 fF root. For each
 target the band is found by a binary search for the highest band at or below the target with vctrl at mid supply. A
 free run then gives the ring's ra rising edges, and the reference is moved so that its ref_ra edge lands +20, +10,
 +5, 0, -5, -10 and -20 ps from a ring edge (positive when the reference comes after the ring edge, that is, when the
@@ -80,7 +80,8 @@ Results
 Each column is one run of ``python3 benches/realign.py --corner CORNER --workers 2`` on the schematic at wire 1, with
 the ring of four times the first ring's current (see Ring oscillator). The switch, f2 and the tap buffer are as in the
 first ring, and f3 on ra has 10 fins where it had 4. The budget column holds the switch's budget from the Blocks table
-of the architecture, at 2 and 4 GHz and every corner.
+of the architecture, at 2 and 4 GHz and every corner. The runs were made with the earlier six-bit trim at its mid
+code 32 on tap.
 
 ============================  =======  =======  =======  ===========
 figure                        tt       ss       ff       budget

@@ -47,7 +47,7 @@ Results
 -------
 
 The path skew testbench (benches/refbuf.py with the deck benches/refbuf.sp) drives refin from a 250 MHz source with
-15 ps edges through 200 ohm and runs the real vco with the trim at code 32, the divider, the PFD and the sign
+15 ps edges through 200 ohm and runs the real vco with the trim at code 64, the divider, the PFD and the sign
 detector, so both paths end at their real loads. Realignment is off (ra_en low). ib_vco comes from the bias block,
 started from its own operating point, which also loads ref_pg with its switched capacitor. A resistor from the
 supply would take microseconds to charge the 40 pF on the ring's input. vctrl comes from a source at half supply
@@ -57,7 +57,8 @@ rising edges at half supply and averaged over the edges after 2 ns. The skew is 
 
 Each column is one run of ``python3 benches/refbuf.py --corner CORNER`` on the schematic at wire 1, with the ring of
 four times the first ring's current (see Ring oscillator). The reference buffer itself is unchanged. The tap buffer
-and the realignment switch are also unchanged, so the replica still matches the tap buffer device by device.
+and the realignment switch are also unchanged, so the replica still matches the tap buffer device by device. These
+runs were made with the earlier six-bit trim, at code 32 in the divider path and in the replica.
 
 ======================  ======  ======  ======
 figure                  tt      ss      ff
@@ -73,9 +74,9 @@ skew_n8_ps              -2.66   -3.39   -2.23
 skew_spread_ps          -0.18   -0.44   -0.07
 ======================  ======  ======  ======
 
-skew_spread_ps is skew_n16_ps minus skew_n8_ps, the part of the skew that a single trim code cannot remove for
-both ratios. It stays under 0.5 ps at every corner, inside the ±2.5 ps of the row replica_skew_spread (one trim
-step). The skew itself moved by 0.2 to 0.8 ps against the first ring, which the trim absorbs. The bench prints its
-CPU time as cpu_min, 7.8 minutes at ff in this run. The runs at tt and ss predate that line, and their ngspice logs
-give 2.3 and 2.2 minutes of analysis time against 2.5 at ff. The ref_pg and ref_ra timing is reported with the
-pulse generator.
+skew_spread_ps is skew_n16_ps minus skew_n8_ps, the part of the skew that a single trim code cannot remove for both
+ratios. It stays under 0.5 ps at every corner, inside the ±2.5 ps of the row replica_skew_spread (one step of the
+six-bit trim). The skew itself moved by 0.2 to 0.8 ps against the first ring, which the trim absorbs. The bench
+prints its CPU time as cpu_min, 7.8 minutes at ff in this run. The runs at tt and ss predate that line, and their
+ngspice logs give 2.3 and 2.2 minutes of analysis time against 2.5 at ff. The ref_pg and ref_ra timing is reported
+with the pulse generator.

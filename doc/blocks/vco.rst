@@ -83,7 +83,7 @@ Results
 
 All figures are from the schematic. The ring bench (``python3 benches/ring.py --corner
 CORNER``) simulates the vco with the bias, trim and outbuf cells and the open realignment switch. vctrl is the bias's
-vhold at vsel 00 and 11, the trim is at code 32 and the outbuf drives 20 fF. The band code
+vhold at vsel 00 and 11, the trim is at code 64 and the outbuf drives 20 fF. The band code
 is stepped from 0 to 31 in one transient for each wire value and end of the control
 range, and each band's frequency at tap is averaged over at least two whole periods
 after it has settled. The overlap is the smallest (f_high(k) - f_low(k+1)) over the
@@ -108,13 +108,14 @@ overlap_wire2      0.639   0.643   0.640
 cpu_min, 4 decks   4.98    4.47    5.56
 ================== ======= ======= ======= ==========
 
-Each column is one run of the ring bench with the bias block as it stands. Band 1 starts
-below 2.0 GHz at ff (1.835 GHz) and band 30 ends above 4.0 GHz at ss (4.731 GHz), so both
-targets fall inside bands 1 to 30. Against the first ring the bands run 2 to 9 % faster,
-because the wire loads are a smaller part of the larger nodes, and doubling them lowers the
-top band by 2.7 to 4.2 % where it lowered the first ring's by 6.1 to 9.2 %. The bench takes 4.5 to 5.6
-CPU minutes a corner against its budget of 7. Each of its four decks runs about 52 ns at a
-2 ps step with 111 transistors.
+Each column is one run of the ring bench with the bias block as it stands, made with the
+earlier six-bit trim at its mid code 32 on tap. Band 1 starts below 2.0 GHz at ff
+(1.835 GHz) and band 30 ends above 4.0 GHz at ss (4.731 GHz), so both targets fall inside
+bands 1 to 30. Against the first ring the bands run 2 to 9 % faster, because the wire loads
+are a smaller part of the larger nodes, and doubling them lowers the top band by 2.7 to
+4.2 % where it lowered the first ring's by 6.1 to 9.2 %. The bench takes 4.5 to 5.6 CPU
+minutes a corner against its budget of 7. Each of its four decks runs about 52 ns at a 2 ps
+step with 111 transistors.
 
 The block testbench (``python3 -m dectile.deck benches/vco.sp --corner CORNER``) holds
 band 18 and steps vctrl through 3/7, 4/7 and 1/2 of vdd. ib comes from the bias cell, and
