@@ -9,15 +9,22 @@ in 250 MHz steps at integer ratios 8 to 16. The loop is a charge-pump PLL with a
 charge pump and a passive second-order filter. Its oscillator is a seven-stage ring of four current-starved and
 three fixed stages with 32 switched-current bands. Once every reference period a pulse generator closes a
 transmission gate from a buffered reference edge onto the ring node ra, which pulls the ring edge part of the way
-to the reference (realignment). A six-bit switched-load trim ahead of the divider matches the divider path to the
-realignment path, so that the realignment kick and the reference spur vanish once the trim is set.
+to the reference (realignment). A seven-bit switched-load trim ahead of the divider matches the divider path to
+the realignment path, so that the realignment kick and the reference spur vanish once the trim is set. A release
+block retimes the logic's divider reset onto the reference edge at the PFD, so that the divider and the PFD leave
+reset together just after that edge.
 
-The control logic in rtl/ runs on the reference clock. After reset it enables the bias, searches the band with
-the loop open, closes the loop, turns realignment on once the lock window holds, searches the trim code and then
-watches for loss of lock, with the charge pump current taken from a table by ratio and band (logic.rst). The loop
-model in model/ gives the bandwidth, phase margin and jitter from block figures measured at each corner
-(model.rst). Figures below are from ngspice on the schematic with the wire load estimate of 0.15 fF on every
-local net, pre-layout and with mismatch off, or from the loop model on such figures, as each row says.
+The control logic in rtl/ runs on refck, the reference after its buffer. After reset it enables the bias, searches
+the band with the loop open, closes the loop, turns realignment on once the lock window holds, searches the trim
+code and then watches for loss of lock, with the charge pump current taken from a table by ratio and band
+(logic.rst). The trim search runs the loop as it runs in lock, with realignment on, acq low and the locked icp
+code. It is a binary search over the seven bits from code 64 followed by six single steps, and each decision waits
+24 cycles for the loop to settle on the trial code before it reads the sign after two blanked realignment pulses in
+the binary search and four in the steps.
+
+The loop model in model/ gives the bandwidth, phase margin and jitter from block figures measured at each corner
+(model.rst). Figures below are from ngspice on the schematic with the wire load estimate of 0.15 fF on every local
+net, pre-layout and with mismatch off, or from the loop model on such figures, as each row says.
 
 Operating conditions
 --------------------
@@ -48,16 +55,18 @@ ra_en               in     realignment enable, sampled on the falling reference 
 hold                in     connects vctrl to vhold
 acq                 in     adds the acquisition resistor in series with the filter's R
 cp_en               in     charge pump enable; low leaves vctrl alone
-div_rst             in     holds the divider and the PFD in reset, released on a reference edge
+div_rst             in     holds the divider and the PFD in reset through the release block, which releases both
+                           50 to 100 ps after a rising ref_pfd edge
 vsel1, vsel0        in     vhold level: low limit, vsearch, middle or high limit of the vctrl range
 band4..0            in     ring band, the frequency rises with the code
-trim5..0            in     divider-path trim, the delay rises with the code
+trim6..0            in     divider-path trim, the delay rises with the code, mid code 64
 n4..0               in     ratio N in binary, 8 to 16
 icp3..0             in     charge pump current, I_cp = (1 + code) units of about 13 μA
 sign                out    1 when the reference edge came first, retimed on the falling reference edge
 win                 out    1 when the first edge led by more than the lock window, retimed likewise
 vlow, vhigh         out    vctrl below 0.25 vdd or above 0.77 vdd, sampled on the falling reference edge
 clkout              out    tile clock
+refck               out    the reference after its buffer, the control logic's clock
 vdd, vss            power  supply and ground
 ==================  =====  ===========================================================================
 
@@ -164,7 +173,7 @@ block                figure                           worst crossing            
 pulsegen, raswitch   window lead over ref_ra (ps)     6.8, passives -20 %, ss       25 to 35
 pulsegen, raswitch   β near 4 / 2 GHz                 0.469 / 0.454, same           0.5 to 0.75
 pulsegen             window width (ps)                82.9, passives +20 %, ff      40 to 60
-trim                 smallest / largest step (ps)     -0.44 / 2.65                  0 to 2.5
+trim, six-bit        smallest / largest step (ps)     -0.44 / 2.65                  0 to 2.5
 cp                   up/down mismatch, code 10 (%)    2.21, passives -20 %, ss      ≤ 2
 vwin                 static current (μA)              5.19, ff at 125 °C, 0.665 V   ≤ 5
 ===================  ===============================  ============================  ============
@@ -178,14 +187,15 @@ Blocks
 =========  =======  ==========================================================  =========================
 block      devices  function                                                    page
 =========  =======  ==========================================================  =========================
-refbuf     54       reference buffer, ref_ra driver and divider-path replica    blocks/refbuf.rst
+refbuf     94       reference buffer, ref_ra driver and divider-path replica    blocks/refbuf.rst
 pulsegen   26       realignment window around the ref_ra edge                   blocks/pulsegen.rst
 raswitch   2        transmission gate from ref_ra onto ring node ra             blocks/raswitch.rst
 vco        42       seven-stage ring with 32 bands                              blocks/vco.rst
 outbuf     8        tile clock driver                                           blocks/outbuf.rst
-trim       30       six-bit switched-load delay ahead of the divider            blocks/trim.rst
+trim       70       seven-bit switched-load delay ahead of the divider          blocks/trim.rst
 divider    104      TSPC divider by 8 to 16                                     blocks/divider.rst
-pfd        31       tri-state PFD with delayed reset, cleared with the divider  blocks/pfd.rst
+release    55       retimes div_rst onto ref_pfd for the divider and the PFD    blocks/release.rst
+pfd        39       tri-state PFD with a shared delayed reset                   blocks/pfd.rst
 signdet    50       arbiter sign detector and lock window, retimed              blocks/signdet.rst
 cp         32       current-steering charge pump with up/down balance           blocks/cp.rst
 lpf        8        passive filter with acquisition and hold switches           blocks/lpf.rst
@@ -193,6 +203,8 @@ bias       35       switched-capacitor ib_cp and ib_vco, vhold ladder           
 vwin       48       vctrl window comparators, sampled and held                  blocks/vwin.rst
 =========  =======  ==========================================================  =========================
 
-The control logic's ports and registers are given in logic.rst, and the loop model in model.rst.
+The control logic's ports and registers are given in logic.rst, and the loop model in model.rst. The trim
+register (address 3) reads {trim_valid, trim[6:0]}, and the trim code written there for use with automatic trim
+off resets to 64.
 
 Each block page gives the design, the ports and the results of its own testbench at tt, ss and ff.
