@@ -3,9 +3,11 @@ Design review
 
 The plan was reviewed before design work by reading and arithmetic, with no simulation, and again later for a
 second set of cases (C1 to C4). The first closed loop and the plan revised after it were reviewed in the same way
-(R12 to R23), with one short simulation of the bias and pump and one of the ring's sensitivity to its bias. Each
-finding below gives the failing case, its severity, the fix and the test or run that covers it. A part that is not
-built yet is named with the run that will cover it.
+(R12 to R23), with one short simulation of the bias and pump and one of the ring's sensitivity to its bias. The
+calibrated loop was reviewed on dice as well as corners (R24 to R31), with the mismatch bench's seeds at tt taken
+through cold start in the loop model with the logic and a few short ring, release and leakage decks. R27, R29 and
+R31 are not built yet. Each finding below gives the failing case, its severity, the fix and the test or run that
+covers it.
 
 First review
 ------------
@@ -50,8 +52,9 @@ First review
    * - R5
      - Five trim bits give too little range once switched loads shrink the step at ff.
      - serious
-     - Six trim bits, step at most 2.5 ps at ss, range at least 50 ps each side at ff.
-     - trim bench at every corner; trim_cover row of the mismatch bench (2.85 to 4.46)
+     - Six trim bits, step at most 2.5 ps at ss, range at least 50 ps each side at ff. The six-bit trim has
+       since been replaced by the seven-bit trim of R24.
+     - trim bench at every corner; trim_cover row of the mismatch bench (2.85 to 4.46, six-bit trim)
    * - R6
      - Bandwidth spreads 7 to 12 to 1 over K_vco, beta and the passives, against 3.3 to 1 allowed.
      - serious
@@ -226,3 +229,113 @@ Review of the first loop and of the revised plan
        model, and the settling run starts at the model's balance.
      - rows bandwidth_n8, bandwidth_n16, phase_margin_n8, phase_margin_n16; tests/test_model_loop.py and
        tests/test_model_cycle.py
+
+Review of the calibrated loop
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 30 21
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R24
+     - The PFD sees the ring after the switch, so the kick is β/(1-β) times the path skew, 1.94 times at
+       β = 0.66. One six-bit trim code (1.2 to 2.2 ps of skew) moved the kick by 2.3 to 4.3 ps against 4.45 ps
+       for -35 dBc at 4 GHz, and the logic bench accepted a trim within two codes.
+     - serious
+     - A seven-bit trim (codes 0 to 127, mid code 64) whose upper bits switch three unary cells, so that it is
+       monotonic by construction. Its step is at most 0.43 ps, which moves the kick by at most 1 ps at β up to
+       0.70, and it reaches at least 22 ps on each side of mid code. The reference buffer's replica holds the
+       trim at code 64. The logic bench judges every trim search by its kick at the model's balance, bounded to
+       4.45 ps, and not by its distance in codes.
+     - trim bench at tt, ss and ff (largest step 0.390 to 0.414 ps, smallest 0.245 to 0.279 ps, ranges of
+       22.85 ps or more; the step and range miss by small margins at two crossings, see Design failures, Trim
+       step and range at two crossings); tests/test_blockfigs.py (test_trim_delays_read_back_a_known_step,
+       test_trim_steps_fail_monotonicity_on_a_swapped_pair); tests/test_logic_cosim.py
+       (test_kick_limit_is_the_spur_row_at_4_ghz); logic bench cases skew_sweep_tt, skew_sweep_ss and
+       skew_sweep_ff (worst kick 0.99 to 1.05 ps on interim trim tables, not measurements); the path deck of the
+       mismatch bench (trim_cover 2.32 to 3.68)
+   * - R25
+     - The trim search ran with acq high and the acquisition icp code, where the realigned loop's time constant
+       is near 39 cycles, and each decision waited 48 cycles, so every read carried about 30 % of the previous
+       trial's kick. In the model with the logic 11 to 15 of the 29 dice that lock ended on another code than
+       settled decisions would give.
+     - serious
+     - The search runs at the locked icp code with acq low and realignment on. Each decision waits 24 cycles,
+       at least three time constants of that loop at its slowest corner and ratio, which
+       model.loop.locked_time_constant puts at 5.8 to 6.7 cycles over N = 8 to 16 at tt, ss and ff. The binary
+       search blanks two pulses, so that a trial code far from the right one does not run away, and six single
+       steps follow.
+     - tests/test_logic_timing.py (test_each_trim_decision_waits_three_time_constants,
+       test_parameters_are_read_from_the_rtl); tests/test_model_loop.py
+       (test_time_constant_matches_the_cycle_model_decay, test_locked_time_constant_takes_the_table_code);
+       logic bench cases coldstart_tt, coldstart_ss and coldstart_ff (acq low and the code of icp_lookup
+       during the search) and skew_sweep_tt, skew_sweep_ss and skew_sweep_ff (the die's skew over the mean and
+       3σ of the mismatch bench in 0.25 ps steps)
+   * - R26
+     - The search stops where the kick is the pump's offset less the detector's, divided by four. Over the 30
+       seeds at tt that difference reached -11.3 ps, and 7 of the 29 locked dice were above -35 dBc at N = 16.
+     - serious
+     - The pfd reads its reset ramp with one device for both halves, and its set paths and output stages are
+       doubled. A dummy gate on dn balances up and dn at the detector with the pump at rest, and the arbiter
+       devices have 4 fins. The pump's main sink takes a quarter of the up current, and its trim amplifier has a
+       48-fin pair and load. The search's single steps read after four blanked pulses, with the pump off from one
+       comparison before the first missed kick to the fourth after the last.
+     - mismatch bench (pump offset less detector offset at 3σ 4.53, 6.76 and 3.77 ps at tt, ss and ff, so 1.1,
+       1.7 and 0.9 ps of kick; the detector's own 3.03, 4.27 and 2.27 ps miss its 2 ps); tests/test_mismatch.py
+       (test_offset_3sigma_counts_the_mean_of_either_sign); logic bench cases coldstart_tt, coldstart_ss and
+       coldstart_ff (the error piled up by each step's blanking within the switch's 20 ps) and worst_offsets (on
+       the seeds of the earlier design, 9 missed for seed 30); rows dice_locked and dice_spur of the mismatch
+       bench, not yet run on this design. The pump's trim loop was damped after these runs, and no run with it is
+       recorded yet.
+   * - R27
+     - The binary band DAC leaves holes between bands and moves as a whole under mismatch, so some dice find no
+       band for a ratio.
+     - serious
+     - Not built yet.
+     - not built yet
+   * - R28
+     - The mismatch bench read die 30's pump offset as +36.65 ps from a line extended far past its probes, and
+       the model's acquisition then timed out at every ratio.
+     - moderate
+     - The offset is taken between probes that bracket it. The probes move to where the line through the two
+       charges nearest zero crosses it, up to four times within -45 to +90 ps, and a charge that keeps one sign
+       fails the seed. Measured so, the earlier pump's seed 30 gave +54.9 ps, a real offset, and the pump now
+       bounds it with a main sink of a quarter of the up current.
+     - tests/test_mismatch_probes.py (test_probes_move_to_a_crossing_far_outside,
+       test_a_charge_that_never_crosses_fails, test_probes_past_the_deck_fail); tests/test_mismatch.py
+       (test_next_probes_none_once_bracketed); mismatch bench (pump_probe_moves 0 at tt, ss and ff, pump offset
+       at 3σ 4.63, 7.43 and 3.76 ps)
+   * - R29
+     - At fixed vctrl the ring drifts by about three band steps over -40 to 125 °C, so a band found hot can be
+       driven past vlow on cooling, and lock falls for a new search.
+     - serious
+     - Not built yet.
+     - not built yet
+   * - R30
+     - The logic's clock leads ref_pfd by the replica path, so div_rst fell 145 to 230 ps before the ref_pfd edge
+       that the PFD was to pair with the first divider edge. The PFD paired the wrong edges, the band search
+       returned a band 11.7 % fast at N = 16 at tt, and cold start failed at every corner.
+     - serious
+     - The release block retimes div_rst onto ref_pfd. rst rises with div_rst at once and falls 50 to 100 ps
+       after the first rising ref_pfd edge that follows a falling one at which div_rst was low, and it resets
+       the divider and the PFD. The top names the logic's clock refck as a port. The logic and the cycle model
+       count the cycle that the release adds.
+     - release bench (benches/release.py, signoff bench release at tt, ss and ff, div_rst from the kit's
+       flip-flop on refck through the real refbuf: the first up at edge r+1 and the release 58.9 to 88.7 ps
+       after edge r); make release-sweep (42 runs a corner from 260 ps before to 260 ps after the ref_pfd edge
+       with a fast and a slow ring, all passed); tests/test_release.py (test_known_release,
+       test_release_before_its_edge_is_flagged, test_release_delay_limits); tests/test_loop_release.py
+       (test_armed_start_holds_div_rst_low_and_pins_the_release_block); tests/test_model_cycle.py
+       (test_release_comes_one_cycle_after_div_rst_falls); loop bench at tt with the release block (locked,
+       spur -36.44 dBc)
+   * - R31
+     - With the passives at -20 % and ss devices the window opens only 6.8 ps before ref_ra and β falls to 0.47,
+       because ref_ra's delay follows the resistors and the window's opening follows the devices.
+     - serious
+     - Not built yet.
+     - not built yet
