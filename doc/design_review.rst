@@ -290,8 +290,8 @@ Review of the calibrated loop
        (test_offset_3sigma_counts_the_mean_of_either_sign); logic bench cases coldstart_tt, coldstart_ss and
        coldstart_ff (the error piled up by each step's blanking within the switch's 20 ps) and worst_offsets (on
        the seeds of the earlier design, 9 missed for seed 30); rows dice_locked and dice_spur of the mismatch
-       bench, not yet run on this design. The pump's trim loop was damped after these runs, and no run with it is
-       recorded yet.
+       bench, not yet run on this design. The pump's trim loop was damped after these runs, and the mismatch bench
+       has not been run with it.
    * - R27
      - The binary band DAC leaves holes between bands and moves as a whole under mismatch, so some dice find no
        band for a ratio.
