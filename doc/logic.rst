@@ -295,8 +295,8 @@ relock 16 to 8               151 to 162     0.60 to 0.65   1 (the specification'
 
 bias.settle_s is 0.685, 1.010 and 0.414 us at tt, ss and ff (the model bench's block figures, schematic, wire 1),
 set by the ring's input. The acquisition, cold start and relock figures are from the cycle model with the logic in
-the loop, run by ``python3 benches/logic.py --blocks`` on interim block figures (Verification): 3.464, 3.472 and
-3.460 us cold start and 0.628, 0.648 and 0.604 us relock at tt, ss and ff. The trim search exceeds its share of the
+the loop, run by ``python3 benches/logic.py`` on the case files of commit bc9f60a (Verification): 3.464, 3.468 and
+3.456 us cold start and 0.628, 0.652 and 0.604 us relock at tt, ss and ff. The trim search exceeds its share of the
 plan's budget by 0.12 us, spent on the steps and on settling at the locked code. The model bench gives
 model.coldstart_us and model.relock_us from the block figures of its own run through model/cosim.py.
 
@@ -341,12 +341,9 @@ offsets by those of the two seeds with the largest pump offset less detector off
 mismatch bench's run without mismatch, and runs the same check at each seed's own skew and 1 ps either side.
 tests/cases/logic_mismatch.json holds the mean, sigma and offsets with the runs they come from.
 
-The case files in tests/cases still hold the trim delays of 64 codes and fail to load (path.trim_s holds 64
-values, 128 expected) until the model bench writes them again on the seven-bit trim. The run below therefore used
-interim files made from them, which are not measurements: every trim step split in two, and the delays' distance
-from code 64 scaled by 0.45, which gives a range of 25 to 27 ps either side of code 64 and steps of at most
-0.54 ps, near the seven-bit trim's targets. Results of ``python3 benches/logic.py --blocks`` on those files (cycle
-model, no corner of its own): failures = 9, reset_unknowns = 0, 56.4 s of CPU time with the Verilator build.
+Results of ``python3 benches/logic.py`` on the case files that the model bench wrote on the circuits of commit
+bc9f60a, with tests/cases/logic_mismatch.json typed from the mismatch bench on the same circuits (cycle model, no
+corner of its own): failures = 0, reset_unknowns = 0, 30.9 s of CPU time with the Verilator build.
 
 ======================  =========================================================================  ======
 case                    what it checks                                                             result
@@ -383,18 +380,17 @@ acquisition_range       forced band 5 at N = 16: vhigh during acquisition sets c
 sign_arrival_sweep      reads driven 0, 250, 1000, 1750 and 1990 ps after the falling edge         pass
 trim_register           address 3 reads 64 after reset, the forced codes written (bit 7 ignored),  pass
                         then trim_valid and the code found after a cold start
-skew_sweep_tt           92 skews from -14.46 to +8.29 ps: worst kick +0.99 ps                      pass
-skew_sweep_ss           118 skews from -18.80 to +10.45 ps: worst kick +1.00 ps                    pass
-skew_sweep_ff           77 skews from -12.04 to +6.96 ps: worst kick +1.05 ps                      pass
-worst_offsets           seed 5 (pump less detector -11.25 ps): worst kick -3.45 ps. Seed 30        9
-                        (+39.61 ps): the acquisition settles beyond the lock window and times out  missed
-                        at each of its 9 skews
+skew_sweep_tt           42 skews from -8.24 to +2.08 ps: worst kick -0.76 ps at -4.49 ps            pass
+skew_sweep_ss           56 skews from -11.04 to +2.82 ps: worst kick +0.96 ps at -3.04 ps           pass
+skew_sweep_ff           32 skews from -6.55 to +1.43 ps: worst kick -0.77 ps at -6.05 ps            pass
+worst_offsets           seeds 3 (pump less detector +2.24 ps) and 9 (-1.69 ps), 9 skews each:      pass
+                        worst kick +1.21 ps at -6.42 ps of seed 3
 ======================  =========================================================================  ======
 
-Seed 30's pump offset of +36.65 ps is the figure that the mismatch bench reads from a line extended far past its
-probes, and it stays in the case as typed until a run of the mismatch bench gives another. On the interim files
-with every trim step split in two and no scaling (a range of 56 ps either side, steps of up to 1.2 ps), the skew
-sweeps pass with a worst kick of 2.27 ps, while the skews of trim_end_low and _high, 72 ps from code 64, drive
-vctrl out of vwin's window during the search and end in the fallback through that rule, not at the end code.
+Every skew of the sweeps and of worst_offsets ends its trim search in lock with trim_valid, and the worst kick is
+1.21 ps against the bound of 4.45 ps. With the six-bit design's offsets (seed 30 at +36.65 ps, extrapolated by the
+mismatch bench) worst_offsets missed all nine skews of that seed, whose acquisition settled beyond the lock window.
+The pump's redesign took its offsets under mismatch to 1.0 to 1.7 ps (one sigma), and no seed needs an extrapolated
+figure any more.
 
 Not run: the kit's OpenROAD flow for this logic.

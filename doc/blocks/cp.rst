@@ -35,9 +35,15 @@ amplifier moves the trim until that point is vctrl itself, which matches up and 
 over the whole range, with no separate replica. The amplifier drives the trim through a 32-fin lvt pmos and an
 8-fin diode so that its output sits near 0.45 V, where its slvt input pair keeps gain at the top of the vctrl range.
 The pmos is 40 nm long, because at 125 C the leakage of a short one, mirrored into the trim sink, was more than the
-trim that code 0 needs. The dummy node carries 0.2 pF, and 2 pF on the amplifier output makes its pole dominant.
-With 5 pF the trim took over 1.6 μs to follow vctrl at ss, and the loop did not settle there (Design failures,
-Pump trim at ss in the loop bench).
+trim that code 0 needs. The amplifier's output and the dummy node each integrate, so the 2 pF on the output sits
+behind 8 kohm, which puts a zero under the trim loop's crossover, near 70 MHz at code 10 and tt. Without it the
+loop crossed at 105 MHz with 29° of margin at tt and 4° at code 0 and ff. The dummy node carries 4 pF, which sets
+that crossover and keeps the steering kicks on the dummy node small, and 100 Mohm ties it to vctrl for the
+operating point. With 10 Mohm there the dummy node's lag showed on vctrl as a conductance of 0.1 μS, which the
+filter's fit at acquisition picked up. 3 pF on the amplifier's tail holds it still above 10 MHz, so the input on
+vctrl no longer follows the dummy side through the tail. With 5 pF and no zero on the output the trim took over
+1.6 μs to follow vctrl at ss, and the loop did not settle there (Design failures, Pump trim at ss in the loop
+bench).
 
 The amplifier's offset is the distance of the dummy node from vctrl, and every millivolt of it cost about 0.08 ps
 of static offset in the earlier design, measured with a threshold shift of ±30 mV on one input device. Its input pair
@@ -50,8 +56,10 @@ Note that the amplifier balances the average current into the dummy node. A phas
 steering pair send its current to vctrl for longer than the other, and the trim then shifts by about that share of
 the reference period (1 % for 40 ps). In lock the error is a few picoseconds and the shift is negligible.
 
-The steering switches are slvt devices, 32 fins in the up pair and 16 in the down pair. The up pair is wider so
-that its drop at the top of the vctrl range leaves the up source saturated at ss. These gates load up, up_b, dn and
+The up steering pair is slvt with 32 fins and the down pair lvt with 16 fins. The up pair is wider so that its drop
+at the top of the vctrl range leaves the up source saturated at ss. The down pair is lvt because its off side leaks
+from vctrl into the sink's node, and at 125 C slvt devices there sank 4 nA at the bottom of the range and up to
+60 nA below it, where the trim runs to its end. These gates load up, up_b, dn and
 dn_b, and the pump current follows the crossing of each complementary pair, so any skew between up and up_b, or
 between dn and dn_b, shows directly as static phase offset.
 
@@ -100,21 +108,21 @@ the pump may need the same options.
 Results
 -------
 
-Schematic, wire 1, run with ``python3 -m dectile.deck benches/cp.sp --corner C``.
+Schematic, wire 1, run with ``python3 -m dectile.deck benches/cp.sp --corner C`` on the circuits of commit bc9f60a.
 
 ==============================  ==========  ==========  ==========
 Figure                          tt          ss          ff
 ==============================  ==========  ==========  ==========
-icp_code0_ua                    13.28       13.63       13.27
-icp_code10_ua                   137.9       134.7       140.6
-icp_code15_ua                   196.7       187.0       202.2
-icp_span                        14.82       13.72       15.24
-mismatch_pct (code 10)          0.60        0.69        0.77
-mismatch_all_codes_pct          1.12        1.01        2.43
+icp_code0_ua                    13.67       13.99       13.65
+icp_code10_ua                   138.5       135.4       140.5
+icp_code15_ua                   196.9       187.3       201.6
+icp_span                        14.40       13.39       14.77
+mismatch_pct (code 10)          0.61        0.65        1.29
+mismatch_all_codes_pct          0.67        0.82        1.29
 reset_overlap_ps (pfd)          39.6        50.1        32.9
-static_phase_offset_ps (pfd)    -0.41       0.94        -0.55
-static_phase_offset_sources_ps  0.48        0.31        0.59
-CPU time (s)                    303         294         299
+static_phase_offset_ps (pfd)    -0.76       0.45        -0.73
+static_phase_offset_sources_ps  0.16        -0.66       0.45
+CPU time (s)                    174         160         165
 ==============================  ==========  ==========  ==========
 
 The currents are taken at vctrl = vdd/2 with an ideal 5 μA for ib. With the real bias the pump follows ib_cp, which
@@ -125,18 +133,18 @@ icp table.
 The current per unit falls from 13.2 μA at code 0 to 12.3 μA at code 15 at tt. The icp table is fitted to the
 measured currents, so this needs no correction.
 
-The mismatch meets 2 % at code 10 at every corner. The largest difference is at the top of the vctrl range, where
-the output conductance of the source and the sink moves the balance: 1.0 % at code 0 at ss and 2.4 % at code 0 at
-ff, and 1.3 % at code 15 at ff. The earlier design gave 5.2 % at ss, code 15 and the low end of vctrl, where its
-12-fin trim sink ran out of headroom. At the top of the range at ss the code 15 up current falls to 144 μA, because
-the up source leaves saturation. The icp table uses code 15 only at ss near 4 GHz, where vctrl locks in the lower
-half of the range.
+The mismatch meets 2 % at code 10 at every corner and stays under 1.3 % at codes 0 and 15 as well. Before the
+trim loop was damped the largest difference was 2.4 % at code 0 and ff, at the top of the vctrl range, where the
+output conductance of the source and the sink moves the balance. The earlier design gave 5.2 % at ss, code 15 and
+the low end of vctrl, where its 12-fin trim sink ran out of headroom. At the top of the range at ss the code 15 up
+current falls, because the up source leaves saturation. The icp table uses code 15 only at ss near 4 GHz, where
+vctrl locks in the lower half of the range.
 
-The static phase offset with the pfd is -0.41, 0.94 and -0.55 ps at tt, ss and ff, under the 1 ps of the pump's
+The static phase offset with the pfd is -0.76, 0.45 and -0.73 ps at tt, ss and ff, under the 1 ps of the pump's
 budget, after the last inverter of up_b in the pfd was made stronger on its rising edge (Phase-frequency
 detector, Design). With equal inverters it was -2.3 ps at tt and -2.1 ps at ss, because the pmos pair switches low
 on the swing of up_b and the nmos pair high on that of dn. The pump's own offset with 40 ps overlaps from sources
-is 0.3 to 0.6 ps. It depends on the trim mirror: with a 2-fin diode and the same trim sink it was -0.8 ps at tt,
+is -0.66 to 0.45 ps. It depends on the trim mirror: with a 2-fin diode and the same trim sink it was -0.8 ps at tt,
 with the 8-fin diode +0.5 ps, which suggests that the steering transients couple into the trim sink's gate.
 
 Under mismatch
@@ -145,36 +153,35 @@ Under mismatch
 The mismatch bench takes the pump's static offset, the sign detector's flip and their difference over seeds 1 to
 30 from single comparisons from rest (Mismatch bench, Measurements). The trim search stops where the blanked kicks
 cancel the pump's offset less the detector's, so the difference is the figure that sets the kick. Schematic,
-wire 1, ``python3 benches/mismatch.py --corner C --workers 3``:
+wire 1, ``python3 benches/mismatch.py --corner C --workers 2`` on the circuits of commit bc9f60a:
 
 =========================  ========  ========  ========  ===============
 figure                     tt        ss        ff        budget
 =========================  ========  ========  ========  ===============
-pump_offset_mean_ps        0.85      2.38      0.29
-pump_offset_sigma_ps       1.26      1.68      1.16
-pump_offset_3sigma_ps      4.63      7.43      3.76
+pump_offset_mean_ps        0.52      1.78      -0.35
+pump_offset_sigma_ps       1.23      1.66      1.04
+pump_offset_3sigma_ps      4.19      6.76      3.46
 sign_offset_mean_ps        0.02      0.23      -0.11
 sign_offset_sigma_ps       1.01      1.35      0.72
 sign_offset_3sigma_ps      3.03      4.27      2.27      under 2
-offset_diff_mean_ps        0.83      2.15      0.40
-offset_diff_sigma_ps       1.23      1.53      1.12
-offset_diff_3sigma_ps      4.53      6.76      3.77      at most 8
-nominal_pump_offset_ps     -0.20     1.44      0.06
+offset_diff_mean_ps        0.50      1.55      -0.24
+offset_diff_sigma_ps       1.15      1.48      0.87
+offset_diff_3sigma_ps      3.96      6.00      2.85      at most 8
+nominal_pump_offset_ps     -0.52     0.89      -0.43
 nominal_sign_offset_ps     -0.23     -0.05     -0.23
 pump_probe_moves           0         0         0
-cpu_min                    5.25      6.14      5.72      8
+cpu_min                    3.24      4.04      3.87      8
 =========================  ========  ========  ========  ===============
 
-The columns are one run at each corner of the present design, in the order tt, ss, ff. In these runs the dice
-at the end of the bench did not run, because the model bench's case files were not yet written from the present
-circuits, so cpu_min covers the seeds' decks alone. With four blanked pulses the difference leaves 1.1, 1.7 and
-0.9 ps of kick at three sigma, under the 2 ps that the trim search allows. The earlier design gave a difference of
-39.5 ps at tt (mean 3.1, sigma 12.1, with seed 30 measured between bracketing probes), a detector offset of 5.85,
-8.50 and 9.87 ps and a pump spread of 9.41, 7.19 and 11.88 ps (one sigma) at tt, ss and ff.
+With four blanked pulses the difference leaves 1.0, 1.5 and 0.7 ps of kick at three sigma, under the 2 ps that the
+trim search allows. cpu_min includes the dice at the end of the bench. Before the trim loop was damped the same
+bench gave a difference of 4.53, 6.76 and 3.77 ps at three sigma. The earlier design gave a difference of 39.5 ps
+at tt (mean 3.1, sigma 12.1, with seed 30 measured between bracketing probes), a detector offset of 5.85, 8.50 and
+9.87 ps and a pump spread of 9.41, 7.19 and 11.88 ps (one sigma) at tt, ss and ff.
 
-The pump's mean under mismatch lies 1 ps above its nominal offset at tt and ss. Its nominal offset in these single
-comparisons from rest is 1.44 ps at ss, against 0.94 ps in this testbench, where the pump runs at the reference
-period. The detector's offset misses its 2 ps at every corner, by 0.27 ps at ff. Its spread now comes mostly from
+The pump's mean under mismatch lies 0.9 to 1 ps above its nominal offset at tt and ss. Its nominal offset in these
+single comparisons from rest is 0.89 ps at ss, against 0.45 ps in this testbench, where the pump runs at the
+reference period. The detector's offset misses its 2 ps at every corner, by 0.27 ps at ff. Its spread now comes mostly from
 the pfd's set paths and output stages, and the share of the set paths, which the pump sees as well, cancels in the
 difference.
 

@@ -115,96 +115,89 @@ mismatch scales every band of a seed alike and does not change their order.
 Results
 -------
 
-Schematic, wire 1, from ``python3 benches/mismatch.py --corner C --out build/mismatch/C`` with 3 workers, run at
-tt, ss and ff in that order, mismatch = 1, seeds 1 to 30.
+Schematic, wire 1, from ``python3 benches/mismatch.py --corner C --workers 2`` on the circuits of commit bc9f60a
+(seven-bit trim, release block, shared pfd reset, damped pump), run at tt, ss and ff at once, mismatch = 1, seeds
+1 to 30.
 
 ==========================  ========  ========  ========  ==============================
 figure                      tt        ss        ff        budget
 ==========================  ========  ========  ========  ==============================
-skew_mean_ps                -3.00     -4.07     -2.44
-skew_sigma_ps               3.82      4.91      3.20
-trim_range_low_ps           54.21     56.79     55.45
-trim_range_high_ps          52.97     53.52     53.66
-trim_cover                  3.66      2.85      4.46      min 1
-sign_offset_mean_ps         -2.40     -2.89     -2.10
-sign_offset_sigma_ps        1.15      1.87      2.59
-sign_offset_3sigma_ps       5.85      8.50      9.87      under 2
-pump_offset_mean_ps         0.01      -0.95     1.47
-pump_offset_sigma_ps        9.41      7.19      11.88     (under 1, without mismatch)
-vlow_offset_mean_mv         -1.96     -2.38     -1.44
-vlow_offset_3sigma_mv       22.79     28.64     20.54
-vlow_clear_3sigma_mv        41.62     33.06     46.48     above 0
-vhigh_offset_mean_mv        0.54      0.75      0.85
-vhigh_offset_3sigma_mv      31.96     35.79     32.36
-vhigh_clear_3sigma_mv       6.13      0.63      7.92      above 0
+skew_mean_ps                -3.08     -4.11     -2.56
+skew_sigma_ps               1.72      2.31      1.33
+trim_range_low_ps           22.05     23.73     22.14
+trim_range_high_ps          21.82     23.40     22.01
+trim_cover                  2.64      2.12      3.36      min 1
+sign_offset_mean_ps         0.02      0.23      -0.11
+sign_offset_sigma_ps        1.01      1.35      0.72
+sign_offset_3sigma_ps       3.03      4.27      2.27      under 2
+pump_offset_mean_ps         0.52      1.78      -0.35
+pump_offset_sigma_ps        1.23      1.66      1.04
+pump_offset_3sigma_ps       4.19      6.76      3.46
+offset_diff_3sigma_ps       3.96      6.00      2.85      under 8 (2 ps of kick over 4 pulses)
+pump_probe_moves            0         0         0
+vlow_offset_mean_mv         -0.19     0.13      -0.08
+vlow_offset_3sigma_mv       23.28     30.09     22.03
+vlow_clear_3sigma_mv        39.36     29.12     43.63     above 0
+vhigh_offset_mean_mv        1.48      1.48      0.85
+vhigh_offset_3sigma_mv      27.23     29.48     26.02
+vhigh_clear_3sigma_mv       11.79     7.67      14.25     above 0
 band_step_min               -1.49     -1.15     -1.78     above 0
 band_step_min_seed          5         5         5
 band_step_min_band          15        15        15
 band_overlap_min            -0.52     -0.36     -0.63     0.25
 band_nonmonotonic_seeds     15        10        16
 band_overlap_short_seeds    11        7         12
-gear_reruns                 0         0         24
-cpu_min                     6.76      20.42     7.57      8
+gear_reruns                 2         0         23
+cpu_min                     3.24      4.04      3.87      8
 ==========================  ========  ========  ========  ==============================
 
-trim_cover is 3.66, 2.85 and 4.46 at tt, ss and ff, so the trim range about mid code covers the mean skew with
-three sigma of mismatch at every corner (the row trim_cover needs 1). The skew's sigma is 3.2 to 4.9 ps. These
-runs were made with the earlier six-bit trim, so the skew was taken at its mid code 32 and the ranges at codes 0,
-32 and 63. The path deck's figures with the seven-bit trim are on its page (Trim delay, Mismatch).
+trim_cover is 2.64, 2.12 and 3.36 at tt, ss and ff, so the seven-bit trim's range of about 22 ps each side of
+code 64 covers the mean skew with three sigma of mismatch at every corner (the row trim_cover needs 1). The skew's
+sigma is 1.3 to 2.3 ps, less than half of the 3.2 to 4.9 ps of the six-bit design, whose trim loaded its tap with
+larger gates.
 
-The sign detector misses its budget of 2 ps at three sigma at every corner. The size of the mean plus 3 σ is
-5.8, 8.5 and 9.9 ps. The mean of -2.1 to -2.9 ps is the skew of the pfd's outputs that the model bench also
-shows without mismatch, and the spread of 1.1 to 2.6 ps (largest at ff) comes on top of it.
+The sign detector misses the plan's 2 ps at three sigma at every corner, with 3.03, 4.27 and 2.27 ps. Its mean is
+now within 0.25 ps of zero, so what is left is its spread of 0.7 to 1.35 ps (one sigma). What matters to the trim
+search is the pump's offset less the detector's, which the search divides by its four blanked pulses. Its size at
+three sigma is 3.96, 6.00 and 2.85 ps, or 1.0, 1.5 and 0.7 ps of kick, under the 2 ps that the trim search may
+give to offsets. The pump's own offset spreads by 1.0 to 1.7 ps (one sigma), against 7 to 12 ps before the pump
+was redesigned, and no seed's probes had to move (pump_probe_moves 0), so every offset lies between its two probes
+5 ps apart and none is extrapolated.
 
-The pump's static offset with the pfd spreads by 7 to 12 ps (one sigma) about a mean within 1.5 ps of zero,
-against the 1 ps that the pump's budget allows. Seed 30 gives +37 ps at tt, where the line through its probes is
-extended far past them. In that seed, removing the threshold offset of every pump device (alter of delvtrand)
-brings the crossing to about 0 ps. Removing it from the four devices of the dummy-hold amplifier alone changes
-nothing there, while the up source with the main and trim sinks, the reference mirrors and the code mirror each
-remove part of it. In seeds 1 and 5 the amplifier holds the dummy node 24 and 46 mV above vctrl. The cause was not
-traced further.
+The low comparator keeps 29 to 44 mV from vsearch at three sigma, and the high comparator 7.7 to 14.3 mV from the
+high limit of the control range.
 
-The low comparator keeps 33 to 46 mV from vsearch at three sigma. The high comparator keeps 6.1, 0.6 and 7.9 mV
-from the high limit of the control range, so at ss it just meets R20's clearance.
-
-The band DAC is not monotonic under mismatch. 15, 10 and 16 of the 30 seeds have a negative step at tt, ss and
-ff, the worst being -1.5 band steps from band 15 to band 16 in seed 5 at every corner, and 11, 7 and 12 seeds have
-an overlap under 0.25 of a band (down to -0.63, a gap).
+The band DAC is not monotonic under mismatch. 15, 10 and 16 of the 30 seeds have a negative step at tt, ss and ff,
+the worst being -1.5 band steps from band 15 to band 16 in seed 5 at every corner, and 11, 7 and 12 seeds have an
+overlap under 0.25 of a band (down to -0.63, a gap). The band DAC is unchanged by this work.
 
 Without mismatch
 ----------------
 
-The nominal figures of the same runs against the model bench (Model bench, Results) and the block benches:
+The nominal figures of the same runs against the model bench's, as written to tests/cases/blocks_C.json by the
+run of the same commit (Model bench):
 
 ======================  =======  =======  =======  =======  =======  =======  ============
 figure                  tt       ss       ff       model                      model job
                                                    tt       ss       ff
 ======================  =======  =======  =======  =======  =======  =======  ============
-replica (ps)            133.99   162.44   117.85   134.60   162.80   118.10   path_delay
-divider path (ps)       132.24   159.86   116.30   131.60   159.00   115.60   path_delay
-skew (ps)               -1.75    -2.59    -1.55    -3.00    -3.80    -2.50    path_delay
-trim range low (ps)     56.86    59.87    57.84    56.70    59.90    57.70    path_trim
-trim range high (ps)    54.70    56.64    55.41    54.90    56.80    55.40    path_trim
-detector flip (ps)      -2.58    -3.14    -2.30    -2.90    -3.26    -2.53    detect_edges
-pump offset (ps)        -2.32    -2.80    -2.09    -2.77    -3.05    -2.35    detect_edges
+replica (ps)            81.44    101.88   69.20    81.54    102.02   69.06    path_delay
+divider path (ps)       79.12    98.74    67.06    78.93    98.69    66.89    path_delay
+skew (ps)               -2.32    -3.14    -2.14    -2.61    -3.34    -2.17    path_delay
+trim range low (ps)     23.19    24.99    23.07    23.12    25.02    23.17    path_trim
+trim range high (ps)    22.79    24.60    22.97    22.85    24.61    22.96    path_trim
+detector flip (ps)      -0.23    -0.05    -0.23    -0.37    -0.36    -0.38    detect_edges
+pump offset (ps)        -0.52    0.89     -0.43    -0.72    0.40     -0.86    detect_edges
 vlow threshold (V)      0.1750   0.1663   0.1838   0.1752   0.1664   0.1839   detect_vwin
 vhigh threshold (V)     0.5375   0.5107   0.5644   0.5377   0.5108   0.5646   detect_vwin
 ======================  =======  =======  =======  =======  =======  =======  ============
 
-The trim ranges, from the earlier six-bit trim in both benches, agree with the model bench's path_trim within
-0.2 ps, and the window thresholds with its detect_vwin within 0.2 mV. The replica comes out 0.25 to 0.6 ps shorter
-and the divider path 0.6 to 0.9 ps longer than in path_delay, so the nominal skew is 1.0 to 1.3 ps less negative.
-The path deck drives ra through copies of the fixed stages (ra rises from 20 to 80 % in 6.6 ps at tt, against
-7.4 ps with the ring in path_delay), and loads dclk, ref_pfd and div with lumped gates. With the real pulse
-generator, pfd and sign detector in the path deck the replica came out a further 0.5 ps shorter at tt, so those
-loads do not explain the difference, which was not traced further. The detector's flip lies within 0.35 ps and the
-pump's offset within 0.45 ps of the model bench's detect_edges, whose sweep moves in steps of 0.7 ps. Here each
-figure comes from single comparisons from rest, there from a sequence at a period of 1.5 ns. The stage current of
-the bands without mismatch gives an overlap of 0.64 of a band at tt, as the vco page does.
-
-At tt without mismatch, runs at a maximum step of 1 ps in place of 2 ps moved the skew by 0.03 ps, the trim
-ranges by up to 0.11 ps and the pump's offset by 0.05 ps, and left the detector's flip and both thresholds where
-they were. Those checks were made before the reference edge and the pump's probes took their present places.
+The skew agrees with the model bench's path_delay within 0.3 ps, the trim ranges within 0.1 ps and the window
+thresholds within 0.2 mV. Both benches now time the replica from ref_ra to ref_pfd with the release block on
+ref_pfd, so the difference of 1.0 to 1.3 ps that the six-bit design left between them is gone. The detector's flip
+lies within 0.35 ps and the pump's offset within 0.5 ps of the model bench's detect_edges, whose sweep about
+zero moves in steps of 0.7 to 1.7 ps. Here each figure comes from single comparisons from rest, there from a sequence at a
+period of 1.5 ns.
 
 Dice
 ----
@@ -280,74 +273,67 @@ reads other corner figures with the same checks.
 Dice results
 ------------
 
-The step was run once at tt on the seeds of ``python3 benches/mismatch.py --corner tt --workers 2`` with the
-circuits, the logic, the cycle model and tests/cases/blocks_tt.json of commit 3536313, which holds neither the
-fixes of the trim, the offsets and the band DAC nor the release block's extra cycle of latency, and whose case file
-carries no digest. It is the model with the logic on the schematic's block figures at wire 1.
+The step ran at every corner in the runs above, on tests/cases/blocks_C.json of commit bc9f60a (digest checked).
+It is the model with the logic on the schematic's block figures at wire 1.
 
-========================  ==========
-figure                    tt
-========================  ==========
-dice_locked               187
-dice_spur_count           29
-dice_spur_worst_dbc       -31.40
-dice_spur_median_dbc      -42.01
-dice_kick_worst_ps        6.73
-dice_kick_median_ps       1.98
-dice_spur_over_35         3
-dice_coldstart_worst_us   3.29
-dice_cpu_min              1.08
-========================  ==========
+=========================  ========  ========  ========  ===========
+figure                     tt        ss        ff        row
+=========================  ========  ========  ========  ===========
+dice_locked                266       265       259       270
+dice_spur_count            30        27        29
+dice_spur_worst_dbc        -47.80    -45.88    -50.46    at most -35
+dice_spur_median_dbc       -58.37    -52.63    -58.03
+dice_kick_worst_ps         1.02      1.27      0.75
+dice_kick_median_ps        0.31      0.58      0.31
+dice_spur_over_35          0         0         0
+dice_coldstart_worst_us    3.56      3.52      3.66      at most 5
+dice_cpu_min               0.62      0.64      0.60      3 (plan)
+=========================  ========  ========  ========  ===========
 
-The worst spur is die 4 (kick -6.73 ps at code 32 of the six-bit trim), then dice 6 and 8 at -32.6 and
--34.8 dBc. The pairs that fail are:
+Every die whose trim search ended keeps its spur at N = 16 at -45.9 dBc or below, and its kick within 1.3 ps. The
+worst are die 3 at tt (kick +1.02 ps at trim 86), die 12 at ss (+1.27 ps at trim 86) and die 27 at ff (-0.75 ps at
+trim 62). Against the six-bit design's step at tt (worst -31.4 dBc, 3 dice above -35 dBc, 187 pairs locked), the
+offsets no longer hold dice out of lock, and the pairs that fail are all cal_err (range) in the band search:
 
-=======  ==========  ===================================================================================
-die      ratios      cause
-=======  ==========  ===================================================================================
-1        8           cal_err (range): every band starts above 2.0 GHz, band 0 at 2.035 GHz (DAC current
-                     +24 %)
-26       8           cal_err (range): every band starts above 2.0 GHz, band 0 at 2.097 GHz (DAC current
-                     +19 %)
-20       12          cal_err (range): 3.0 GHz lies in a hole of 139 MHz between band 7 (to 2.866 GHz)
-                     and band 8 (from 3.005 GHz)
-23       10          cal_err (range): band 3 ends at 2.472 GHz and misses 2.5 GHz, which band 4 reaches
-30       8 to 16     cal_err (timeout): pump offset +36.2 ps beyond the detector's window of 22.5 ps
-2        8 to 16     out of lock with a pump offset of +11.7 ps, worst error 11.6 to 11.7 ps
-5        8 to 16     out of lock with a pump offset of -14.7 ps, worst error 16.2 to 16.6 ps
-6        8 to 16     out of lock with a pump offset of -9.2 ps, worst error 12.0 to 12.3 ps
-7        8 to 16     out of lock with a pump offset of -9.0 ps, worst error 11.4 to 11.6 ps
-15       8 to 16     out of lock with a pump offset of -13.5 ps, worst error 15.9 to 16.1 ps
-17       all but 10  out of lock with a pump offset of -8.4 ps, worst error 10.0 to 10.4 ps
-20       all but 12  out of lock with a pump offset of -7.8 ps, worst error 10.3 to 11.1 ps
-28       8 to 16     out of lock with a pump offset of -14.0 ps, worst error 14.0 ps
-=======  ==========  ===================================================================================
+======  =======  =============================================================================================
+corner  die, N   cause
+======  =======  =============================================================================================
+tt      1, 8     every band starts above 2.0 GHz, band 0 at 2.035 GHz
+tt      26, 8    every band starts above 2.0 GHz, band 0 at 2.097 GHz
+tt      20, 12   3.0 GHz lies in a hole of 139 MHz between band 7 (to 2.866 GHz) and band 8 (from 3.005 GHz)
+tt      23, 10   band 3 ends at 2.472 GHz and misses 2.5 GHz, which band 4 reaches
+ss      8, 9     band 7 spans 2.295 to 2.611 GHz and misses 2.25 GHz, which bands 4 to 6 reach
+ss      23, 15   3.75 GHz lies in a hole of 123 MHz between band 15 and band 16
+ss      9, 16    band 23 ends at 4.029 GHz and band 24 starts at 4.001 GHz, an overlap of 28 MHz
+ss      13, 16   the top band ends at 4.015 GHz
+ss      16, 16   band 19 ends at 4.009 GHz and band 20 starts at 3.988 GHz
+ff      1, 8     every band starts above 2.0 GHz, band 0 at 2.246 GHz
+ff      11, 8    every band starts above 2.0 GHz, band 0 at 2.029 GHz
+ff      12, 8    every band starts above 2.0 GHz, band 0 at 2.131 GHz
+ff      18, 8    every band starts above 2.0 GHz, band 0 at 2.145 GHz
+ff      26, 8    every band starts above 2.0 GHz, band 0 at 2.318 GHz
+ff      26, 9    every band starts above 2.25 GHz
+ff      8, 11    band 7 spans 2.828 to 3.231 GHz and misses 2.75 GHz, which bands 4 to 6 and 8 reach
+ff      20, 13   3.25 GHz lies in a hole of 196 MHz between band 7 and band 8
+ff      9, 11    band 7 ends at 2.755 GHz and band 8 starts at 2.738 GHz
+ff      16, 16   band 11 ends at 4.021 GHz and band 12 starts at 4.034 GHz
+ff      25, 10   band 7 ends at 2.550 GHz and band 8 starts at 2.481 GHz
+======  =======  =============================================================================================
 
-In lock the PFD error sits at the pump's static offset, so every die whose offset lies beyond about 8 ps fails the
-±10 ps lock criterion at every ratio even though it calibrated. Die 30 is the seed whose offset the bench reads
-from a line extended far past its probes. The step took 1.08 CPU minutes (0.98 wall) on one core, within the 3
-minutes a corner planned for it. It was not run at ss and ff.
+The log's own band DAC note names the cause of every pair but six: ss dice 9, 13 and 16 at N = 16, and ff dice
+9 (N = 11), 16 (N = 16) and 25 (N = 10). For those the log gives cal_err (range) alone, and the bands in the table
+are read from the dice's band tables in dice/dice.json. In each the target lies within a few tens of MHz of the end
+of the band found, with no band that holds it well inside the control range. How the range flag then rose in the
+cycle model was not traced. Every failing pair is a die whose band DAC is out of order or overlaps too little under
+mismatch, which the band DAC as built does not correct.
 
 Run time
 --------
 
-cpu_min is the bench's own CPU time with its ngspice processes, 6.8, 20.4 and 7.6 minutes at tt, ss and ff
-against the 8 minutes planned for the bench a corner, on a machine that carried a load of 2 to 7 from other runs.
-The mean ngspice analysis time of a seed's decks was:
-
-=========  ========  ========  ========
-deck       tt (s)    ss (s)    ff (s)
-=========  ========  ========  ========
-path.sp    2.6       2.4       2.8
-decide.sp  10.1      36.4      9.1
-bands.sp   0.2       0.2       0.2
-=========  ========  ========  ========
-
-At ff 23 of the 30 path runs stopped under trap and were run again with gear at 1 ps (the path column counts both
-runs), and one decide run as well. At ss most decide runs go into gmin stepping at every operating point, which
-puts the corner over its budget. A seed's own operating point, found once and given to each run, took a decide
-run at ss to 8 s, but in 10 of 30 seeds at tt that operating point failed or left the pfd holding dn, so it was not
-kept.
+cpu_min is the bench's own CPU time with its ngspice processes, 3.24, 4.04 and 3.87 minutes at tt, ss and ff
+against the 8 minutes planned for the bench a corner, with the three corners and one loop bench run (8 ngspice
+processes) sharing the machine's 8 cores. The dice step took 0.60 to 0.64 CPU minutes of it. At ff 23 of the 30
+path runs stopped under trap and were run again with gear at 1 ps, and 2 at tt.
 
 Not covered
 -----------
