@@ -36,6 +36,7 @@ CHECK_EVERY = 2
 # 50 cycles keep the whole bench, model part included, near its 60 CPU minutes
 SETTLE_LIMIT = 50
 RELEASE = 0.5e-9
+TIMESTEP_TOO_SMALL = "Timestep too small"
 
 # transistor runs
 TRANSISTOR_CYCLES = 10
@@ -329,7 +330,7 @@ def lock_of(setting, data, first_ref, cycles=LOCK_CYCLES):
                           vctrl=(data["time"], data["v(xdut.vctrl)"]))
 
 
-def settle(setting, setup, folder, ledger, limit=SETTLE_LIMIT, state_names=()):
+def settle(setting, setup, folder, ledger, limit=SETTLE_LIMIT, state_names=(), method="trap"):
     """Run until the lock criterion holds over the last LOCK_CYCLES cycles, or to the limit.
 
     The run stops every CHECK_EVERY cycles past FIRST_CHECK to test lock. At the end the
@@ -338,7 +339,7 @@ def settle(setting, setup, folder, ledger, limit=SETTLE_LIMIT, state_names=()):
     saved = list(loopdeck.SAVED) + [f"v({loopdeck.probe(name)})" for name in state_names]
     setup = replace(setup, cycles=limit)
     deck = loopdeck.fill("loop_settle.sp", setting, circuit=loopdeck.circuit(setup, setting),
-                         tran=loopdeck.analysis(setup), saved=" ".join(saved))
+                         tran=loopdeck.analysis(setup), saved=" ".join(saved), method=method)
     session = loopdeck.Session(deck, folder, "settle")
     checks = []
     try:
@@ -376,7 +377,20 @@ def settle(setting, setup, folder, ledger, limit=SETTLE_LIMIT, state_names=()):
         cpu = session.close()
     ledger.add("settling run", cpu)
     return {"lock": lock, "data": data, "cycles": cycles, "checks": checks, "state": state,
-            "state_at": float(at), "cpu": cpu}
+            "state_at": float(at), "cpu": cpu, "method": method}
+
+
+def settle_or_gear(setting, setup, folder, ledger, limit=SETTLE_LIMIT, state_names=(), settle_run=None):
+    """The settling run under trap, and once more under gear in its own folder when trap stops it
+    with a time step too small. Any other failure, or a second stop, ends the bench."""
+    settle_run = settle_run or settle
+    try:
+        return settle_run(setting, setup, folder, ledger, limit, state_names, method="trap")
+    except spice.SimulationError as error:
+        if TIMESTEP_TOO_SMALL not in str(error):
+            raise
+        log(f"the settling run stopped under trap with a time step too small ({error}); run again under gear")
+    return settle_run(setting, setup, Path(f"{folder}_gear"), ledger, limit, state_names, method="gear")
 
 
 # transistor runs
@@ -537,7 +551,7 @@ def settling_run(setting, blocks, setup, folder, workers, ledger, limit=SETTLE_L
                   state={**rest["state"], **standin_start(setting.vdd)}, pinned=True)
     names = loopdeck.state_nodes(setting, STATE_CELLS, STATE_NETS)
     log(f"settling run from {first_ref * 1e9:.4f} ns, up to {limit} cycles")
-    settled = settle(setting, run, folder / "settle", ledger, limit, names)
+    settled = settle_or_gear(setting, run, folder / "settle", ledger, limit, names)
     if not settled["lock"].locked:
         log("the settling run did not lock; the transistor runs start from its last state")
     return {"rest": rest, "fitted": fitted, "check": check, "first_ref": first_ref, **settled}
@@ -702,7 +716,7 @@ def finish(setting, setup, settling, runs, ledger, folder, began):
                    "worst_error_ps": lock.worst_error * 1e12, "period_error": lock.period_error,
                    "drift_mv": lock.drift * 1e3, "checks": settling["checks"],
                    "first_ref": settling["first_ref"], "state_at": settling["state_at"],
-                   "vctrl": settling["state"]["vctrl"]},
+                   "vctrl": settling["state"]["vctrl"], "method": settling.get("method", "trap")},
         "transistor": {
             "points_v": runs["points"], "centre_v": runs["centre"], "ring_settle_hz": runs["probe_hz"],
             "release": runs["release"], "first_ref": runs["first"],
@@ -741,7 +755,7 @@ def settle_only(setting, blocks, *, band, trim, icp, vctrl, folder, workers=2, l
               "settle": {"locked": bool(lock.locked), "cycles": settling["cycles"],
                          "worst_error_ps": lock.worst_error * 1e12, "period_error": lock.period_error,
                          "drift_mv": lock.drift * 1e3, "checks": settling["checks"],
-                         "vctrl": settling["state"]["vctrl"]},
+                         "vctrl": settling["state"]["vctrl"], "method": settling.get("method", "trap")},
               "cpu_s": ledger.stages,
               "bench_cpu_s": bench_cpu_seconds(),
               "wall_s": time.time() - began}
@@ -786,7 +800,8 @@ def print_figures(record, cpu=True, values=True, file=None):
     show(f"  settling run (stand-in ring and divider): {'locked' if settle['locked'] else 'not locked'} "
          f"after {settle['cycles']} cycles from {record['balance_model_v']:.4f} V, worst error "
          f"{settle['worst_error_ps']:.2f} ps, period error {settle['period_error']:.1e}, drift "
-         f"{settle['drift_mv']:.4f} mV a cycle, vctrl {settle['vctrl']:.4f} V at the end")
+         f"{settle['drift_mv']:.4f} mV a cycle, vctrl {settle['vctrl']:.4f} V at the end, "
+         f"{settle.get('method', 'trap')}")
     for name, run in runs.items():
         start = transistor["points_v"][transistor["step_base"] if name == "step" else name]
         show(f"  transistor run {name}: from {start:.4f} V, "

@@ -228,3 +228,39 @@ def test_table_goes_to_the_given_stream_without_values(capsys):
     assert captured.out == ""
     assert "spur_dbc" in captured.err and "spur_dbc = " not in captured.err
     assert "cpu_min" not in captured.err
+
+
+# settling run under gear after trap stops
+
+class SettleRuns:
+    def __init__(self, failures):
+        self.failures = list(failures)
+        self.calls = []
+
+    def __call__(self, setting, setup, folder, ledger, limit, state_names, method):
+        self.calls.append((Path(folder).name, method))
+        if self.failures:
+            raise spice.SimulationError(self.failures.pop(0))
+        return {"method": method, "folder": str(folder)}
+
+
+def test_settling_run_goes_on_under_gear_after_a_time_step_too_small(tmp_path):
+    runs = SettleRuns(["settle.sp: doAnalyses: TRAN:  Timestep too small; time = 1.04485e-07"])
+    settled = loop.settle_or_gear(None, None, tmp_path / "settle", None, settle_run=runs)
+    assert runs.calls == [("settle", "trap"), ("settle_gear", "gear")]
+    assert settled["method"] == "gear"
+
+
+def test_settling_run_under_trap_alone_when_it_passes(tmp_path):
+    runs = SettleRuns([])
+    assert loop.settle_or_gear(None, None, tmp_path / "settle", None, settle_run=runs)["method"] == "trap"
+    assert runs.calls == [("settle", "trap")]
+
+
+@pytest.mark.parametrize("failures", [
+    ["settle.sp: ngspice ended early"],
+    ["settle.sp: Timestep too small", "settle_gear.sp: Timestep too small"],
+])
+def test_settling_run_fails_on_another_error_or_a_second_stop(tmp_path, failures):
+    with pytest.raises(spice.SimulationError):
+        loop.settle_or_gear(None, None, tmp_path / "settle", None, settle_run=SettleRuns(failures))
