@@ -17,6 +17,10 @@ build/model/CORNER/loop, or loop/ below signoff's folder.
 All decks of the bench set rshunt to 10 GΩ, which gives the dynamic nodes of the divider and the pfd a DC path
 (under 70 pA of leakage), and use the KLU solver. At tt KLU took the same time points and iterations as the
 default solver over 5 ns of the settling deck, with vctrl within 1 μV, in 60 % of the CPU time.
+Every deck integrates with trap. When trap stops the settling run with a time step too small, the bench runs it
+once more under gear in the folder settle_gear and prints gear in the run table's settling line, because at tt
+the deck of the present circuits stopped at 104.5 ns on the reference buffer's input node under trap and ran
+through under gear (Design failures, Settling run stopped at tt under trap).
 
 Settling run
 ------------

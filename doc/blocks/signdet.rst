@@ -84,14 +84,14 @@ figure              tt      ss      ff
 =================== ======= ======= =======
 offset_ps           -0.42   -0.17   -0.48
 sign_hysteresis_ps  -0.04   -0.04   0.05
-win_threshold_up_ps 23      29      17
-win_threshold_dn_ps 21      27      17
+win_threshold_up_ps 23      29      16.9
+win_threshold_dn_ps 21      27      17.1
 sign_valid_ps       23.2    31.9    17.6
 win_valid_ps        22.8    31.8    17.1
 decision_errors     0       0       0
 sign_hold_errors    0       0       0
 win_hold_errors     0       0       0
-CPU time (s)        364     436     358
+CPU time (s)        246     253     252
 =================== ======= ======= =======
 
 offset_ps is the mean of the flip points of the rising and the falling sweep, each taken
@@ -115,8 +115,8 @@ against the 2 ps budget (Charge pump, Under mismatch). The earlier design gave 5
 and 9.87 ps, of which -2.1 to -2.9 ps was the mean, from up reaching the detector ahead of
 dn with the pump at rest. The pfd's dummy gate on dn now balances them there.
 
-The figures are from one run at each corner of the present design, started with the pump
-settled. From the earlier supply ramp the pump's trim took over 100 ns to settle, and the
+The figures are from one run at each corner on the circuits of commit bc9f60a, started with the
+pump settled. From the earlier supply ramp the pump's trim took over 100 ns to settle, and the
 loads it put on up and dn moved up about 2.7 ps ahead of dn in the first periods. That
 testbench aborted at tt and ff (no flip inside the falling sweep), and with the present
 design it read no win at +30 ps at ss among the first ten periods, against a threshold of
