@@ -257,8 +257,8 @@ Review of the calibrated loop
        step and range at two crossings); tests/test_blockfigs.py (test_trim_delays_read_back_a_known_step,
        test_trim_steps_fail_monotonicity_on_a_swapped_pair); tests/test_logic_cosim.py
        (test_kick_limit_is_the_spur_row_at_4_ghz); logic bench cases skew_sweep_tt, skew_sweep_ss and
-       skew_sweep_ff (worst kick 0.99 to 1.05 ps on interim trim tables, not measurements); the path deck of the
-       mismatch bench (trim_cover 2.32 to 3.68)
+       skew_sweep_ff (worst kick 0.76 to 0.96 ps); the path deck of the mismatch bench (trim_cover 2.64, 2.12
+       and 3.36); the dice of the mismatch bench (worst kick at N = 16 1.02, 1.27 and 0.75 ps at tt, ss and ff)
    * - R25
      - The trim search ran with acq high and the acquisition icp code, where the realigned loop's time constant
        is near 39 cycles, and each decision waited 48 cycles, so every read carried about 30 % of the previous
@@ -285,13 +285,13 @@ Review of the calibrated loop
        devices have 4 fins. The pump's main sink takes a quarter of the up current, and its trim amplifier has a
        48-fin pair and load. The search's single steps read after four blanked pulses, with the pump off from one
        comparison before the first missed kick to the fourth after the last.
-     - mismatch bench (pump offset less detector offset at 3σ 4.53, 6.76 and 3.77 ps at tt, ss and ff, so 1.1,
-       1.7 and 0.9 ps of kick; the detector's own 3.03, 4.27 and 2.27 ps miss its 2 ps); tests/test_mismatch.py
+     - mismatch bench (pump offset less detector offset at 3σ 3.96, 6.00 and 2.85 ps at tt, ss and ff, so 1.0,
+       1.5 and 0.7 ps of kick; the detector's own 3.03, 4.27 and 2.27 ps miss its 2 ps); tests/test_mismatch.py
        (test_offset_3sigma_counts_the_mean_of_either_sign); logic bench cases coldstart_tt, coldstart_ss and
-       coldstart_ff (the error piled up by each step's blanking within the switch's 20 ps) and worst_offsets (on
-       the seeds of the earlier design, 9 missed for seed 30); rows dice_locked and dice_spur of the mismatch
-       bench, not yet run on this design. The pump's trim loop was damped after these runs, and the mismatch bench
-       has not been run with it.
+       coldstart_ff (the error piled up by each step's blanking within the switch's 20 ps) and worst_offsets
+       (seeds 3 and 9, worst kick 1.21 ps, none missed); row dice_spur of the mismatch bench (worst die -47.8,
+       -45.9 and -50.5 dBc at tt, ss and ff, met) and row dice_locked (266, 265 and 259 of 270 pairs, every
+       failure in the band DAC of R27)
    * - R27
      - The binary band DAC leaves holes between bands and moves as a whole under mismatch, so some dice find no
        band for a ratio.
@@ -309,7 +309,7 @@ Review of the calibrated loop
      - tests/test_mismatch_probes.py (test_probes_move_to_a_crossing_far_outside,
        test_a_charge_that_never_crosses_fails, test_probes_past_the_deck_fail); tests/test_mismatch.py
        (test_next_probes_none_once_bracketed); mismatch bench (pump_probe_moves 0 at tt, ss and ff, pump offset
-       at 3σ 4.63, 7.43 and 3.76 ps)
+       at 3σ 4.19, 6.76 and 3.46 ps)
    * - R29
      - At fixed vctrl the ring drifts by about three band steps over -40 to 125 °C, so a band found hot can be
        driven past vlow on cooling, and lock falls for a new search.

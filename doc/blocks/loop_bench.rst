@@ -245,3 +245,44 @@ transistor_locked        the loop bench's locked figure, whose settling run is a
 model_locked             1 when the model's last cold start locks, with model_coldstart_us
 cpu_min                  the whole command's CPU, the model's cold starts included
 =======================  ===================================================================================
+
+Runs
+~~~~
+
+``make die SEED=3 CORNER=tt`` ran once on the circuits of commit bc9f60a with the case file of the same commit,
+on three ngspice processes (schematic, wire 1). Seed 3 is the die with the worst model spur at tt in the mismatch
+bench's dice (-47.8 dBc). The run ended after the probe at mid code, with the exit status 1 and this failure: the
+die's ring ran at 2.875 GHz at band 18 and 0.3436 V, 0.719 of the model's, so with every band scaled by that ratio
+the top band ends at 3.993 GHz and the logic's cold start in the model ends in cal_err (range) at N = 16. The
+die's skew at mid code was -4.04 ps (divider path 80.02 ps, replica 84.06 ps). A ring 28 % slow lies within the
+spread of the band DAC's current under mismatch that the mismatch bench shows (its dice have DAC currents from
+-21 % to +24 % of the nominal one at tt), so this die fails for the band DAC, as some of its own dice do at the
+ends of the range. It took 12.0 CPU minutes.
+
+The same command ran once more with the seed of the next worst model spur at tt (14, -48.5 dBc), on two ngspice
+processes:
+
+=============================  ==========================================================
+figure                         seed 14, tt
+=============================  ==========================================================
+skew at mid code (ps)          +0.16 (divider path 79.42, replica 79.26)
+ring over the model's          0.988 at band 18 and at band 19
+codes                          band 19, trim 59, icp 12, after 2 calibrations
+skew at trim 59 (ps)           -1.61 on transistors, -1.54 in the model
+model kick and spur            -0.72 ps, -50.9 dBc at the model's balance
+model cold start               locked in 3.44 μs
+transistor runs                counts of 16, step response of the right sign, step error 13.2 %
+plain run at 0.2636 V          drift -0.72 mV a cycle, errors -0.40 to +5.70 ps, spur -37.8 dBc
+plain run at 0.2696 V          drift -1.04 mV a cycle, errors -1.78 to +2.18 ps, spur -43.8 dBc
+third run at 0.2360 V          drift -3.33 mV a cycle, errors -7.37 to +47.78 ps, spur -27.8 dBc
+transistor spur at balance     none, the three runs do not bracket zero drift
+CPU time (min)                 42.2
+=============================  ==========================================================
+
+The die calibrates and locks in the model, and on transistors it counts 16 with a step response of the right
+sign, but vctrl falls in all three runs, so the bench finds no balance, gives no transistor spur and ends with the
+exit status 1. Both plain runs stay at -37.8 dBc or below. The third run, 28 mV below the probe's point, is too far
+off for the ring (errors up to 48 ps), so its drift does not follow the other two. The die's pump and detector
+offsets, which the model does not know, move the transistor loop's balance, and ten cycles from the settling run's
+state, which is another draw, did not settle it. Neither run gives the comparison that the bench is for, and both
+are kept as they ended.

@@ -243,7 +243,7 @@ trim and icp codes on which the logic ended, and the spur is 20 log10(f_out d) a
 trim search ended (lock rose with cal_err low) gives a spur, also when the loop model is out of lock, so that a
 die that fails for another reason does not leave the spur figures. The spur is an estimate from the model: it
 takes the offsets from single comparisons from rest and the kick of a linear switch, and no transistor loop runs
-on a die.
+on these dice.
 
 A pair that does not calibrate and lock is logged with the logic's state and cause. Where the die's band table
 cannot give N f_ref over the control range, because every band starts above it, every band ends below it, it lies
@@ -343,8 +343,9 @@ the bias block, the realignment switch's β or the ring's frequency itself, and 
 three corners, not at their crossings. The trim range is taken at codes 0, 64 and 127, so the monotonicity of the
 trim table under mismatch is not checked. The window threshold of the sign detector (win) is not measured. The
 band order is a DC estimate with an ideal ib_vco of the corner's typical value. The offsets are those of single
-comparisons from rest. Their effect on the spur is estimated by the dice in the model, and the loop bench, which
-runs on transistors, runs without mismatch. At ff a single comparison from rest with div more than about 7 ps late ended up's pulse before dn had
+comparisons from rest. Their effect on the spur is estimated by the dice in the model. The loop bench runs on
+transistors without mismatch, and the die bench (Loop bench, One die on transistors) runs one die of the loop's
+own deck with mismatch, outside CI. At ff a single comparison from rest with div more than about 7 ps late ended up's pulse before dn had
 risen in two of six seeds tried, and the detector then read the wrong sign, which the same comparison 0.75 ns after
 another one did not show. The runs therefore stay within 12 ps of the flip and 5 ps of the pump's offset, and
 whether the pfd does this at the reference period was not checked.

@@ -117,6 +117,11 @@ release follows edge r = k+1, where k is the edge near which div_rst falls, and 
 the same figures and passed the six rows at every corner, in 3.3 to 3.6 CPU minutes a corner. A whole sign-off run
 with this bench has not been made.
 
+The tables of this section come from the circuits before the pfd's shared reset and the pump's redesign. On the
+circuits of commit bc9f60a the same command passed its three runs at every corner, with a release delay of 71.4,
+89.7 and 59.6 ps, an assertion of 16.7, 21.9 and 13.7 ps and div_rst from -259.9 to +260.6 ps of the ref_pfd
+edge at tt, ss and ff, in 1.70, 1.69 and 1.67 CPU minutes. The whole sweep and the crossings were not run again.
+
 The same bench ran once at each crossing of the specification's ranges, with ``--temp -40`` at ss, with
 ``--temp 125 --vdd 0.665`` at ff, with ``--set rfac=1.2 --set cfac=1.2`` at ff and with ``--set rfac=0.8 --set
 cfac=0.8`` at ss. One run at ff with the passives at +20 % stalled at a 3 ps step in the refbuf and passed when the
