@@ -34,7 +34,8 @@ def main(argv=None):
     run = Path(args.run)
     try:
         record = json.loads((run / "loop.json").read_text())
-        data = spice.read_wrdata(run / "settle" / "settle.dat", list(loopdeck.SAVED))
+        settle_folder = "settle_gear" if record["settle"].get("method") == "gear" else "settle"
+        data = spice.read_wrdata(run / settle_folder / "settle.dat", list(loopdeck.SAVED))
         transistor = {name: spice.read_wrdata(run / f"transistor_{name}" / "loop.dat", list(loopdeck.SAVED))
                       for name in RUNS}
         vdd = spice.corners()[record["corner"]]["vdd"]
