@@ -101,44 +101,44 @@ part from a blocks.json and given codes.
 Results
 -------
 
-Schematic, wire 1, from ``python3 benches/model.py --loop --corner C`` run once at each corner with the
-block figures that the same command measured, the three corners at once on the 8 cores. Errors are the divider
-edge less the reference edge at the pfd.
+Schematic, wire 1, from ``python3 benches/model.py --loop --corner C --workers 2`` run once at each corner on the
+circuits of commit bc9f60a, with the block figures that the same command measured, the three corners at once on the
+8 cores (the tt run again after the settling run's rerun under gear was added). Errors are the divider edge less the
+reference edge at the pfd.
 
-==========================================  ============  ============  ============
-figure                                      tt            ss            ff
-==========================================  ============  ============  ============
-band, trim and icp codes (logic cold start)  18, 31, 11    24, 31, 15    16, 31, 9
-preset vctrl, the model's balance (V)       0.3435        0.2220        0.3089
-settling run                                locked at 30  locked at 30  locked at 30
-                                            cycles        cycles        cycles
-worst error, last 20 cycles (ps)            -3.95         -5.92         -4.72
-vctrl drift, last 20 cycles (mV a cycle)    -0.0042       0.0069        0.0011
-vctrl at the end (V)                        0.3504        0.2316        0.3167
-plain runs, start (V)                       0.3372,       0.2244,       0.3030,
-                                            0.3432        0.2304,       0.3090
-                                                          0.2333
-plain runs, drift (mV a cycle)              +0.249,       +0.278,       +0.498,
-                                            -0.345        +0.053,       -0.210
-                                                          -0.052
-balance (V)                                 0.3386        0.2318        0.3063
-runs that bracket it                        low, high     high, third   low, high
-realignment kick at the balance (ps)        2.87          2.73          3.07
-locked                                      1             1             1
-spur_dbc                                    -38.79        -39.23        -38.22
-power_mw                                    0.764         0.696         0.932
-step_error_pct                              13.6          16.8          8.3
-cpu_min, whole command                      57.8          66.6          61.0
-==========================================  ============  ============  ============
+============================================  ============  ============  ============
+figure                                        tt            ss            ff
+============================================  ============  ============  ============
+band, trim and icp codes (logic cold start)   18, 67, 11    24, 72, 15    16, 66, 9
+preset vctrl, the model's balance (V)         0.3443        0.2232        0.3117
+settling run                                  locked at 30  locked at 30  locked at 30
+                                              cycles, gear  cycles        cycles
+worst error, last 20 cycles (ps)              -0.66         1.34          -2.11
+vctrl drift, last 20 cycles (mV a cycle)      0.0236        0.0184        0.0008
+vctrl at the end (V)                          0.3499        0.2263        0.3167
+plain runs, start (V)                         0.3379,       0.2247,       0.3057,
+                                              0.3439        0.2307        0.3117
+plain runs, drift (mV a cycle)                +0.118,       +0.000,       +0.290,
+                                              -0.424        -0.235        -0.274
+balance (V)                                   0.3383        0.2242        0.3074
+realignment kick at the balance (ps)          3.15          2.80          1.88
+locked                                        1             1             1
+spur_dbc                                      -37.99        -39.01        -42.47
+power_mw                                      0.750         0.713         0.892
+step_error_pct                                12.4          14.9          10.0
+cpu_min, whole command                        45.1          38.3          39.6
+============================================  ============  ============  ============
 
-Every transistor run counted exactly 16 output cycles in every period at every corner. The CPU of the loop part
-at tt was 1.6 minutes for the rest state, 1.2 for the stand-in fit, 11.3 for the settling run, 1.3 for the ring
-alone and 9.4 to 9.7 for each transistor run, and the model part took the rest. At ss the third plain run took
-8.6 minutes and its ring-alone run about 0.5.
+Every transistor run counted exactly 16 output cycles in every period at every corner, and the two plain runs
+bracketed the balance at every corner. The CPU of the loop part was 0.9 minutes for the rest state, 1.1 to 2.1 for
+the stand-in fit, 7.1 to 8.0 for the settling run, 0.6 to 0.8 for the ring alone and 5.9 to 6.8 for each transistor
+run, and the model part took the rest. At tt the settling run first stopped under trap at 104.5 ns and ran again
+under gear, and the stopped run's CPU is in the whole command's figure.
 
-At ss the estimate from the ring alone put the balance 4.4 mV below where the transistor loop balances, outside
-the ±3 mV bracket, because the balance frequency of the transistor loop there lies 3.8 MHz above the model's.
-The third run, 2.9 mV above the high run, brought the bracket.
+The kick at the balance is 3.15, 2.80 and 1.88 ps, while the model's balance for the same codes and the case files
+(model.dice.balance_kick) gives -0.65, -0.38 and -0.36 ps. At β = 0.66 the difference is 1.2 to 2.0 ps of skew
+between the transistor loop and the model's block figures at the code found, whose source was not traced in these
+runs.
 
 Step response and the model
 ---------------------------
@@ -146,7 +146,7 @@ Step response and the model
 The transistor step response is the twin run less the high plain run, and the model's is
 model.cycle.step_response() from the same offset against its own balance. In the cycle of the step the switch
 takes back part of the step at once, because ref_ra moves with it, and that first cycle sets step_error_pct at
-every corner. The model takes back β (0.66). The transistor loop took back 0.80 at tt, 0.83 at ss and 0.74 at ff,
+every corner. The model takes back β (0.66). The transistor loop took back 0.78 at tt, 0.81 at ss and 0.76 at ff,
 and the later cycles stay within 0.2 ps of the model's.
 
 The switch is not linear over the span that the runs cover. From the ring's edges around each realignment in the
