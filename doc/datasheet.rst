@@ -74,9 +74,9 @@ Characteristics
 ---------------
 
 The table holds every binding row of the specification. The ring, model and loop figures come from the ring bench
-(``python3 benches/ring.py --corner C``), the model bench (``python3 benches/model.py --corner C``) and the loop
-bench (``python3 benches/model.py --loop --corner C``), each run once at each corner on the schematic at wire 1.
-Model rows are the loop model evaluated on block figures measured in the same run. The jitter is an estimate from
+(``python3 benches/ring.py --corner C``) and the loop bench with its model part (``python3 benches/model.py --loop
+--corner C``), each run once at each corner on the circuits of commit bc9f60a, on the schematic at wire 1. Model
+rows are the loop model evaluated on block figures measured in the same run. The jitter is an estimate from
 simulated sensitivities and device noise, because ngspice devices are silent in a transient.
 
 =============================  ======================  =================================  ==============================
@@ -84,21 +84,21 @@ quantity                       limit                   result (tt / ss / ff)    
 =============================  ======================  =================================  ==============================
 ring range, lowest (GHz)       ≤ 2.0 every corner      1.584 / 1.420 / 1.693              met (ring bench)
 ring range, highest (GHz)      ≥ 4.0 every corner      5.551 / 4.812 / 6.054              met (ring bench)
-band overlap (bands)           ≥ 0.25 every corner     0.640 / 0.643 / 0.637              met (ring bench)
-loop bandwidth, N = 8 (MHz)    3 to 10                 5.84 / 5.55 / 5.37                 met (model)
-loop bandwidth, N = 16 (MHz)   3 to 10                 5.95 / 5.70 / 5.48                 met (model)
-phase margin, N = 8 (°)        ≥ 50                    84.2 / 85.2 / 84.1                 met (model)
+band overlap (bands)           ≥ 0.25 every corner     0.639 / 0.643 / 0.638              met (ring bench)
+loop bandwidth, N = 8 (MHz)    3 to 10                 5.84 / 5.56 / 5.35                 met (model)
+loop bandwidth, N = 16 (MHz)   3 to 10                 5.94 / 5.71 / 5.47                 met (model)
+phase margin, N = 8 (°)        ≥ 50                    84.1 / 85.2 / 84.1                 met (model)
 phase margin, N = 16 (°)       ≥ 50                    83.4 / 84.5 / 83.2                 met (model)
-jitter at 4 GHz (ps rms)       ≤ 5                     2.18 / 2.76 / 2.24                 met (model, estimate)
-jitter without realignment     reported                5.04 / 6.19 / 4.07                 model, estimate
-cold start (μs)                ≤ 5                     3.20 / 3.21 / 3.20                 met (model with the logic)
-relock 16 to 8 (μs)            ≤ 1                     0.60 / 0.62 / 0.58                 met (model with the logic)
+jitter at 4 GHz (ps rms)       ≤ 5                     2.22 / 2.80 / 2.41                 met (model, estimate)
+jitter without realignment     reported                5.44 / 6.86 / 4.44                 model, estimate
+cold start (μs)                ≤ 5                     3.46 / 3.47 / 3.46                 met (model with the logic)
+relock 16 to 8 (μs)            ≤ 1                     0.63 / 0.65 / 0.60                 met (model with the logic)
 lock at tt                     locked                  locked                             met (loop bench)
 lock at every corner           locked                  locked / locked / locked           met (loop bench)
-reference spur at 4 GHz (dBc)  ≤ -35                   -38.79 / -39.23 / -38.22           met (loop bench)
-power at 4 GHz, tt (mW)        ≤ 6                     0.764                              met (loop bench)
-model against transistors (%)  ≤ 20                    13.6 / 16.8 / 8.3                  met (loop bench)
-trim range against skew        covers mean and 3σ      3.66 / 2.85 / 4.46                 met (mismatch bench)
+reference spur at 4 GHz (dBc)  ≤ -35                   -37.99 / -39.01 / -42.47           met (loop bench)
+power at 4 GHz, tt (mW)        ≤ 6                     0.750                              met (loop bench)
+model against transistors (%)  ≤ 20                    12.4 / 14.9 / 10.0                 met (loop bench)
+trim range against skew        covers mean and 3σ      2.64 / 2.12 / 3.36                 met (mismatch bench)
 =============================  ======================  =================================  ==============================
 
 The power is the supply current of the whole deck at the balance of the loop bench's transistor runs, including
@@ -115,7 +115,9 @@ parasitics. The ring's wire-2 figures come from the ring bench, which runs both 
 held by goals in signoff/dectile.toml. The rest come from ``make wire2 CORNER=C``, which runs the model bench, the
 loop bench's settling run, the realignment bench and the pulse generator bench at wire 1 and at wire 2 (doc/blocks/
 wire2.rst gives every figure and its run). Model rows are the loop model on block figures measured at that wire,
-and the jitter is an estimate from simulated sensitivities and device noise.
+and the jitter is an estimate from simulated sensitivities and device noise. The ``make wire2`` runs were made on
+the code of commit ab17099, before the seven-bit trim, the release block and the offset redesign, and were not
+repeated, so their wire-1 column is that code's as well.
 
 ==================================  ===========  ======================  ======================  ==============
 quantity                            limit        wire 1 (tt / ss / ff)   wire 2 (tt / ss / ff)   least margin
@@ -147,20 +149,43 @@ wire 1 to 40.4 and 43.6 ps at wire 2. Both are listed in signoff/pending.
 **Mismatch.** The mismatch bench (``python3 benches/mismatch.py``, a signoff bench at every corner) draws a
 threshold offset of 30 mV over the square root of the fin count on every device, for the fixed seeds 1 to 30, on
 short decks of the path skew, the detector and pump, the window comparators and the band DAC (doc/blocks/
-mismatch.rst). Schematic at wire 1, one run at each corner:
+mismatch.rst). Schematic at wire 1, ``python3 benches/mismatch.py --corner C --workers 2`` on the circuits of commit
+bc9f60a, one run at each corner:
 
 ==================================  ==================  =======================  ==============================
 quantity                            limit               tt / ss / ff             state
 ==================================  ==================  =======================  ==============================
-untrimmed skew, mean (ps)           reported            -3.00 / -4.07 / -2.44
-untrimmed skew, one sigma (ps)      reported            3.82 / 4.91 / 3.20
-trim cover                          ≥ 1                 3.66 / 2.85 / 4.46       met
-sign detector offset, 3σ (ps)       < 2 (plan)          5.85 / 8.50 / 9.87       unmet, listed
-pump static offset, one sigma (ps)  reported            9.41 / 7.19 / 11.88      budget 1 ps unmet, listed
-vwin low clearance at 3σ (mV)       > 0                 41.6 / 33.1 / 46.5       met
-vwin high clearance at 3σ (mV)      > 0                 6.1 / 0.6 / 7.9          met
+untrimmed skew, mean (ps)           reported            -3.08 / -4.11 / -2.56
+untrimmed skew, one sigma (ps)      reported            1.72 / 2.31 / 1.33
+trim cover                          ≥ 1                 2.64 / 2.12 / 3.36       met
+sign detector offset, 3σ (ps)       < 2 (plan)          3.03 / 4.27 / 2.27       unmet, listed
+pump static offset, one sigma (ps)  reported            1.23 / 1.66 / 1.04
+pump less detector, 3σ (ps)         ≤ 8 (2 ps of kick)  3.96 / 6.00 / 2.85       met
+vwin low clearance at 3σ (mV)       > 0                 39.4 / 29.1 / 43.6       met
+vwin high clearance at 3σ (mV)      > 0                 11.8 / 7.7 / 14.3        met
 band DAC, smallest step (bands)     > 0                 -1.49 / -1.15 / -1.78    unmet, listed
 ==================================  ==================  =======================  ==============================
+
+**Dice.** The same runs take each of the 30 seeds as a die through cold start at every ratio from 8 to 16 in the
+loop model with the logic in Verilator, with the die's band table scaled by its band currents and its own path
+skew, pump and detector offsets and window thresholds (doc/blocks/mismatch.rst, Dice). The spur is the model's
+estimate, 20 log10(f_out d) for the kick d at the balance of the codes found at N = 16, and no transistor loop runs
+on these dice.
+
+==================================  ==================  =======================  ==============================
+quantity                            limit               tt / ss / ff             state
+==================================  ==================  =======================  ==============================
+pairs that calibrate and lock       270 of 270          266 / 265 / 259          unmet (band DAC), listed
+worst spur at 4 GHz (dBc)           ≤ -35               -47.8 / -45.9 / -50.5    met
+median spur at 4 GHz (dBc)          reported            -58.4 / -52.6 / -58.0
+worst kick (ps)                     ≤ 4.45              1.02 / 1.27 / 0.75       met
+median kick (ps)                    reported            0.31 / 0.58 / 0.31
+longest cold start (μs)             ≤ 5                 3.56 / 3.52 / 3.66       met
+==================================  ==================  =======================  ==============================
+
+Every pair that fails does so in the band search, on a die whose band DAC leaves the target outside its bands, in
+a hole between two bands or at a band's very end (doc/blocks/mismatch.rst, Dice results). The band DAC as built
+is binary and is not corrected for this.
 
 **Crossings.** ``make crossings`` ran each block's shortest testbench once at the corners and at the crossings of
 the specification's ranges: ss devices at -40 °C, ff devices at 125 °C and 0.665 V, and the passives at +20 % with
@@ -174,12 +199,17 @@ pulsegen, raswitch   window lead over ref_ra (ps)     6.8, passives -20 %, ss   
 pulsegen, raswitch   β near 4 / 2 GHz                 0.469 / 0.454, same           0.5 to 0.75
 pulsegen             window width (ps)                82.9, passives +20 %, ff      40 to 60
 trim, six-bit        smallest / largest step (ps)     -0.44 / 2.65                  0 to 2.5
+trim, seven-bit      largest step (ps)                0.433, ff at 125 °C, 0.665 V  ≤ 0.43
+trim, seven-bit      range above code 64 (ps)         21.67, ss at -40 °C           ≥ 22
 cp                   up/down mismatch, code 10 (%)    2.21, passives -20 %, ss      ≤ 2
 vwin                 static current (μA)              5.19, ff at 125 °C, 0.665 V   ≤ 5
 ===================  ===============================  ============================  ============
 
-The sign detector's testbench stopped at four of the seven points because its pump starts from zero, which is
-listed as well.
+``make crossings`` ran on the design before the seven-bit trim, the release block and the offset redesign, and was
+not run again. The seven-bit trim's rows come from its own bench at the two temperature and supply crossings
+(doc/blocks/trim.rst), where the passives do not bear on it. The sign detector's testbench stopped at four of the
+seven points in that run because its pump started from zero. It now starts from a settled pump and runs at tt, ss
+and ff, and the crossings are listed as not run again.
 
 Blocks
 ------
