@@ -326,13 +326,13 @@ Review of the calibrated loop
        the divider and the PFD. The top names the logic's clock refck as a port. The logic and the cycle model
        count the cycle that the release adds.
      - release bench (benches/release.py, signoff bench release at tt, ss and ff, div_rst from the kit's
-       flip-flop on refck through the real refbuf: the first up at edge r+1 and the release 58.9 to 88.7 ps
+       flip-flop on refck through the real refbuf: the first up at edge r+1 and the release 59.6 to 89.7 ps
        after edge r); make release-sweep (42 runs a corner from 260 ps before to 260 ps after the ref_pfd edge
        with a fast and a slow ring, all passed); tests/test_release.py (test_known_release,
        test_release_before_its_edge_is_flagged, test_release_delay_limits); tests/test_loop_release.py
        (test_armed_start_holds_div_rst_low_and_pins_the_release_block); tests/test_model_cycle.py
-       (test_release_comes_one_cycle_after_div_rst_falls); loop bench at tt with the release block (locked,
-       spur -36.44 dBc)
+       (test_release_comes_one_cycle_after_div_rst_falls); loop bench at tt, ss and ff with the release block
+       (locked, spur -37.99, -39.01 and -42.47 dBc)
    * - R31
      - With the passives at -20 % and ss devices the window opens only 6.8 ps before ref_ra and β falls to 0.47,
        because ref_ra's delay follows the resistors and the window's opening follows the devices.

@@ -117,10 +117,10 @@ release follows edge r = k+1, where k is the edge near which div_rst falls, and 
 the same figures and passed the six rows at every corner, in 3.3 to 3.6 CPU minutes a corner. A whole sign-off run
 with this bench has not been made.
 
-The tables of this section come from the circuits before the pfd's shared reset and the pump's redesign. On the
+The two tables above come from the circuits before the pfd's shared reset and the pump's redesign. On the
 circuits of commit bc9f60a the same command passed its three runs at every corner, with a release delay of 71.4,
 89.7 and 59.6 ps, an assertion of 16.7, 21.9 and 13.7 ps and div_rst from -259.9 to +260.6 ps of the ref_pfd
-edge at tt, ss and ff, in 1.70, 1.69 and 1.67 CPU minutes. The whole sweep and the crossings were not run again.
+edge at tt, ss and ff, in 1.70, 1.69 and 1.67 CPU minutes. The crossings were not run again.
 
 The same bench ran once at each crossing of the specification's ranges, with ``--temp -40`` at ss, with
 ``--temp 125 --vdd 0.665`` at ff, with ``--set rfac=1.2 --set cfac=1.2`` at ff and with ``--set rfac=0.8 --set
@@ -143,24 +143,25 @@ the lower limit and 11.3 ps inside the upper one.
 
 The whole sweep (``make release-sweep``, which runs ``python3 benches/release.py --sweep --corner CORNER`` at tt,
 ss and ff) places the fall of div_rst every 26 ps from 260 ps before to 260 ps after the ref_pfd edge, with both
-rings, 42 runs a corner on two ngspice processes. It ran once, and every run passed.
+rings, 42 runs a corner on two ngspice processes. It ran once on the circuits of commit bc9f60a, the three corners
+at once from an export of that commit, and every run passed.
 
 ==============================  ================  ================  ================
 figure                          tt                ss                ff
 ==============================  ================  ================  ================
 runs passed                     42 of 42          42 of 42          42 of 42
-div_rst against edge k (ps)     -259.9 to +260.4  -260.1 to +260.2  -259.7 to +260.6
-largest gap between runs (ps)   26.2              26.2              26.4
-delay_ps, release after edge r  70.58 to 70.65    88.63 to 88.66    58.89 to 58.97
-assert_ps                       16.4              21.4              13.4
-lead_ps, fast / slow ring       -191.2 / +210.0   -187.9 / +213.2   -193.7 / +207.1
-CPU time (min)                  36.1              37.0              39.2
+div_rst against edge k (ps)     -259.9 to +260.5  -260.2 to +260.3  -259.8 to +260.6
+largest gap between runs (ps)   26.0              26.1              25.9
+delay_ps, release after edge r  71.44 to 71.46    89.66 to 89.67    59.62 to 59.67
+assert_ps                       16.7              21.9              13.7
+lead_ps, fast / slow ring       -190.7 / +210.4   -187.4 / +213.7   -193.1 / +207.3
+CPU time (min)                  21.8              21.0              21.6
 ==============================  ================  ================  ================
 
-The release delay moves by under 0.1 ps over the whole sweep at each corner, and the ring moves it by 0.06 ps, so
-the timing of div_rst within 260 ps of a rising ref_pfd edge does not reach rst. The ff part ran as the same command
-from an export of the same commit, so that all three corners used the same circuits. Each corner took about 20
-minutes wall.
+The release delay moves by under 0.06 ps over the whole sweep at each corner, so the timing of div_rst within
+260 ps of a rising ref_pfd edge does not reach rst. An earlier run of the sweep on the circuits before the pfd's
+shared reset and the pump's redesign also passed 42 of 42 runs at each corner, with the release 70.6, 88.7 and
+58.9 ps after its edge, in 36.1, 37.0 and 39.2 CPU minutes with the corners run one after the other.
 
 In the loop decks
 -----------------

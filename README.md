@@ -115,8 +115,8 @@ a fast ring, at the edge with a slow ring and 260 ps after it with the fast ring
 | CPU time (min) | 5 | 1.70 | 1.69 | 1.67 |
 
 `make release-sweep` (every 26 ps from 260 ps before to 260 ps after the edge, both rings, outside CI) ran once on
-the circuits before the pfd's shared reset and the pump's redesign: 42 of 42 runs passed at each corner, with the
-release 70.6, 88.7 and 58.9 ps after its edge, in 36.1, 37.0 and 39.2 CPU minutes.
+the same circuits: 42 of 42 runs passed at each corner, with the release 71.4, 89.7 and 59.6 ps after its edge and
+moving by under 0.06 ps over the sweep, in 21.8, 21.0 and 21.6 CPU minutes (doc/blocks/release.rst).
 
 ### Mismatch and dice (`python3 benches/mismatch.py --corner C`, mismatch bench)
 
