@@ -389,7 +389,8 @@ def settle_or_gear(setting, setup, folder, ledger, limit=SETTLE_LIMIT, state_nam
     except spice.SimulationError as error:
         if TIMESTEP_TOO_SMALL not in str(error):
             raise
-        log(f"the settling run stopped under trap with a time step too small ({error}); run again under gear")
+        log(f"the settling run stopped under trap with a time step too small, run again under gear "
+            f"(the stopped run's log is {Path(folder) / 'settle.log'})")
     return settle_run(setting, setup, Path(f"{folder}_gear"), ledger, limit, state_names, method="gear")
 
 
