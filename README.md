@@ -24,7 +24,8 @@ pump code with realignment on, so that the realignment kick is left within about
 ## Results
 
 The figures below are from standalone runs of each bench on the circuits of commit bc9f60a, whose block figures
-are the case files in tests/cases, with the three corners run at once on the machine's 8 cores. They come from
+are the case files in tests/cases, with the three corners run at once on the machine's 8 cores. The CI run at the
+end of this section gave the same figures. They come from
 ngspice on the schematic with the wire load estimate (0.15 fF on every local net, wire 1), or from the loop model
 evaluated on block figures of the same run, as the source column says. The jitter is an estimate from simulated
 sensitivities and device noise, because ngspice devices are silent in a transient. Every row that is not met is
@@ -197,10 +198,25 @@ lock with a worst kick of 1.21 ps against 4.45 ps (doc/logic.rst).
 
 `.ci/run` installs what it uses, runs `make test`, then `signoff run` on every configuration in signoff/, which
 runs the ring, refbuf, model, loop, mismatch and release benches at tt, ss and ff and the logic bench once, and
-prints signoff/pending. signoff runs every bench and corner at once, so each bench shares the 8 cores with the
-others and its CPU time grows with the load. The CPU times over the plan's budgets are listed in signoff/pending.
-The last landing run of CI on record passed in 3134 s wall, on the code before the seven-bit trim's case files
-and the offset redesign.
+prints signoff/pending. `.ci/run` on a clean clone of 793866f with an empty HOME took 2472 s wall (41.2 minutes) on
+this machine's 8 cores, against the 70 minutes allowed and the 30 aimed at. Its 826 tests passed, its spec check
+passed 28 of 32 items and its goals 6 of 7, and the sign-off ended in SIGNOFF OPEN with exit status 0: what failed
+is the three flow rows, which are not built yet, and dice_locked with its goal (259 of 270 pairs at ff), all in
+signoff/pending. Its figures are those of the standalone runs above. signoff runs every bench and corner at once,
+so each bench shares the cores with the others and its CPU time grows with the load:
+
+| bench | budget (min) | tt | ss | ff |
+|---|---|---|---|---|
+| ring | 7 | 4.47 | 4.28 | 4.70 |
+| refbuf | 2 | 7.04 | 6.94 | 7.26 |
+| model | 12 | 13.51 | 12.11 | 12.48 |
+| loop, model part included | 60 | 53.93 | 45.37 | 46.73 |
+| mismatch, dice included | 8 | 4.33 | 5.72 | 5.04 |
+| release | 5 | 2.35 | 2.32 | 2.77 |
+| logic, no corner | 10 | 0.60 | | |
+
+The loop bench at tt includes the settling run stopped under trap and its rerun under gear. The refbuf and model
+benches are over their budgets and listed in signoff/pending.
 
 The block testbenches and their results at tt, ss and ff are given on the block pages under doc/blocks, the loop
 model in doc/model.rst, the control logic in doc/logic.rst, and the design failures met on the way in
