@@ -198,7 +198,7 @@ lock with a worst kick of 1.21 ps against 4.45 ps (doc/logic.rst).
 
 `.ci/run` installs what it uses, runs `make test`, then `signoff run` on every configuration in signoff/, which
 runs the ring, refbuf, model, loop, mismatch and release benches at tt, ss and ff and the logic bench once, and
-prints signoff/pending. `.ci/run` on a clean clone of 793866f with an empty HOME took 2472 s wall (41.2 minutes) on
+prints signoff/pending. `.ci/run` on a clean clone of 760c6a9 with an empty HOME took 2218 s wall (37.0 minutes) on
 this machine's 8 cores, against the 70 minutes allowed and the 30 aimed at. Its 826 tests passed, its spec check
 passed 28 of 32 items and its goals 6 of 7, and the sign-off ended in SIGNOFF OPEN with exit status 0: what failed
 is the three flow rows, which are not built yet, and dice_locked with its goal (259 of 270 pairs at ff), all in
@@ -207,16 +207,17 @@ so each bench shares the cores with the others and its CPU time grows with the l
 
 | bench | budget (min) | tt | ss | ff |
 |---|---|---|---|---|
-| ring | 7 | 4.47 | 4.28 | 4.70 |
-| refbuf | 2 | 7.04 | 6.94 | 7.26 |
-| model | 12 | 13.51 | 12.11 | 12.48 |
-| loop, model part included | 60 | 53.93 | 45.37 | 46.73 |
-| mismatch, dice included | 8 | 4.33 | 5.72 | 5.04 |
-| release | 5 | 2.35 | 2.32 | 2.77 |
-| logic, no corner | 10 | 0.60 | | |
+| ring | 7 | 4.40 | 4.17 | 4.60 |
+| refbuf | 2 | 5.23 | 5.29 | 5.29 |
+| model | 12 | 12.14 | 10.74 | 11.23 |
+| loop, model part included | 60 | 49.01 | 40.64 | 41.32 |
+| mismatch, dice included | 8 | 3.84 | 4.67 | 4.06 |
+| release | 5 | 2.08 | 2.03 | 1.90 |
+| logic, no corner | 10 | 0.50 | | |
 
-The loop bench at tt includes the settling run stopped under trap and its rerun under gear. The refbuf and model
-benches are over their budgets and listed in signoff/pending.
+The loop bench at tt includes the settling run stopped under trap and its rerun under gear. The refbuf bench and
+the model bench at tt are over their budgets and listed in signoff/pending. The CI run before it, on 793866f, took
+2472 s with the model bench at 13.51, 12.11 and 12.48 CPU minutes and the same figures otherwise.
 
 The block testbenches and their results at tt, ss and ff are given on the block pages under doc/blocks, the loop
 model in doc/model.rst, the control logic in doc/logic.rst, and the design failures met on the way in
