@@ -1,6 +1,10 @@
 """Block figures of the pump, filter, paths, detectors, bias and reference buffer for the loop model.
 
     python3 -m dectile.blockfigs --corner tt [--workers 2] [--only NAME ...]
+
+The bias's start from power-up is not a block figure and runs only when named:
+
+    python3 -m dectile.blockfigs --corner ss [--temp -40] --only bias_power_up [--en-delay 15e-9]
 """
 
 import argparse
@@ -32,6 +36,15 @@ CODES = 16
 BIAS_TMAX = 100e-12
 VSEL_TIME = 20e-9
 VSEL_SETTLE = 10e-9
+
+# bias start from power-up: the supply's ramp, the record from en on (the slowest start, ss devices at
+# -40 C with en 15 ns after the ramp, settles about 2.1 us after en), the logic's bias wait (320 cycles)
+# and the times after en at which the ring's current is read as a share of its final value
+POWER_RAMP = 5e-9
+POWER_EN_DELAY = 15e-9
+POWER_SPAN = 3.2e-6
+BIAS_WAIT = 320 * T_REF
+POWER_TIMES = (0.5e-6, 1.0e-6, BIAS_WAIT, 1.5e-6, 2.0e-6)
 
 # pump noise
 NOISE_EXCLUDED = ("n.xcp.noa1", "n.xcp.noa2", "n.xcp.nol1", "n.xcp.nol2", "n.xcp.nots",
@@ -575,6 +588,50 @@ def bias_job(setting, folder):
             "settle_s": settle, "i_cp": currents, "cpu_s": cpu}
 
 
+def power_up_job(setting, folder, delay=POWER_EN_DELAY):
+    """The bias from power-up: the supply ramps from 0 to vdd in POWER_RAMP from the operating point of an
+    unpowered tile, and en rises delay after the ramp. The times after en until the currents stay within 1 %
+    of their final values, and the ring's current at POWER_TIMES after en as a share of its final value."""
+    # rounded as the deck gets them, so that the record ends where the final window does
+    ten = float(f"{POWER_RAMP + delay:.6e}")
+    stop = float(f"{ten + POWER_SPAN:.6e}")
+    # tsweep after stop: vsel and the pump's code stay put for the whole record
+    params = {"up": 1, "tramp": f"{POWER_RAMP:.4e}", "ten": f"{ten:.6e}", "tsweep": f"{stop + 100e-9:.6e}",
+              "stop": f"{stop:.6e}", "tmax": f"{BIAS_TMAX:.2e}"}
+    result, cpu = run_model_deck("bias_start.sp", setting, folder, params)
+    data = spice.read_wrdata(Path(folder) / "bias.txt", ["en", "ib_vco", "ib_cp", "out", "vhold", "ring"])
+    time = data["time"]
+    try:
+        rise = crossings(time, data["en"], setting.vdd / 2, "rise")
+    except MeasurementError as error:
+        raise BlockError(f"en: {error}") from None
+    if rise.size != 1:
+        raise BlockError(f"en rises {rise.size} times")
+    finals, settles, settle = start_settling(time, data, rise[0], stop)
+    shares = shares_after(time, data["ring"], rise[0], finals["ring"], POWER_TIMES)
+    figures = {"en_delay_s": delay, "ring": finals["ring"], "settle_vco_s": settles["ib_vco"],
+               "settle_ring_s": settles["ring"], "settle_cp_s": settles["ib_cp"], "settle_s": settle}
+    figures.update({f"ring_share_{after * 1e9:.0f}ns": share for after, share in zip(POWER_TIMES, shares)})
+    figures["cpu_s"] = cpu
+    return figures
+
+
+def shares_after(time, value, start, final, afters):
+    """value at each of the times afters after start, as a share of final, interpolated between samples."""
+    time, value = _pair("time", time, "value", value, 2)
+    if np.any(np.diff(time) <= 0):
+        raise BlockError("time is not strictly increasing")
+    if not math.isfinite(final) or final == 0:
+        raise BlockError(f"final value must be a finite non-zero number, got {final!r}")
+    shares = []
+    for after in afters:
+        at = start + after
+        if not time[0] <= at <= time[-1]:
+            raise BlockError(f"{after * 1e9:.0f} ns after {start * 1e9:.3f} ns lies outside the record")
+        shares.append(float(np.interp(at, time, value) / final))
+    return shares
+
+
 def start_settling(time, currents, start, end, span=FINAL_SPAN, drift=FINAL_DRIFT):
     """Final value of ib_vco, the ring's current and ib_cp over the last span before end, the time
     from start until each stays within 1 % of it, and the later of the ring's and ib_cp's times.
@@ -896,7 +953,9 @@ def block_details(results):
              "pump_noise": ("misfit", "i_net"),
              "detect_edges": ("slope_a", "hysteresis_s", "win_late_s", "win_early_s"),
              "detect_vwin": ("resolution_v",), "path_delay": ("ring_hz",), "ref_noise": ("edge_rms_s",),
-             "path_trim": ("step_max_s", "step_min_s", "range_low_s", "range_high_s", "monotonic")}
+             "path_trim": ("step_max_s", "step_min_s", "range_low_s", "range_high_s", "monotonic"),
+             "bias_power_up": ("en_delay_s", "ring", "settle_vco_s", "settle_ring_s", "settle_cp_s", "settle_s",
+                               *(f"ring_share_{after * 1e9:.0f}ns" for after in POWER_TIMES))}
     for job, keys in pairs.items():
         for key in keys:
             if job in results and key in results[job]:
@@ -910,17 +969,26 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--corner", help="run standalone at this corner (default: signoff's corner, else tt)")
     parser.add_argument("--workers", type=int, default=2, help="ngspice processes at once")
-    parser.add_argument("--only", nargs="*", choices=list(JOBS), help="run only these jobs")
+    parser.add_argument("--only", nargs="*", choices=[*JOBS, "bias_power_up"], help="run only these jobs")
+    parser.add_argument("--temp", type=float, help="temperature in C in place of the corner's (standalone only)")
+    parser.add_argument("--en-delay", type=float, default=POWER_EN_DELAY,
+                        help="bias_power_up: time from the end of the supply's ramp to en, in s")
     parser.add_argument("--out", help="run folder (default build/blockfigs/CORNER)")
     args = parser.parse_args(argv)
 
     try:
-        setting = spice.setting(args.corner)
+        setting = spice.setting(args.corner, temp=args.temp)
     except spice.SimulationError as error:
         print(f"blockfigs: {error}", file=sys.stderr)
         return 1
-    folder = Path(args.out) if args.out else spice.ROOT / "build" / "blockfigs" / setting.corner
+    if args.en_delay < 0:
+        print("blockfigs: --en-delay must not be negative", file=sys.stderr)
+        return 1
+    name = setting.corner if args.temp is None else f"{setting.corner}_{args.temp:g}C"
+    folder = Path(args.out) if args.out else spice.ROOT / "build" / "blockfigs" / name
     jobs = [job for job in block_jobs(setting, folder) if not args.only or job.name in args.only]
+    if args.only and "bias_power_up" in args.only:
+        jobs.append(Job("bias_power_up", power_up_job, (setting, folder / "bias_power_up", args.en_delay)))
     done, failures = run_jobs(jobs, args.workers)
     for name, error in failures.items():
         print(f"blockfigs: {name}: {error}", file=sys.stderr)

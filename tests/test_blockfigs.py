@@ -221,6 +221,30 @@ def test_start_settling_fails_on_a_missing_or_unsettled_current():
         blockfigs.start_settling(time, currents, 2e-9, 1.6e-6)
 
 
+def test_shares_after_read_an_exponential_from_en():
+    time = np.linspace(0, 3e-6, 30001)
+    start, tau = 20e-9, 400e-9
+    value = 0.4e-3 * (1 - np.exp(-np.clip(time - start, 0, None) / tau))
+    shares = blockfigs.shares_after(time, value, start, 0.4e-3, (0.2e-6, 1.28e-6))
+    assert shares == pytest.approx([1 - math.exp(-0.5), 1 - math.exp(-3.2)], rel=1e-4)
+    # the times are read after start, not from zero, and in the order given
+    assert blockfigs.shares_after(time, value, 0.6e-6, 0.4e-3, (1.28e-6, 0.2e-6)) == pytest.approx(
+        [1 - math.exp(-(1.88e-6 - start) / tau), 1 - math.exp(-(0.8e-6 - start) / tau)], rel=1e-4)
+
+
+def test_shares_after_fail_outside_the_record_or_on_garbled_input():
+    time = np.linspace(0, 1e-6, 101)
+    value = np.ones(101)
+    with pytest.raises(BlockError, match="outside the record"):
+        blockfigs.shares_after(time, value, 20e-9, 1.0, (1.28e-6,))
+    with pytest.raises(BlockError, match="final value"):
+        blockfigs.shares_after(time, value, 20e-9, 0.0, (0.5e-6,))
+    with pytest.raises(BlockError):
+        blockfigs.shares_after(time, np.full(101, np.nan), 20e-9, 1.0, (0.5e-6,))
+    with pytest.raises(BlockError, match="increasing"):
+        blockfigs.shares_after(time[::-1], value, 20e-9, 1.0, (0.5e-6,))
+
+
 def test_code_currents_from_steps():
     time = np.linspace(0, 80e-9, 80001)
     code = np.clip((time // 5e-9).astype(int), 0, 15)
@@ -441,6 +465,15 @@ def test_model_deck_sets_parameters_and_refuses_unknown_ones():
     assert "circuits/vwin.sp" not in text
     with pytest.raises(BlockError, match="nothere"):
         blockfigs.model_deck("detect_vwin.sp", plain_setting(), {"nothere": "1"})
+
+
+def test_bias_start_ramps_its_supply_only_from_power_up():
+    # up=1 must reach the supply source, or the power-up run would start from the operating point
+    text = blockfigs.model_deck("bias_start.sp", plain_setting(), {"up": 1, "tramp": "5.0000e-09"})
+    assert " up=1 tramp=5.0000e-09" in text
+    supply = [line for line in text.splitlines() if line.lower().startswith("vsupply")]
+    assert supply == ["vsupply vdd 0 pwl(0 {(1-up)*vdd} {tramp} {vdd})"]
+    assert " up=0 " in blockfigs.model_deck("bias_start.sp", plain_setting()) + " "
 
 
 def test_needs_cells_names_a_missing_cell():

@@ -2,9 +2,11 @@ bias start-up from en, vhold at every vsel, the pump current at every code
 .include ../../circuits/bias.sp
 .include ../../circuits/cp.sp
 .include ../../circuits/lpf.sp
-.param ten=2n tsweep=480n tcode=5n stop=560n tmax=40p
+.param ten=2n tsweep=480n tcode=5n stop=560n tmax=40p up=0 tramp=5n
 
-vsupply vdd 0 {vdd}
+* The supply is at vdd from the start (up=0), or ramps from 0 to vdd in tramp (up=1), so that the
+* operating point is that of an unpowered tile and the bias starts from power-up.
+vsupply vdd 0 pwl(0 {(1-up)*vdd} {tramp} {vdd})
 
 * reference clock, 250 MHz with 15 ps edges through 200 ohm
 vrefck refs 0 pulse(0 {vdd} 1n 15p 15p 1.985n 4n)
@@ -54,8 +56,10 @@ cw_legs legs 0 {0.15f*wire}
 cw_ibcp ibcp 0 {0.15f*wire}
 cw_vhold vhold 0 {0.15f*wire}
 
-* The transient starts from the operating point with en low. From zero instead, the ring's
-* reference amplifier takes over 400 ns to slew its 4 pF, which en never has to wait for.
+* With up=0 the transient starts from the operating point with en low, the state of a bias whose supply
+* has long been up. With up=1 it starts from power-up: the ring's reference amplifier first slews the
+* 4 pF on gvcf, so en must come at least 1.5 us after the supply is within its range for the logic's
+* 320-cycle wait to cover the ring's settling (datasheet, Operating conditions).
 * At 1 Tohm from every node the operating point fails at ff (every stepping method, at node refck).
 * 10 Gohm converges at every corner and leaks 70 pA a node, far below the bias currents.
 .option method=trap rshunt=1e10 noopiter
