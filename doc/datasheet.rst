@@ -39,7 +39,20 @@ output                 2.0 to 4.0 GHz, N = 8 to 16
 output load            20 fF tile clock root
 corners                tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, passives +20 %),
                        ff (0.735 V, -40 °C, passives -20 %)
+enable write           at least 1.5 μs after the supply is within its range
 =====================  ==========================================================
+
+From power-up the bias's reference amplifier first slews the 4 pF on the gate that sets the ring's current. With
+enable written 1.5 μs after the supply is within its range the ring's current settles 0.74, 1.17 and 0.44 μs after
+en at tt, ss and ff and 1.09 μs with ss devices at -40 °C, inside the logic's bias wait of 1.28 μs, and is within
+1 % of its final value when the band search starts (bias start from power-up, schematic at wire 1,
+doc/blocks/bias.rst). The cold-start and relock figures below and the logic's Timing table are for such a tile. The
+model bench's bias settling time starts from the bias's operating point with en low, and the ring settles up to
+0.16 μs later than that after power-up (at ss). An earlier write can leave the ring slow when the band search
+starts: with enable 15 ns after the supply's ramp its current is then 0.69 of its final value at ss and 0.0017 with
+ss devices at -40 °C. At slow corners the search then finds too high a band and the calibration can end in the fail
+state with cause 2 (logic.rst, Sequence), where the tile has no locked clock until a ratio write or enable
+written 0.
 
 Ports
 -----
@@ -101,8 +114,9 @@ model against transistors (%)  ≤ 20                    12.4 / 14.9 / 10.0     
 trim range against skew        covers mean and 3σ      2.64 / 2.12 / 3.36                 met (mismatch bench)
 =============================  ======================  =================================  ==============================
 
-The power is the supply current of the whole deck at the balance of the loop bench's transistor runs, including
-the 20 fF clock root, at 0.70 V.
+The spur and the power are the loop bench's ten-cycle estimate: ten reference cycles on transistors in each of two
+runs, interpolated to zero drift of vctrl between them, and not a settled loop (doc/blocks/loop_bench.rst). The
+power is the supply current of the whole deck at that balance, including the 20 fF clock root, at 0.70 V.
 "model against transistors" is the largest difference between the transistor loop's and the model's response to
 a 5 ps reference step, in percent of the step. The state of every row that is not met is listed in
 signoff/pending.

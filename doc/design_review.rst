@@ -332,10 +332,16 @@ Review of the calibrated loop
        test_release_before_its_edge_is_flagged, test_release_delay_limits); tests/test_loop_release.py
        (test_armed_start_holds_div_rst_low_and_pins_the_release_block); tests/test_model_cycle.py
        (test_release_comes_one_cycle_after_div_rst_falls); loop bench at tt, ss and ff with the release block
-       (locked, spur -37.99, -39.01 and -42.47 dBc)
+       (locked, spur -37.99, -39.01 and -42.47 dBc, the ten-cycle estimate)
    * - R31
      - With the passives at -20 % and ss devices the window opens only 6.8 ps before ref_ra and β falls to 0.47,
        because ref_ra's delay follows the resistors and the window's opening follows the devices.
      - serious
      - Not built yet.
      - not built yet
+   * - P1
+     - Enable soon after power-up: gvcf still slews, so at ss the band search starts with the ring slow and can
+       end in fail.
+     - moderate
+     - Enable at least 1.5 μs after the supply is within range.
+     - bias_power_up runs (bias page)

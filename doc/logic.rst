@@ -98,7 +98,15 @@ state  name      controls                                             leaves whe
 
 The bias wait must cover the time from en to the ring's input and the pump's current within 1 % of their final
 values (bias.settle_s, see Timing), because the band search reads the ring's frequency from its first trial. The
-ring's input, behind its 40 pF filter, sets that time.
+ring's input, behind its 40 pF filter, sets that time. For the wait to cover it, enable must be written at least
+1.5 us after the supply is within its range (datasheet, Operating conditions). From power-up the bias's reference
+amplifier first slews the 4 pF that sets the ring's current, and with enable written 15 ns after the supply's ramp
+the ring's current is 0.69 of its final value at ss, and 0.0017 with ss devices at -40 °C, when the search starts.
+The early trials then read the ring slow, the search returns too high a band, and at slow corners acquisition can
+drive vctrl past the window and end in fail with cause 2, where the tile rests until a ratio write or enable
+written 0. That outcome follows from the search's rule and was not run with the logic. With enable 1.5 us after the
+ramp the ring settles 0.74, 1.17 and 0.44 us after en at tt, ss and ff and 1.09 us with ss devices at -40 °C,
+inside the wait (bias start from power-up, schematic at wire 1, doc/blocks/bias.rst, Results).
 
 Every control is a register output or a decode of registers, and changes just after a rising edge.
 div_rst comes straight from a flip-flop. The release block (circuits/release.sp) passes a rising div_rst to the
@@ -299,6 +307,14 @@ the loop, run by ``python3 benches/logic.py`` on the case files of commit bc9f60
 3.456 us cold start and 0.628, 0.652 and 0.604 us relock at tt, ss and ff. The trim search exceeds its share of the
 plan's budget by 0.12 us, spent on the steps and on settling at the locked code. The model bench gives
 model.coldstart_us and model.relock_us from the block figures of its own run through model/cosim.py.
+
+bias.settle_s is taken from the bias's operating point with en low, the state of a bias whose supply has long been
+up, and the cycle model lets the ring's current rise exponentially from en to within 1 % at bias.settle_s. The
+figures above assume the ring within 1 % of its final current when the band search starts. That holds for a tile
+whose enable is written at least 1.5 us after its supply is within its range, the least time that the datasheet
+allows (0.9956 of the final current or more at 1.28 us at every corner run). With that time the ring settles 0.740,
+1.170 and 0.435 us after en (the same runs), so the wait covers it 1.73, 1.09 and 2.94 times at tt, ss and ff, and
+1.17 times with ss devices at -40 °C: under the budget's 1.25 at ss (signoff/pending).
 
 Verification
 ------------

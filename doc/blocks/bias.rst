@@ -79,6 +79,11 @@ At the DC operating point the switched capacitor carries no current, so ib_cp st
 refck runs. The settling time to 1 % is given in the results. A deck that must start with the loop in lock either
 runs that long first or presets xbias.gcp, xbias.gcpf and xbias.sca with .ic to their settled values.
 
+From power-up every node starts at zero, and the reference amplifier of ib_vco, which sinks only a few
+microamperes, first slews the 4 pF on gvcf. en written soon after the supply comes up therefore finds ib_vco still
+rising, and at ss the ring's input settles long after the logic's bias wait of 1.28 μs. en must come at least
+1.5 μs after the supply is within its range (datasheet, Operating conditions); the runs are under Results.
+
 Enable
 ~~~~~~
 
@@ -209,6 +214,44 @@ bias's operating point, which ngspice solves only to its default tolerance, and 
 holds an error of some tens of microvolts for the whole run, where the first ring's input settled within
 picoseconds. The figures are therefore good to about 20 %. A run at ss with that operating point solved to a
 relative tolerance of 1e-5 gave -9.656 GHz/V on both probes, but at tt and ff that operating point failed.
+
+``python3 -m dectile.blockfigs --corner C [--temp -40] --only bias_power_up --en-delay D``, on commit c11c591,
+schematic, wire 1. The deck is benches/model/bias_start.sp with up = 1: the supply ramps from 0 to vdd in 5 ns
+from the operating point of an unpowered tile, refck runs from the start, and en rises D after the end of the
+ramp. ib_vco flows into the copy of the ring's input (its 8-fin, 40 nm diode, its 40 pF × cfac and its legs) and
+ib_cp into the pump at code 10. Each time is from en crossing half supply. The ring's current is the drain
+current of the legs' copy, given as a share of its final value, the mean over the last 80 ns of a record that ends
+3.2 μs after en. The CPU time is in minutes.
+
+============  ======  ========  ==========  ==========  ==========  ==========  ==========  =======
+corner        D (μs)  to 1 %    at 0.5 μs   at 1.0 μs   at 1.28 μs  at 1.5 μs   at 2.0 μs   CPU
+============  ======  ========  ==========  ==========  ==========  ==========  ==========  =======
+tt            0.015   1.217     2.8e-05     0.8777      0.9950      0.9994      1.0000      0.87
+ss            0.015   1.861     1.7e-04     0.1099      0.6906      0.9184      0.9950      0.83
+ff            0.015   0.739     0.1066      0.9999      1.0000      1.0000      1.0000      0.82
+ss, -40 °C    0.015   2.026     < 0.00001   < 0.00001   0.0017      0.2833      0.9875      0.87
+tt            1.0     0.741     0.7919      0.9996      1.0000      1.0000      1.0000      1.05
+ss            1.0     1.215     0.1745      0.9543      0.9936      0.9984      0.9999      1.13
+ff            1.0     0.435     0.9978      1.0000      1.0000      1.0000      1.0000      1.09
+ss, -40 °C    1.0     1.171     0.0079      0.9515      0.9962      0.9994      1.0000      1.08
+tt            1.5     0.740     0.7950      0.9997      1.0000      1.0000      1.0000      1.17
+ss            1.5     1.170     0.2221      0.9641      0.9956      0.9991      1.0000      1.18
+ff            1.5     0.435     0.9978      1.0000      1.0000      1.0000      1.0000      1.18
+ss, -40 °C    1.5     1.091     0.0474      0.9758      0.9984      0.9998      1.0000      1.17
+ss            3.0     1.161     0.2331      0.9660      0.9960      0.9993      1.0000      1.48
+ss, -40 °C    3.0     1.084     0.0538      0.9772      0.9985      0.9998      1.0000      1.50
+============  ======  ========  ==========  ==========  ==========  ==========  ==========  =======
+
+"to 1 %" is the time in μs from en until the ring's current stays within 1 % of its final value; ib_cp settles in
+0.12 to 0.34 μs in every run of the table. The band search starts 1.28 μs after en. With en 15 ns after the ramp
+the wait covers the ring at tt, with little to spare, and at ff, but at ss the search starts with the ring's
+current at 0.69 of its final value, and with ss devices at -40 °C at 0.0017. With en 1.0 μs after the ramp the wait
+covers it at every corner run, and from 1.5 μs on the settling is within 1 % of that after 3.0 μs. It stays longer
+than from the operating point with en low, the state of a bias whose supply has long been up, from which the model
+bench's bias.settle_s is taken: 0.685, 1.010 and 0.414 μs at tt, ss and ff, and 1.044 μs with ss devices at -40 °C
+(``python3 -m dectile.blockfigs --corner ss --temp -40 --only bias_start``, same commit). With en 1.5 μs after the
+ramp the wait covers the ring 1.73, 1.09 and 2.94 times at tt, ss and ff and 1.17 times with ss devices at -40 °C,
+under the 1.25 times of the logic's Timing table at ss and at that crossing (signoff/pending).
 
 The noise that the bias adds to the ring comes from gvcf, which carries the amplifier's, the reference's and the
 filter resistor's noise, and from the copy's own device, source resistor and enable switch, which show only in

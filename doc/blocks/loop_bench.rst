@@ -135,6 +135,11 @@ the stand-in fit, 7.1 to 8.0 for the settling run, 0.6 to 0.8 for the ring alone
 run, and the model part took the rest. At tt the settling run first stopped under trap at 104.5 ns and ran again
 under gear, and the stopped run's CPU is in the whole command's figure.
 
+spur_dbc, power_mw and the kick at the balance are the ten-cycle estimate: each comes from the plain transistor
+runs, ten reference cycles each, interpolated to zero drift of vctrl between the two runs that bracket the balance.
+They are not the figures of a settled loop, and no transistor loop with realignment on was run here until it
+settled.
+
 The kick at the balance is 3.15, 2.80 and 1.88 ps, while the model's balance for the same codes and the case files
 (model.dice.balance_kick) gives -0.65, -0.38 and -0.36 ps. At β = 0.66 the difference is 1.2 to 2.0 ps of skew
 between the transistor loop and the model's block figures at the code found, whose source was not traced in these

@@ -87,6 +87,8 @@ settling is kept in jobs.json. Each final value is the mean over the last 80 ns 
 with the 80 ns before that within 0.2 %. The deck runs at a maximum step of 100 ps. At tt a 40 ps step gave the
 same settling times within 0.005 ns, the same pump currents within 0.006 % and the same vhold, at 1.6 times the
 CPU time. The operating point with en low needs rshunt at 10 GΩ at ff (Design failures, Bias start-up at ff).
+The deck starts from that operating point, the state of a bias whose supply has long been up. Its start from
+power-up (up = 1) is the job bias_power_up, which the model bench does not run (bias page, Results).
 
 **Pump offset and reset.** Each period's net charge into vctrl is integrated from 0.5 ns before the reference
 edge over one period. cp.offset_s is the error at which a least-squares line through charge against error crosses

@@ -62,9 +62,9 @@ and a step response of the right sign in the transistor runs.
 | settling run | | locked at 30 cycles, under gear | locked at 30 cycles | locked at 30 cycles | settling run |
 | worst error, last 20 cycles (ps) | ±10 | -0.66 | 1.34 | -2.11 | settling run |
 | locked (row lock_typical at tt, lock_corners at all) | 1 | **1** | 1 | 1 | settling and transistor runs |
-| realignment kick at the balance (ps) | | 3.15 | 2.80 | 1.88 | transistor runs |
-| reference spur at 4 GHz (dBc), row spur | ≤ -35 (stretch -45) | -37.99 | -39.01 | -42.47 | transistor runs, schematic |
-| supply power (mW), row power at tt | ≤ 6 | 0.750 | 0.713 | 0.892 | transistor runs, schematic |
+| realignment kick at the balance (ps) | | 3.15 | 2.80 | 1.88 | ten-cycle transistor runs interpolated to zero drift |
+| reference spur at 4 GHz (dBc), row spur | ≤ -35 (stretch -45) | -37.99 | -39.01 | -42.47 | ten-cycle transistor runs interpolated to zero drift, not a settled loop, schematic |
+| supply power (mW), row power at tt | ≤ 6 | 0.750 | 0.713 | 0.892 | ten-cycle transistor runs interpolated to zero drift, schematic |
 | step response against the model (%), row agreement | ≤ 20 | 12.4 | 14.9 | 10.0 | transistor runs against the model |
 | CPU time of the whole command (min) | 60 (plan) | 45.1 | 38.3 | 39.6 | standalone, two workers |
 
