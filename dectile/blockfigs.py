@@ -573,13 +573,8 @@ def bias_job(setting, folder):
     time = data["time"]
     levels = [_window_mean(time, data["vhold"], BIAS_SWEEP - (4 - k) * VSEL_TIME + VSEL_SETTLE,
                            BIAS_SWEEP - (3 - k) * VSEL_TIME) for k in range(4)]
-    try:
-        rise = crossings(time, data["en"], setting.vdd / 2, "rise")
-    except MeasurementError as error:
-        raise BlockError(f"en: {error}") from None
-    if rise.size != 1:
-        raise BlockError(f"en rises {rise.size} times")
-    finals, settles, settle = start_settling(time, data, rise[0], BIAS_SWEEP)
+    rise = en_rise(time, data["en"], setting.vdd)
+    finals, settles, settle = start_settling(time, data, rise, BIAS_SWEEP)
     currents = code_currents(time, data["out"], BIAS_SWEEP, CODE_TIME)
     if min(currents) <= 0:
         raise BlockError("the pump gives no up current at some code")
@@ -601,14 +596,9 @@ def power_up_job(setting, folder, delay=POWER_EN_DELAY):
     result, cpu = run_model_deck("bias_start.sp", setting, folder, params)
     data = spice.read_wrdata(Path(folder) / "bias.txt", ["en", "ib_vco", "ib_cp", "out", "vhold", "ring"])
     time = data["time"]
-    try:
-        rise = crossings(time, data["en"], setting.vdd / 2, "rise")
-    except MeasurementError as error:
-        raise BlockError(f"en: {error}") from None
-    if rise.size != 1:
-        raise BlockError(f"en rises {rise.size} times")
-    finals, settles, settle = start_settling(time, data, rise[0], stop)
-    shares = shares_after(time, data["ring"], rise[0], finals["ring"], POWER_TIMES)
+    rise = en_rise(time, data["en"], setting.vdd)
+    finals, settles, settle = start_settling(time, data, rise, stop)
+    shares = shares_after(time, data["ring"], rise, finals["ring"], POWER_TIMES)
     figures = {"en_delay_s": delay, "ring": finals["ring"], "settle_vco_s": settles["ib_vco"],
                "settle_ring_s": settles["ring"], "settle_cp_s": settles["ib_cp"], "settle_s": settle}
     figures.update({f"ring_share_{after * 1e9:.0f}ns": share for after, share in zip(POWER_TIMES, shares)})
@@ -630,6 +620,17 @@ def shares_after(time, value, start, final, afters):
             raise BlockError(f"{after * 1e9:.0f} ns after {start * 1e9:.3f} ns lies outside the record")
         shares.append(float(np.interp(at, time, value) / final))
     return shares
+
+
+def en_rise(time, en, vdd):
+    """The time at which en crosses half supply, rising, once in the record."""
+    try:
+        rise = crossings(time, en, vdd / 2, "rise")
+    except MeasurementError as error:
+        raise BlockError(f"en: {error}") from None
+    if rise.size != 1:
+        raise BlockError(f"en rises {rise.size} times")
+    return float(rise[0])
 
 
 def start_settling(time, currents, start, end, span=FINAL_SPAN, drift=FINAL_DRIFT):

@@ -221,6 +221,18 @@ def test_start_settling_fails_on_a_missing_or_unsettled_current():
         blockfigs.start_settling(time, currents, 2e-9, 1.6e-6)
 
 
+def test_en_rise_once_at_half_supply():
+    time = np.linspace(0, 40e-9, 4001)
+    en = np.clip((time - 20e-9) / 15e-12, 0, 1) * 0.7
+    assert blockfigs.en_rise(time, en, 0.7) == pytest.approx(20e-9 + 7.5e-12, abs=0.2e-12)
+    with pytest.raises(BlockError, match="rises 2 times"):
+        blockfigs.en_rise(time, np.where((time > 10e-9) & (time < 15e-9), 0.7, en), 0.7)
+    with pytest.raises(BlockError, match="rises 0 times|en:"):
+        blockfigs.en_rise(time, 0.7 - en, 0.7)
+    with pytest.raises(BlockError, match="en:"):
+        blockfigs.en_rise(time, np.full(time.size, np.nan), 0.7)
+
+
 def test_shares_after_read_an_exponential_from_en():
     time = np.linspace(0, 3e-6, 30001)
     start, tau = 20e-9, 400e-9
