@@ -198,8 +198,8 @@ lock with a worst kick of 1.21 ps against 4.45 ps (doc/logic.rst).
 
 `.ci/run` installs what it uses, runs `make test`, then `signoff run` on every configuration in signoff/, which
 runs the ring, refbuf, model, loop, mismatch and release benches at tt, ss and ff and the logic bench once, and
-prints signoff/pending. `.ci/run` on a clean clone of 760c6a9 with an empty HOME took 2218 s wall (37.0 minutes) on
-this machine's 8 cores, against the 70 minutes allowed and the 30 aimed at. Its 826 tests passed, its spec check
+prints signoff/pending. `.ci/run` on a clean clone of 3444c7c with an empty HOME took 3390 s wall (56.5 minutes) on
+this machine's 8 cores, against the 70 minutes allowed and the 30 aimed at. Its 830 tests passed, its spec check
 passed 28 of 32 items and its goals 6 of 7, and the sign-off ended in SIGNOFF OPEN with exit status 0: what failed
 is the three flow rows, which are not built yet, and dice_locked with its goal (259 of 270 pairs at ff), all in
 signoff/pending. Its figures are those of the standalone runs above. signoff runs every bench and corner at once,
@@ -207,17 +207,20 @@ so each bench shares the cores with the others and its CPU time grows with the l
 
 | bench | budget (min) | tt | ss | ff |
 |---|---|---|---|---|
-| ring | 7 | 4.40 | 4.17 | 4.60 |
-| refbuf | 2 | 5.23 | 5.29 | 5.29 |
-| model | 12 | 12.14 | 10.74 | 11.23 |
-| loop, model part included | 60 | 49.01 | 40.64 | 41.32 |
-| mismatch, dice included | 8 | 3.84 | 4.67 | 4.06 |
-| release | 5 | 2.08 | 2.03 | 1.90 |
-| logic, no corner | 10 | 0.50 | | |
+| ring | 7 | 5.74 | 5.55 | 6.21 |
+| refbuf | 2 | 8.78 | 8.50 | 8.87 |
+| model | 12 | 16.98 | 15.40 | 15.81 |
+| loop, model part included | 60 | 75.31 | 62.43 | 65.20 |
+| mismatch, dice included | 8 | 5.64 | 6.99 | 6.76 |
+| release | 5 | 3.36 | 3.29 | 3.40 |
+| logic, no corner | 10 | 0.90 | | |
 
-The loop bench at tt includes the settling run stopped under trap and its rerun under gear. The refbuf bench and
-the model bench at tt are over their budgets and listed in signoff/pending. The CI run before it, on 793866f, took
-2472 s with the model bench at 13.51, 12.11 and 12.48 CPU minutes and the same figures otherwise.
+The loop bench at tt includes the settling run stopped under trap and its rerun under gear. Every bench took 1.3 to
+1.8 times the CPU of the CI run before it, on 760c6a9 (2218 s wall), the benches whose decks and code did not change
+between the two commits as well: ring 4.40, 4.17 and 4.60, refbuf 5.23, 5.29 and 5.29, model 12.14, 10.74 and
+11.23, loop 49.01, 40.64 and 41.32, mismatch 3.84, 4.67 and 4.06, release 2.08, 2.03 and 1.90 CPU minutes at tt,
+ss and ff, and logic 0.50. The refbuf, model and loop benches are over their budgets in this run and listed in
+signoff/pending.
 
 The block testbenches and their results at tt, ss and ff are given on the block pages under doc/blocks, the loop
 model in doc/model.rst, the control logic in doc/logic.rst, and the design failures met on the way in
