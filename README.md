@@ -198,7 +198,7 @@ lock with a worst kick of 1.21 ps against 4.45 ps (doc/logic.rst).
 
 `.ci/run` installs what it uses, runs `make test`, then `signoff run` on every configuration in signoff/, which
 runs the ring, refbuf, model, loop, mismatch and release benches at tt, ss and ff and the logic bench once, and
-prints signoff/pending. `.ci/run` on a clean clone of 3444c7c with an empty HOME took 3390 s wall (56.5 minutes) on
+prints signoff/pending. `.ci/run` on a clean clone of 764c76a with an empty HOME took 4014 s wall (66.9 minutes) on
 this machine's 8 cores, against the 70 minutes allowed and the 30 aimed at. Its 830 tests passed, its spec check
 passed 28 of 32 items and its goals 6 of 7, and the sign-off ended in SIGNOFF OPEN with exit status 0: what failed
 is the three flow rows, which are not built yet, and dice_locked with its goal (259 of 270 pairs at ff), all in
@@ -207,20 +207,23 @@ so each bench shares the cores with the others and its CPU time grows with the l
 
 | bench | budget (min) | tt | ss | ff |
 |---|---|---|---|---|
-| ring | 7 | 5.74 | 5.55 | 6.21 |
-| refbuf | 2 | 8.78 | 8.50 | 8.87 |
-| model | 12 | 16.98 | 15.40 | 15.81 |
-| loop, model part included | 60 | 75.31 | 62.43 | 65.20 |
-| mismatch, dice included | 8 | 5.64 | 6.99 | 6.76 |
-| release | 5 | 3.36 | 3.29 | 3.40 |
-| logic, no corner | 10 | 0.90 | | |
+| ring | 7 | 8.39 | 8.00 | 8.84 |
+| refbuf | 2 | 10.26 | 10.27 | 10.80 |
+| model | 12 | 22.33 | 19.67 | 20.87 |
+| loop, model part included | 60 | 83.96 | 78.19 | 78.86 |
+| mismatch, dice included | 8 | 6.86 | 8.62 | 8.02 |
+| release | 5 | 3.75 | 3.63 | 3.60 |
+| logic, no corner | 10 | 0.96 | | |
 
-The loop bench at tt includes the settling run stopped under trap and its rerun under gear. Every bench took 1.3 to
-1.8 times the CPU of the CI run before it, on 760c6a9 (2218 s wall), the benches whose decks and code did not change
-between the two commits as well: ring 4.40, 4.17 and 4.60, refbuf 5.23, 5.29 and 5.29, model 12.14, 10.74 and
-11.23, loop 49.01, 40.64 and 41.32, mismatch 3.84, 4.67 and 4.06, release 2.08, 2.03 and 1.90 CPU minutes at tt,
-ss and ff, and logic 0.50. The refbuf, model and loop benches are over their budgets in this run and listed in
-signoff/pending.
+The loop bench at tt includes the settling run stopped under trap and its rerun under gear. The code of every bench
+is that of 3444c7c, whose CI run took 3390 s wall with ring 5.74, 5.55 and 6.21, refbuf 8.78, 8.50 and 8.87, model
+16.98, 15.40 and 15.81, loop 75.31, 62.43 and 65.20, mismatch 5.64, 6.99 and 6.76 and release 3.36, 3.29 and 3.40
+CPU minutes at tt, ss and ff and logic 0.90, and the ring, refbuf, mismatch, release and logic benches run the
+same decks and functions as on 760c6a9, whose CI run took 2218 s with ring 4.40, 4.17 and 4.60, refbuf 5.23, 5.29 and 5.29, model 12.14,
+10.74 and 11.23, loop 49.01, 40.64 and 41.32, mismatch 3.84, 4.67 and 4.06 and release 2.08, 2.03 and 1.90 and logic
+0.50. The same code took up to 1.9 times the CPU from one run to the next, so these figures follow the machine's
+speed and load as much as the benches. The ring, refbuf, model, loop and mismatch benches are over their budgets in
+the run on 764c76a and listed in signoff/pending.
 
 The block testbenches and their results at tt, ss and ff are given on the block pages under doc/blocks, the loop
 model in doc/model.rst, the control logic in doc/logic.rst, and the design failures met on the way in
