@@ -218,12 +218,12 @@ so each bench shares the cores with the others and its CPU time grows with the l
 The loop bench at tt includes the settling run stopped under trap and its rerun under gear. The code of every bench
 is that of 3444c7c, whose CI run took 3390 s wall with ring 5.74, 5.55 and 6.21, refbuf 8.78, 8.50 and 8.87, model
 16.98, 15.40 and 15.81, loop 75.31, 62.43 and 65.20, mismatch 5.64, 6.99 and 6.76 and release 3.36, 3.29 and 3.40
-CPU minutes at tt, ss and ff and logic 0.90, and the ring, refbuf, mismatch, release and logic benches run the
-same decks and functions as on 760c6a9, whose CI run took 2218 s with ring 4.40, 4.17 and 4.60, refbuf 5.23, 5.29 and 5.29, model 12.14,
-10.74 and 11.23, loop 49.01, 40.64 and 41.32, mismatch 3.84, 4.67 and 4.06 and release 2.08, 2.03 and 1.90 and logic
-0.50. The same code took up to 1.9 times the CPU from one run to the next, so these figures follow the machine's
-speed and load as much as the benches. The ring, refbuf, model, loop and mismatch benches are over their budgets in
-the run on 764c76a and listed in signoff/pending.
+CPU minutes at tt, ss and ff and logic 0.90, and the ring, refbuf, mismatch, release and logic benches run the same
+decks and functions as on 760c6a9, whose CI run took 2218 s with ring 4.40, 4.17 and 4.60, refbuf 5.23, 5.29 and
+5.29, model 12.14, 10.74 and 11.23, loop 49.01, 40.64 and 41.32, mismatch 3.84, 4.67 and 4.06 and release 2.08,
+2.03 and 1.90 and logic 0.50. The same benches took up to 1.9 times the CPU of the run on 760c6a9, so these figures
+follow the machine's speed and load as much as the benches. The ring, refbuf, model, loop and mismatch benches are
+over their budgets in the run on 764c76a and listed in signoff/pending.
 
 The block testbenches and their results at tt, ss and ff are given on the block pages under doc/blocks, the loop
 model in doc/model.rst, the control logic in doc/logic.rst, and the design failures met on the way in
